@@ -1,0 +1,48 @@
+# aitlo8
+
+PYTHON ?= python3
+VENV := build/venv
+CONFIG := signoff/aitlo8.toml
+CORNER ?= tt
+
+.PHONY: all setup test typical dac check-generated signoff pending clean
+
+all: check-generated test
+
+# Python environment for the benches and tests
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Unit tests of the measurement code
+test: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+# Whole circuit at one corner, no mismatch: trim, transient, figures
+typical: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) tx800 --corner $(CORNER) --samples 0
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) tx400 --corner $(CORNER) --samples 0
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) tx200 --corner $(CORNER) --samples 0
+
+# DAC ladder, sized by its script
+dac: setup
+	$(VENV)/bin/python design/dac_ladder.py
+
+# Generated sources must equal what their generators write now
+check-generated: setup
+	cp design/dac.sp build/dac.sp.committed
+	$(VENV)/bin/python design/dac_ladder.py
+	diff -u build/dac.sp.committed design/dac.sp
+
+# Full sign-off run
+signoff: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurement code shared by the aitlo8 benches."""

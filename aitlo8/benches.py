@@ -1,0 +1,211 @@
+"""Command benches: the trim search on the delay-stage deck, and the whole circuit."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import codes, decks, duty, ngspice, offsets, spectrum, tones, trim
+from .waveform import read_wrdata
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def say(message):
+    print(f"# {message}", file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def signoff_environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names} | {"SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", "")}
+
+
+class DelayStageProbe:
+    """Runs batches of trim codes on the delay-stage deck and returns their duty."""
+
+    def __init__(self, environment, f_lo, label):
+        self.environment = environment
+        self.f_lo = f_lo
+        self.folder = Path(environment["SIGNOFF_DIR"]) / label
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.batches = 0
+        self.cpu_s = 0.0
+        self.vdac = {}
+
+    def __call__(self, batch):
+        self.batches += 1
+        deck, settle, period = decks.delay_stage_deck(
+            self.environment["SIGNOFF_HEADER"], self.environment["SIGNOFF_NETLIST"],
+            float(self.environment["SIGNOFF_VDD"]), self.f_lo, batch, self.folder)
+        deck_path = self.folder / f"probe_{self.batches}.sp"
+        deck_path.write_text(deck)
+        say(f"{self.folder.name}: probing codes {', '.join(map(str, batch))}")
+        _, cpu_s = ngspice.run(deck_path, deck_path.with_suffix(".log"))
+        self.cpu_s += cpu_s
+        found = {}
+        names = [f"arm{k}" for k in range(8)] + ["vdac"]
+        for trim_code in batch:
+            time_axis, columns = read_wrdata(self.folder / f"arm_{trim_code}.txt", names)
+            self.vdac[trim_code] = float(columns["vdac"][0])
+            try:
+                mean, _ = duty.code_duty(time_axis, [columns[f"arm{k}"] for k in range(8)],
+                                         settle, period, 3)
+            except duty.PulseError as error:
+                say(f"code {trim_code}: no valid duty ({error})")
+                mean = None
+            found[trim_code] = mean
+        return found
+
+
+def search(environment, f_lo, label):
+    probe = DelayStageProbe(environment, f_lo, label)
+    start_word = codes.expected_word(environment["SIGNOFF_CORNER"], f_lo)
+    result = trim.Search(probe).run(start_word)
+    say(f"{label}: code {result.code} (S {result.word}, D {result.dac}) gives {result.duty:.3f} %, "
+        f"step {result.step}, after {len(result.probes)} probes")
+    return result, probe
+
+
+def resistance_step(environment, probe, result):
+    """Largest change of one triode unit's resistance to the neighbouring DAC codes, in percent."""
+    word, dac = result.word, result.dac
+    voltages = {}
+    for neighbour in (dac - 1, dac, dac + 1):
+        if 0 <= neighbour < trim.DAC_CODES:
+            trim_code = trim.code(word, neighbour)
+            if trim_code not in probe.vdac:
+                raise BenchError(f"vdac of code {trim_code} was not probed")
+            voltages[neighbour] = probe.vdac[trim_code]
+    folder = probe.folder
+    deck = decks.triode_deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], voltages)
+    deck_path = folder / "triode.sp"
+    deck_path.write_text(deck)
+    log, _ = ngspice.run(deck_path, folder / "triode.log")
+    resistance = {}
+    for line in log.splitlines():
+        if line.startswith("triode_r_"):
+            name, value = line.split("=")
+            resistance[int(name.strip().split("_")[-1])] = float(value)
+    if set(resistance) != set(voltages):
+        raise BenchError("the triode deck did not report every code")
+    centre = resistance[dac]
+    return max(abs(resistance[other] / centre - 1) * 100 for other in resistance if other != dac)
+
+
+def dutytrim():
+    environment = signoff_environment()
+    for f_lo, tag in ((100e6, "100"), (800e6, "800")):
+        result, probe = search(environment, f_lo, f"trim{tag}")
+        figure(f"duty{tag}_pct", result.duty)
+        if result.step is None:
+            raise BenchError(f"the code found at {tag} MHz has a neighbour without a valid duty")
+        figure(f"step{tag}_pct", result.step)
+        figure(f"code{tag}", result.code)
+        figure(f"resistance_step{tag}_pct", resistance_step(environment, probe, result))
+        figure(f"probes{tag}", len(result.probes))
+        figure(f"cpu{tag}_s", probe.cpu_s)
+        figure(f"cpu{tag}_per_cycle_ms", 1e3 * probe.cpu_s / (len(result.probes) * decks.PROBE_CLOCK_CYCLES))
+    return 0
+
+
+# Replica scaling: arm on-current is M * K * ibias
+REPLICA_M = 20
+REPLICA_K = 1.35
+BASEBAND_VOLTS = 0.25
+SAMPLES_PER_LO = 128
+
+
+def transmitter(f_lo, tag):
+    from . import arm
+    environment = signoff_environment()
+    result, probe = search(environment, f_lo, f"trim{tag}")
+    if result.step is None or result.duty is None:
+        raise BenchError(f"the trim at {tag} MHz found no code with a valid duty")
+    folder = Path(environment["SIGNOFF_DIR"]) / f"tx{tag}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    vdd = float(environment["SIGNOFF_VDD"])
+    filter_code = decks.FILTER_CODES[f_lo]
+
+    # Steady-state charge of the coupling capacitors
+    coupling = folder / "coupling.sp"
+    coupling.write_text(decks.coupling_deck(header, netlist, vdd, f_lo, result.code, filter_code, BASEBAND_VOLTS))
+    say(f"tx{tag}: gate operating point and baseband response")
+    log, start_cpu_s = ngspice.run(coupling, folder / "coupling.log")
+    conducting = decks.conducting_at_start()
+    theta, gate_start = decks.start_state(log, conducting)
+    say(f"tx{tag}: cells {conducting} conduct at t = 0, baseband phase {theta:.4f} rad")
+
+    # Gate pairs over half a baseband period, to remove the offset left by the first LO edges
+    probe_path = folder / "gates.txt"
+    deck, _, _ = decks.transmitter_deck(header, netlist, vdd, f_lo, result.code, filter_code, BASEBAND_VOLTS,
+                                        theta, gate_start, probe_path, probe_gates=True)
+    (folder / "gates.sp").write_text(deck)
+    say(f"tx{tag}: gate offsets after the LO starts")
+    _, probe_cpu_s = ngspice.run(folder / "gates.sp", folder / "gates.log")
+    start_cpu_s += probe_cpu_s
+    time_axis, gates = read_wrdata(probe_path, decks.GATES)
+    for k in range(8):
+        plus, minus = f"xtop.xmixer{k}.gp", f"xtop.xmixer{k}.gn"
+        offset = offsets.gate_offset(time_axis, gates[plus] - gates[minus], f_lo, f_lo / decks.BASEBAND_RATIO,
+                                     count=decks.GATE_PROBE_PERIODS)
+        say(f"tx{tag}: cell {k} gate offset {offset * 1e3:.2f} mV")
+        gate_start[plus] -= offset / 2
+        gate_start[minus] += offset / 2
+
+    # Whole circuit
+    waveform = folder / "out.txt"
+    deck, start, window = decks.transmitter_deck(
+        header, netlist, vdd, f_lo, result.code, filter_code, BASEBAND_VOLTS, theta, gate_start, waveform)
+    deck_path = folder / "tx.sp"
+    deck_path.write_text(deck)
+    say(f"tx{tag}: whole circuit at code {result.code}, filter code {filter_code}")
+    _, cpu_s = ngspice.run(deck_path, folder / "tx.log")
+    cpu_s += start_cpu_s
+
+    names = ["outp", "outn", "supply", "arm_plus", "arm_minus"]
+    time_axis, columns = read_wrdata(waveform, names)
+    points = decks.BASEBAND_RATIO * SAMPLES_PER_LO
+    output = tones.resample(time_axis, columns["outp"] - columns["outn"], start, window, points)
+    found = spectrum.figures(tones.amplitudes(output), decks.BASEBAND_RATIO)
+    supply = tones.resample(time_axis, columns["supply"], start, window, points)
+    vdd = float(environment["SIGNOFF_VDD"])
+    found["power_mw"] = -vdd * float(np.mean(supply)) * 1e3
+    plus = tones.resample(time_axis, columns["arm_plus"], start, window, points)
+    minus = tones.resample(time_axis, columns["arm_minus"], start, window, points)
+    found["arm_trough_ma"] = 1e3 * min(arm.trough_current(plus, SAMPLES_PER_LO),
+                                       arm.trough_current(minus, SAMPLES_PER_LO))
+    found["arm_mean_ma"] = 1e3 * (arm.mean_on_current(plus, SAMPLES_PER_LO)
+                                  + arm.mean_on_current(minus, SAMPLES_PER_LO)) / 2
+    found["arm_target_ma"] = 1e3 * REPLICA_M * REPLICA_K * decks.BIAS_CURRENT_A
+    found["duty_pct"] = result.duty
+    found["code"] = result.code
+    found["trim_cpu_s"] = probe.cpu_s
+    found["whole_cpu_s"] = cpu_s
+    found["whole_cpu_per_cycle_ms"] = 1e3 * cpu_s / decks.transmitter_clock_cycles()
+    found["trim_cpu_per_cycle_ms"] = 1e3 * probe.cpu_s / (len(result.probes) * decks.PROBE_CLOCK_CYCLES)
+    if not environment["SIGNOFF_SEED"]:
+        # Mismatch is off, so any LO leakage is systematic
+        found["lo_leak_nominal_dbc"] = found["lo_leak_dbc"]
+    for name in sorted(found):
+        figure(name, found[name])
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv == ["dutytrim"]:
+        return dutytrim()
+    if len(argv) == 2 and argv[0] == "tx" and argv[1] in ("200", "400", "800"):
+        return transmitter(float(argv[1]) * 1e6, argv[1])
+    raise SystemExit("usage: python3 -m aitlo8.benches dutytrim | tx 200|400|800")

@@ -1,0 +1,247 @@
+"""ngspice decks written by the command benches."""
+
+import cmath
+import math
+from pathlib import Path
+
+from . import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_CELL = ROOT / "design" / "aitlo8.sp"
+
+CLOCK_EDGE_S = 40e-12
+SOURCE_OHM = 50.0
+BASEBAND_OHM = 1e3
+BIAS_CURRENT_A = 100e-6
+CHOKE_H = 470e-9
+CHOKE_Q = 20.0
+LOAD_OHM = 50.0
+BASEBAND_RATIO = 32
+LO_WIRE_F = 20e-15
+VDAC_WIRE_F = 50e-15
+
+# Delay-stage probe: one LO period to start, three measured, a quarter to spare
+PROBE_LO_PERIODS = 4.25
+PROBE_CLOCK_CYCLES = 4 * PROBE_LO_PERIODS
+
+# Whole circuit: LO periods of settling ahead of the one baseband period measured
+SETTLE_LO_PERIODS = 8
+
+
+# Gate probe run: half a baseband period, long enough to separate each gate pair's offset
+GATE_PROBE_PERIODS = 16
+
+
+def transmitter_clock_cycles():
+    return 4 * (SETTLE_LO_PERIODS + BASEBAND_RATIO + 0.25 + GATE_PROBE_PERIODS + 0.25)
+
+
+# Filter code per LO band: pole with 50 Ohm near 1.5 to 2 times fLO
+FILTER_CODES = {100e6: 28, 200e6: 15, 400e6: 5, 800e6: 2}
+
+OPTIONS = ".options method=gear"
+
+# Drain currents of cell 0, for the trough and mean arm current
+ARM_PROBES = ["@n.xtop.xmixer0.xmgp.nsg13_lv_nmos[ids]", "@n.xtop.xmixer0.xmgn.nsg13_lv_nmos[ids]"]
+
+# Triode unit of the delay array, as drawn in delay_array.sp
+TRIODE_UNIT = "sg13_lv_pmos w=0.44u l=0.5u"
+
+
+def bits(value, width=5):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def pin_sources(prefix, value):
+    """Static CMOS levels on a five-bit pin group, one parameter a bit."""
+    lines = [f".param {prefix}bit{index}={bit}" for index, bit in enumerate(bits(value))]
+    lines += [f"V{prefix}{index} {prefix}{index} 0 {{vdd*{prefix}bit{index}}}" for index in range(5)]
+    return lines
+
+
+def clock_sources(f_lo, delay_s=0.0):
+    """Differential clock at 4 fLO, 0 V to vdd, 40 ps edges, from 50 Ohm."""
+    period = 1 / (4 * f_lo)
+    width = period / 2 - CLOCK_EDGE_S
+    edge = CLOCK_EDGE_S
+    return [
+        f"Vckp ckp_source 0 pulse(0 {{vdd}} {delay_s:.6g} {edge:.6g} {edge:.6g} {width:.6g} {period:.6g})",
+        f"Vckn ckn_source 0 pulse({{vdd}} 0 {delay_s:.6g} {edge:.6g} {edge:.6g} {width:.6g} {period:.6g})",
+        f"Rckp ckp_source ckp {SOURCE_OHM:g}",
+        f"Rckn ckn_source ckn {SOURCE_OHM:g}",
+    ]
+
+
+# A state on the ring's cycle with the clock low: masters follow, slaves hold
+DIVIDER_STATE = {"master1": 1, "master1b": 0, "slave1": 0, "slave1b": 1,
+                 "master2": 0, "master2b": 1, "slave2": 0, "slave2b": 1}
+
+
+# Latch output that drives each phase, ph0 to ph7
+PHASE_LATCHES = ["slave1", "master2", "slave2", "master1b", "slave1b", "master2b", "slave2b", "master1"]
+
+
+def conducting_at_start():
+    """Cells whose LO is high in the divider's start state."""
+    return [k for k, latch in enumerate(PHASE_LATCHES) if DIVIDER_STATE[latch]]
+
+
+def divider_start(prefix, vdd, card=".ic"):
+    """Initial state of the latch ring, so that no latch starts metastable."""
+    return [card + " " + " ".join(f"v({prefix}.{node})={level * vdd:g}" for node, level in DIVIDER_STATE.items())]
+
+
+def header(header_path, netlist_path):
+    return [f".include {header_path}", f".include {netlist_path}", OPTIONS]
+
+
+def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir):
+    """Divider, delay array, DAC and mixer cells as the load, one transient a code.
+
+    Each plus-arm drain returns to vdd through its own 0 V source, so its
+    current is the arm current whose duty is measured.
+    """
+    period = 1 / f_lo
+    settle = period
+    stop = settle + (PROBE_LO_PERIODS - 1) * period
+    step = period / 64
+    lines = ["* aitlo8 delay-stage probe", *header(header_path, netlist_path)]
+    word, dac = trim.split(codes[0])
+    lines += pin_sources("s", word) + pin_sources("d", dac)
+    lines += ["Vdd vdd 0 {vdd}", f"Ibias 0 ibias {BIAS_CURRENT_A:g}"]
+    lines += clock_sources(f_lo)
+    lines += ["Xdivider ckp ckn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 divider",
+              "Xdelay ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdac s0 s1 s2 s3 s4 vdd 0 delay_array",
+              "Xdac d0 d1 d2 d3 d4 vdac vdd 0 dac",
+              "Xreplica ibias vgate vgate vbias vdd 0 replica",
+              f"XCwvdac vdac 0 cparasitic c={VDAC_WIRE_F:g}",
+              "Vbbmean bbmean 0 {vdd/2}"]
+    for k in range(8):
+        lines += [f"Rbb{k} bbmean bb{k} {BASEBAND_OHM:g}",
+                  f"Xmixer{k} lo{k} bb{k} bb{(k + 4) % 8} arm{k} vdd vbias 0 mixer",
+                  f"Varm{k} vdd arm{k} 0",
+                  f"XCwlo{k} lo{k} 0 cparasitic c={LO_WIRE_F:g}"]
+    lines += divider_start("xdivider", vdd)
+    arms = " ".join(f"i(varm{k})" for k in range(8))
+    lines += [".control", "set num_threads=1", f"save {arms} v(vdac)"]
+    for trim_code in codes:
+        word, dac = trim.split(trim_code)
+        for index, bit in enumerate(bits(word)):
+            lines.append(f"alterparam sbit{index}={bit}")
+        for index, bit in enumerate(bits(dac)):
+            lines.append(f"alterparam dbit{index}={bit}")
+        lines += ["reset", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                  f"wrdata {Path(out_dir) / f'arm_{trim_code}.txt'} {arms} v(vdac)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", settle, period
+
+
+GATES = [f"xtop.xmixer{k}.g{arm}" for k in range(8) for arm in ("p", "n")]
+
+
+def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta):
+    """The whole circuit with its sources and load, the LO running from t = 0.
+
+    Baseband k is vbb * cos(2 pi fbb t + k pi / 4 + theta), continuous from
+    t = 0, with the same phasor for the AC analysis.
+    """
+    f_bb = f_lo / BASEBAND_RATIO
+    word, dac = trim.split(trim_code)
+    lines = ["* aitlo8 whole circuit", *header(header_path, netlist_path), f".include {TOP_CELL}"]
+    lines += pin_sources("s", word) + pin_sources("d", dac) + pin_sources("f", filter_code)
+    lines += ["Vdd vdd 0 {vdd}", f"Ibias 0 ibias {BIAS_CURRENT_A:g}"]
+    lines += clock_sources(f_lo)
+    for k in range(8):
+        degrees = math.degrees(k * math.pi / 4 + theta)
+        lines += [f"Vbb{k} bb_source{k} 0 dc {{vdd/2}} ac {vbb:g} {degrees:.9f} "
+                  f"sin({{vdd/2}} {vbb:g} {f_bb:.9g} 0 0 {degrees + 90:.9f})",
+                  f"Rbb{k} bb_source{k} bb{k} {BASEBAND_OHM:g}"]
+    choke_loss = CHOKE_Q * 2 * math.pi * f_lo * CHOKE_H
+    for side in ("p", "n"):
+        lines += [f"Rload{side} vdd out{side} {LOAD_OHM:g}",
+                  f"Lchoke{side} vdd out{side} {CHOKE_H:g}",
+                  f"Rchoke{side} vdd out{side} {choke_loss:.6g}"]
+    lines += ["Xtop bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 ckp ckn ibias s0 s1 s2 s3 s4 d0 d1 d2 d3 d4 "
+              "f0 f1 f2 f3 f4 outp outn vdd 0 aitlo8"]
+    return lines
+
+
+def coupling_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_code, vbb):
+    """Operating point and baseband AC response of every mixer gate, with the clock held."""
+    f_bb = f_lo / BASEBAND_RATIO
+    lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, 0.0)
+    lines += [".control", "set num_threads=1", "op"]
+    for index, node in enumerate(GATES):
+        lines += [f"let gate_dc_{index} = v({node})", f'echo "gate_dc {node} $&gate_dc_{index}"']
+    lines += [f"ac lin 1 {f_bb:.9g} {f_bb:.9g}"]
+    for index, node in enumerate(GATES):
+        lines += [f"let gate_re_{index} = real(v({node}))", f"let gate_im_{index} = imag(v({node}))",
+                  f'echo "gate_ac {node} $&gate_re_{index} $&gate_im_{index}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start_state(log_text, conducting):
+    """Baseband phase and gate voltages that start the whole circuit in steady state.
+
+    Each coupling capacitor must start with the charge it carries in steady
+    state, so each gate starts at its operating point plus the real part of
+    its AC phasor. The baseband phase is then turned until the differential
+    current of the cells that conduct at t = 0 is zero, so the chokes start
+    with no current to lose.
+    """
+    dc, ac = {}, {}
+    for line in log_text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "gate_dc":
+            dc[fields[1]] = float(fields[2])
+        elif len(fields) == 4 and fields[0] == "gate_ac":
+            ac[fields[1]] = complex(float(fields[2]), float(fields[3]))
+    if set(dc) != set(GATES) or set(ac) != set(GATES):
+        raise ValueError("the coupling deck did not report every gate")
+    gates = {node: (dc[node], ac[node]) for node in GATES}
+    total = sum(gates[f"xtop.xmixer{k}.gp"][1] - gates[f"xtop.xmixer{k}.gn"][1] for k in conducting)
+    theta = math.pi / 2 - cmath.phase(total) if abs(total) > 0 else 0.0
+    rotation = cmath.exp(1j * theta)
+    start = {node: dc + (phasor * rotation).real for node, (dc, phasor) in gates.items()}
+    return theta, start
+
+
+def transmitter_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_code, vbb, theta, gate_start,
+                     out_path, settle_periods=SETTLE_LO_PERIODS, probe_gates=False):
+    """The whole circuit over one baseband period after the LO has settled.
+
+    With probe_gates, the run stops after half a baseband period and records
+    the sixteen mixer gates instead of the output.
+    """
+    f_bb = f_lo / BASEBAND_RATIO
+    window_start = settle_periods / f_lo
+    stop = window_start + 1 / f_bb + 0.25 / f_lo
+    if probe_gates:
+        stop = (GATE_PROBE_PERIODS + 0.25) / f_lo
+    step = 1 / (128 * f_lo)
+    lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta)
+    lines += divider_start("xtop.xdivider", vdd)
+    lines += [".ic " + " ".join(f"v({node})={volts:.9g}" for node, volts in gate_start.items())]
+    probes = "v(outp) v(outn) i(vdd) " + " ".join(ARM_PROBES)
+    if probe_gates:
+        probes = " ".join(f"v({node})" for node in GATES)
+    lines += [".control", "set num_threads=1", f"save {probes}",
+              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+              f"wrdata {out_path} {probes}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", window_start, 1 / f_bb
+
+
+def triode_deck(header_path, netlist_path, voltages):
+    """One triode unit at each gate voltage, 50 mV across it, reporting its resistance."""
+    lines = ["* aitlo8 triode unit resistance", *header(header_path, netlist_path), "Vdd vdd 0 {vdd}"]
+    for dac, volts in voltages.items():
+        lines += [f"Vgate{dac} gate{dac} 0 {volts:.9g}",
+                  f"Vdrain{dac} drain{dac} 0 {{vdd-0.05}}",
+                  f"Xunit{dac} drain{dac} gate{dac} vdd vdd {TRIODE_UNIT}"]
+    lines += [".control", "set num_threads=1", "op"]
+    for dac in voltages:
+        lines += [f"let triode_r_{dac} = 0.05/abs(i(vdrain{dac}))", f'echo "triode_r_{dac} = $&triode_r_{dac}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"

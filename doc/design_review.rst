@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan of aitlo8 was reviewed before design work by reviewers who had no part in it and who read
+only the specification, the locked limits, the plan and the tool notes. Each finding below was worked
+through by hand arithmetic on the plan, the plan was fixed, and no requirement was eased. A second
+reading of the plan added cases S1 and S2. The last column names the bench, figure or test in this
+project that covers the finding, and says where that cover is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Baseband sources defined as a cosine from t = 0 charge each coupling capacitor to a
+       phase-dependent offset at the operating point, which the eight cells upconvert to fLO (LO
+       leakage near 0 dBc with no mismatch).
+     - Serious
+     - Each source holds its mean for the operating point. Its cosine then grows under a
+       raised-cosine envelope over two baseband periods while the clock is held, so the coupling
+       capacitors also lose the residual offset that a cosine switched on abruptly leaves behind
+       (about 1/(2 pi fbb RC) of the tone, near -34 dBc at 400 MHz).
+     - ``tx400.lo_leak_nominal_dbc`` at tt with mismatch off, row ``lo_leak_clean`` (at most -60 dBc).
+   * - R2
+     - Output power 1.2 dB short of budget, and an arm at 1.4 mA cut off at the baseband trough.
+     - Serious
+     - Arm on-current and gm times Vbb near 2.7 mA, Vbb about half the overdrive, coupling capacitor
+       twenty times the gm gate.
+     - Rows ``pout_400`` and ``upconvert`` at every corner; ``tx400.arm_trough_ma``.
+   * - R3
+     - A plain ladder from vss gave DAC steps of 1.6 % to 3.2 % of the triode resistance, so few codes
+       met the 0.1 % duty step at 100 MHz.
+     - Serious
+     - Three permanent triode units, and a ladder on a diode-connected replica of the triode bank with
+       graded segments for equal 1.1 % resistance steps (sized by ``design/dac_ladder.py``).
+     - Rows ``step100`` and ``step800``; ``dutytrim.resistance_step100_pct`` and
+       ``dutytrim.resistance_step800_pct``.
+   * - R4
+     - The sequencer skipped the fine low-D codes of each bank word.
+     - Serious
+     - Leave each word at its last D still above the next word's D = 0, enter the next word at D = 0,
+       cut points from the corner with the least overlap, restart the count of rising readings at a
+       bank change.
+     - The sequencer bench, not built yet (pending ``sequencer``).
+   * - R5
+     - A code that swallows the LO pulse keeps the previous code's measure and can pass the trim.
+     - Serious
+     - A code counts only with exactly one rise and one fall per period on every phase, each measure is
+       checked, and the walk toward weaker words stops at a dead D = 0 code.
+     - ``tests/test_duty.py::test_missing_pulse_fails``, ``tests/test_trim.py`` (dead codes), and
+       row ``duty800`` at the fast corner.
+   * - R6
+     - Duty measured at vdd/2 misses the switch threshold by 0.3 % to 0.4 % of duty at 200 MHz.
+     - Serious
+     - Duty is the share of the period in which the mixer arm current exceeds half its on-value, with a
+       real mixer cell as the load, in every trim.
+     - ``aitlo8/duty.py`` in every trim search now; the model comparison goals come with the model
+       (pending ``model``).
+   * - R7
+     - Re-trimming the whole circuit in every mismatch sample broke the time budget.
+     - Serious
+     - Every whole-circuit bench takes its code from the short delay-stage deck at its corner and LO,
+       seeded from ``aitlo8/codes.py``, then runs the whole circuit once.
+     - CPU seconds printed by every command bench (``trim_cpu_s``, ``whole_cpu_s``), and CI's wall
+       time printed at the end of every run.
+   * - R8
+     - The replica drain sat 0.25 V below the mixer drains, so DIBL raised the arm current by 5 % to
+       20 %.
+     - Minor
+     - The replica drain is held at vdd - 0.15 V.
+     - ``tx800.arm_mean_ma`` against ``tx800.arm_target_ma`` at every corner.
+   * - R9
+     - A pole at 2 fLO left HD7 short of margin when cap_cmim is 10 % low.
+     - Minor
+     - The pole sits near 1.5 fLO at 200 MHz (filter code 15).
+     - Row ``hd7_200`` at the fast corner.
