@@ -2,11 +2,11 @@
 
 from . import trim
 
-# Bank word S nearest 43.65 % at each corner and LO, from dutytrim runs
+# Bank word S expected to bracket 43.65 % at each corner and LO
 EXPECTED_WORD = {
     ("tt", 100e6): 2, ("tt", 200e6): 6, ("tt", 400e6): 12, ("tt", 800e6): 24,
-    ("slow", 100e6): 3, ("slow", 200e6): 6, ("slow", 400e6): 12, ("slow", 800e6): 24,
-    ("fast", 100e6): 3, ("fast", 200e6): 6, ("fast", 400e6): 12, ("fast", 800e6): 24,
+    ("slow", 100e6): 3, ("slow", 200e6): 7, ("slow", 400e6): 14, ("slow", 800e6): 31,
+    ("fast", 100e6): 2, ("fast", 200e6): 5, ("fast", 400e6): 10, ("fast", 800e6): 20,
 }
 
 

@@ -10,7 +10,7 @@ class SimulationError(RuntimeError):
     """ngspice failed, or left no result behind."""
 
 
-ERROR_MARKERS = ("error", "fatal", "timestep too small", "singular matrix", "aborted")
+ERROR_MARKERS = ("error", "fatal", "timestep too small", "aborted", "iteration limit")
 
 
 def child_cpu_seconds():

@@ -2,7 +2,8 @@
 
 The search returns the code nearest the target within the first bank word
 that brackets it. Other bracketing words are searched only where that code
-misses the target by more than the tolerance or its step exceeds the limit.
+misses the target by more than the tolerance or its step exceeds the limit,
+and only while the probe budget lasts.
 
 The trim code is c = 32 * (31 - S) + D. Within one bank word the duty falls
 monotonically as D rises, and a stronger bank word (higher S) gives a higher
@@ -150,11 +151,15 @@ class Search:
         # Overlapping words can bracket the target too; search them only where this word falls short
         if best is None or best[2] is None or best[2] > self.step_limit \
                 or abs(best[1] - self.target) > self.tolerance:
-            for direction in (-1, 1):
-                other = word + direction
-                while self.brackets(other):
-                    pairs += self.candidates(other)
-                    other += direction
+            try:
+                for direction in (-1, 1):
+                    other = word + direction
+                    while self.brackets(other):
+                        pairs += self.candidates(other)
+                        other += direction
+            except TrimError:
+                # The probe budget ends the extra search; the codes found so far still stand
+                pass
             best = self.choose(pairs)
         if best is None:
             raise TrimError("no probed code reaches the target duty")

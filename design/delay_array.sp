@@ -11,7 +11,7 @@ XMN1 ph_n ph vss vss sg13_lv_nmos w=2.5u l=0.18u ng=1 ; half the PMOS, L above m
 
 * delay inverter
 XMP2 delayed ph_n bank vdd sg13_lv_pmos w=13u l=0.18u ng=6 ; about 200 Ohm, under half the 470 Ohm of the full bank
-XMN2 delayed ph_n vss vss sg13_lv_nmos w=8u l=0.18u ng=4 ; fall path 16 ps slower than the fixed rise, to centre code 0 over the corners
+XMN2 delayed ph_n vss vss sg13_lv_nmos w=8u l=0.18u ng=4 ; fall path 16 ps slower than the fixed rise; slower still costs the 800 MHz DAC step at tt
 
 * permanent leg
 XMT3 leg3 vdac vdd vdd sg13_lv_pmos w=1.32u l=0.5u ng=3 ; three triode units

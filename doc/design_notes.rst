@@ -70,8 +70,53 @@ Baseband start
 A baseband cosine switched on abruptly, even from its mean, leaves each coupling capacitor with an offset
 of about Vbb sin(phase) / (2 pi fbb R C), because the steady state of the high-pass carries a quadrature
 charge. With the 250 kHz corner this polyphase offset is near -34 dBc at 400 MHz and is upconverted to
-fLO like the signal. The whole-circuit benches now grow the cosine under a quintic envelope over one
-baseband period while the clock is held, which leaves the offset about 80 dB down.
+fLO like the signal. A smooth envelope over one baseband period with the clock held cut it only to
+about -44 dBc, and it left the chokes carrying the baseband current of the four conducting cells when the
+clock started. That current decayed with L/R = 9.4 ns and its spectral leakage set a floor near -50 dBc
+around the carrier.
+
+The whole-circuit benches now start in steady state instead. An AC analysis gives each gate's
+baseband phasor, and each gate starts at its operating point plus the real part of that phasor. The
+baseband phase is turned until the four cells that conduct at t = 0 carry no differential current, so
+the chokes start empty. The first LO edges still leave a few millivolts of offset on each gate pair,
+because the source nodes of the arms that were off at the operating point sit at a level that depends
+on the baseband. A run of half a baseband period measures that offset on every pair and removes it from
+the start values. At 800 MHz and tt the LO leakage went from -47.5 dBc to -35.8 dBc with the AC start
+alone and to -61.5 dBc with the offset removed (``signoff sim signoff/aitlo8.toml tx800 --corner tt
+--samples 0``).
+
+Output power
+------------
+With 0.22 V of baseband at the pins the 800 MHz output was +0.36 dBm at tt, which leaves no room for the
+fast corner. The baseband amplitude is now 0.25 V, which gives +1.37 dBm with a trough current of
+0.60 mA, so the arm still conducts through the whole baseband period.
+
+Duty at the switch threshold
+----------------------------
+The delay array was first sized with the duty read at vdd/2 of the LO line, where code 0 gave 45.0 % at
+800 MHz at slow. Read at half the arm current, as the trim reads it, the same code gives 42.4 %, because
+the switch turns on and off well away from vdd/2 on the slow corner's 49 ps edges, so no code reaches
+43.65 % at 800 MHz at slow (``signoff sim signoff/aitlo8.toml tx800 --corner slow``). Two attempts are
+recorded.
+
+1. Delay inverter NMOS 8 um at L = 0.18 um (the design as it stands). At tt the 800 MHz trim lands at
+   43.64 % with a step of 0.054 % to 0.080 %, and at slow code 0 gives 42.4 %.
+2. Delay inverter NMOS 4 um, which slows every falling edge of the delay node. Code 0 at 800 MHz rose to
+   46.1 % at slow and 45.2 % at ss, 1.08 V, 85 C, but the 800 MHz target then needs more resistance-
+   dependent delay, and the step between neighbouring DAC codes at tt grew to 0.094 % to 0.122 %, over
+   the 0.1 % limit at nearly every code near the target.
+
+The step at 800 MHz is 1.1 % of the resistance-dependent delay at the chosen code, so it stays under
+0.1 % only while that delay is under about 115 ps, and the bank cannot also cover the slow corner's
+weaker triode devices at the top of the band. The design keeps attempt 1, and the slow-corner rows of the
+800 MHz trim stay on the pending list until the bank's range and step are reworked together.
+
+Operating-point warnings
+------------------------
+At the fast corner ngspice prints "singular matrix" for a mixer gate node before it starts gmin
+stepping, and then finds the operating point. The command benches first treated that warning as a
+failed run. They now fail on errors, aborted runs, iteration limits and "timestep too small", and pass
+the recovered warning.
 
 Simulation cost
 ---------------

@@ -21,10 +21,11 @@ project that covers the finding, and says where that cover is still to come.
        phase-dependent offset at the operating point, which the eight cells upconvert to fLO (LO
        leakage near 0 dBc with no mismatch).
      - Serious
-     - Each source holds its mean for the operating point. Its cosine then grows under a
-       raised-cosine envelope over two baseband periods while the clock is held, so the coupling
-       capacitors also lose the residual offset that a cosine switched on abruptly leaves behind
-       (about 1/(2 pi fbb RC) of the tone, near -34 dBc at 400 MHz).
+     - No source is switched on at t = 0. Each coupling capacitor starts with its steady-state
+       charge, taken from an AC analysis of the gate networks, and a short run of half a baseband
+       period measures the offset that the first LO edges leave on each gate pair and removes it
+       before the measured run. A cosine switched on from its mean was tried first and left about
+       1/(2 pi fbb R C) of the tone as a polyphase offset.
      - ``tx400.lo_leak_nominal_dbc`` at tt with mismatch off, row ``lo_leak_clean`` (at most -60 dBc).
    * - R2
      - Output power 1.2 dB short of budget, and an arm at 1.4 mA cut off at the baseband trough.
@@ -74,6 +75,20 @@ project that covers the finding, and says where that cover is still to come.
      - Minor
      - The replica drain is held at vdd - 0.15 V.
      - ``tx800.arm_mean_ma`` against ``tx800.arm_target_ma`` at every corner.
+   * - S1
+     - The delay range runs out where the triode bank is weakest at the top of the band (ss, 1.08 V,
+       85 C, 800 MHz) or strongest at the bottom (ff, 1.32 V, -20 C, 100 MHz), which no locked corner
+       combines.
+     - Serious
+     - Run the trim there and keep both cases as rows of the project's configuration.
+     - Rows ``duty800_slow_hot`` and ``duty100_fast_cold``.
+   * - S2
+     - A long or asynchronous tester strobe is taken as the power reading of many trim codes, so the
+       sequencer can pass the true minimum without measuring it.
+     - Serious
+     - A four-phase handshake: synchronise the strobe, capture the power word, drop request, and wait
+       for the strobe to fall before the next code. The tester holds the word while the strobe is high.
+     - The sequencer bench with long asynchronous strobes, not built yet (pending ``sequencer``).
    * - R9
      - A pole at 2 fLO left HD7 short of margin when cap_cmim is 10 % low.
      - Minor

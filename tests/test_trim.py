@@ -112,3 +112,12 @@ def test_a_probe_that_drops_a_code_fails():
 def test_probe_budget_is_enforced():
     with pytest.raises(trim.TrimError):
         trim.Search(Probe(law(40.0)), budget=3).run(0)
+
+
+def test_the_budget_ends_the_search_of_extra_words_but_keeps_the_codes_found():
+    def duty(word, dac):
+        # Every word brackets the target with coarse steps, so no step meets the limit
+        return 47.0 + 0.2 * word - 0.3 * dac
+    result = trim.Search(Probe(duty), budget=20).run(10)
+    assert result.step > trim.STEP_LIMIT_PCT
+    assert abs(result.duty - trim.TARGET_PCT) <= 0.15
