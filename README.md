@@ -96,14 +96,35 @@ ngspice's transient analysis is absent, so the noise figure is an estimate from 
 
 ## Simulation cost
 
-CPU_TABLE
+The figures below are CPU time on one thread at the typical corner, printed by the command benches in
+the CI run named in Results, with eight runs sharing the machine's eight cores. The clock cycle is one
+cycle of the 4 fLO input clock. The whole-circuit cost includes its AC start-up analysis and its half
+baseband period of gate-offset run.
+
+| Bench | Trim search | Whole circuit | Total |
+|---|---|---|---|
+| dutytrim | 1719 s at 100 MHz (20 probes), 135 s at 800 MHz (5 probes) | none | 30.9 min |
+| tx200 | 522 s | 862 s | 23.1 min |
+| tx400 | 263 s | 555 s | 13.6 min |
+| tx800 | 147 s | 321 s | 7.8 min |
+
+| Deck | CPU per clock cycle |
+|---|---|
+| delay-stage probe, 100 MHz LO | 5.06 s |
+| delay-stage probe, 800 MHz LO | 1.59 s |
+| whole circuit, 200 MHz LO | 3.82 s |
+| whole circuit, 400 MHz LO | 2.46 s |
+| whole circuit, 800 MHz LO | 1.42 s |
+
+The loop, startup and noise decks take a few seconds each. CI prints its wall time at the end of every
+run. CI_WALL
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | design/ | one file a block and the top cell aitlo8; `dac_ladder.py` writes `dac.sp` |
-| bench/ | the plain decks; the block benches `divider_tt.sp` and `delay_array_tt.sp` are for design work |
+| bench/ | the plain decks; `divider_tt.sp` and `delay_array_tt.sp` are the block benches used while designing, in the same form, and are not part of sign-off |
 | aitlo8/ | the measurement code (tones, duty, trim search, arm current) and the command benches |
 | signoff/ | `aitlo8.toml`, the locked `aitlo8.limits.toml` and `pending` |
 | tests/ | unit tests, and `tests/faults` for the planted faults |
