@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -102,19 +103,31 @@ def resistance_step(environment, probe, result):
     return max(abs(resistance[other] / centre - 1) * 100 for other in resistance if other != dac)
 
 
-def dutytrim():
+def trim_figures(environment, f_lo, tag):
+    """Trim search at one LO, with the figures that the dutytrim rows read."""
+    result, probe = search(environment, f_lo, f"trim{tag}")
+    if result.step is None:
+        raise BenchError(f"the code found at {tag} MHz has a neighbour without a valid duty")
+    cycles = len(result.probes) * decks.PROBE_CLOCK_CYCLES
+    return {
+        f"duty{tag}_pct": result.duty,
+        f"step{tag}_pct": result.step,
+        f"code{tag}": result.code,
+        f"resistance_step{tag}_pct": resistance_step(environment, probe, result),
+        f"probes{tag}": len(result.probes),
+        f"cpu{tag}_s": probe.cpu_s,
+        f"cpu{tag}_per_cycle_ms": 1e3 * probe.cpu_s / cycles,
+    }
+
+
+def dutytrim(tags=("100", "800")):
+    """Both searches run at once, each in its own ngspice process on one thread."""
     environment = signoff_environment()
-    for f_lo, tag in ((100e6, "100"), (800e6, "800")):
-        result, probe = search(environment, f_lo, f"trim{tag}")
-        figure(f"duty{tag}_pct", result.duty)
-        if result.step is None:
-            raise BenchError(f"the code found at {tag} MHz has a neighbour without a valid duty")
-        figure(f"step{tag}_pct", result.step)
-        figure(f"code{tag}", result.code)
-        figure(f"resistance_step{tag}_pct", resistance_step(environment, probe, result))
-        figure(f"probes{tag}", len(result.probes))
-        figure(f"cpu{tag}_s", probe.cpu_s)
-        figure(f"cpu{tag}_per_cycle_ms", 1e3 * probe.cpu_s / (len(result.probes) * decks.PROBE_CLOCK_CYCLES))
+    with ThreadPoolExecutor(len(tags)) as pool:
+        found = list(pool.map(lambda tag: trim_figures(environment, float(tag) * 1e6, tag), tags))
+    for figures in found:
+        for name, value in figures.items():
+            figure(name, value)
     return 0
 
 
@@ -206,6 +219,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv == ["dutytrim"]:
         return dutytrim()
+    if len(argv) == 2 and argv[0] == "trim" and argv[1] in ("100", "800"):
+        return dutytrim((argv[1],))
     if len(argv) == 2 and argv[0] == "tx" and argv[1] in ("200", "400", "800"):
         return transmitter(float(argv[1]) * 1e6, argv[1])
-    raise SystemExit("usage: python3 -m aitlo8.benches dutytrim | tx 200|400|800")
+    raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800")

@@ -125,3 +125,11 @@ PSP devices, about 5 ms per Newton iteration for the whole deck, with five itera
 point at reltol = 1e-4. The decks now run at the default reltol with Gear integration, the probe limits
 its step to 1/64 of the LO period, and the DAC tree uses NMOS switches alone, because every tap lies
 below 0.3 V where the PMOS half of a transmission gate never conducts. That removed 62 devices.
+
+CI time
+-------
+The first whole run took about 100 minutes of wall time on eight cores, against the 30-minute aim and
+the 120-minute limit. Most of it was the trim search at 100 MHz, where one probe of 4.25 LO periods
+costs about 80 s, and the two runs of dutytrim at the crossed temperature ends, each of which ran both
+searches and started last. The rows at those ends now read the benches trim100 and trim800, which run
+one search each, and dutytrim runs its two searches in parallel.

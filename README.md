@@ -26,7 +26,41 @@ M K ibias = 2.7 mA.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from schematic simulations in ngspice (no layout is extracted yet), in the
+whole run `bash .ci/run` (which runs `signoff run signoff/aitlo8.toml`) on a clean clone of commit
+af1ad14 on 2026-12-20. That run ended in SIGNOFF FAIL only because of the pending list: duty100 and
+step100, which it found unmet, were not on it yet, and four rows on it (the model's stretch rows) had
+nothing failing under them. The next commit mended the list and changed no circuit or bench. The planted
+fault was caught. Worst is the worst value over the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and
+fast (ff, 1.32 V, 85 C), or over the eight mismatch samples at tt where a row has samples.
+
+| Row | Limit | tt | slow | fast | Worst | Status |
+|---|---|---|---|---|---|---|
+| duty100: delay stages at 100 MHz, duty of the code found | 43.60 to 43.70 % | 43.730 | 43.671 | 43.657 | 43.730 | unmet, pending |
+| step100: DAC step there | at most 0.1 % | 0.096 | 0.085 | 0.118 | 0.118 | unmet, pending |
+| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.631 | 42.430 | 43.664 | 42.430 | unmet, pending |
+| step800: DAC step there | at most 0.1 % | 0.060 | 0.107 | 0.073 | 0.107 | unmet, pending |
+| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -49.2 | -52.4 | -47.9 | -47.9 | met |
+| hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -44.4 | -45.0 | -44.2 | -44.2 | met |
+| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -54.7 worst sample | | | -54.7 | met |
+| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -58.8 worst sample | | | -58.8 | met |
+| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -47.5 worst sample | | | -47.5 | met |
+| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -45.4 worst sample | | | -45.4 | met |
+| pout_400: output power at 400 MHz | at least 0 dBm | 1.85 | 1.07 | 1.56 | 1.07 | met |
+| power_800: supply power at 800 MHz | at most 50 mW | 30.6 | | | 30.6 | met |
+| upconvert_tt: output power at 800 MHz, tt | at least 0 dBm | 1.37 | | | 1.37 | met |
+| upconvert: output power at 800 MHz | at least 0 dBm | 1.37 | 0.53 | 1.05 | 0.53 | met |
+| loop_pm: replica loop phase margin | at least 60 deg | 82.7 | 89.0 | 81.5 | 81.5 | met |
+| startup: replica bias settled after a 1 us ramp | at most 20 us | 8.7 | 13.0 | 5.4 | 13.0 | met |
+| noise_35m: output noise at 35 MHz offset, `.noise` estimate (stretch) | at most -140 dBc/Hz | -164.2 | -165.1 | -163.4 | -163.4 | met |
+| duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % | | 41.27 | | 41.27 | unmet, pending |
+| duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % | | | 43.679 | 43.679 | met |
+| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -68.7 | | | -68.7 | met |
+
+The model rows (model_hd7_*, oip3_100 and the model comparison goals), the sequencer and flow rows are
+not built yet. At 400 MHz with mismatch off the image is -90.7 dBc and HD3 -93.6 dBc at tt, so the
+sampled figures above are set by mismatch. The arm current at the baseband trough is 0.56 mA or more in
+every tx run, and the mean arm on-current at 800 MHz and tt is 2.81 mA against M K ibias = 2.70 mA.
 
 ## Tools you need
 
@@ -79,7 +113,8 @@ the bank words in `aitlo8/codes.py`.
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| dutytrim | command | trim search on the delay-stage deck (divider, delay array, DAC, replica, eight mixer cells as the load) at 100 and 800 MHz |
+| dutytrim | command | trim search on the delay-stage deck (divider, delay array, DAC, replica, eight mixer cells as the load) at 100 and 800 MHz, the two searches in parallel |
+| trim100, trim800 | command | one of those searches alone, for the rows at ss, 1.08 V, 85 C and ff, 1.32 V, -20 C |
 | tx200, tx400, tx800 | command | the same search at the bench's LO, then one whole-circuit transient and FFT over one baseband period |
 | loop | deck | replica loop gain by Tian's method at the op-amp output, phase margin |
 | startup | deck | replica bias after a 1 us supply ramp |
@@ -117,7 +152,11 @@ baseband period of gate-offset run.
 | whole circuit, 800 MHz LO | 1.42 s |
 
 The loop, startup and noise decks take a few seconds each. CI prints its wall time at the end of every
-run. CI_WALL
+run. The run named in Results took 5717 s (95 minutes) of wall time on this machine's eight cores, over
+the 30-minute aim and under the 120-minute limit. Its spec check took 87 minutes and the planted fault
+8 minutes. The trim searches at the crossed temperature ends then ran both frequencies and started last,
+so they now run one search each (benches trim100 and trim800), and dutytrim runs its two searches in
+parallel.
 
 ## Layout of the repository
 
