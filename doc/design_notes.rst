@@ -67,13 +67,15 @@ The circuit itself needs no reset, because a 20 mV offset on one latch starts th
 
 Baseband start
 --------------
-A baseband cosine switched on abruptly, even from its mean, leaves each coupling capacitor with an offset
-of about Vbb sin(phase) / (2 pi fbb R C), because the steady state of the high-pass carries a quadrature
-charge. With the 250 kHz corner this polyphase offset is near -34 dBc at 400 MHz and is upconverted to
-fLO like the signal. A smooth envelope over one baseband period with the clock held cut it only to
-about -44 dBc, and it left the chokes carrying the baseband current of the four conducting cells when the
-clock started. That current decayed with L/R = 9.4 ns and its spectral leakage set a floor near -50 dBc
-around the carrier.
+A baseband cosine switched on from its mean leaves each coupling capacitor with an offset of about
+Vbb sin(phase) / (2 pi fbb R C), because the steady state of the high-pass carries a quadrature charge.
+With the 250 kHz corner this polyphase offset is near -34 dBc at 400 MHz by that estimate, and it is
+upconverted to fLO like the signal. The first whole-circuit run grew the cosine under a raised-cosine
+envelope over two baseband periods with the clock held. The same estimate applied to that envelope
+leaves the offset only about 10 dB lower, and the run showed a second fault: the chokes carried the
+baseband current of the four conducting cells when the clock started, and that current decayed with
+L/R = 9.4 ns into the window. Its spectral leakage set a floor near -50 dBc around the carrier, and the
+LO leakage read -47.5 dBc at 800 MHz and tt.
 
 The whole-circuit benches now start in steady state instead. An AC analysis gives each gate's
 baseband phasor, and each gate starts at its operating point plus the real part of that phasor. The
@@ -81,8 +83,8 @@ baseband phase is turned until the four cells that conduct at t = 0 carry no dif
 the chokes start empty. The first LO edges still leave a few millivolts of offset on each gate pair,
 because the source nodes of the arms that were off at the operating point sit at a level that depends
 on the baseband. A run of half a baseband period measures that offset on every pair and removes it from
-the start values. At 800 MHz and tt the LO leakage went from -47.5 dBc to -35.8 dBc with the AC start
-alone and to -61.5 dBc with the offset removed (``signoff sim signoff/aitlo8.toml tx800 --corner tt
+the start values. At 800 MHz and tt the LO leakage read -35.8 dBc with the AC start alone and -61.5 dBc
+with the offset removed (``signoff sim signoff/aitlo8.toml tx800 --corner tt
 --samples 0``).
 
 Output power

@@ -24,8 +24,8 @@ project that covers the finding, and says where that cover is still to come.
      - No source is switched on at t = 0. Each coupling capacitor starts with its steady-state
        charge, taken from an AC analysis of the gate networks, and a short run of half a baseband
        period measures the offset that the first LO edges leave on each gate pair and removes it
-       before the measured run. A cosine switched on from its mean was tried first and left about
-       1/(2 pi fbb R C) of the tone as a polyphase offset.
+       before the measured run. A cosine grown from its mean under a smooth envelope with the clock held
+       was tried first, and it left the LO leakage at -47.5 dBc at 800 MHz.
      - ``tx400.lo_leak_nominal_dbc`` at tt with mismatch off, row ``lo_leak_clean`` (at most -60 dBc).
    * - R2
      - Output power 1.2 dB short of budget, and an arm at 1.4 mA cut off at the baseband trough.
