@@ -113,6 +113,19 @@ The step at 800 MHz is 1.1 % of the resistance-dependent delay at the chosen cod
 weaker triode devices at the top of the band. The design keeps attempt 1, and the slow-corner rows of the
 800 MHz trim stay on the pending list until the bank's range and step are reworked together.
 
+DAC replica unit
+----------------
+The ladder was first sized on a triode unit of 0.15 um by 0.5 um, and the delay array then settled on
+0.44 um by 0.5 um, so the replica no longer matched the bank. ``design/dac_ladder.py`` now holds the
+final unit, and CI regenerates ``dac.sp`` and fails if it differs from the committed file.
+
+Start state of the coupling deck
+--------------------------------
+The AC analysis that gives the gates' start values first found its operating point with ``.nodeset`` on
+the divider, which ngspice treats as a hint only, and it settled with all four master latches high, so
+cells 1, 3, 5 and 7 conducted instead of 4 to 7. The conducting cells are now taken from the divider's
+start state, which the whole-circuit run forces with ``.ic``.
+
 Operating-point warnings
 ------------------------
 At the fast corner ngspice prints "singular matrix" for a mixer gate node before it starts gmin
