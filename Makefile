@@ -4,8 +4,10 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/aitlo8.toml
 CORNER ?= tt
+CROSSED_BENCHES ?= divider loop startup noise filter trim100 trim800
+JOBS ?= 2
 
-.PHONY: all setup test typical dac check-generated signoff pending clean
+.PHONY: all setup test typical crossed dac check-generated signoff pending clean
 
 all: check-generated test
 
@@ -26,6 +28,10 @@ typical: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) tx800 --corner $(CORNER) --samples 0
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) tx400 --corner $(CORNER) --samples 0
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) tx200 --corner $(CORNER) --samples 0
+
+# Block benches at the crossed corners, outside CI; results in build/crossed
+crossed: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.crossed --bench $(CROSSED_BENCHES) --jobs $(JOBS)
 
 # DAC ladder, sized by its script
 dac: setup
