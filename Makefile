@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIG := signoff/aitlo8.toml
 CORNER ?= tt
 
-.PHONY: all setup test typical dac check-generated signoff pending clean
+.PHONY: all setup test typical dac check-generated layout plot signoff pending clean
 
 all: check-generated test
 
@@ -36,6 +36,18 @@ check-generated: setup
 	cp design/dac.sp build/dac.sp.committed
 	$(VENV)/bin/python design/dac_ladder.py
 	diff -u build/dac.sp.committed design/dac.sp
+
+# Delay array layout, drawn by its Magic script into build/layout
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/delay_array.tcl </dev/null
+
+# Picture of the drawn array for the documents
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/delay_array.gds doc/delay_array_layout.png
 
 # Full sign-off run
 signoff: setup
