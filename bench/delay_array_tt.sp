@@ -13,7 +13,7 @@ Iref vref 0 150n
 XMREF vref vref vdrive vdrive sg13_lv_pmos w=0.44u l=0.5u ng=1 ; one triode unit
 
 * trim inputs
-* Bank word 2 at two thirds of the DAC range is the 100 MHz trim at typical, the slowest edge in use.
+* Bank word 2 with vdac at 21/31 of its range lies near the 100 MHz trim at typical, where the rising edge is slowest.
 Vdac vdac 0 0
 Vs0 s0 0 0
 Vs1 s1 0 {vdd}
