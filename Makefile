@@ -7,7 +7,7 @@ CORNER ?= tt
 CROSSED_BENCHES ?= divider loop startup noise filter trim100 trim800
 JOBS ?= 2
 
-.PHONY: all setup test typical crossed dac check-generated signoff pending clean
+.PHONY: all setup test typical crossed dac check-generated layout plot signoff pending clean
 
 all: check-generated test
 
@@ -42,6 +42,18 @@ check-generated: setup
 	cp design/dac.sp build/dac.sp.committed
 	$(VENV)/bin/python design/dac_ladder.py
 	diff -u build/dac.sp.committed design/dac.sp
+
+# Delay array layout, drawn by its Magic script into build/layout
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/delay_array.tcl </dev/null
+
+# Picture of the drawn array for the documents
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/delay_array.gds doc/delay_array_layout.png
 
 # Full sign-off run
 signoff: setup
