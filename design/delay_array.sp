@@ -10,23 +10,23 @@ XMP1 ph_n ph vdd vdd sg13_lv_pmos w=5u l=0.18u ng=2 ; drives the 21 um of delay 
 XMN1 ph_n ph vss vss sg13_lv_nmos w=2.5u l=0.18u ng=1 ; half the PMOS, L above minimum for 2 nm length mismatch
 
 * delay inverter
-XMP2 delayed ph_n bank vdd sg13_lv_pmos w=13u l=0.18u ng=6 ; about 200 Ohm, under half the 470 Ohm of the full bank
-XMN2 delayed ph_n vss vss sg13_lv_nmos w=8u l=0.18u ng=4 ; fall path 16 ps slower than the fixed rise; slower still costs the 800 MHz DAC step at tt
+XMP2 delayed ph_n bank vdd sg13_lv_pmos w=20u l=0.18u ng=10 ; about 130 Ohm, so the full bank sets the fastest rise at slow
+XMN2 delayed ph_n vss vss sg13_lv_nmos w=5u l=0.18u ng=2 ; fall slowed by 50 to 80 ps so code 0 clears 44.3 % at 800 MHz at slow
 
 * permanent leg
-XMT3 leg3 vdac vdd vdd sg13_lv_pmos w=1.32u l=0.5u ng=3 ; three triode units
-XMS3 bank vss leg3 vdd sg13_lv_pmos w=3.6u l=0.13u ng=3 ; always on, same series resistance per unit as the switched legs
+XMTP legp vdac vdd vdd sg13_lv_pmos w=1.76u l=0.7u ng=4 ; four units, so adjacent bank words differ by 5/4 at most
+XMSP bank vss legp vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 ; always on, same series resistance per unit as the switched legs
 
 * switched legs
-XMT1 leg1 vdac vdd vdd sg13_lv_pmos w=0.44u l=0.5u ng=1 ; triode unit, 14.3 kOhm at vdac = 0
-XMS1 bank s0_n leg1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; about 12 % of the unit resistance
-XMT2 leg2 vdac vdd vdd sg13_lv_pmos w=0.88u l=0.5u ng=2 ; two units
+XMT1 leg1 vdac vdd vdd sg13_lv_pmos w=0.44u l=0.7u ng=1 ; triode unit, about 20 kOhm at vdac = 0, weak enough for the 100 MHz LO at ff and -20 C
+XMS1 bank s0_n leg1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; about 8 % of the unit resistance
+XMT2 leg2 vdac vdd vdd sg13_lv_pmos w=0.88u l=0.7u ng=2 ; two units
 XMS2 bank s1_n leg2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ; scaled with its leg
-XMT4 leg4 vdac vdd vdd sg13_lv_pmos w=1.76u l=0.5u ng=4 ; four units
+XMT4 leg4 vdac vdd vdd sg13_lv_pmos w=1.76u l=0.7u ng=4 ; four units
 XMS4 bank s2_n leg4 vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 ; scaled with its leg
-XMT8 leg8 vdac vdd vdd sg13_lv_pmos w=3.52u l=0.5u ng=8 ; eight units
+XMT8 leg8 vdac vdd vdd sg13_lv_pmos w=3.52u l=0.7u ng=8 ; eight units
 XMS8 bank s3_n leg8 vdd sg13_lv_pmos w=9.6u l=0.13u ng=8 ; scaled with its leg
-XMT16 leg16 vdac vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=16 ; sixteen units
+XMT16 leg16 vdac vdd vdd sg13_lv_pmos w=7.04u l=0.7u ng=16 ; sixteen units
 XMS16 bank s4_n leg16 vdd sg13_lv_pmos w=19.2u l=0.13u ng=16 ; scaled with its leg
 
 * vdac decoupling

@@ -4,19 +4,19 @@
 set sizes {
     MP1   5     0.18  2
     MN1   2.5   0.18  1
-    MP2   13    0.18  6
-    MN2   8     0.18  4
-    MT3   1.32  0.5   3
-    MS3   3.6   0.13  3
-    MT1   0.44  0.5   1
+    MP2   20    0.18  10
+    MN2   5     0.18  2
+    MTP   1.76  0.7   4
+    MSP   4.8   0.13  4
+    MT1   0.44  0.7   1
     MS1   1.2   0.13  1
-    MT2   0.88  0.5   2
+    MT2   0.88  0.7   2
     MS2   2.4   0.13  2
-    MT4   1.76  0.5   4
+    MT4   1.76  0.7   4
     MS4   4.8   0.13  4
-    MT8   3.52  0.5   8
+    MT8   3.52  0.7   8
     MS8   9.6   0.13  8
-    MT16  7.04  0.5   16
+    MT16  7.04  0.7   16
     MS16  19.2  0.13  16
     C2    30    30    1
     MP3   10    0.35  5
@@ -46,7 +46,7 @@ set stacks {
     {timing nmos} {MN3 drive1 delayed vss  MN2 delayed ph_n vss  MN1 ph_n ph vss}
     {timing pmos} {MP3 drive1 delayed vdd  MP2 delayed ph_n bank  MP1 ph_n ph vdd
                    MS16 bank s4_n leg16  MT16 leg16 vdac vdd  MS8 bank s3_n leg8  MT8 leg8 vdac vdd
-                   MS4 bank s2_n leg4  MT4 leg4 vdac vdd  MS3 bank vss leg3  MT3 leg3 vdac vdd
+                   MS4 bank s2_n leg4  MT4 leg4 vdac vdd  MSP bank vss legp  MTP legp vdac vdd
                    MS2 bank s1_n leg2  MT2 leg2 vdac vdd  MS1 bank s0_n leg1  MT1 leg1 vdac vdd}
     {driver nmos} {MN4 drive2 drive1 vss  MN5 drive3 drive2 vss  MN6 lo drive3 vss}
     {driver pmos} {MP4 drive2 drive1 vdd  MP5 drive3 drive2 vdd  MP6 lo drive3 vdd}
