@@ -35,6 +35,5 @@ XCwlo6 lo6 vss cparasitic c=20f ; as lo0
 XCwlo7 lo7 vss cparasitic c=20f ; as lo0
 XCwoutp outp vss cparasitic c=100f ; output bus past eight cells and the bank
 XCwoutn outn vss cparasitic c=100f ; as outp
-XCwvdac vdac vss cparasitic c=50f ; vdac along the delay array
 
 .ends aitlo8
