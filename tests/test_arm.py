@@ -28,3 +28,17 @@ def test_partial_periods_and_dead_arms_fail():
         arm.trough_current(np.ones(100), 64)
     with pytest.raises(WaveformError):
         arm.mean_on_current(np.zeros(128), 64)
+
+
+def test_a_ten_to_one_envelope_keeps_its_trough():
+    samples = modulated(0.545e-3, 5.57e-3)
+    assert arm.trough_current(samples, 64) == pytest.approx(0.545e-3, rel=0.02)
+    assert arm.mean_on_current(samples, 64) == pytest.approx((0.545e-3 + 5.57e-3) / 2, rel=0.01)
+
+
+def test_each_period_is_judged_against_its_own_peak_under_edge_spikes():
+    samples = modulated(0.545e-3, 5.57e-3).reshape(32, 64)
+    # Charge injection at each switch edge doubles the level for one sample
+    samples[:, 0] *= 2
+    samples[:, 25] = 2 * samples[:, 24]
+    assert arm.trough_current(samples.ravel(), 64) == pytest.approx(0.545e-3, rel=0.02)
