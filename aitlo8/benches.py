@@ -24,7 +24,7 @@ def figure(name, value):
 
 
 def signoff_environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
@@ -68,12 +68,18 @@ class DelayStageProbe:
         return found
 
 
+# Most codes simulated by one trim search
+PROBE_CAPS = {100e6: 8, 200e6: 5, 400e6: 5, 800e6: 5}
+
+
 def search(environment, f_lo, label):
     probe = DelayStageProbe(environment, f_lo, label)
-    start_word = codes.expected_word(environment["SIGNOFF_CORNER"], f_lo)
-    result = trim.Search(probe).run(start_word)
+    start = codes.seed(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"]), f_lo)
+    say(f"{label}: seed S {start.word}, D {start.dac}, {start.fall_pct:g} % a DAC step, "
+        f"{start.word_steps:g} DAC steps a bank word, at most {PROBE_CAPS[f_lo]} probes")
+    result = trim.Search(probe, PROBE_CAPS[f_lo]).run(start)
     say(f"{label}: code {result.code} (S {result.word}, D {result.dac}) gives {result.duty:.3f} %, "
-        f"step {result.step}, after {len(result.probes)} probes")
+        f"step {result.step:.4f} %, after {len(result.probes)} probes in {probe.batches} runs")
     return result, probe
 
 

@@ -1,21 +1,33 @@
-"""Expected trim codes, the seed of every trim search."""
+"""Expected trim codes and the local duty law, the seed of every trim search."""
 
-from . import trim
+from .trim import Seed
 
-# Bank word S expected to bracket 43.65 % at each corner and LO
-EXPECTED_WORD = {
-    ("tt", 100e6): 2, ("tt", 200e6): 6, ("tt", 400e6): 12, ("tt", 800e6): 24,
-    ("slow", 100e6): 3, ("slow", 200e6): 7, ("slow", 400e6): 14, ("slow", 800e6): 31,
-    ("fast", 100e6): 2, ("fast", 200e6): 5, ("fast", 400e6): 10, ("fast", 800e6): 20,
-}
+# One row a corner and LO: corner, temperature in C (None for the corner's own),
+# LO in MHz, bank word S, DAC word D expected nearest 43.65 %, duty fall per
+# DAC step there in %, and the DAC steps that one bank word is worth there
+SEEDS = [
+    ("tt", None, 100, 2, 22, 0.095, 17),
+    ("tt", None, 200, 6, 16, 0.08, 10),
+    ("tt", None, 400, 12, 16, 0.07, 6),
+    ("tt", None, 800, 24, 2, 0.06, 3.4),
+    ("slow", None, 100, 3, 16, 0.09, 14),
+    ("slow", None, 200, 7, 16, 0.08, 9),
+    ("slow", None, 400, 14, 16, 0.07, 5),
+    ("slow", None, 800, 31, 0, 0.06, 2.8),
+    ("slow", 85, 800, 31, 0, 0.06, 2.8),
+    ("fast", None, 100, 2, 16, 0.1, 17),
+    ("fast", -20, 100, 2, 16, 0.1, 17),
+    ("fast", None, 200, 5, 16, 0.08, 11),
+    ("fast", None, 400, 10, 16, 0.07, 7),
+    ("fast", None, 800, 20, 16, 0.06, 4),
+]
 
 
-def expected_word(corner, f_lo):
-    try:
-        return EXPECTED_WORD[(corner, f_lo)]
-    except KeyError:
-        raise KeyError(f"no expected trim code for corner {corner} at {f_lo / 1e6:g} MHz") from None
-
-
-def expected_code(corner, f_lo):
-    return trim.code(expected_word(corner, f_lo), 0)
+def seed(corner, temperature, f_lo):
+    """The row for this corner, temperature and LO; a row at the corner's own temperature otherwise."""
+    megahertz = round(f_lo / 1e6)
+    rows = {(row[0], row[1], row[2]): Seed(*row[3:]) for row in SEEDS}
+    for key in ((corner, temperature, megahertz), (corner, None, megahertz)):
+        if key in rows:
+            return rows[key]
+    raise KeyError(f"no expected trim code for corner {corner} at {temperature:g} C and {megahertz} MHz")
