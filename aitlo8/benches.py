@@ -60,7 +60,7 @@ class DelayStageProbe:
             self.vdac[trim_code] = float(columns["vdac"][0])
             try:
                 mean, _ = duty.code_duty(time_axis, [columns[f"arm{k}"] for k in range(8)],
-                                         settle, period, 3)
+                                         settle, period, decks.PROBE_MEASURED_PERIODS)
             except duty.PulseError as error:
                 say(f"code {trim_code}: no valid duty ({error})")
                 mean = None
@@ -114,7 +114,7 @@ def trim_figures(environment, f_lo, tag):
     result, probe = search(environment, f_lo, f"trim{tag}")
     if result.step is None:
         raise BenchError(f"the code found at {tag} MHz has a neighbour without a valid duty")
-    cycles = len(result.probes) * decks.PROBE_CLOCK_CYCLES
+    cycles = len(result.probes) * decks.probe_clock_cycles(f_lo)
     return {
         f"duty{tag}_pct": result.duty,
         f"step{tag}_pct": result.step,
@@ -211,8 +211,8 @@ def transmitter(f_lo, tag):
     found["code"] = result.code
     found["trim_cpu_s"] = probe.cpu_s
     found["whole_cpu_s"] = cpu_s
-    found["whole_cpu_per_cycle_ms"] = 1e3 * cpu_s / decks.transmitter_clock_cycles()
-    found["trim_cpu_per_cycle_ms"] = 1e3 * probe.cpu_s / (len(result.probes) * decks.PROBE_CLOCK_CYCLES)
+    found["whole_cpu_per_cycle_ms"] = 1e3 * cpu_s / decks.transmitter_clock_cycles(f_lo)
+    found["trim_cpu_per_cycle_ms"] = 1e3 * probe.cpu_s / (len(result.probes) * decks.probe_clock_cycles(f_lo))
     if not environment["SIGNOFF_SEED"]:
         # Mismatch is off, so any LO leakage is systematic
         found["lo_leak_nominal_dbc"] = found["lo_leak_dbc"]

@@ -20,26 +20,52 @@ BASEBAND_RATIO = 32
 LO_WIRE_F = 20e-15
 VDAC_WIRE_F = 50e-15
 
-# Delay-stage probe: one LO period to start, three measured, a quarter to spare
-PROBE_LO_PERIODS = 4.25
-PROBE_CLOCK_CYCLES = 4 * PROBE_LO_PERIODS
+# Delay-stage probe: the arm currents settle within 2.5 ns of the start, and
+# one LO period after that holds the duty to 0.005 %
+PROBE_SETTLE_S = 2.5e-9
+PROBE_MEASURED_PERIODS = 1
 
-# Whole circuit: LO periods of settling ahead of the one baseband period measured
-SETTLE_LO_PERIODS = 8
+# Largest time step of the probe. A longer step lets the edges drift by up to
+# 10 ps against a converged run, 0.1 % of duty at 100 MHz and 0.06 % at 800 MHz.
+PROBE_MAX_STEP_S = {100e6: 4.88e-12, 200e6: 2.44e-12, 400e6: 2.44e-12, 800e6: 2.44e-12}
+
+
+def probe_settle_periods(f_lo):
+    return max(1, math.ceil(PROBE_SETTLE_S * f_lo - 1e-9))
+
+
+def probe_clock_cycles(f_lo):
+    """Clock cycles of one probed code: settling, the measured periods and a quarter to spare."""
+    return 4 * (probe_settle_periods(f_lo) + PROBE_MEASURED_PERIODS + 0.25)
+
+
+# Whole circuit: settling ahead of the one baseband period measured. The start
+# transient decays with the chokes' L/R of 9.4 ns, so the settling is a time.
+SETTLE_S = 10e-9
+
+
+def settle_periods(f_lo):
+    return max(2, math.ceil(SETTLE_S * f_lo - 1e-9))
 
 
 # Gate probe run: half a baseband period, long enough to separate each gate pair's offset
 GATE_PROBE_PERIODS = 16
 
+# Largest time step of the whole circuit, a share of the LO period
+TRANSMITTER_STEPS_PER_LO = 128
 
-def transmitter_clock_cycles():
-    return 4 * (SETTLE_LO_PERIODS + BASEBAND_RATIO + 0.25 + GATE_PROBE_PERIODS + 0.25)
+
+def transmitter_clock_cycles(f_lo):
+    return 4 * (settle_periods(f_lo) + BASEBAND_RATIO + 0.25 + GATE_PROBE_PERIODS + 0.25)
 
 
 # Filter code per LO band: pole with 50 Ohm near 1.5 to 2 times fLO
 FILTER_CODES = {100e6: 28, 200e6: 15, 400e6: 5, 800e6: 2}
 
 OPTIONS = ".options method=gear"
+
+# KLU solves the transients about a sixth faster; .noise must never see it
+TRANSIENT_OPTIONS = ".options klu"
 
 # Drain currents of cell 0, for the trough and mean arm current
 ARM_PROBES = ["@n.xtop.xmixer0.xmgp.nsg13_lv_nmos[ids]", "@n.xtop.xmixer0.xmgn.nsg13_lv_nmos[ids]"]
@@ -91,8 +117,8 @@ def divider_start(prefix, vdd, card=".ic"):
     return [card + " " + " ".join(f"v({prefix}.{node})={level * vdd:g}" for node, level in DIVIDER_STATE.items())]
 
 
-def header(header_path, netlist_path):
-    return [f".include {header_path}", f".include {netlist_path}", OPTIONS]
+def header(header_path, netlist_path, transient=False):
+    return [f".include {header_path}", f".include {netlist_path}", OPTIONS] + [TRANSIENT_OPTIONS] * transient
 
 
 def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir):
@@ -102,10 +128,10 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir):
     current is the arm current whose duty is measured.
     """
     period = 1 / f_lo
-    settle = period
-    stop = settle + (PROBE_LO_PERIODS - 1) * period
-    step = period / 64
-    lines = ["* aitlo8 delay-stage probe", *header(header_path, netlist_path)]
+    settle = probe_settle_periods(f_lo) * period
+    stop = probe_clock_cycles(f_lo) / 4 * period
+    step = PROBE_MAX_STEP_S[f_lo]
+    lines = ["* aitlo8 delay-stage probe", *header(header_path, netlist_path, transient=True)]
     word, dac = trim.split(codes[0])
     lines += pin_sources("s", word) + pin_sources("d", dac)
     lines += ["Vdd vdd 0 {vdd}", f"Ibias 0 ibias {BIAS_CURRENT_A:g}"]
@@ -139,7 +165,7 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir):
 GATES = [f"xtop.xmixer{k}.g{arm}" for k in range(8) for arm in ("p", "n")]
 
 
-def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta):
+def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta, transient=False):
     """The whole circuit with its sources and load, the LO running from t = 0.
 
     Baseband k is vbb * cos(2 pi fbb t + k pi / 4 + theta), continuous from
@@ -147,7 +173,7 @@ def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code,
     """
     f_bb = f_lo / BASEBAND_RATIO
     word, dac = trim.split(trim_code)
-    lines = ["* aitlo8 whole circuit", *header(header_path, netlist_path), f".include {TOP_CELL}"]
+    lines = ["* aitlo8 whole circuit", *header(header_path, netlist_path, transient), f".include {TOP_CELL}"]
     lines += pin_sources("s", word) + pin_sources("d", dac) + pin_sources("f", filter_code)
     lines += ["Vdd vdd 0 {vdd}", f"Ibias 0 ibias {BIAS_CURRENT_A:g}"]
     lines += clock_sources(f_lo)
@@ -208,19 +234,19 @@ def start_state(log_text, conducting):
 
 
 def transmitter_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_code, vbb, theta, gate_start,
-                     out_path, settle_periods=SETTLE_LO_PERIODS, probe_gates=False):
+                     out_path, settle=None, probe_gates=False):
     """The whole circuit over one baseband period after the LO has settled.
 
     With probe_gates, the run stops after half a baseband period and records
     the sixteen mixer gates instead of the output.
     """
     f_bb = f_lo / BASEBAND_RATIO
-    window_start = settle_periods / f_lo
+    window_start = (settle_periods(f_lo) if settle is None else settle) / f_lo
     stop = window_start + 1 / f_bb + 0.25 / f_lo
     if probe_gates:
         stop = (GATE_PROBE_PERIODS + 0.25) / f_lo
-    step = 1 / (128 * f_lo)
-    lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta)
+    step = 1 / (TRANSMITTER_STEPS_PER_LO * f_lo)
+    lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta, transient=True)
     lines += divider_start("xtop.xdivider", vdd)
     lines += [".ic " + " ".join(f"v({node})={volts:.9g}" for node, volts in gate_start.items())]
     probes = "v(outp) v(outn) i(vdd) " + " ".join(ARM_PROBES)
