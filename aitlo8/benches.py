@@ -24,7 +24,7 @@ def figure(name, value):
 
 
 def signoff_environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
@@ -60,7 +60,7 @@ class DelayStageProbe:
             self.vdac[trim_code] = float(columns["vdac"][0])
             try:
                 mean, _ = duty.code_duty(time_axis, [columns[f"arm{k}"] for k in range(8)],
-                                         settle, period, 3)
+                                         settle, period, decks.PROBE_MEASURED_PERIODS)
             except duty.PulseError as error:
                 say(f"code {trim_code}: no valid duty ({error})")
                 mean = None
@@ -68,12 +68,18 @@ class DelayStageProbe:
         return found
 
 
+# Most codes simulated by one trim search
+PROBE_CAPS = {100e6: 8, 200e6: 5, 400e6: 5, 800e6: 5}
+
+
 def search(environment, f_lo, label):
     probe = DelayStageProbe(environment, f_lo, label)
-    start_word = codes.expected_word(environment["SIGNOFF_CORNER"], f_lo)
-    result = trim.Search(probe).run(start_word)
+    start = codes.seed(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"]), f_lo)
+    say(f"{label}: seed S {start.word}, D {start.dac}, {start.fall_pct:g} % a DAC step, "
+        f"{start.word_steps:g} DAC steps a bank word, at most {PROBE_CAPS[f_lo]} probes")
+    result = trim.Search(probe, PROBE_CAPS[f_lo]).run(start)
     say(f"{label}: code {result.code} (S {result.word}, D {result.dac}) gives {result.duty:.3f} %, "
-        f"step {result.step}, after {len(result.probes)} probes")
+        f"step {result.step:.4f} %, after {len(result.probes)} probes in {probe.batches} runs")
     return result, probe
 
 
@@ -108,7 +114,7 @@ def trim_figures(environment, f_lo, tag):
     result, probe = search(environment, f_lo, f"trim{tag}")
     if result.step is None:
         raise BenchError(f"the code found at {tag} MHz has a neighbour without a valid duty")
-    cycles = len(result.probes) * decks.PROBE_CLOCK_CYCLES
+    cycles = len(result.probes) * decks.probe_clock_cycles(f_lo)
     return {
         f"duty{tag}_pct": result.duty,
         f"step{tag}_pct": result.step,
@@ -205,8 +211,8 @@ def transmitter(f_lo, tag):
     found["code"] = result.code
     found["trim_cpu_s"] = probe.cpu_s
     found["whole_cpu_s"] = cpu_s
-    found["whole_cpu_per_cycle_ms"] = 1e3 * cpu_s / decks.transmitter_clock_cycles()
-    found["trim_cpu_per_cycle_ms"] = 1e3 * probe.cpu_s / (len(result.probes) * decks.PROBE_CLOCK_CYCLES)
+    found["whole_cpu_per_cycle_ms"] = 1e3 * cpu_s / decks.transmitter_clock_cycles(f_lo)
+    found["trim_cpu_per_cycle_ms"] = 1e3 * probe.cpu_s / (len(result.probes) * decks.probe_clock_cycles(f_lo))
     if not environment["SIGNOFF_SEED"]:
         # Mismatch is off, so any LO leakage is systematic
         found["lo_leak_nominal_dbc"] = found["lo_leak_dbc"]
