@@ -6,20 +6,24 @@ from .trim import Seed
 # LO in MHz, bank word S, DAC word D expected nearest 43.65 %, duty fall per
 # DAC step there in %, and the DAC steps that one bank word is worth there
 SEEDS = [
-    ("tt", None, 100, 2, 22, 0.095, 17),
-    ("tt", None, 200, 6, 16, 0.08, 10),
-    ("tt", None, 400, 12, 16, 0.07, 6),
-    ("tt", None, 800, 24, 2, 0.06, 3.4),
-    ("slow", None, 100, 3, 16, 0.09, 14),
-    ("slow", None, 200, 7, 16, 0.08, 9),
-    ("slow", None, 400, 14, 16, 0.07, 5),
-    ("slow", None, 800, 31, 0, 0.06, 2.8),
-    ("slow", 85, 800, 31, 0, 0.06, 2.8),
-    ("fast", None, 100, 2, 16, 0.1, 17),
-    ("fast", -20, 100, 2, 16, 0.1, 17),
-    ("fast", None, 200, 5, 16, 0.08, 11),
-    ("fast", None, 400, 10, 16, 0.07, 7),
-    ("fast", None, 800, 20, 16, 0.06, 4),
+    ("tt", None, 100, 1, 17, 0.045, 27),
+    ("tt", None, 200, 6, 30, 0.05, 16),
+    ("tt", None, 400, 12, 25, 0.055, 12),
+    ("tt", None, 800, 20, 21, 0.07, 10),
+    ("slow", None, 100, 3, 28, 0.05, 19),
+    ("slow", None, 200, 8, 19, 0.055, 11),
+    ("slow", None, 400, 16, 17, 0.06, 6),
+    ("slow", None, 800, 28, 28, 0.075, 7),
+    ("slow", 85, 800, 28, 13, 0.075, 8),
+    ("fast", None, 100, 1, 27, 0.055, 28),
+    ("fast", -20, 100, 0, 27, 0.05, 28),
+    ("fast", None, 200, 5, 28, 0.06, 17),
+    ("fast", None, 400, 10, 20, 0.065, 13),
+    ("fast", None, 800, 16, 8, 0.08, 8),
+    ("slow_bcs", None, 100, 3, 28, 0.05, 19),
+    ("slow_bcs", None, 800, 28, 28, 0.075, 7),
+    ("fast_wcs", None, 100, 1, 27, 0.055, 28),
+    ("fast_wcs", None, 800, 16, 8, 0.08, 8),
 ]
 
 
