@@ -6,24 +6,24 @@ from .trim import Seed
 # LO in MHz, bank word S, DAC word D expected nearest 43.65 %, duty fall per
 # DAC step there in %, and the DAC steps that one bank word is worth there
 SEEDS = [
-    ("tt", None, 100, 1, 17, 0.045, 27),
+    ("tt", None, 100, 1, 22, 0.05, 27),
     ("tt", None, 200, 6, 30, 0.05, 16),
     ("tt", None, 400, 12, 25, 0.055, 12),
-    ("tt", None, 800, 20, 21, 0.07, 10),
-    ("slow", None, 100, 3, 28, 0.05, 19),
+    ("tt", None, 800, 21, 7, 0.06, 10),
+    ("slow", None, 100, 3, 18, 0.046, 19),
     ("slow", None, 200, 8, 19, 0.055, 11),
     ("slow", None, 400, 16, 17, 0.06, 6),
-    ("slow", None, 800, 28, 28, 0.075, 7),
+    ("slow", None, 800, 28, 3, 0.084, 7),
     ("slow", 85, 800, 28, 13, 0.075, 8),
-    ("fast", None, 100, 1, 27, 0.055, 28),
+    ("fast", None, 100, 0, 4, 0.054, 28),
     ("fast", -20, 100, 0, 27, 0.05, 28),
     ("fast", None, 200, 5, 28, 0.06, 17),
     ("fast", None, 400, 10, 20, 0.065, 13),
-    ("fast", None, 800, 16, 8, 0.08, 8),
-    ("slow_bcs", None, 100, 3, 28, 0.05, 19),
-    ("slow_bcs", None, 800, 28, 28, 0.075, 7),
-    ("fast_wcs", None, 100, 1, 27, 0.055, 28),
-    ("fast_wcs", None, 800, 16, 8, 0.08, 8),
+    ("fast", None, 800, 17, 2, 0.065, 8),
+    ("slow_bcs", None, 100, 3, 18, 0.046, 19),
+    ("slow_bcs", None, 800, 28, 3, 0.084, 7),
+    ("fast_wcs", None, 100, 0, 4, 0.054, 28),
+    ("fast_wcs", None, 800, 17, 2, 0.065, 8),
 ]
 
 

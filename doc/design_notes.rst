@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note records a design failure met while building the first circuit, its cause and its fix. Figures
-are from schematic simulations at the typical corner unless a note says otherwise.
+Each note records a design failure met while building the circuit, its cause and its fix. Figures are
+from schematic simulations at the typical corner unless a note says otherwise.
 
 Mixer arm length
 ----------------
