@@ -109,13 +109,32 @@ def resistance_step(environment, probe, result):
     return max(abs(resistance[other] / centre - 1) * 100 for other in resistance if other != dac)
 
 
-def trim_figures(environment, f_lo, tag):
+# Ends of the trim range: code 0 at the top of the band, the weakest code at the bottom
+RANGE_CODES = {"800": ("code0_duty800_pct", trim.code(trim.WORDS - 1, 0)),
+               "100": ("weakest_duty100_pct", trim.code(0, trim.DAC_CODES - 1))}
+
+
+def trim_figures(environment, f_lo, tag, range_end=False):
     """Trim search at one LO, with the figures that the dutytrim rows read."""
     result, probe = search(environment, f_lo, f"trim{tag}")
     if result.step is None:
         raise BenchError(f"the code found at {tag} MHz has a neighbour without a valid duty")
-    cycles = len(result.probes) * decks.probe_clock_cycles(f_lo)
-    return {
+    probed = len(result.probes)
+    found = {}
+
+    # Probe the end of the range once, outside the search
+    if range_end:
+        name, end_code = RANGE_CODES[tag]
+        if trim.split(end_code) in result.probes:
+            duty_pct = result.probes[trim.split(end_code)]
+        else:
+            duty_pct = probe([end_code])[end_code]
+            probed += 1
+        if duty_pct is None:
+            raise BenchError(f"code {end_code} lost its pulse at {tag} MHz")
+        found[name] = duty_pct
+    cycles = probed * decks.probe_clock_cycles(f_lo)
+    return found | {
         f"duty{tag}_pct": result.duty,
         f"step{tag}_pct": result.step,
         f"code{tag}": result.code,
@@ -126,11 +145,11 @@ def trim_figures(environment, f_lo, tag):
     }
 
 
-def dutytrim(tags=("100", "800")):
+def dutytrim(tags=("100", "800"), range_end=True):
     """Both searches run at once, each in its own ngspice process on one thread."""
     environment = signoff_environment()
     with ThreadPoolExecutor(len(tags)) as pool:
-        found = list(pool.map(lambda tag: trim_figures(environment, float(tag) * 1e6, tag), tags))
+        found = list(pool.map(lambda tag: trim_figures(environment, float(tag) * 1e6, tag, range_end), tags))
     for figures in found:
         for name, value in figures.items():
             figure(name, value)
@@ -226,7 +245,7 @@ def main(argv=None):
     if argv == ["dutytrim"]:
         return dutytrim()
     if len(argv) == 2 and argv[0] == "trim" and argv[1] in ("100", "800"):
-        return dutytrim((argv[1],))
+        return dutytrim((argv[1],), range_end=False)
     if len(argv) == 2 and argv[0] == "tx" and argv[1] in ("200", "400", "800"):
         return transmitter(float(argv[1]) * 1e6, argv[1])
     raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800")

@@ -148,3 +148,71 @@ the 120-minute limit. Most of it was the trim search at 100 MHz, where one probe
 costs about 80 s, and the two runs of dutytrim at the crossed temperature ends, each of which ran both
 searches and started last. The rows at those ends now read the benches trim100 and trim800, which run
 one search each, and dutytrim runs its two searches in parallel.
+
+Trim range and step, third attempt
+----------------------------------
+The first circuit missed the 800 MHz trim at slow, because code 0 gave 42.4 % there, and the duty step at
+100 MHz, because its ladder stepped the triode resistance by 1.1 % and the delay on the 100 MHz bank word
+moves 1.1 to 1.7 times as fast as that resistance. The third attempt reworked the delay array and the
+DAC together.
+
+The sizes were chosen on a sweep deck that drives the delay array from eight phase drivers sized like
+the divider's output buffer, loads it with eight mixer cells and the replica, forces vdac, and steps the
+bank word and vdac once every two LO periods of 4 ns. It reads the rising minus falling delay from each
+phase to its arm current, which sets the duty at every LO frequency. At code 0 it agreed with the
+delay-stage probe at 800 MHz and tt within 1 ps. A point read right after a large step from a strong to a
+weak setting came out up to 46 ps short, so the sweep orders its points from strong to weak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Change
+     - Reason and effect on the sweep deck
+   * - Delay PMOS 13 um to 20 um
+     - Its 200 Ohm was a third of the strongest bank's resistance. The strongest code's skew at slow
+       fell from 57.6 ps to 22.8 ps.
+   * - Delay NMOS 8 um to 5 um
+     - The slower fall of the delay node takes 50 to 80 ps off every code's skew, which raises code 0
+       at 800 MHz at every corner.
+   * - Permanent leg of four units, unit length 0.5 um to 0.7 um
+     - Adjacent bank words differ by 5/4 at most, and the weakest code still reaches 43.65 % at
+       100 MHz at ff, 1.32 V, -20 C.
+   * - Ladder graded in delay
+     - ``design/dac_ladder.py --sweep`` sweeps vdac on bank word 1 at tt, slow and fast and fits the
+       fixed skew on words 0 to 2. The taps give equal steps of the resistance-dependent delay at fast,
+       where that delay is steepest against the triode resistance (log slope 1.66, against 1.48 at tt
+       and 1.29 at slow). The span in delay came out within 1 % of the same at all three corners,
+       because the ladder divides the replica's overdrive.
+
+A first grading at 1.0 % a step gave duty steps of 0.10 % at 800 MHz at fast (codes 496 to 498 read
+42.97, 42.87 and 42.77 % on the delay-stage probe, schematic) and 0.053 % at 100 MHz at tt. The ladder
+now steps 0.8 % of that delay, 1.28 times over its 31 steps. On the extracted array, dutytrim then gives
+the following (``signoff sim signoff/aitlo8.toml dutytrim --corner tt,slow,fast``, step to the worse D
+neighbour).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 MHz code, duty, step
+     - 800 MHz code, duty, step
+   * - tt
+     - 982, 43.668 %, 0.051 %
+     - 327, 43.676 %, 0.059 %
+   * - slow
+     - 914, 43.646 %, 0.046 %
+     - code 99 expected; codes 96 to 98 read 43.875, 43.790 and 43.707 %
+   * - fast
+     - 996, 43.660 %, 0.054 %
+     - 450, 43.663 %, 0.068 %
+
+The slow search at 800 MHz ran out of its five probes in that run, because its seed lay 25 codes away.
+The seeds in ``aitlo8/codes.py`` now come from these runs.
+
+Wiring of the drawn array
+-------------------------
+On the extracted array code 0 at 800 MHz at slow reads 45.01 %, against 46.38 % on the schematic (the
+delay-stage probe with the earlier time step). The wiring adds 17 ps of skew there, mostly the join of
+each unit's two halves (32 fF on drive1) and the bank node (28 fF). The 0.7 % left above 44.3 % is the
+margin of the slow corner.

@@ -4,8 +4,9 @@ Design review
 The plan of aitlo8 was reviewed before design work by reviewers who had no part in it and who read
 only the specification, the locked limits, the plan and the tool notes. Each finding below was worked
 through by hand arithmetic on the plan, the plan was fixed, and no requirement was eased. A second
-reading of the plan added cases S1 and S2. The last column names the bench, figure or test in this
-project that covers the finding, and says where that cover is still to come.
+reading of the plan added cases S1 and S2. A second review, after the first circuit, read its netlists,
+benches and results and added R10 to R17. The last column names the bench, figure or test in this project
+that covers the finding, and says where that cover is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +95,60 @@ project that covers the finding, and says where that cover is still to come.
      - Minor
      - The pole sits near 1.5 fLO at 200 MHz (filter code 15).
      - Row ``hd7_200`` at the fast corner.
+   * - R10
+     - A finer resistance step still missed the 0.1 % duty step at 100 MHz, because the delay on the
+       100 MHz bank word moves up to 1.7 times as fast as the triode resistance.
+     - Serious
+     - The ladder is graded from a delay sweep on bank word 1 at the corner where the delay is steepest
+       against the resistance, at 0.8 % of the resistance-dependent delay a step
+       (``design/dac_ladder.py --sweep``).
+     - Rows ``step100`` and ``step800`` at every corner, on the extracted array.
+   * - R11
+     - Code 0 gave 42.4 % at 800 MHz at slow, so no code reached 43.65 %, and a ladder referred to an
+       rppd resistor cannot help at the locked corners.
+     - Serious
+     - A stronger delay PMOS and a slower fall of the delay node lower the fixed skew, and four
+       permanent units of a weaker triode unit centre the bank on the binding pair (slow at 800 MHz,
+       fast at 100 MHz).
+     - Rows ``duty800`` and ``duty100`` at every corner, ``dutytrim.code0_duty800_pct`` and
+       ``dutytrim.weakest_duty100_pct`` with rows ``code0_800`` and ``weakest_100``, and the crossed
+       rows ``duty800_slow_hot`` and ``duty100_fast_cold``.
+   * - R12
+     - CI's CPU time would not fit a smaller machine and grows with every part still to come.
+     - Serious
+     - Every run is counted in clock cycles at measured rates, the trim searches are capped at 8 probes
+       at 100 MHz and 5 elsewhere, and the cost per clock cycle is cut where every figure keeps its
+       resolution.
+     - The CPU and wall time that ``.ci/run`` prints, and the README's cost table.
+   * - R13
+     - Extraction carries no process gradient, so a delay-spread row cannot see the common centroid,
+       and unequal joins between the halves of a unit put several picoseconds of spread on one phase.
+     - Serious
+     - Every join, ph input and lo output is routed to the same length, the row runs nominal, and a unit
+       test checks the placement. Each unit is split into a timing half (input inverter, delay
+       inverter, triode bank, first buffer stage) and a driver half, so the mirrored order centres each
+       unit, while the timing devices of one unit sit in one half.
+     - Row ``delay_spread`` in ``signoff/delay_array.toml``, LVS, ``tests/test_layout.py`` and the
+       planted fault ``tests/faults/open_vdac_strap.patch``.
+   * - R14
+     - The sequencer's wait for vdac was sized at the cold slow corner, where the switch tree is not
+       slowest.
+     - Minor
+     - The wait is sized at ss, 1.08 V, 85 C with margin.
+     - The settling bench of the DAC and the array, with the sequencer (pending ``sequencer``).
+   * - R15
+     - The arm's trough current read 0 mA in a mismatch sample whose arm still carried 0.545 mA,
+       because a sample counted as on only above a tenth of the window's peak.
+     - Minor
+     - Each LO period is judged against its own level.
+     - ``tests/test_arm.py`` with a 10:1 envelope.
+   * - R16
+     - The one-period window at 800 MHz shows a floor near -60 dBc around the carrier.
+     - Minor
+     - One run with a longer start, recorded in the design notes.
+     - The recorded run in the design notes.
+   * - R17
+     - The noise estimate with the LO frozen leaves out the baseband noise that the mixers upconvert.
+     - Minor
+     - The model adds it.
+     - The model, not built yet (pending ``model``).
