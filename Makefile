@@ -7,7 +7,7 @@ CORNER ?= tt
 CROSSED_BENCHES ?= divider loop startup noise filter trim100 trim800
 JOBS ?= 2
 
-.PHONY: all setup test typical crossed dac check-generated layout plot signoff pending clean
+.PHONY: all setup test typical crossed dac check-generated layout extract plot signoff pending clean
 
 all: check-generated test
 
@@ -50,6 +50,13 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/delay_array.tcl </dev/null
+	$(MAKE) --no-print-directory extract
+
+# Extracted array with merged fingers, which sign-off simulates, into build/pex
+extract:
+	rm -rf build/pex
+	mkdir -p build/pex
+	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null
 
 # Picture of the drawn array for the documents
 plot: layout
