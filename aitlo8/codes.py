@@ -6,10 +6,10 @@ from .trim import Seed
 # LO in MHz, bank word S, DAC word D expected nearest 43.65 %, duty fall per
 # DAC step there in %, and the DAC steps that one bank word is worth there
 SEEDS = [
-    ("tt", None, 100, 2, 22, 0.095, 17),
-    ("tt", None, 200, 6, 16, 0.08, 10),
-    ("tt", None, 400, 12, 16, 0.07, 6),
-    ("tt", None, 800, 24, 2, 0.06, 3.4),
+    ("tt", None, 100, 2, 22, 0.105, 16.7),
+    ("tt", None, 200, 6, 15, 0.092, 9.6),
+    ("tt", None, 400, 12, 5, 0.099, 5.9),
+    ("tt", None, 800, 24, 1, 0.057, 3.3),
     ("slow", None, 100, 3, 16, 0.09, 14),
     ("slow", None, 200, 7, 16, 0.08, 9),
     ("slow", None, 400, 14, 16, 0.07, 5),

@@ -48,8 +48,8 @@ def settle_periods(f_lo):
     return max(2, math.ceil(SETTLE_S * f_lo - 1e-9))
 
 
-# Gate probe run: half a baseband period, long enough to separate each gate pair's offset
-GATE_PROBE_PERIODS = 16
+# Gate probe run: a quarter of a baseband period, long enough to separate each gate pair's offset
+GATE_PROBE_PERIODS = 8
 
 # Largest time step of the whole circuit, a share of the LO period
 TRANSMITTER_STEPS_PER_LO = 128

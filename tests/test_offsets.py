@@ -16,9 +16,10 @@ def differential(offset, amplitude=0.43, phase=0.7, ripple=0.14, points=64 * 17)
 
 
 @pytest.mark.parametrize("offset", [-6e-3, 0.0, 2e-3])
-def test_offset_is_found_under_a_baseband_tone_and_lo_ripple(offset):
+@pytest.mark.parametrize("count", [8, 16])
+def test_offset_is_found_under_a_baseband_tone_and_lo_ripple(offset, count):
     time, wave = differential(offset)
-    assert offsets.gate_offset(time, wave, F_LO, F_BB) == pytest.approx(offset, abs=2e-4)
+    assert offsets.gate_offset(time, wave, F_LO, F_BB, count=count) == pytest.approx(offset, abs=2e-4)
 
 
 def test_a_short_waveform_fails():
