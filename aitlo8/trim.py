@@ -1,19 +1,4 @@
-"""Duty-cycle trim search over the bank word S and the DAC word D.
-
-The trim code is c = 32 * (31 - S) + D. Within one bank word the duty falls
-monotonically as D rises, and a stronger bank word (higher S) gives a higher
-duty. A probe returns the mean duty of a code, or None where a phase lost its
-pulse; such a code counts as lower than every valid one.
-
-The search starts at the expected code and jumps along a local duty law:
-the duty fall per DAC step, measured by the secant through the probed codes
-nearest the target, and the DAC steps that one bank word is worth. It
-returns the code nearest the target among the probed codes whose step to
-each D neighbour in the same word meets the limit. Other words that bracket
-the target are searched only where the first word's code misses the target
-by more than the tolerance. A search that needs more probes than its cap
-fails.
-"""
+"""Duty-cycle trim search over the bank word S and the DAC word D."""
 
 from dataclasses import dataclass
 
@@ -78,6 +63,17 @@ class Crossing:
 
 
 class Search:
+    """Search from the expected code along the local duty law, within a cap of probed codes.
+
+    Within one bank word the duty falls as D rises, and a stronger word
+    (higher S) gives a higher duty. A probe returns a code's mean duty, or
+    None where a phase lost its pulse, and such a code counts as lower than
+    every valid one. The search returns the code nearest the target among
+    the probed codes whose step to each D neighbour in the same word meets
+    the limit. It searches the other words that bracket the target only
+    where the first word's code misses the target by more than the tolerance.
+    """
+
     def __init__(self, probe, cap, target=TARGET_PCT, step_limit=STEP_LIMIT_PCT, tolerance=TOLERANCE_PCT,
                  reach=REACH_PCT):
         self.probe = probe
