@@ -21,12 +21,12 @@ LO_WIRE_F = 20e-15
 VDAC_WIRE_F = 50e-15
 
 # Delay-stage probe: the arm currents settle within 2.5 ns of the start, and
-# one LO period after that holds the duty to 0.005 %
+# one LO period after that holds the duty to 0.001 %
 PROBE_SETTLE_S = 2.5e-9
 PROBE_MEASURED_PERIODS = 1
 
-# Largest time step of the probe. A longer step lets the edges drift by up to
-# 10 ps against a converged run, 0.1 % of duty at 100 MHz and 0.06 % at 800 MHz.
+# Largest time step of the probe. A step of 1/64 of the LO period read the duty
+# 0.06 % to 0.19 % high against a run at reltol = 1e-5; these hold it within 0.006 %.
 PROBE_MAX_STEP_S = {100e6: 4.88e-12, 200e6: 2.44e-12, 400e6: 2.44e-12, 800e6: 2.44e-12}
 
 
@@ -64,7 +64,7 @@ FILTER_CODES = {100e6: 28, 200e6: 15, 400e6: 5, 800e6: 2}
 
 OPTIONS = ".options method=gear"
 
-# KLU solves the transients about a sixth faster; .noise must never see it
+# KLU runs the transients 5 % to 15 % faster; .noise must never see it
 TRANSIENT_OPTIONS = ".options klu"
 
 # Drain currents of cell 0, for the trough and mean arm current
