@@ -41,7 +41,7 @@ def probe_clock_cycles(f_lo):
 
 # Whole circuit: settling ahead of the one baseband period measured. The start
 # transient decays with the chokes' L/R of 9.4 ns, so the settling is a time.
-SETTLE_S = 10e-9
+SETTLE_S = 20e-9
 
 
 def settle_periods(f_lo):
