@@ -216,3 +216,35 @@ On the extracted array code 0 at 800 MHz at slow reads 45.01 %, against 46.38 % 
 delay-stage probe with the earlier time step). The wiring adds 17 ps of skew there, mostly the join of
 each unit's two halves (32 fF on drive1) and the bank node (28 fF). The 0.7 % left above 44.3 % is the
 margin of the slow corner.
+
+Trim nets beside the joins
+--------------------------
+The first drawing of the array put the trim nets s0_n to s4_n on tracks next to the join tracks. Each
+join switched its neighbouring trim net through about 6 fF. The minimum-size bit inverters hold those
+nets only weakly, so the glitch moved the resistance of the enabled triode switches, and the extracted
+rising-edge spread was 27.7 ps. The trim nets now run on their own bus above the halves, and each join
+lies between two supply shields of equal width, which brought the spread to 0.3 ps. Spreading each
+half's columns evenly over its width and widening the join pitch to 1 um cut the extracted delay at the
+row's setting from 1160 ps to 911 ps (845 ps on the schematic).
+
+Extracted netlist of the array
+------------------------------
+Magic's netlist of the array has one device per finger (1081 MOS, 119 of them dummies), which made the
+delay-stage probe cost 2.8 times as much CPU per clock cycle as a netlist with merged fingers, more than
+CI's CPU budget can carry. ``layout/extract.tcl`` therefore merges the fingers of each device into one
+instance with ``m``, with their junction areas and perimeters summed exactly, because Magic's own
+``ext2spice merge`` multiplies the first finger's areas and is up to 70 % off on single nodes. Dummies
+with every terminal on one net are dropped, and every wiring capacitor is kept (1826 fF, all of
+Magic's). The result has the schematic's 202 devices. At 800 MHz at tt and 85 C it finds the same code
+with the same duty (43.6843 %) as Magic's netlist, at 1.01 s rather than 2.81 s of CPU per clock cycle
+(``signoff sim signoff/aitlo8.toml trim800 --corner tt``). The GDS must be read with its cells
+flattened, because the nwell lies in the top cell and a hierarchical read loses every p device.
+
+Divider toggle bench
+--------------------
+The divider's block bench first changed the clock with ``alterparam`` and ``reset``, and each reset
+reloaded the kit's models, so a nine-point sweep took 4.5 minutes. The bench now alters the clock
+sources between runs and loads each phase with a copy of the delay unit's input inverter, which gives the
+same latch delay within 0.01 ps as the real array. At the default reltol the ring skipped a clock at
+4.0 GHz at ss, 1.08 V, 85 C in the simulation only. At reltol = 1e-4 and 1e-5 it divides there and
+fails at 4.2 GHz, so the bench keeps reltol = 1e-4.
