@@ -24,13 +24,13 @@ test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # Whole circuit at one corner, no mismatch: trim, transient, figures
-typical: setup
+typical: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) tx800 --corner $(CORNER) --samples 0
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) tx400 --corner $(CORNER) --samples 0
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) tx200 --corner $(CORNER) --samples 0
 
 # Block benches at the crossed corners, outside CI; results in build/crossed
-crossed: setup
+crossed: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.crossed --bench $(CROSSED_BENCHES) --jobs $(JOBS)
 
 # DAC ladder, sized by its script
