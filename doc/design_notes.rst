@@ -248,3 +248,32 @@ sources between runs and loads each phase with a copy of the delay unit's input 
 same latch delay within 0.01 ps as the real array. At the default reltol the ring skipped a clock at
 4.0 GHz at ss, 1.08 V, 85 C in the simulation only. At reltol = 1e-4 and 1e-5 it divides there and
 fails at 4.2 GHz, so the bench keeps reltol = 1e-4.
+
+Probe time step
+---------------
+The delay-stage probe first ran at the default reltol with its step limited to 1/64 of the LO period.
+Against a run at reltol = 1e-5 it read the duty 0.11 % high at 100 MHz, 0.07 % at 200 MHz, 0.19 % at
+400 MHz and 0.06 % at 800 MHz (first circuit's array, tt). Long steps between edges let edge times drift
+by up to 10 ps, and the error does not shrink monotonically with the step. A step limit of 4.88 ps at
+100 MHz and 2.44 ps above holds the duty within 0.006 %. The probe now waits 2.5 ns, because the first
+period at 800 MHz reads 0.025 % high, and then measures one period. The first circuit's duty steps at
+100 MHz were judged on the biased probe, and with the converged probe its word 2 stepped by 0.098 % to
+0.108 %.
+
+Whole-circuit start
+-------------------
+With mismatch off at tt, the 800 MHz spectrum of the first circuit fell from -59.3 dBc at fLO + 2 fbb to
+-71.1 dBc ten bins away, and the LO leakage read -61.5 dBc. One hand run of the tx800 deck (code 226 of
+the first circuit's array, started 40 LO periods ahead, with windows taken from the one waveform)
+measured how far that floor falls. A 16-period start (20 ns) lowers it to -72.5 and -83.3 dBc at those
+two places and the leakage to -62.5 dBc. From 24 periods the floor lies below -86 dBc across the ten
+bins, and the leakage falls to -65.6 to -67.4 dBc, its systematic level. The benches now start 20 ns
+ahead of the window, which costs nothing at 800 MHz because the gate-offset run was halved to 8
+periods. At 400 MHz and tt that start gives LO leakage -69.05 dBc, image -86.9 dBc and HD3 -88.6 dBc,
+against -83.6, -78.0 and -81.3 dBc with a 10 ns start.
+
+Arm trough
+----------
+The trough measure judged each sample against a tenth of the window's peak, so an arm swinging from
+0.545 mA to 5.57 mA over the baseband period read 0 mA. Each LO period is now judged against its own
+peak, and a unit test holds a 10:1 envelope.
