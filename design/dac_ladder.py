@@ -74,7 +74,7 @@ def unit_ohms(corner, volts, folder):
     return [found[index] for index in range(len(volts))]
 
 
-def pwl(values, hold):
+def pwl(values):
     """Piecewise-linear source that takes value i from (2 i + 1.05) periods on."""
     segments = [f"0 {values[0]}"]
     for index in range(1, len(values)):
@@ -90,9 +90,9 @@ def delay_deck(corner, points, out):
     lines += [f".include {HERE / name}" for name in ("delay_array.sp", "mixer.sp", "replica.sp")]
     lines += ["Vdd vdd 0 {vdd}", "Ibias 0 ibias 100u", "Xreplica ibias vgate vgate vbias vdd 0 replica",
               "Vbbmean bbmean 0 {vdd/2}"]
-    lines.append(f"Vdac vdac 0 {pwl([f'{volts:.6f}' for _, volts in points], PERIOD)}")
+    lines.append(f"Vdac vdac 0 {pwl([f'{volts:.6f}' for _, volts in points])}")
     for bit in range(5):
-        lines.append(f"Vs{bit} s{bit} 0 {pwl([f'{vdd:g}' if (word >> bit) & 1 else '0' for word, _ in points], PERIOD)}")
+        lines.append(f"Vs{bit} s{bit} 0 {pwl([f'{vdd:g}' if (word >> bit) & 1 else '0' for word, _ in points])}")
 
     # Phase drivers sized as the divider's output buffer
     for k in range(8):
