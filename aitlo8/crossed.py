@@ -24,14 +24,25 @@ BENCHES = {
 CONDITIONS = {
     "slow_hot": ("ss, 1.08 V, 85 C, res and cap wcs", "slow", 85, 1.08),
     "fast_cold": ("ff, 1.32 V, -20 C, res and cap bcs", "fast", -20, 1.32),
-    "fast_low": ("ff, 1.08 V, 85 C, res and cap bcs", "fast", 85, 1.08),
+    "fast_low": ("ff, 1.08 V, 85 C, res and cap bcs", "fast_low", 85, 1.08),
     "slow_bcs": ("ss, 1.08 V, -20 C, res and cap bcs", "slow_bcs", -20, 1.08),
     "fast_wcs": ("ff, 1.32 V, 85 C, res and cap wcs", "fast_wcs", 85, 1.32),
 }
 
-# Passive corners crossed against the transistors, which no locked corner combines
+# Passive corners crossed against the transistors, which no locked corner combines.
+# fast_low differs from fast only in its supply, and gets a name of its own because
+# the trim seeds are keyed by corner and temperature, not by supply.
 CROSSED_CONFIG = f'''# Written by aitlo8/crossed.py for the runs outside CI
 include = "{CONFIG}"
+
+[[corner]]
+name = "fast_low"
+process = "ff"
+vdd = 1.08
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
 
 [[corner]]
 name = "slow_bcs"
