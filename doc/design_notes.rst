@@ -209,6 +209,22 @@ neighbour).
 
 The slow search at 800 MHz ran out of its five probes in that run, because its seed lay 25 codes away.
 The seeds in ``aitlo8/codes.py`` now come from these runs.
+With the seed from that run the slow search finds code 99 at 43.620 % with a step of 0.086 % in three
+probes (``signoff sim signoff/aitlo8.toml trim800 --corner slow --at temp=-20``).
+
+On the extracted array the trim misses at the two binding crossed conditions, because the range of the
+bank and DAC is too short. At ss, 1.08 V, 85 C and 800 MHz the strongest code (bank word 31, DAC word 0)
+gives 43.010 %, 0.64 % below 43.65 %. At 0.089 % a DAC step that is about seven steps, or about 6 % of
+the resistance-dependent rising delay, past the strong end. At ff, 1.32 V, -20 C and 100 MHz the weakest
+code (bank word 0, DAC word 31) gives 43.857 %, about four steps or 3 % of that delay past the weak end.
+The bank and DAC together need about 9 % more span in delay. A longer ladder span would widen both ends
+but coarsen every step, and the 800 MHz step at slow is already 0.086 % against the 0.1 % limit. On the
+sweep deck a 30 um delay PMOS took 35 ps off code 0 at ss, 1.08 V, 85 C and added 93 ps to the weakest
+code at ff, 1.32 V, -20 C, but it loads the delay node so that the fixed skew falls by roughly 50 ps,
+which would raise the 800 MHz step at slow to about 0.12 % by the same arithmetic (estimated, not
+simulated on the probe). The crossed rows ``duty800_slow_hot`` and ``duty100_fast_cold`` therefore stay
+unmet and pending, with this attempt as the third. The other eight crossed condition and LO pairs trim
+within 0.03 % of the target with steps of at most 0.082 % (``doc/crossed_corners.rst``).
 
 Wiring of the drawn array
 -------------------------
@@ -277,3 +293,14 @@ Arm trough
 The trough measure judged each sample against a tenth of the window's peak, so an arm swinging from
 0.545 mA to 5.57 mA over the baseband period read 0 mA. Each LO period is now judged against its own
 peak, and a unit test holds a 10:1 envelope.
+
+Frozen state of the noise deck
+------------------------------
+The noise deck's plain operating point put the divider on its metastable point (true equal to
+complement), with cells 1, 3, 5 and 7 conducting. Each baseband pin then drives two conducting gates, so
+the source noise cancelled at the output and the figure read about 9 dB low (-164.2 dBc/Hz at tt). The
+deck now takes its operating point from a 20 us ``optran`` transient that starts from the cycle state
+as an ``.ic``, and fails unless cells 4 to 7 conduct and the gates have settled on vbias. It reads
+-155.1 dBc/Hz at tt (``signoff sim signoff/aitlo8.toml noise --corner tt,slow,fast``). Nodesets on the
+phase and LO lines, a higher iteration limit and ngspice's other gmin stepping all still landed on the
+metastable point.
