@@ -5,7 +5,7 @@ polyphase switched-gm upconverter for LO frequencies from 100 to 800 MHz that de
 100 Ohm differential. The eight paths cancel every LO harmonic except 8k ± 1. The LO duty cycle is
 trimmed near 43.65 %, where the surviving 7th and 9th harmonics are equal and lowest, and a switched
 RC filter at the output supplies the rest of the harmonic margin. Every block is hand-written SPICE on
-the kit's sg13_lv devices, resistors and capacitors.
+the kit's sg13_lv devices, resistors and capacitors, and the delay array is drawn in Magic.
 
 ```
  ckp,ckn  +---------+ ph0..7 +-------------+ lo0..7 +-------------+ outp,outn
@@ -19,48 +19,59 @@ the kit's sg13_lv devices, resistors and capacitors.
 ```
 
 A static latch ring divides the clock at 4 fLO into eight 50 % phases 45 degrees apart. Each phase
-passes a delay stage whose rising edge is slowed by a bank of triode PMOS devices on vdac, and the
-ladder DAC sets vdac as a fraction of the triode overdrive. The eight LO phases switch eight split-switch
-mixer cells whose gm devices carry the baseband phases, and a replica loop holds the arm current at
-M K ibias = 2.7 mA.
+passes a delay stage whose rising edge is slowed by a bank of triode PMOS devices on vdac: four
+permanent units and five binary-weighted switched legs. The ladder DAC sets vdac as a fraction of the
+triode overdrive, with its taps graded for equal steps of the delay. The eight LO phases switch eight
+split-switch mixer cells whose gm devices carry the baseband phases, and a replica loop holds the arm
+current at M K ibias = 2.7 mA.
 
 ## Results
 
-The figures below come from schematic simulations in ngspice (no layout is extracted yet), in the
-whole run `bash .ci/run` (which runs `signoff run signoff/aitlo8.toml`) on a clean clone of commit
-af1ad14 on 2026-12-20. That run ended in SIGNOFF FAIL only because of the pending list: duty100 and
-step100, which it found unmet, were not on it yet, and four rows on it (the model's stretch rows) had
-nothing failing under them. The next commit mended the list and changed no circuit or bench. The planted
-fault was caught. Worst is the worst value over the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and
-fast (ff, 1.32 V, 85 C), or over the eight mismatch samples at tt where a row has samples.
+The figures below come from the whole run `bash .ci/run` (which runs `signoff run` on
+`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit ea89dbd on 2026-12-20.
+Every bench simulates the delay array extracted from its layout (capacitance only, the merged netlist
+of `layout/extract.tcl`) and the other blocks from their SPICE netlists. Worst is the worst value over
+the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), or over the
+eight mismatch samples at tt where a row has samples.
 
 | Row | Limit | tt | slow | fast | Worst | Status |
 |---|---|---|---|---|---|---|
-| duty100: delay stages at 100 MHz, duty of the code found | 43.60 to 43.70 % | 43.730 | 43.671 | 43.657 | 43.730 | unmet, pending |
-| step100: DAC step there | at most 0.1 % | 0.096 | 0.085 | 0.118 | 0.118 | unmet, pending |
-| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.631 | 42.430 | 43.664 | 42.430 | unmet, pending |
-| step800: DAC step there | at most 0.1 % | 0.060 | 0.107 | 0.073 | 0.107 | unmet, pending |
-| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -49.2 | -52.4 | -47.9 | -47.9 | met |
-| hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -44.4 | -45.0 | -44.2 | -44.2 | met |
-| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -54.7 worst sample | | | -54.7 | met |
-| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -58.8 worst sample | | | -58.8 | met |
-| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -47.5 worst sample | | | -47.5 | met |
-| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -45.4 worst sample | | | -45.4 | met |
+| duty100: delay stages at 100 MHz, duty of the code found | 43.60 to 43.70 % | 43.668 | 43.646 | 43.660 | 43.646 | met |
+| step100: DAC step there | at most 0.1 % | 0.051 | 0.046 | 0.054 | 0.054 | met |
+| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.676 | 43.620 | 43.663 | 43.620 | met |
+| step800: DAC step there | at most 0.1 % | 0.059 | 0.086 | 0.068 | 0.086 | met |
+| code0_800: duty of code 0 at 800 MHz | at least 44.3 % | 47.32 | 45.16 | 48.33 | 45.16 | met |
+| weakest_100: duty of code 1023 at 100 MHz | at most 43.0 % | 41.26 | 37.65 | 42.09 | 42.09 | met |
+| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -49.4 | -52.8 | -48.1 | -48.1 | met |
+| hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -44.8 | -44.8 | -44.9 | -44.8 | met |
+| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -53.9 worst sample | | | -53.9 | met |
+| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -58.6 worst sample | | | -58.6 | met |
+| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -47.8 worst sample | | | -47.8 | met |
+| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -45.3 worst sample | | | -45.3 | met |
 | pout_400: output power at 400 MHz | at least 0 dBm | 1.85 | 1.07 | 1.56 | 1.07 | met |
-| power_800: supply power at 800 MHz | at most 50 mW | 30.6 | | | 30.6 | met |
-| upconvert_tt: output power at 800 MHz, tt | at least 0 dBm | 1.37 | | | 1.37 | met |
-| upconvert: output power at 800 MHz | at least 0 dBm | 1.37 | 0.53 | 1.05 | 0.53 | met |
+| power_800: supply power at 800 MHz | at most 50 mW | 31.6 | | | 31.6 | met |
+| upconvert_tt: output power at 800 MHz, tt | at least 0 dBm | 1.38 | | | 1.38 | met |
+| upconvert: output power at 800 MHz | at least 0 dBm | 1.38 | 0.62 | 1.06 | 0.62 | met |
 | loop_pm: replica loop phase margin | at least 60 deg | 82.7 | 89.0 | 81.5 | 81.5 | met |
 | startup: replica bias settled after a 1 us ramp | at most 20 us | 8.7 | 13.0 | 5.4 | 13.0 | met |
-| noise_35m: output noise at 35 MHz offset, `.noise` estimate (stretch) | at most -140 dBc/Hz | -164.2 | -165.1 | -163.4 | -163.4 | met |
-| duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % | | 41.27 | | 41.27 | unmet, pending |
-| duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % | | | 43.679 | 43.679 | met |
-| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -68.7 | | | -68.7 | met |
+| divider_fmax: highest clock that divides by four | at least 4.0 GHz | 4.8 | 4.0 | 4.8 | 4.0 | met |
+| filter_200: attenuation at 7 fLO, 200 MHz code | at least 7.6 dB | 11.5 | 12.1 | 10.9 | 10.9 | met |
+| noise_35m: output noise at 35 MHz offset, `.noise` estimate (stretch) | at most -140 dBc/Hz | -155.1 | -156.4 | -154.6 | -154.6 | met |
+| duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % | | 43.010 | | 43.010 | unmet, pending |
+| duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % | | | 43.857 | 43.857 | unmet, pending |
+| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -70.5 | | | -70.5 | met |
+| delay_spread: rising-edge delay spread of the eight extracted units (`signoff/delay_array.toml`) | at most 1 ps | 0.286 | | | 0.286 | met |
 
-The model rows (model_hd7_*, oip3_100 and the model comparison goals), the sequencer and flow rows are
-not built yet. At 400 MHz with mismatch off the image is -90.7 dBc and HD3 -93.6 dBc at tt, so the
-sampled figures above are set by mismatch. The arm current at the baseband trough is 0.56 mA or more in
-every tx run, and the mean arm on-current at 800 MHz and tt is 2.81 mA against M K ibias = 2.70 mA.
+The two crossed rows are out of reach of the bank and DAC range, as the design notes show over three
+attempts: at ss, 1.08 V, 85 C the strongest code gives 43.010 % at 800 MHz, and at ff, 1.32 V, -20 C the
+weakest code gives 43.857 % at 100 MHz. The other eight crossed condition and LO pairs trim within 0.03 %
+of the target (`doc/crossed_corners.rst`). The planted faults were caught: the reversed LO order fails
+upconvert_tt, and the open vdac strap in the layout script fails LVS. The model rows (model_hd7_*,
+oip3_100 and the model comparison goals), the sequencer and flow rows are not built yet. The arm current
+at the baseband trough is 0.52 mA or more in every tx run, and the mean arm on-current at 800 MHz and tt
+is 2.79 mA against M K ibias = 2.70 mA. The noise deck takes its frozen operating point from a 20 us
+transient, so signoff notes that its operating point converged only through ngspice's transient
+fallback; the deck itself fails unless cells 4 to 7 conduct and every gate has settled on vbias.
 
 ## Tools you need
 
@@ -68,21 +79,25 @@ every tx run, and the mean arm on-current at 800 MHz and tt is 2.81 mA against M
 |---|---|
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. |
 | ngspice 45 with OSDI | every simulation |
-| IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2` | device models |
+| Magic 8.3 | draws the delay array from `layout/delay_array.tcl` and writes its merged extraction |
+| IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2` | device models, Magic's technology set-up |
 | Python 3.11 with venv | the command benches and the unit tests; `make setup` installs NumPy and pytest from `requirements.txt` |
+| `$PYTHON_EXE` with the klayout module | `make plot`, the layout picture |
 
 ## Getting started
 
 Two commands set everything up on a fresh machine with the tools above:
 
 ```
-make typical    # trims and runs the whole circuit at typical at 800, 400 and 200 MHz, and prints its figures
-make test       # the unit tests of the measurement code
+make typical    # draws the array, trims and runs the whole circuit at typical at 800, 400 and 200 MHz
+make test       # the unit tests of the measurement code and the array's placement
 ```
 
-`bash .ci/run` does what CI does: it builds from source, runs the tests, runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`. To run one bench at one corner, use
-`signoff sim signoff/aitlo8.toml BENCH --corner tt`.
+`bash .ci/run` does what CI does: it builds the Python environment, the dac netlist check and the layout
+from source, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints
+`signoff/pending`, and ends with its CPU time and wall time. To run one bench at one corner, use
+`signoff sim signoff/aitlo8.toml BENCH --corner tt` after `make layout`. `make crossed` runs the block
+benches at the crossed corners of `doc/crossed_corners.rst`.
 
 ## Ports
 
@@ -99,8 +114,9 @@ configuration in `signoff/` and prints `signoff/pending`. To run one bench at on
 
 The trim code is c = 32 (31 - S) + D, where S is the bank word s[4:0] and D the DAC word d[4:0]. Code 0
 enables every triode device at the largest overdrive and sits near 50 % duty. Within a bank word the duty
-falls as D rises. The filter code for each LO band is in the table below, and the trim search starts from
-the bank words in `aitlo8/codes.py`.
+falls as D rises, by about 0.05 % a step at 100 MHz and 0.06 % to 0.09 % at 800 MHz, and one bank word
+is worth 7 to 28 DAC steps. The filter code for each LO band is in the table below, and the trim search
+starts from the codes in `aitlo8/codes.py`.
 
 | LO band | Filter code f[4:0] | Pole with 50 Ohm |
 |---|---|---|
@@ -113,60 +129,77 @@ the bank words in `aitlo8/codes.py`.
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| dutytrim | command | trim search on the delay-stage deck (divider, delay array, DAC, replica, eight mixer cells as the load) at 100 and 800 MHz, the two searches in parallel |
+| dutytrim | command | trim search on the delay-stage deck (divider, delay array, DAC, replica, eight mixer cells as the load) at 100 and 800 MHz, the two searches in parallel, and the duty of code 0 at 800 MHz and of code 1023 at 100 MHz |
 | trim100, trim800 | command | one of those searches alone, for the rows at ss, 1.08 V, 85 C and ff, 1.32 V, -20 C |
 | tx200, tx400, tx800 | command | the same search at the bench's LO, then one whole-circuit transient and FFT over one baseband period |
 | loop | deck | replica loop gain by Tian's method at the op-amp output, phase margin |
 | startup | deck | replica bias after a 1 us supply ramp |
 | noise | deck | `.noise` of the output with the LO frozen, at fLO + 35 MHz for a 400 MHz LO, referred to a 0 dBm carrier |
+| divider | deck | clock sweep from 400 MHz and 3.2 to 4.8 GHz with the delay unit's input inverters as the load; highest clock that divides by four |
+| filter | deck | AC of the top cell with the clock held and the output load; pole and attenuation at 7 fLO for each band's code |
+| spread | deck, in `signoff/delay_array.toml` | rising-edge delay from ph to lo of the eight extracted units, from divider-sized drivers into two switch gates and 20 fF each |
 
 The duty of a phase is the share of the LO period in which its mixer arm current exceeds half its
-on-value, and a code counts only if every phase shows exactly one rise and one fall in each of the three
-measured LO periods. The search returns the code nearest 43.65 % within the bank word that brackets the
-target, and searches the overlapping words only where that code misses by more than 0.05 % or its
-step exceeds 0.1 %. The whole-circuit benches start every coupling capacitor with its steady-state charge,
-taken from an AC analysis of the gate networks, and turn the baseband phase so that the cells that
-conduct at t = 0 carry no differential current, so the chokes start in steady state too. Noise in
-ngspice's transient analysis is absent, so the noise figure is an estimate from `.noise` and says so.
+on-value, and a code counts only if every phase shows exactly one rise and one fall in the measured LO
+period, which starts 2.5 ns after the clock. The search starts at the expected code, jumps along the
+measured duty law, and returns the code nearest 43.65 % among the probed codes whose step to both D
+neighbours meets 0.1 %. It takes at most 8 probes at 100 MHz and 5 elsewhere, and fails past that. The
+whole-circuit benches start every coupling capacitor with its steady-state charge, taken from an AC
+analysis of the gate networks, and turn the baseband phase so that the cells that conduct at t = 0 carry
+no differential current, so the chokes start in steady state too. The window starts 20 ns after the
+clock. Noise in ngspice's transient analysis is absent, so the noise figure is an estimate from `.noise`
+and says so.
 
 ## Simulation cost
 
 The figures below are CPU time on one thread at the typical corner, printed by the command benches in
-the CI run named in Results, with eight runs sharing the machine's eight cores. The clock cycle is one
-cycle of the 4 fLO input clock. The whole-circuit cost includes its AC start-up analysis and its half
-baseband period of gate-offset run.
+the CI run named in Results, with up to eight runs sharing the machine's eight cores. The clock cycle is
+one cycle of the 4 fLO input clock. A trim probe covers 2.5 ns of settling and one measured LO period
+(9 clock cycles at 100 to 400 MHz, 13 at 800 MHz). The whole-circuit cost includes its AC start-up
+analysis and its gate-offset run of 8 LO periods.
 
 | Bench | Trim search | Whole circuit | Total |
 |---|---|---|---|
-| dutytrim | 1719 s at 100 MHz (20 probes), 135 s at 800 MHz (5 probes) | none | 30.9 min |
-| tx200 | 522 s | 862 s | 23.1 min |
-| tx400 | 263 s | 555 s | 13.6 min |
-| tx800 | 147 s | 321 s | 7.8 min |
+| dutytrim | 255 s at 100 MHz (3 probes and code 1023), 105 s at 800 MHz (3 probes and code 0) | none | 6.0 min |
+| tx200 | 186 s | 306 s | 8.2 min |
+| tx400 | 95 s | 242 s | 5.6 min |
+| tx800 | 64 s | 184 s | 4.1 min |
 
 | Deck | CPU per clock cycle |
 |---|---|
-| delay-stage probe, 100 MHz LO | 5.06 s |
-| delay-stage probe, 800 MHz LO | 1.59 s |
-| whole circuit, 200 MHz LO | 3.82 s |
-| whole circuit, 400 MHz LO | 2.46 s |
-| whole circuit, 800 MHz LO | 1.42 s |
+| delay-stage probe, 100 MHz LO | 7.09 s |
+| delay-stage probe, 200 MHz LO | 6.88 s |
+| delay-stage probe, 400 MHz LO | 3.51 s |
+| delay-stage probe, 800 MHz LO | 2.01 s |
+| whole circuit, 200 MHz LO | 1.72 s |
+| whole circuit, 400 MHz LO | 1.25 s |
+| whole circuit, 800 MHz LO | 0.82 s |
 
-The loop, startup and noise decks take a few seconds each. CI prints its wall time at the end of every
-run. The run named in Results took 5717 s (95 minutes) of wall time on this machine's eight cores, over
-the 30-minute aim and under the 120-minute limit. Its spec check took 87 minutes and the planted fault
-8 minutes. The trim searches at the crossed temperature ends then ran both frequencies and started last,
-so they now run one search each (benches trim100 and trim800), and dutytrim runs its two searches in
-parallel.
+The probe's time step is limited to 4.88 ps at 100 MHz and 2.44 ps above, which holds the duty within
+0.006 % and costs more per cycle than the first circuit's probe, but the probe is half as long and the
+searches now take three probes where the first took up to twenty. The merged extraction of the array
+costs about as much as its schematic (1.01 s against 1.07 s per clock cycle of the 800 MHz probe at tt
+and 85 C), where Magic's netlist with one device a finger cost 2.81 s.
+The loop, startup, divider and filter decks take seconds to a minute each, and the noise deck about
+75 s, most of it the 20 us transient of its operating point.
+
+The run named in Results took 8074 s (135 CPU-minutes) of CPU and 1265 s (21 minutes) of wall time on
+this machine's eight cores, against the aim of 240 CPU-minutes and 30 minutes and the bound of 60
+minutes. Its spec check took 1016 s, the planted fault of the whole circuit 208 s and the array's own
+configuration under a minute. The first circuit's run took 95 minutes of wall time. Against the benches
+it had, the range probes of dutytrim, the divider and filter decks and the noise deck's transient add
+about 12 CPU-minutes to a run, counted from the figures above.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| design/ | one file a block and the top cell aitlo8; `dac_ladder.py` writes `dac.sp` |
-| bench/ | the plain decks; `divider_tt.sp` and `delay_array_tt.sp` are the block benches used while designing, in the same form, and are not part of sign-off |
-| aitlo8/ | the measurement code (tones, duty, trim search, arm current) and the command benches |
-| signoff/ | `aitlo8.toml`, the locked `aitlo8.limits.toml` and `pending` |
+| design/ | one file a block and the top cell aitlo8; `dac_ladder.py` writes `dac.sp` from `dac_grading.csv`, which `dac_ladder.py --sweep` writes from a delay sweep of the array |
+| layout/ | `delay_array.tcl`, the Magic script that draws the array (`make layout` writes `build/layout/`), `extract.tcl`, which writes the merged extraction that sign-off simulates (`build/pex/`), and `plot.py` (`make plot` writes `doc/delay_array_layout.png`) |
+| bench/ | the plain decks; `delay_array_tt.sp` is the deck of the array's own row in `signoff/delay_array.toml` |
+| aitlo8/ | the measurement code (tones, duty, trim search, arm current), the command benches and `crossed.py` for `make crossed` |
+| signoff/ | `aitlo8.toml`, the locked `aitlo8.limits.toml`, `delay_array.toml` and `pending` |
 | tests/ | unit tests, and `tests/faults` for the planted faults |
-| doc/ | `design_review.rst` and `design_notes.rst` |
+| doc/ | `design_review.rst`, `design_notes.rst`, `crossed_corners.rst` and the layout picture |
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints at the end of every run.
