@@ -33,6 +33,9 @@ Every bench simulates the delay array extracted from its layout (capacitance onl
 of `layout/extract.tcl`) and the other blocks from their SPICE netlists. Worst is the worst value over
 the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), or over the
 eight mismatch samples at tt where a row has samples.
+The commits after ea89dbd changed documents and removed the `out_of_reach` lists of the two crossed
+rows from `signoff/aitlo8.toml`, because signoff reads that key as a list of record files and reported
+both rows as errors under their pending entries in that run. No circuit, bench or other row changed.
 
 | Row | Limit | tt | slow | fast | Worst | Status |
 |---|---|---|---|---|---|---|
