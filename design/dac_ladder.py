@@ -13,6 +13,9 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from aitlo8.duty import crossings  # noqa: E402
 GRADING = HERE / "dac_grading.csv"
 
 REPLICA = "w=14.08u l=0.7u ng=32"
@@ -113,15 +116,6 @@ def delay_deck(corner, points, out):
     lines += [".control", "set num_threads=1", f"save {probes}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               f"wrdata {out} {probes}", ".endc", ".end"]
     return lines
-
-
-def crossings(time, values, level):
-    above = values > level
-    change = np.nonzero(above[1:] != above[:-1])[0]
-    moments = time[change] + (level - values[change]) * (time[change + 1] - time[change]) / (
-        values[change + 1] - values[change])
-    rising = values[change + 1] > values[change]
-    return moments[rising], moments[~rising]
 
 
 def rising_skew(path, points, vdd):

@@ -6,12 +6,12 @@
 .subckt delay_unit ph lo vdac s0_n s1_n s2_n s3_n s4_n vdd vss
 
 * input inverter
-XMP1 ph_n ph vdd vdd sg13_lv_pmos w=5u l=0.18u ng=2 ; drives the 21 um of delay inverter gate
+XMP1 ph_n ph vdd vdd sg13_lv_pmos w=5u l=0.18u ng=2 ; drives the 25 um of delay inverter gate
 XMN1 ph_n ph vss vss sg13_lv_nmos w=2.5u l=0.18u ng=1 ; half the PMOS, L above minimum for 2 nm length mismatch
 
 * delay inverter
-XMP2 delayed ph_n bank vdd sg13_lv_pmos w=20u l=0.18u ng=10 ; about 130 Ohm, so the full bank sets the fastest rise at slow
-XMN2 delayed ph_n vss vss sg13_lv_nmos w=5u l=0.18u ng=2 ; fall slowed by 50 to 80 ps so code 0 clears 44.3 % at 800 MHz at slow
+XMP2 delayed ph_n bank vdd sg13_lv_pmos w=20u l=0.18u ng=10 ; about 130 Ohm against the full bank's 640 Ohm at slow, so code 0 clears 44.3 % at 800 MHz there
+XMN2 delayed ph_n vss vss sg13_lv_nmos w=5u l=0.18u ng=2 ; slow fall, a fixed skew of -53 to -78 ps from tt to fast that lifts every code's duty at 800 MHz
 
 * permanent leg
 XMTP legp vdac vdd vdd sg13_lv_pmos w=1.76u l=0.7u ng=4 ; four units, so adjacent bank words differ by 5/4 at most

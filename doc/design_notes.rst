@@ -159,8 +159,9 @@ DAC together.
 The sizes were chosen on a sweep deck that drives the delay array from eight phase drivers sized like
 the divider's output buffer, loads it with eight mixer cells and the replica, forces vdac, and steps the
 bank word and vdac once every two LO periods of 4 ns. It reads the rising minus falling delay from each
-phase to its arm current, which sets the duty at every LO frequency. At code 0 it agreed with the
-delay-stage probe at 800 MHz and tt within 1 ps. A point read right after a large step from a strong to a
+phase to its arm current, which sets the duty at every LO frequency. The runs were made by hand and
+are not kept, and ``design/dac_ladder.py --sweep`` builds the same deck for the ladder's grading. At
+code 0 it agreed with the delay-stage probe at 800 MHz and tt within 1 ps. A point read right after a large step from a strong to a
 weak setting came out up to 46 ps short, so the sweep orders its points from strong to weak.
 
 .. list-table::
@@ -229,7 +230,8 @@ within 0.03 % of the target with steps of at most 0.082 % (``doc/crossed_corners
 Wiring of the drawn array
 -------------------------
 On the extracted array code 0 at 800 MHz at slow reads 45.01 %, against 46.38 % on the schematic (the
-delay-stage probe with the earlier time step). The wiring adds 17 ps of skew there, mostly the join of
+delay-stage probe deck with the earlier time step, run by hand on Magic's netlist). With the converged
+probe and the merged netlist, dutytrim reads 45.16 % there in the CI run named in the README. The wiring adds 17 ps of skew there, mostly the join of
 each unit's two halves (32 fF on drive1) and the bank node (28 fF). The 0.7 % left above 44.3 % is the
 margin of the slow corner.
 
