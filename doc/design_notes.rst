@@ -232,8 +232,8 @@ Wiring of the drawn array
 On the extracted array code 0 at 800 MHz at slow reads 45.01 %, against 46.38 % on the schematic (the
 delay-stage probe deck with the earlier time step, run by hand on Magic's netlist). With the converged
 probe and the merged netlist, dutytrim reads 45.16 % there in the CI run named in the README. The wiring adds 17 ps of skew there, mostly the join of
-each unit's two halves (32 fF on drive1) and the bank node (28 fF). The 0.7 % left above 44.3 % is the
-margin of the slow corner.
+each unit's two halves (32 fF on drive1) and the bank node (28 fF). The 0.86 % left above 44.3 % in the CI
+run is the margin of the slow corner.
 
 Trim nets beside the joins
 --------------------------
