@@ -28,14 +28,11 @@ current at M K ibias = 2.7 mA.
 ## Results
 
 The figures below come from the whole run `bash .ci/run` (which runs `signoff run` on
-`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit ea89dbd on 2026-12-20.
+`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit 60e933f on 2026-12-20.
 Every bench simulates the delay array extracted from its layout (capacitance only, the merged netlist
 of `layout/extract.tcl`) and the other blocks from their SPICE netlists. Worst is the worst value over
 the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), or over the
 eight mismatch samples at tt where a row has samples.
-The commits after ea89dbd changed documents and removed the `out_of_reach` lists of the two crossed
-rows from `signoff/aitlo8.toml`, because signoff reads that key as a list of record files and reported
-both rows as errors under their pending entries in that run. No circuit, bench or other row changed.
 
 | Row | Limit | tt | slow | fast | Worst | Status |
 |---|---|---|---|---|---|---|
@@ -45,7 +42,7 @@ both rows as errors under their pending entries in that run. No circuit, bench o
 | step800: DAC step there | at most 0.1 % | 0.059 | 0.086 | 0.068 | 0.086 | met |
 | code0_800: duty of code 0 at 800 MHz | at least 44.3 % | 47.32 | 45.16 | 48.33 | 45.16 | met |
 | weakest_100: duty of code 1023 at 100 MHz | at most 43.0 % | 41.26 | 37.65 | 42.09 | 42.09 | met |
-| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -49.4 | -52.8 | -48.1 | -48.1 | met |
+| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -49.4 | -52.9 | -48.1 | -48.1 | met |
 | hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -44.8 | -44.8 | -44.9 | -44.8 | met |
 | hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -53.9 worst sample | | | -53.9 | met |
 | hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -58.6 worst sample | | | -58.6 | met |
@@ -62,7 +59,7 @@ both rows as errors under their pending entries in that run. No circuit, bench o
 | noise_35m: output noise at 35 MHz offset, `.noise` estimate (stretch) | at most -140 dBc/Hz | -155.1 | -156.4 | -154.6 | -154.6 | met |
 | duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % | | 43.010 | | 43.010 | unmet, pending |
 | duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % | | | 43.857 | 43.857 | unmet, pending |
-| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -70.5 | | | -70.5 | met |
+| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -69.6 | | | -69.6 | met |
 | delay_spread: rising-edge delay spread of the eight extracted units (`signoff/delay_array.toml`) | at most 1 ps | 0.286 | | | 0.286 | met |
 
 The two crossed rows are out of reach of the bank and DAC range, as the design notes show over three
@@ -163,20 +160,20 @@ analysis and its gate-offset run of 8 LO periods.
 
 | Bench | Trim search | Whole circuit | Total |
 |---|---|---|---|
-| dutytrim | 255 s at 100 MHz (3 probes and code 1023), 105 s at 800 MHz (3 probes and code 0) | none | 6.0 min |
-| tx200 | 186 s | 306 s | 8.2 min |
-| tx400 | 95 s | 242 s | 5.6 min |
-| tx800 | 64 s | 184 s | 4.1 min |
+| dutytrim | 222 s at 100 MHz (3 probes and code 1023), 100 s at 800 MHz (3 probes and code 0) | none | 5.4 min |
+| tx200 | 162 s | 317 s | 8.0 min |
+| tx400 | 91 s | 181 s | 4.5 min |
+| tx800 | 59 s | 142 s | 3.4 min |
 
 | Deck | CPU per clock cycle |
 |---|---|
-| delay-stage probe, 100 MHz LO | 7.09 s |
-| delay-stage probe, 200 MHz LO | 6.88 s |
-| delay-stage probe, 400 MHz LO | 3.51 s |
-| delay-stage probe, 800 MHz LO | 2.01 s |
-| whole circuit, 200 MHz LO | 1.72 s |
-| whole circuit, 400 MHz LO | 1.25 s |
-| whole circuit, 800 MHz LO | 0.82 s |
+| delay-stage probe, 100 MHz LO | 6.18 s |
+| delay-stage probe, 200 MHz LO | 6.02 s |
+| delay-stage probe, 400 MHz LO | 3.37 s |
+| delay-stage probe, 800 MHz LO | 1.92 s |
+| whole circuit, 200 MHz LO | 1.78 s |
+| whole circuit, 400 MHz LO | 0.93 s |
+| whole circuit, 800 MHz LO | 0.63 s |
 
 The probe's time step is limited to 4.88 ps at 100 MHz and 2.44 ps above, which holds the duty within
 0.006 % and costs more per cycle than the first circuit's probe, but the probe is half as long and the
@@ -186,9 +183,9 @@ and 85 C), where Magic's netlist with one device a finger cost 2.81 s.
 The loop, startup, divider and filter decks take seconds to a minute each, and the noise deck about
 75 s, most of it the 20 us transient of its operating point.
 
-The run named in Results took 8074 s (135 CPU-minutes) of CPU and 1265 s (21 minutes) of wall time on
+The run named in Results took 7411 s (124 CPU-minutes) of CPU and 1175 s (20 minutes) of wall time on
 this machine's eight cores, against the aim of 240 CPU-minutes and 30 minutes and the bound of 60
-minutes. Its spec check took 1016 s, the planted fault of the whole circuit 208 s and the array's own
+minutes. Its spec check took 926 s, the planted fault of the whole circuit 212 s and the array's own
 configuration under a minute. The first circuit's run took 95 minutes of wall time. Against the benches
 it had, the range probes of dutytrim, the divider and filter decks and the noise deck's transient add
 about 12 CPU-minutes to a run, counted from the figures above.
