@@ -120,11 +120,15 @@ def header(header_path, netlist_path, transient=False):
     return [f".include {header_path}", f".include {netlist_path}", OPTIONS] + [TRANSIENT_OPTIONS] * transient
 
 
-def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir):
+def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_start=None, drain_drop=0.0,
+                     tag="arm"):
     """Divider, delay array, DAC and mixer cells as the load, one transient a code.
 
-    Each plus-arm drain returns to vdd through its own 0 V source, so its
-    current is the arm current whose duty is measured.
+    Each plus-arm drain returns to vdd through its own source, so its current
+    is the arm current whose duty is measured. The source is 0 V unless
+    drain_drop lowers the drains. gate_start maps each mixer gate to its
+    start voltage; the gate networks hold it for the whole run, because
+    their time constant is 0.5 us.
     """
     period = 1 / f_lo
     settle = probe_settle_periods(f_lo) * period
@@ -143,9 +147,11 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir):
     for k in range(8):
         lines += [f"Rbb{k} bbmean bb{k} {BASEBAND_OHM:g}",
                   f"Xmixer{k} lo{k} bb{k} bb{(k + 4) % 8} arm{k} vdd vbias 0 mixer",
-                  f"Varm{k} vdd arm{k} 0",
+                  f"Varm{k} vdd arm{k} {drain_drop:.6g}",
                   f"XCwlo{k} lo{k} 0 cparasitic c={LO_WIRE_F:g}"]
     lines += divider_start("xdivider", vdd)
+    if gate_start:
+        lines += [".ic " + " ".join(f"v({node})={volts:.9g}" for node, volts in gate_start.items())]
     arms = " ".join(f"i(varm{k})" for k in range(8))
     lines += [".control", "set num_threads=1", f"save {arms} v(vdac)"]
     for trim_code in codes:
@@ -155,7 +161,7 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir):
         for index, bit in enumerate(bits(dac)):
             lines.append(f"alterparam dbit{index}={bit}")
         lines += ["reset", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                  f"wrdata {Path(out_dir) / f'arm_{trim_code}.txt'} {arms} v(vdac)"]
+                  f"wrdata {Path(out_dir) / f'{tag}_{trim_code}.txt'} {arms} v(vdac)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", settle, period
 

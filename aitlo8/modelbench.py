@@ -1,0 +1,326 @@
+"""Model bench: block simulations at the run's corner, then the model."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import codes, decks, model, ngspice, tones, trim
+from .benches import BASEBAND_VOLTS, BenchError, DelayStageProbe, figure, say, signoff_environment
+from .waveform import read_wrdata
+
+F_HD7 = 200e6
+F_OIP3 = 100e6
+F_NOISE = 400e6
+NOISE_OFFSET = 35e6
+GATE_STEP = 0.01
+DRAIN_DROP = 0.02
+ARM_SPAN = 0.15
+SWEEP_STEP = 0.005
+FOLDS = 17
+POINTS = 4096
+NOISE_BANDS = {F_NOISE: 5, F_HD7: 15, F_OIP3: 28}
+
+
+def blocks_deck(header, netlist, f_values):
+    """Replica bias, one arm's gate sweep, the gate network's transfer and noise, DAC taps and triode unit."""
+    lines = ["* aitlo8 model blocks", *decks.header(header, netlist), "Vdd vdd 0 {vdd}",
+             f"Ibias 0 ibias {decks.BIAS_CURRENT_A:g}",
+             "Xreplica ibias vgate vgate vbias vdd 0 replica"]
+
+    # Arm with its switch on, gate bias from a swept source
+    lines += ["Vlo lo 0 {vdd}", "Vsweep sweep 0 0.7", "Vbbp bbp 0 {vdd/2}", "Vbbn bbn 0 {vdd/2}",
+              "Xarm lo bbp bbn armp armn sweep 0 mixer", "Varmp vdd armp 0", "Varmn vdd armn 0"]
+
+    # Cell as in the top: baseband through 1 kOhm, bias from the replica
+    lines += ["Vbb bbsource 0 dc {vdd/2} ac 1", f"Rbb bbsource cellbb {decks.BASEBAND_OHM:g}",
+              "Vbbmean bbmean 0 {vdd/2}", f"Rbbmean bbmean cellbbn {decks.BASEBAND_OHM:g}",
+              "Xcell lo cellbb cellbbn cellp celln vbias 0 mixer", "Vcellp vdd cellp 0", "Vcelln vdd celln 0",
+              "Hsense sense 0 Vcellp 1"]
+
+    # DAC with a triode unit on vdac, 50 mV across it
+    lines += [f"Vd{bit} d{bit} 0 0" for bit in range(5)]
+    lines += ["Xdac d0 d1 d2 d3 d4 vdac vdd 0 dac", "Vtriode triode 0 {vdd-0.05}",
+              f"Xunit triode vdac vdd vdd {decks.TRIODE_UNIT}"]
+
+    lines += [".control", "set num_threads=1", "op",
+              "let bias = v(vbias)", 'echo "vbias = $&bias"',
+              "alter Vsweep dc = $&bias",
+              f"let low = bias - {ARM_SPAN}", f"let high = bias + {ARM_SPAN}",
+              f"dc Vsweep $&low $&high {SWEEP_STEP}",
+              "wrdata arm_sweep.txt i(varmp)"]
+    for name, frequency in f_values.items():
+        lines += [f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+                  "let gate_re = real(v(xcell.gp))", "let gate_im = imag(v(xcell.gp))",
+                  f'set coupling_{name} = "$&gate_re $&gate_im"']
+    lines += ["op"]
+    for dac in range(trim.DAC_CODES):
+        for bit in range(5):
+            lines += [f"let level = {decks.bits(dac)[bit]}*@Vdd[dc]", f"alter Vd{bit} dc = $&level"]
+        lines += ["op", "let tap = v(vdac)", "let unit = 0.05/abs(i(vtriode))",
+                  f'set unit_{dac} = "{dac} $&tap $&unit"']
+    lines += [f'echo "unit_ohm $unit_{dac}"' for dac in range(trim.DAC_CODES)]
+    lines += [f'echo "coupling_{name} $coupling_{name}"' for name in f_values]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(header, netlist, frequencies):
+    """Drain noise of one arm with its switch on, from its gate network and devices, at each frequency."""
+    lines = ["* aitlo8 model arm noise", *decks.header(header, netlist), "Vdd vdd 0 {vdd}",
+             f"Ibias 0 ibias {decks.BIAS_CURRENT_A:g}",
+             "Xreplica ibias vgate vgate vbias vdd 0 replica", "Vlo lo 0 {vdd}",
+             "Vbb bbsource 0 dc {vdd/2} ac 1", f"Rbb bbsource cellbb {decks.BASEBAND_OHM:g}",
+             "Vbbmean bbmean 0 {vdd/2}", f"Rbbmean bbmean cellbbn {decks.BASEBAND_OHM:g}",
+             "Xcell lo cellbb cellbbn cellp celln vbias 0 mixer", "Vcellp vdd cellp 0", "Vcelln vdd celln 0",
+             "Hsense sense 0 Vcellp 1", ".control", "set num_threads=1", "op"]
+    # Echo after the last analysis, because ngspice's notes can land inside a line
+    for index, frequency in enumerate(frequencies):
+        lines += [f"noise v(sense) Vbb lin 1 {frequency:.9g} {frequency:.9g}",
+                  "let density = onoise_spectrum^2", f'set density_{index} = "$&density"']
+    lines += [f'echo "arm_noise {index} $density_{index}"' for index in range(len(frequencies))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def load_deck(header, netlist, vdd, bands):
+    """Output impedance of one side with the clock held and each band's filter code."""
+    lines = ["* aitlo8 model output load", *decks.header(header, netlist), f".include {decks.TOP_CELL}",
+             "Vdd vdd 0 {vdd}", f"Ibias 0 ibias {decks.BIAS_CURRENT_A:g}",
+             "Vckp ckp_source 0 0", "Vckn ckn_source 0 {vdd}",
+             f"Rckp ckp_source ckp {decks.SOURCE_OHM:g}", f"Rckn ckn_source ckn {decks.SOURCE_OHM:g}",
+             "Vbbmean bbmean 0 {vdd/2}"]
+    lines += [f"Rbb{k} bbmean bb{k} {decks.BASEBAND_OHM:g}" for k in range(8)]
+    lines += decks.pin_sources("s", 0) + decks.pin_sources("d", 0)
+    lines += [f"Vf{bit} f{bit} 0 0" for bit in range(5)]
+    for side in ("p", "n"):
+        choke_loss = decks.CHOKE_Q * 2 * math.pi * 400e6 * decks.CHOKE_H
+        lines += [f"Rload{side} vdd out{side} {decks.LOAD_OHM:g}", f"Lchoke{side} vdd out{side} {decks.CHOKE_H:g}",
+                  f"Rchoke{side} vdd out{side} {choke_loss:.6g}"]
+    lines += ["Itest outn outp dc 0 ac 1",
+              "Xtop bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 ckp ckn ibias s0 s1 s2 s3 s4 d0 d1 d2 d3 d4 "
+              "f0 f1 f2 f3 f4 outp outn vdd 0 aitlo8"]
+    lines += [line.replace(".ic", ".nodeset") for line in decks.divider_start("xtop.xdivider", vdd)]
+    lines += [".control", "set num_threads=1", "op",
+              "let cells = (v(xtop.lo4) gt v(vdd)/2) + (v(xtop.lo5) gt v(vdd)/2) + (v(xtop.lo6) gt v(vdd)/2)"
+              " + (v(xtop.lo7) gt v(vdd)/2)",
+              'echo "cells_on $&cells"']
+    for index, (band, filter_code) in enumerate(bands.items()):
+        for bit in range(5):
+            lines += [f"let level = {decks.bits(filter_code)[bit]}*@Vdd[dc]", f"alter Vf{bit} dc = $&level"]
+        choke_loss = decks.CHOKE_Q * 2 * math.pi * band * decks.CHOKE_H
+        lines += [f"alter Rchokep = {choke_loss:.6g}", f"alter Rchoken = {choke_loss:.6g}"]
+        lines += [f"ac lin 1 {band:.9g} {band:.9g}", "let side_re = real(v(outp,outn)/2)",
+                  "let side_im = imag(v(outp,outn)/2)", f'set load_{index} = "{band:.9g} $&side_re $&side_im"']
+    lines += [f'echo "load $load_{index}"' for index in range(len(bands))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    say(f"model: running {name}")
+    log, cpu_s = ngspice.run(path, folder / f"{name}.log")
+    return log, cpu_s
+
+
+def records(log, key, width):
+    """Lines of a log that start with key and hold width numbers after it."""
+    found = []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields and fields[0] == key:
+            if len(fields) != width + 1:
+                raise BenchError(f"garbled line in the log: {line}")
+            try:
+                found.append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise BenchError(f"garbled line in the log: {line}") from None
+    return found
+
+
+def echoed(log, name):
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == name and fields[1] == "=":
+            return float(fields[2])
+    raise BenchError(f"the log holds no {name}")
+
+
+def pulses(path, start, period):
+    """Each plus arm's current over one period, uniformly sampled."""
+    names = [f"arm{k}" for k in range(8)] + ["vdac"]
+    time_axis, columns = read_wrdata(path, names)
+    return [tones.resample(time_axis, columns[f"arm{k}"], start, period, POINTS) for k in range(8)]
+
+
+def measured(samples_by_phase):
+    """Mean pulse of the eight phases and each phase's skew from its place in the ring."""
+    found = [model.measure_pulse(samples, orders=2 * FOLDS) for samples in samples_by_phase]
+    first = found[0].rise_cycles
+    cells = tuple(model.Cell(skew_cycles=((pulse.rise_cycles - first - k / 8 + 0.5) % 1.0) - 0.5)
+                  for k, pulse in enumerate(found))
+    return found[0], cells, float(np.mean([pulse.duty for pulse in found]))
+
+
+def main():
+    environment = signoff_environment()
+    folder = Path(environment["SIGNOFF_DIR"]) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    vdd = float(environment["SIGNOFF_VDD"])
+    corner, temperature = environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"])
+    period = 1 / F_HD7
+    start = decks.probe_settle_periods(F_HD7) * period
+    cpu = {}
+
+    # Blocks, load and the trim's probes at once
+    seed = codes.seed(corner, temperature, F_HD7)
+    probed = [trim.code(seed.word, dac) for dac in (seed.dac - 1, seed.dac, seed.dac + 1)
+              if 0 <= dac < trim.DAC_CODES]
+    folds = range(-FOLDS, FOLDS + 1)
+    noise_frequencies = [abs(F_NOISE + NOISE_OFFSET - fold * F_NOISE) for fold in folds]
+    basebands = {"hd7": F_HD7 / decks.BASEBAND_RATIO, "oip3": F_OIP3 / decks.BASEBAND_RATIO,
+                 "noise": F_NOISE / decks.BASEBAND_RATIO}
+    bands = {band: code for band, code in decks.FILTER_CODES.items() if band in NOISE_BANDS}
+    probe = DelayStageProbe(environment, F_HD7, "model/trim200")
+    jobs = {
+        "blocks": lambda: run(folder, "blocks", blocks_deck(header, netlist, basebands)),
+        "noise": lambda: run(folder, "noise", noise_deck(header, netlist, noise_frequencies)),
+        "load": lambda: run(folder, "load", load_deck(header, netlist, vdd, bands)),
+    }
+    for trim_code in probed:
+        jobs[f"probe{trim_code}"] = (lambda value: lambda: probe([value]))(trim_code)
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    for name in ("blocks", "noise", "load"):
+        cpu[name] = results[name][1]
+    cpu["probes"] = probe.cpu_s
+    blocks_log, noise_log, load_log = results["blocks"][0], results["noise"][0], results["load"][0]
+    duty_of = {}
+    for trim_code in probed:
+        duty_of.update(results[f"probe{trim_code}"])
+    if any(duty is None for duty in duty_of.values()):
+        raise BenchError(f"a probed code lost its pulse: {duty_of}")
+
+    # DAC taps and the triode unit
+    units = records(blocks_log, "unit_ohm", 3)
+    if [int(row[0]) for row in units] != list(range(trim.DAC_CODES)):
+        raise BenchError("the blocks deck did not report every DAC code")
+    unit_ohm = [row[2] for row in units]
+    vdac = [row[1] for row in units]
+    if any(later <= earlier for earlier, later in zip(unit_ohm, unit_ohm[1:])):
+        raise BenchError("the triode unit's resistance does not rise with D at every code")
+
+    # Trim as modelled: local duty law through the probed codes, nearest code in that word
+    law = model.fit_law([(model.bank_resistance(unit_ohm, c), duty_of[c]) for c in probed])
+    duty_curve = model.curve(law, unit_ohm)
+    word_curve = [duty if trim.split(c)[0] == seed.word else None for c, duty in enumerate(duty_curve)]
+    chosen, law_duty, law_step = model.nearest_code(word_curve)
+    say(f"model: law {law.fixed:.4f} - {law.scale:.4g} R^{law.slope:.3f} %, code {chosen} at {law_duty:.3f} %, "
+        f"step {law_step:.4f} %")
+
+    # Gain and conductance pulses at the chosen code
+    bias = echoed(blocks_log, "vbias")
+    gates = {}
+    for sign, name in ((1, "up"), (-1, "down")):
+        gates[name] = {f"xmixer{k}.g{arm}": bias + sign * (GATE_STEP if arm == "p" else -GATE_STEP)
+                       for k in range(8) for arm in ("p", "n")}
+    runs = {
+        "up": dict(gate_start=gates["up"], tag="up"),
+        "down": dict(gate_start=gates["down"], tag="down"),
+        "drop": dict(gate_start={node: bias for node in gates["up"]}, drain_drop=DRAIN_DROP, tag="drop"),
+        "rest": dict(gate_start={node: bias for node in gates["up"]}, tag="rest"),
+    }
+
+    def pulse_run(name):
+        deck, settle, _ = decks.delay_stage_deck(header, netlist, vdd, F_HD7, [chosen], folder, **runs[name])
+        log, cpu_s = run(folder, f"pulse_{name}", deck)
+        return pulses(folder / f"{runs[name]['tag']}_{chosen}.txt", settle, period), cpu_s
+
+    with ThreadPoolExecutor(len(runs)) as pool:
+        waves = dict(zip(runs, pool.map(pulse_run, runs)))
+    cpu["pulses"] = sum(cpu_s for _, cpu_s in waves.values())
+    up, down, drop, rest = (np.array(waves[name][0]) for name in ("up", "down", "drop", "rest"))
+    gain, cells, _ = measured((up - down) / (2 * GATE_STEP))
+    conductance, _, _ = measured((rest - drop) / DRAIN_DROP)
+    current, _, current_duty = measured(rest)
+    duty_shift = law_duty / 100 - current_duty
+
+    # Output load at each band
+    loads = {}
+    for row in records(load_log, "load", 3):
+        loads[row[0]] = model.fit_load(row[0], complex(row[1], row[2]))
+    if set(loads) != set(bands):
+        raise BenchError("the load deck did not report every band")
+    circuit = model.Circuit(F_HD7, gain, conductance, current, loads[F_HD7])
+    found = model.spectrum(circuit, duty_shift=duty_shift, cells=cells)
+
+    # Baseband at the gates through 1 kOhm and the coupling capacitor
+    coupling = {}
+    for name in basebands:
+        rows = records(blocks_log, f"coupling_{name}", 2)
+        if len(rows) != 1:
+            raise BenchError(f"the blocks deck reported no coupling at {name}")
+        coupling[name] = abs(complex(*rows[0]))
+
+    # Third order from the arm sweep
+    sweep_time, sweep = read_wrdata(folder / "arm_sweep.txt", ["current"])
+    arm = model.fit_arm(sweep_time, sweep["current"])
+    at_oip3 = model.Circuit(F_OIP3, gain, conductance, current, loads[F_OIP3])
+    pout_per_volt = model.spectrum(at_oip3, duty_shift=duty_shift, cells=cells)["pout_dbm"]
+    oip3 = model.oip3_dbm(arm, pout_per_volt, 1.0)
+
+    # Noise at fLO + 35 MHz: switched arm noise and the load's own
+    densities = records(noise_log, "arm_noise", 2)
+    if len(densities) != len(noise_frequencies):
+        raise BenchError("the noise deck did not report every fold")
+    load_noise = loads[F_NOISE]
+    offset = F_NOISE + NOISE_OFFSET
+    # The edges take twice the share of a 400 MHz period, so order n there is order 2n here
+    gain_400 = model.Pulse(gain.height, gain.duty, gain.rise_cycles,
+                           model.Edges(gain.edges.rise[::2], gain.edges.fall[::2]))
+    unit = model.Pulse(1.0, gain.duty + duty_shift, 0.0, gain_400.edges)
+    arm_density = sum(abs(unit.harmonic(fold)) ** 2 * density for fold, (_, density) in zip(folds, densities))
+    side = abs(load_noise.impedance(offset)) ** 2
+    choke_loss = decks.CHOKE_Q * 2 * math.pi * F_NOISE * decks.CHOKE_H
+    noise_parts = {
+        "arms": 2 * model.PATHS * arm_density * side / (2 * decks.LOAD_OHM),
+        "load": 2 * 4 * model.BOLTZMANN * (273.15 + temperature) * (1 / decks.LOAD_OHM + 1 / choke_loss)
+        * side / (2 * decks.LOAD_OHM),
+    }
+    at_noise = model.Circuit(F_NOISE, gain_400, conductance, current, load_noise)
+    carrier = model.spectrum(at_noise, duty_shift=duty_shift, cells=cells,
+                             vbb=BASEBAND_VOLTS * coupling["noise"])["pout_dbm"]
+    found_noise = model.noise_dbchz(noise_parts, carrier)
+
+    pout_200 = model.spectrum(circuit, duty_shift=duty_shift, cells=cells,
+                              vbb=BASEBAND_VOLTS * coupling["hd7"])["pout_dbm"]
+    figures = {
+        "hd7_dbc": found["hd7_db"],
+        "hd9_dbc": found["hd9_db"],
+        "oip3_dbm": oip3,
+        "noise_dbchz": found_noise,
+        "noise_arms_dbchz": model.noise_dbchz({"arms": noise_parts["arms"]}, carrier),
+        "noise_load_dbchz": model.noise_dbchz({"load": noise_parts["load"]}, carrier),
+        "carrier_400_dbm": carrier,
+        "pout_200_dbm": pout_200,
+        "code": chosen,
+        "law_duty_pct": law_duty,
+        "law_step_pct": law_step,
+        "pulse_duty_pct": 100 * current_duty,
+        "gain_duty_pct": 100 * gain.duty,
+        "conductance_duty_pct": 100 * conductance.duty,
+        "gm_ms": 1e3 * gain.height,
+        "arm_g_ms": 1e3 * conductance.height,
+        "a3_a1_per_v2": arm.a3 / arm.a1,
+        "pole_200_ratio": loads[F_HD7].pole() / F_HD7,
+        "coupling_200": coupling["hd7"],
+        "cpu_s": sum(cpu.values()),
+    }
+    for name, value in figures.items():
+        figure(name, value)
+    return 0
