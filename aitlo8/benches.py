@@ -248,7 +248,7 @@ def main(argv=None):
         return dutytrim((argv[1],), range_end=False)
     if len(argv) == 2 and argv[0] == "tx" and argv[1] in ("200", "400", "800"):
         return transmitter(float(argv[1]) * 1e6, argv[1])
-    if argv == ["model"]:
+    if argv in (["model"], ["laws"]):
         from . import modelbench
-        return modelbench.main()
-    raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800 | model")
+        return modelbench.main() if argv == ["model"] else modelbench.laws()
+    raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800 | model | laws")

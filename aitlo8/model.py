@@ -370,6 +370,10 @@ def cut_points(duty_curve):
     return cuts
 
 
+LAW_FIELDS = ["corner", "lo_mhz", "fixed_pct", "scale", "slope", "floor_pct", "rms_pct"] + [
+    f"unit_ohm_{dac}" for dac in range(trim.DAC_CODES)]
+
+
 def read_laws(path=LAWS):
     """The committed duty laws: one row a corner and LO, with the 32 unit resistances."""
     path = Path(path)
@@ -379,12 +383,12 @@ def read_laws(path=LAWS):
     with path.open() as handle:
         rows = [line for line in handle if not line.startswith("#")]
     reader = csv.DictReader(rows)
-    needed = {"corner", "lo_mhz", "fixed_pct", "scale", "slope"} | {f"unit_ohm_{dac}" for dac in range(trim.DAC_CODES)}
+    needed = set(LAW_FIELDS)
     if reader.fieldnames is None or not needed <= set(reader.fieldnames):
         raise ModelError(f"{path}: the header lacks {sorted(needed - set(reader.fieldnames or []))}")
     for number, row in enumerate(reader, start=2):
         try:
-            law = DutyLaw(float(row["fixed_pct"]), float(row["scale"]), float(row["slope"]))
+            law = DutyLaw(float(row["fixed_pct"]), float(row["scale"]), float(row["slope"]), float(row["floor_pct"]))
             units = [float(row[f"unit_ohm_{dac}"]) for dac in range(trim.DAC_CODES)]
             key = (row["corner"], int(row["lo_mhz"]))
         except (TypeError, ValueError):

@@ -324,3 +324,61 @@ def main():
     for name, value in figures.items():
         figure(name, value)
     return 0
+
+
+# Codes of the law sweep: the ends of the range and words between, D = 0 where not given
+LAW_CODES = {
+    100e6: [(31, 0), (12, 0), (4, 0), (2, 0), (1, 0), (0, 0), (0, 31)],
+    800e6: [(31, 0), (27, 0), (23, 0), (19, 0), (15, 0), (11, 0), (7, 0)],
+}
+LAW_JOBS = 4
+
+
+def laws():
+    """Duty law at 100 and 800 MHz over the whole range, for the committed table and the full sweeps."""
+    environment = signoff_environment()
+    folder = Path(environment["SIGNOFF_DIR"]) / "laws"
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    corner, temperature = environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"])
+    blocks_log, _ = run(folder, "blocks", blocks_deck(header, netlist, {}))
+    unit_ohm = [row[2] for row in records(blocks_log, "unit_ohm", 3)]
+    if len(unit_ohm) != trim.DAC_CODES:
+        raise BenchError("the blocks deck did not report every DAC code")
+
+    # Probe every code in its own run
+    tasks = []
+    for f_lo, pairs in LAW_CODES.items():
+        seed = codes.seed(corner, temperature, f_lo)
+        chosen = sorted({trim.code(word, dac) for word, dac in pairs} | {trim.code(seed.word, seed.dac)})
+        probe = DelayStageProbe(environment, f_lo, f"laws/lo{round(f_lo / 1e6)}")
+        tasks += [(f_lo, probe, trim_code) for trim_code in chosen]
+    with ThreadPoolExecutor(LAW_JOBS) as pool:
+        found = list(pool.map(lambda task: (task[0], task[2], task[1]([task[2]])[task[2]]), tasks))
+
+    # Fit each LO and write its row
+    rows = []
+    for f_lo in LAW_CODES:
+        points = [(trim_code, duty) for lo, trim_code, duty in found if lo == f_lo]
+        alive = [(model.bank_resistance(unit_ohm, c), duty) for c, duty in points if duty is not None]
+        law = model.fit_law(alive)
+        dead = [law.duty(model.bank_resistance(unit_ohm, c)) for c, duty in points if duty is None]
+        floor = max(dead) if dead else model.DutyLaw.floor
+        residual = math.sqrt(sum((law.duty(r) - duty) ** 2 for r, duty in alive) / len(alive))
+        megahertz = round(f_lo / 1e6)
+        for trim_code, duty in points:
+            word, dac = trim.split(trim_code)
+            text = "lost" if duty is None else f"{duty:.3f} %"
+            say(f"laws {megahertz} MHz: code {trim_code} (S {word}, D {dac}) {text}, law "
+                f"{law.duty(model.bank_resistance(unit_ohm, trim_code)):.3f} %")
+        figure(f"fixed{megahertz}_pct", law.fixed)
+        figure(f"slope{megahertz}", law.slope)
+        figure(f"rms{megahertz}_pct", residual)
+        figure(f"dead{megahertz}", len(dead))
+        rows.append([corner, megahertz, f"{law.fixed:.6f}", f"{law.scale:.6g}", f"{law.slope:.4f}", f"{floor:.4f}",
+                     f"{residual:.4f}"] + [f"{value:.6g}" for value in unit_ohm])
+    with (Path(environment["SIGNOFF_DIR"]) / "laws.csv").open("w") as handle:
+        handle.write(",".join(model.LAW_FIELDS) + "\n")
+        for row in rows:
+            handle.write(",".join(map(str, row)) + "\n")
+    return 0

@@ -228,8 +228,8 @@ def test_cut_points_end_at_a_dead_word():
 def test_laws_table_missing_or_garbled_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.read_laws(tmp_path / "absent.csv")
-    header = "corner,lo_mhz,fixed_pct,scale,slope," + ",".join(f"unit_ohm_{d}" for d in range(32))
-    good = "tt,100,52,0.004,1.3," + ",".join(str(8000 - 60 * d) for d in range(32))
+    header = ",".join(model.LAW_FIELDS)
+    good = "tt,100,52,0.004,1.3,5,0.01," + ",".join(str(1500 + 15 * d) for d in range(32))
     path = tmp_path / "laws.csv"
     path.write_text(header + "\n" + good + "\n")
     assert len(model.trim_curve("tt", 100e6, path)) == 1024
