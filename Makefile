@@ -7,7 +7,7 @@ CORNER ?= tt
 CROSSED_BENCHES ?= divider loop startup noise filter trim100 trim800
 JOBS ?= 2
 
-.PHONY: all setup test typical crossed dac check-generated layout extract plot signoff pending clean
+.PHONY: all setup test typical crossed dac check-generated layout extract plot flow signoff pending clean
 
 all: check-generated test
 
@@ -61,6 +61,10 @@ extract:
 # Picture of the drawn array for the documents
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/delay_array.gds doc/delay_array_layout.png
+
+# Sequencer through the stock flow at slow and fast, into build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 # Full sign-off run
 signoff: setup
