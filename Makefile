@@ -7,7 +7,7 @@ CORNER ?= tt
 CROSSED_BENCHES ?= divider loop startup noise filter trim100 trim800
 JOBS ?= 2
 
-.PHONY: all setup test typical crossed dac check-generated layout extract plot flow signoff pending clean
+.PHONY: all setup test typical crossed dac check-generated layout extract plot flow signoff pending clean model-laws model-sweeps
 
 all: check-generated test
 
@@ -32,6 +32,14 @@ typical: setup layout
 # Block benches at the crossed corners, outside CI; results in build/crossed
 crossed: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.crossed --bench $(CROSSED_BENCHES) --jobs $(JOBS)
+
+# Duty laws of the model at every corner, written to aitlo8/duty_laws.csv
+model-laws: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.sweeps laws --jobs $(JOBS)
+
+# Code, band and mismatch sweeps of the model, recorded in doc/model_sweeps.rst
+model-sweeps: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.sweeps all --jobs $(JOBS)
 
 # DAC ladder, sized by its script
 dac: setup

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -42,17 +43,22 @@ class DelayStageProbe:
         self.batches = 0
         self.cpu_s = 0.0
         self.vdac = {}
+        self.lock = threading.Lock()
 
     def __call__(self, batch):
-        self.batches += 1
+        # Number the run under a lock, because several threads may share one probe
+        with self.lock:
+            self.batches += 1
+            number = self.batches
         deck, settle, period = decks.delay_stage_deck(
             self.environment["SIGNOFF_HEADER"], self.environment["SIGNOFF_NETLIST"],
             float(self.environment["SIGNOFF_VDD"]), self.f_lo, batch, self.folder)
-        deck_path = self.folder / f"probe_{self.batches}.sp"
+        deck_path = self.folder / f"probe_{number}.sp"
         deck_path.write_text(deck)
         say(f"{self.folder.name}: probing codes {', '.join(map(str, batch))}")
         _, cpu_s = ngspice.run(deck_path, deck_path.with_suffix(".log"))
-        self.cpu_s += cpu_s
+        with self.lock:
+            self.cpu_s += cpu_s
         found = {}
         names = [f"arm{k}" for k in range(8)] + ["vdac"]
         for trim_code in batch:
@@ -248,7 +254,8 @@ def main(argv=None):
         return dutytrim((argv[1],), range_end=False)
     if len(argv) == 2 and argv[0] == "tx" and argv[1] in ("200", "400", "800"):
         return transmitter(float(argv[1]) * 1e6, argv[1])
-    if argv in (["model"], ["laws"]):
+    if argv in (["model"], ["laws"], ["loads"], ["spreads"]):
         from . import modelbench
-        return modelbench.main() if argv == ["model"] else modelbench.laws()
-    raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800 | model | laws")
+        return {"model": modelbench.main, "laws": modelbench.laws, "loads": modelbench.loads,
+                "spreads": modelbench.spreads}[argv[0]]()
+    raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800 | model | laws | loads | spreads")

@@ -331,7 +331,7 @@ LAW_CODES = {
     100e6: [(31, 0), (12, 0), (4, 0), (2, 0), (1, 0), (0, 0), (0, 31)],
     800e6: [(31, 0), (27, 0), (23, 0), (19, 0), (15, 0), (11, 0), (7, 0)],
 }
-LAW_JOBS = 4
+LAW_JOBS = 3
 
 
 def laws():
@@ -381,4 +381,75 @@ def laws():
         handle.write(",".join(model.LAW_FIELDS) + "\n")
         for row in rows:
             handle.write(",".join(map(str, row)) + "\n")
+    return 0
+
+
+def loads():
+    """Output load of one side at each band's filter code, for the band sweep."""
+    environment = signoff_environment()
+    folder = Path(environment["SIGNOFF_DIR"]) / "loads"
+    folder.mkdir(parents=True, exist_ok=True)
+    bands = dict(decks.FILTER_CODES)
+    log, _ = run(folder, "load", load_deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                                           float(environment["SIGNOFF_VDD"]), bands))
+    rows = records(log, "load", 3)
+    if sorted(row[0] for row in rows) != sorted(bands):
+        raise BenchError("the load deck did not report every band")
+    for band, real, imaginary in rows:
+        load = model.fit_load(band, complex(real, imaginary))
+        megahertz = round(band / 1e6)
+        figure(f"cap{megahertz}_pf", 1e12 * load.capacitance)
+        figure(f"conductance{megahertz}_ms", 1e3 * load.conductance)
+    return 0
+
+
+SPREAD_LO = 400e6
+
+
+def spreads_deck(header, netlist):
+    """Sixteen arms with their switches on, each its own instance, about the replica's bias."""
+    lines = ["* aitlo8 arm spreads", *decks.header(header, netlist), "Vdd vdd 0 {vdd}",
+             f"Ibias 0 ibias {decks.BIAS_CURRENT_A:g}", "Xreplica ibias vgate vgate vbias vdd 0 replica",
+             "Vlo lo 0 {vdd}", "Vsweep sweep vbias 0", "Vbb bb 0 {vdd/2}"]
+    for k in range(8):
+        lines += [f"Xcell{k} lo bb bb p{k} n{k} sweep 0 mixer", f"Vp{k} vdd p{k} 0", f"Vn{k} vdd n{k} 0"]
+    arms = [f"i(vp{k})" for k in range(8)] + [f"i(vn{k})" for k in range(8)]
+    lines += [".control", "set num_threads=1", "op"]
+    for index, arm in enumerate(arms):
+        lines += [f"let on_{index} = {arm}", f'set on_{index} = "$&on_{index}"']
+    lines += [f"alter Vsweep dc = {GATE_STEP}", "op"]
+    for index, arm in enumerate(arms):
+        lines += [f"let up_{index} = {arm}", f'set up_{index} = "$&up_{index}"']
+    lines += [f'echo "arm {index} $on_{index} $up_{index}"' for index in range(len(arms))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spreads():
+    """One mismatch sample's arm currents, arm gains and phase skews, for the mismatch sweep."""
+    environment = signoff_environment()
+    folder = Path(environment["SIGNOFF_DIR"]) / "spreads"
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    log, _ = run(folder, "arms", spreads_deck(header, netlist))
+    rows = records(log, "arm", 3)
+    if [int(row[0]) for row in rows] != list(range(16)):
+        raise BenchError("the spreads deck did not report every arm")
+    for index, on, up in rows:
+        side = "p" if index < 8 else "n"
+        figure(f"on_{side}{int(index) % 8}_ma", 1e3 * on)
+        figure(f"gm_{side}{int(index) % 8}_ms", 1e3 * (up - on) / GATE_STEP)
+
+    # Phase skews at the expected 400 MHz code
+    seed = codes.seed(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"]), SPREAD_LO)
+    trim_code = trim.code(seed.word, seed.dac)
+    deck, settle, period = decks.delay_stage_deck(header, netlist, float(environment["SIGNOFF_VDD"]), SPREAD_LO,
+                                                  [trim_code], folder)
+    run(folder, "phases", deck)
+    samples = pulses(folder / f"arm_{trim_code}.txt", settle, period)
+    found = [model.measure_pulse(wave) for wave in samples]
+    for k, pulse in enumerate(found):
+        skew = ((pulse.rise_cycles - found[0].rise_cycles - k / 8 + 0.5) % 1.0) - 0.5
+        figure(f"skew{k}_ps", 1e12 * skew * period)
+        figure(f"duty{k}_pct", 100 * pulse.duty)
     return 0

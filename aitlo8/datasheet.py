@@ -1,0 +1,183 @@
+"""Curves of the datasheet, drawn from a sign-off run and the model sweeps."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import decks, model, spectrum, tones, trim  # noqa: E402
+from .sweeps import CORNERS, law_harmonics  # noqa: E402
+from .waveform import read_wrdata  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
+BANDS = (100, 200, 400, 800)
+PROBE_LINE = re.compile(r"laws (\d+) MHz: code (\d+) \(S \d+, D \d+\) ([0-9.]+) %")
+
+
+def say(message):
+    print(f"datasheet: {message}", flush=True)
+
+
+def probed_points(sweeps, corner):
+    """Transistor duty of the codes that the laws bench probed at one corner."""
+    log = sweeps / corner / "spec" / "laws" / corner / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"datasheet: {log} is missing; run make model-laws first")
+    points = {100: [], 800: []}
+    for line in log.read_text().splitlines():
+        found = PROBE_LINE.search(line)
+        if found:
+            points[int(found.group(1))].append((int(found.group(2)), float(found.group(3))))
+    if not points[100] or not points[800]:
+        raise SystemExit(f"datasheet: {log} holds no probed codes")
+    return points
+
+
+def read_loads(sweeps):
+    loads = {}
+    for corner in CORNERS:
+        log = sweeps / f"loads_{corner}" / "spec" / "loads" / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"datasheet: {log} is missing; run make model-sweeps first")
+        figures = dict(line.split(" = ") for line in log.read_text().splitlines() if " = " in line
+                       and not line.startswith("#"))
+        for megahertz in BANDS:
+            loads[corner, megahertz] = model.Load(float(figures[f"cap{megahertz}_pf"]) * 1e-12,
+                                                  float(figures[f"conductance{megahertz}_ms"]) * 1e-3,
+                                                  megahertz * 1e6)
+    return loads
+
+
+def read_values(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"datasheet: {path} is missing")
+    values = {}
+    with path.open() as handle:
+        for row in csv.DictReader(handle):
+            values[row["row"], row["where"]] = float(row["value"])
+    return values
+
+
+def duty_figure(sweeps, out):
+    laws = model.read_laws()
+    figure, axes = plot.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+    for axis, megahertz in zip(axes, (100, 800)):
+        for corner in CORNERS:
+            law, units = laws[corner, megahertz]
+            duty = model.curve(law, units)
+            codes = [c for c, value in enumerate(duty) if value is not None]
+            axis.plot(codes, [duty[c] for c in codes], ",", color=COLOURS[corner], label=f"{corner}, model")
+            points = probed_points(sweeps, corner)[megahertz]
+            axis.plot([c for c, _ in points], [d for _, d in points], "o", mfc="none", color=COLOURS[corner],
+                      label=f"{corner}, transistors")
+        axis.axhline(trim.TARGET_PCT, color="grey", lw=0.8)
+        axis.set_title(f"{megahertz} MHz LO")
+        axis.set_xlabel("trim code 32 (31 - S) + D")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("LO duty (%)")
+    axes[0].legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plot.close(figure)
+
+
+def harmonics_figure(sweeps, run, out):
+    laws = model.read_laws()
+    loads = read_loads(sweeps)
+    values = read_values(run)
+    figure, axis = plot.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        hd7, hd9 = [], []
+        for megahertz in BANDS:
+            law_low, units = laws[corner, 100]
+            law_high, _ = laws[corner, 800]
+            share = np.log(megahertz / 100) / np.log(8)
+            duty = []
+            for code in range(trim.WORDS * trim.DAC_CODES):
+                resistance = model.bank_resistance(units, code)
+                low = (50 - law_low.duty(resistance)) / 100 / 100e6
+                high = (50 - law_high.duty(resistance)) / 100 / 800e6
+                skew = low * (high / low) ** share if low > 0 and high > 0 else None
+                value = None if skew is None else 50 - 100 * skew * megahertz * 1e6
+                duty.append(value if value is not None and value > law_high.floor else None)
+            _, trimmed, _ = model.nearest_code(duty)
+            seven, nine = law_harmonics(trimmed, loads[corner, megahertz], megahertz * 1e6)
+            hd7.append(seven)
+            hd9.append(nine)
+        axis.plot(BANDS, hd7, "-", color=COLOURS[corner], label=f"HD7 {corner}, law, ideal edges")
+        axis.plot(BANDS, hd9, "--", color=COLOURS[corner], label=f"HD9 {corner}, law, ideal edges")
+        if ("hd7_200", corner) in values:
+            axis.plot([200], [values["hd7_200", corner]], "o", color=COLOURS[corner])
+            axis.plot([200], [values["hd9_200", corner]], "s", color=COLOURS[corner])
+        if (f"model_hd7_{corner}", corner) in values:
+            axis.plot([200], [values[f"model_hd7_{corner}", corner]], "x", color=COLOURS[corner], ms=8)
+    axis.axhline(-38, color="grey", lw=0.8)
+    axis.set_xscale("log")
+    axis.set_xticks(BANDS, [str(band) for band in BANDS])
+    axis.set_xlabel("LO (MHz)")
+    axis.set_ylabel("dBc")
+    axis.set_title("Trimmed HD7 and HD9 (o, s: transistors; x: model with real edges)", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plot.close(figure)
+
+
+def spectrum_figure(run, out):
+    folder = run / "spec" / "tx400" / "tt" / "tx400"
+    waveform = folder / "out.txt"
+    if not waveform.is_file():
+        raise SystemExit(f"datasheet: {waveform} is missing")
+    log = (run / "spec" / "tx400" / "tt" / "command.log").read_text()
+    time_axis, columns = read_wrdata(waveform, ["outp", "outn", "supply", "arm_plus", "arm_minus"])
+    f_lo = 400e6
+    start = decks.settle_periods(f_lo) / f_lo
+    window = decks.BASEBAND_RATIO / f_lo
+    points = decks.BASEBAND_RATIO * 128
+    peaks = tones.amplitudes(tones.resample(time_axis, columns["outp"] - columns["outn"], start, window, points))
+    wanted = peaks[decks.BASEBAND_RATIO + 1]
+    frequency = np.arange(len(peaks)) * f_lo / decks.BASEBAND_RATIO / 1e9
+    level = 20 * np.log10(np.maximum(peaks, 1e-12) / wanted)
+    figure, axis = plot.subplots(figsize=(6, 3.4))
+    axis.vlines(frequency, -140, level, lw=0.6)
+    axis.set_ylim(-120, 5)
+    axis.set_xlim(0, 4)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("dBc")
+    found = spectrum.figures(peaks, decks.BASEBAND_RATIO)
+    code = re.search(r"code = (\d+)", log)
+    axis.set_title(f"Output at 400 MHz LO, tt, code {code.group(1) if code else '?'}: "
+                   f"{found['pout_dbm']:.1f} dBm", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plot.close(figure)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m aitlo8.datasheet", description=__doc__)
+    parser.add_argument("--run", type=Path, required=True, help="out folder of a signoff run of aitlo8")
+    parser.add_argument("--sweeps", type=Path, default=ROOT / "build" / "sweeps")
+    options = parser.parse_args(arguments)
+    doc = ROOT / "doc"
+    say("duty against code")
+    duty_figure(options.sweeps, doc / "datasheet_duty.png")
+    say("harmonics against LO")
+    harmonics_figure(options.sweeps, options.run, doc / "datasheet_harmonics.png")
+    say("output spectrum at 400 MHz")
+    spectrum_figure(options.run, doc / "datasheet_spectrum.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
