@@ -1,0 +1,1 @@
+"""Trim sequencer benches."""

@@ -1,0 +1,230 @@
+"""Sequencer stimulus from the model."""
+
+import argparse
+import importlib
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+WORDS = 32
+DAC_CODES = 32
+CODES = WORDS * DAC_CODES
+LAST_DAC = DAC_CODES - 1
+
+CORNERS = ("tt", "slow", "fast")
+TABLE_LOS = (100e6, 200e6, 400e6, 800e6)
+BENCH_LOS = (100e6, 800e6)
+
+# The power word counts 0.01 dB steps of HD7 + HD9 above -42.5 dBc and saturates at 255.
+# The sum is flat at its minimum (about 0.02 dB for one DAC step), so a coarser step
+# would tie the codes around the minimum and keep the first of them.
+POWER_FLOOR_DBC = -42.5
+POWER_STEP_DB = 0.01
+POWER_FULL = 255
+
+# The run's minimum must lie this far inside the power word's range
+WINDOW_MARGIN_DB = 0.3
+
+# Duty in the stimulus files, in units of 1e-4 %
+DUTY_UNITS = 10000
+
+DEFAULT_MODEL = "aitlo8.model"
+
+
+class StimulusError(ValueError):
+    """A curve, cut list or power figure that the bench cannot use."""
+
+
+def code(word, dac):
+    if not (0 <= word < WORDS and 0 <= dac < DAC_CODES):
+        raise StimulusError(f"no trim code for bank word {word}, DAC word {dac}")
+    return DAC_CODES * (WORDS - 1 - word) + dac
+
+
+def split(trim_code):
+    if not 0 <= trim_code < CODES:
+        raise StimulusError(f"trim code {trim_code} lies outside 0 to {CODES - 1}")
+    return WORDS - 1 - trim_code // DAC_CODES, trim_code % DAC_CODES
+
+
+def load_model(name=DEFAULT_MODEL):
+    """The model module by import name, or a stand-in with the same functions from a .py file."""
+    if name.endswith(".py"):
+        path = Path(name)
+        if not path.is_file():
+            raise StimulusError(f"no model file {name}")
+        spec = importlib.util.spec_from_file_location(path.stem, path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+    else:
+        module = importlib.import_module(name)
+    for function in ("trim_curve", "harmonic_power_dbc", "cut_points"):
+        if not callable(getattr(module, function, None)):
+            raise StimulusError(f"the model {name} has no function {function}")
+    return module
+
+
+def checked_curve(curve, label):
+    """The curve as a list of 1024 duties in %, None for a lost pulse."""
+    curve = list(curve)
+    if len(curve) != CODES:
+        raise StimulusError(f"{label}: the trim curve has {len(curve)} entries, not {CODES}")
+    for trim_code, duty in enumerate(curve):
+        if duty is None:
+            continue
+        if isinstance(duty, bool) or not isinstance(duty, (int, float)) or not 0 < duty < 100:
+            raise StimulusError(f"{label}: code {trim_code} has duty {duty!r}, not a percentage")
+    if all(duty is None for duty in curve):
+        raise StimulusError(f"{label}: the trim curve has no valid code")
+    return curve
+
+
+def checked_cuts(cuts, label):
+    cuts = list(cuts)
+    if len(cuts) != WORDS:
+        raise StimulusError(f"{label}: the cut list has {len(cuts)} entries, not {WORDS}")
+    for word, cut in enumerate(cuts):
+        if isinstance(cut, bool) or not isinstance(cut, int) or not 0 <= cut <= LAST_DAC:
+            raise StimulusError(f"{label}: the cut of bank word {word} is {cut!r}, not a DAC word")
+    return cuts
+
+
+def defined_words(curve):
+    """Bank words whose cut the curve defines.
+
+    A cut compares word S with word S - 1 at D = 0, so it needs both codes
+    valid. Word 0 needs only its own D = 0.
+    """
+    words = []
+    for word in range(WORDS):
+        own = curve[code(word, 0)] is not None
+        weaker = word == 0 or curve[code(word - 1, 0)] is not None
+        if own and weaker:
+            words.append(word)
+    return words
+
+
+def cut_table(model, corners=CORNERS, los=TABLE_LOS):
+    """The largest cut of each word over every corner and LO, so that no fine code is skipped anywhere."""
+    table = [None] * WORDS
+    for corner in corners:
+        for f_lo in los:
+            label = f"{corner} at {f_lo / 1e6:g} MHz"
+            curve = checked_curve(model.trim_curve(corner, f_lo), label)
+            cuts = checked_cuts(model.cut_points(curve), label)
+            for word in defined_words(curve):
+                if table[word] is None or cuts[word] > table[word]:
+                    table[word] = cuts[word]
+    missing = [word for word, cut in enumerate(table) if cut is None]
+    if missing:
+        raise StimulusError(f"no curve defines the cut of bank words {missing}")
+    return table
+
+
+def power_word(power_dbc):
+    """The tester's power word for a harmonic power in dBc."""
+    if isinstance(power_dbc, bool) or not isinstance(power_dbc, (int, float)) or not math.isfinite(power_dbc):
+        raise StimulusError(f"harmonic power {power_dbc!r} is not a number of dBc")
+    steps = round((power_dbc - POWER_FLOOR_DBC) / POWER_STEP_DB)
+    return min(max(steps, 0), POWER_FULL)
+
+
+def least_code(powers):
+    """The code of least power over valid codes (None is dead); the first of equal ones."""
+    best = None
+    for trim_code, value in enumerate(powers):
+        if value is not None and (best is None or value < powers[best]):
+            best = trim_code
+    if best is None:
+        raise StimulusError("no valid code to take a minimum over")
+    return best
+
+
+class Run:
+    """One trim: the curve, the model's power at every valid code, and the tester's words."""
+
+    def __init__(self, name, curve, powers):
+        self.name = name
+        self.curve = checked_curve(curve, name)
+        if len(powers) != CODES:
+            raise StimulusError(f"{name}: {len(powers)} power figures, not {CODES}")
+        self.powers = list(powers)
+        self.words = [POWER_FULL if duty is None else power_word(value)
+                      for duty, value in zip(self.curve, self.powers)]
+        self.least = least_code(self.powers)
+        floor = POWER_FLOOR_DBC + WINDOW_MARGIN_DB
+        ceiling = POWER_FLOOR_DBC + POWER_STEP_DB * POWER_FULL - WINDOW_MARGIN_DB
+        if not floor <= self.powers[self.least] <= ceiling:
+            raise StimulusError(f"{name}: the least harmonic power, {self.powers[self.least]:.2f} dBc, "
+                                f"lies outside {floor:.2f} to {ceiling:.2f} dBc, where the power word resolves it")
+
+    def write(self, path):
+        lines = [f"{self.name} {self.least}"]
+        for duty, word in zip(self.curve, self.words):
+            if duty is None:
+                lines.append(f"0 0 {word}")
+            else:
+                lines.append(f"1 {round(duty * DUTY_UNITS)} {word}")
+        path.write_text("\n".join(lines) + "\n")
+
+
+def model_run(model, corner, f_lo, shift_pct=0.0, name=None):
+    """A run on the model's curve, with the power law moved along the duty axis by shift_pct."""
+    name = name or f"{corner}_{f_lo / 1e6:g}MHz"
+    curve = checked_curve(model.trim_curve(corner, f_lo), name)
+    powers = [None if duty is None else model.harmonic_power_dbc(duty + shift_pct, f_lo) for duty in curve]
+    return Run(name, curve, powers)
+
+
+def directed_runs(model, table, corner="tt", f_lo=100e6):
+    """Runs whose minimum sits where the walk is hardest: just before a bank change, and past its end."""
+    base = model_run(model, corner, f_lo)
+    optimum = base.curve[base.least]
+    runs = []
+
+    # Place the minimum two codes before the cut of the word next to the model's own minimum, where the
+    # duty steps are as coarse as at the trimmed code
+    word = min(split(base.least)[0] + 1, WORDS - 1)
+    target = code(word, max(table[word] - 2, 0))
+    runs.append(model_run(model, corner, f_lo, optimum - base.curve[target],
+                          f"{base.name}_minimum_before_bank_change"))
+
+    # Place the minimum 0.2 % below the weakest valid code, so the walk runs to its last code
+    weakest = min(duty for duty in base.curve if duty is not None)
+    runs.append(model_run(model, corner, f_lo, optimum - weakest + 0.2, f"{base.name}_minimum_past_last_code"))
+    return runs
+
+
+def write_stimulus(folder, model, log=sys.stderr):
+    """Write the cut table, one file a run and the list of runs; returns the runs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table = cut_table(model)
+    (folder / "cuts.txt").write_text(" ".join(str(cut) for cut in table) + "\n")
+    runs = [model_run(model, corner, f_lo) for corner in CORNERS for f_lo in BENCH_LOS]
+    runs += directed_runs(model, table)
+    for run in runs:
+        run.write(folder / f"{run.name}.txt")
+        word, dac = split(run.least)
+        print(f"stimulus {run.name}: minimum {run.powers[run.least]:.3f} dBc at code {run.least} "
+              f"(S = {word}, D = {dac}, duty {run.curve[run.least]:.3f} %)", file=log)
+    (folder / "runs.txt").write_text(f"{len(runs)}\n" + "".join(f"{run.name}.txt\n" for run in runs))
+    return runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the sequencer bench's stimulus from the model.")
+    parser.add_argument("folder")
+    parser.add_argument("--model", default=DEFAULT_MODEL, help="module name, or a .py file with the same functions")
+    args = parser.parse_args(argv)
+    write_stimulus(args.folder, load_model(args.model))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (StimulusError, ImportError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

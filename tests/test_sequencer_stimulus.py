@@ -1,0 +1,245 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from tb import cut_points, run, stimulus
+
+SYNTHETIC = Path(__file__).parent / "cases" / "sequencer" / "synthetic_model.py"
+
+DAC_FALL = 0.05
+
+
+def staircase(cut=9, dead_words=0):
+    """Duty falls DAC_FALL a DAC step, and each weaker word starts cut + 0.5 steps lower, so every word
+    above word 0 has the given cut. Words below dead_words lose their pulse."""
+    word_drop = DAC_FALL * (cut + 0.5)
+    curve = []
+    for trim_code in range(stimulus.CODES):
+        word, dac = stimulus.split(trim_code)
+        duty = 50.0 - word_drop * (31 - word) - DAC_FALL * dac
+        curve.append(None if word < dead_words else duty)
+    return curve
+
+
+def staircase_cuts(curve):
+    """Last D above the next weaker word's D = 0, as the model defines it."""
+    cuts = []
+    for word in range(stimulus.WORDS):
+        row = [curve[stimulus.code(word, dac)] for dac in range(stimulus.DAC_CODES)]
+        valid = [dac for dac, duty in enumerate(row) if duty is not None]
+        if word == 0 or curve[stimulus.code(word - 1, 0)] is None:
+            cuts.append(max(valid, default=0))
+        else:
+            edge = curve[stimulus.code(word - 1, 0)]
+            cuts.append(max((dac for dac in valid if row[dac] > edge), default=0))
+    return cuts
+
+
+class FakeModel:
+    """Curves by corner and LO, the staircase's cut rule, and a parabola of power around 43.65 %."""
+
+    def __init__(self, curves):
+        self.curves = curves
+
+    def trim_curve(self, corner, f_lo):
+        return self.curves[(corner, f_lo)]
+
+    def cut_points(self, curve):
+        return staircase_cuts(curve)
+
+    def harmonic_power_dbc(self, duty_pct, f_lo_hz):
+        return -41.0 + 6.0 * (duty_pct - 43.65) ** 2
+
+
+def model_of(curves_by_corner):
+    return FakeModel({(corner, f_lo): curve for corner, curve in curves_by_corner.items()
+                      for f_lo in stimulus.TABLE_LOS})
+
+
+# Codes
+
+def test_code_and_split_follow_the_trim_code_definition():
+    assert stimulus.code(31, 0) == 0
+    assert stimulus.code(0, 31) == 1023
+    assert stimulus.code(30, 5) == 37
+    assert stimulus.split(37) == (30, 5)
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.code(32, 0)
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.split(1024)
+
+
+# Cut table
+
+def test_a_known_staircase_gives_its_cut_points():
+    curve = staircase(cut=9)
+    cuts = staircase_cuts(curve)
+    assert cuts[0] == 31
+    assert cuts[1:] == [9] * 31
+
+
+def test_the_table_keeps_the_largest_cut_of_each_word_in_either_order():
+    coarse, fine = staircase(cut=6), staircase(cut=11)
+    for first, second in ((coarse, fine), (fine, coarse)):
+        table = stimulus.cut_table(model_of({"tt": first, "slow": second}), corners=("tt", "slow"))
+        assert table[0] == 31
+        assert table[1:] == [11] * 31
+
+
+def test_a_word_whose_next_word_is_dead_sets_no_cut():
+    # Word 1 of the dead curve reports its last valid D (31), which would skip nothing but walk past
+    # the live curve's cut; only the live curve may set it.
+    live, dead = staircase(cut=7), staircase(cut=7, dead_words=1)
+    assert staircase_cuts(dead)[1] == 31
+    table = stimulus.cut_table(model_of({"tt": live, "fast": dead}), corners=("tt", "fast"))
+    assert table[1] == 7
+    assert table[0] == 31
+
+
+def test_a_word_that_no_curve_defines_fails():
+    dead = staircase(cut=7, dead_words=3)
+    with pytest.raises(stimulus.StimulusError, match="bank words"):
+        stimulus.cut_table(model_of({"tt": dead}), corners=("tt",))
+
+
+def test_the_synthetic_model_gives_the_expected_walk():
+    model = stimulus.load_model(str(SYNTHETIC))
+    table = stimulus.cut_table(model)
+    assert table[0] == 31
+    # The fast corner's ladder is 4 % short, so its cuts set the table at every word above 0
+    fast = model.cut_points(model.trim_curve("fast", 100e6))
+    assert table[1:] == fast[1:]
+    assert all(later <= earlier + 1 for earlier, later in zip(table[1:], table[2:]))
+
+
+# Power words and minimum
+
+def test_power_word_steps_and_saturates():
+    floor = stimulus.POWER_FLOOR_DBC
+    assert stimulus.power_word(floor) == 0
+    assert stimulus.power_word(floor + 1.0) == 100
+    assert stimulus.power_word(floor + 0.014) == 1
+    assert stimulus.power_word(floor - 3.0) == 0
+    assert stimulus.power_word(-20.0) == 255
+    assert stimulus.power_word(floor + 1.0) < stimulus.power_word(floor + 1.02)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None, "-41", True])
+def test_a_power_that_is_not_a_number_fails(bad):
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.power_word(bad)
+
+
+def test_least_code_in_either_order_and_the_first_of_equal_ones():
+    assert stimulus.least_code([-40.0, -41.0, None, -39.0]) == 1
+    assert stimulus.least_code([-39.0, None, -41.0, -40.0]) == 2
+    assert stimulus.least_code([-40.0, -41.0, -41.0]) == 1
+    assert stimulus.least_code([None, -41.0, -40.0]) == 1
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.least_code([None, None])
+
+
+def test_a_run_finds_the_known_minimum_and_writes_every_code(tmp_path):
+    curve = staircase(cut=9)
+    model = model_of({"tt": curve})
+    target = min(range(stimulus.CODES), key=lambda trim_code: abs(curve[trim_code] - 43.65))
+    built = stimulus.model_run(model, "tt", 100e6)
+    assert built.least == target
+    assert built.words[target] == round((-41.0 - stimulus.POWER_FLOOR_DBC) / stimulus.POWER_STEP_DB)
+
+    built.write(tmp_path / "run.txt")
+    lines = (tmp_path / "run.txt").read_text().splitlines()
+    assert lines[0] == f"tt_100MHz {target}"
+    assert len(lines) == stimulus.CODES + 1
+    valid, duty, word = (int(field) for field in lines[1 + target].split())
+    assert valid == 1 and duty == round(curve[target] * stimulus.DUTY_UNITS) and word == built.words[target]
+
+
+def test_a_dead_code_reads_full_scale(tmp_path):
+    curve = staircase(cut=9, dead_words=1)
+    built = stimulus.Run("dead", curve, [None if duty is None else -41.0 for duty in curve])
+    assert built.words[stimulus.code(0, 5)] == stimulus.POWER_FULL
+    built.write(tmp_path / "run.txt")
+    assert (tmp_path / "run.txt").read_text().splitlines()[1 + stimulus.code(0, 5)] == "0 0 255"
+
+
+def test_a_minimum_outside_the_power_words_range_fails():
+    curve = staircase(cut=9)
+    with pytest.raises(stimulus.StimulusError, match="outside"):
+        stimulus.Run("low", curve, [-50.0 for _ in curve])
+    with pytest.raises(stimulus.StimulusError, match="outside"):
+        stimulus.Run("high", curve, [-30.0 for _ in curve])
+
+
+def test_the_directed_run_puts_its_minimum_two_codes_before_a_cut():
+    model = stimulus.load_model(str(SYNTHETIC))
+    table = stimulus.cut_table(model)
+    base = stimulus.model_run(model, "tt", 100e6)
+    before, past = stimulus.directed_runs(model, table)
+    word = stimulus.split(base.least)[0] + 1
+    assert before.least == stimulus.code(word, table[word] - 2)
+    weakest = min(range(stimulus.CODES), key=lambda trim_code: past.curve[trim_code])
+    assert past.least == weakest
+
+
+# Garbled input
+
+def test_a_short_or_garbled_curve_fails():
+    curve = staircase()
+    with pytest.raises(stimulus.StimulusError, match="1023 entries"):
+        stimulus.checked_curve(curve[:-1], "short")
+    with pytest.raises(stimulus.StimulusError, match="percentage"):
+        stimulus.checked_curve(curve[:5] + ["43.6"] + curve[6:], "text")
+    with pytest.raises(stimulus.StimulusError, match="percentage"):
+        stimulus.checked_curve(curve[:5] + [143.6] + curve[6:], "range")
+    with pytest.raises(stimulus.StimulusError, match="no valid code"):
+        stimulus.checked_curve([None] * stimulus.CODES, "dead")
+
+
+def test_a_garbled_cut_list_fails():
+    with pytest.raises(stimulus.StimulusError, match="31 entries"):
+        stimulus.checked_cuts([3] * 31, "short")
+    with pytest.raises(stimulus.StimulusError, match="not a DAC word"):
+        stimulus.checked_cuts([3] * 31 + [32], "range")
+    with pytest.raises(stimulus.StimulusError, match="not a DAC word"):
+        stimulus.checked_cuts([3] * 31 + [2.0], "float")
+
+
+def test_a_model_without_its_functions_fails(tmp_path):
+    stand_in = tmp_path / "empty_model.py"
+    stand_in.write_text("def trim_curve(corner, f_lo):\n    return []\n")
+    with pytest.raises(stimulus.StimulusError, match="has no function"):
+        stimulus.load_model(str(stand_in))
+    with pytest.raises(stimulus.StimulusError, match="no model file"):
+        stimulus.load_model(str(tmp_path / "missing.py"))
+
+
+# Generated table
+
+def test_the_generated_table_names_its_generator_and_every_word():
+    text = cut_points.render(list(range(32)), "aitlo8.model")
+    assert "Generated by tb/cut_points.py from aitlo8.model.cut_points" in text
+    assert "Do not edit." in text
+    for word in range(32):
+        assert f"5'd{word}: cut_point = 5'd{word};" in text
+
+
+# Simulation result lines
+
+def test_the_last_line_gives_the_figure():
+    assert run.parse_figure("run tt_100MHz: 559 codes\nfailures = 3\n", "failures") == 3
+    assert run.parse_figure("unknown_outputs = 0", "unknown_outputs") == 0
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "run tt_100MHz: 559 codes\n",
+    "failures = 0\nerror: cannot open runs.txt\n",
+    "failures = none\n",
+    "failures = -1\n",
+    "unknown_outputs = 0\n",
+])
+def test_a_missing_or_garbled_result_line_fails(output):
+    with pytest.raises(run.BenchError):
+        run.parse_figure(output, "failures")
