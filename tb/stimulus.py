@@ -4,6 +4,7 @@ import argparse
 import importlib
 import importlib.util
 import math
+import numbers
 import sys
 from pathlib import Path
 
@@ -65,6 +66,10 @@ def load_model(name=DEFAULT_MODEL):
     return module
 
 
+def is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def checked_curve(curve, label):
     """The curve as a list of 1024 duties in %, None for a lost pulse."""
     curve = list(curve)
@@ -73,8 +78,9 @@ def checked_curve(curve, label):
     for trim_code, duty in enumerate(curve):
         if duty is None:
             continue
-        if isinstance(duty, bool) or not isinstance(duty, (int, float)) or not 0 < duty < 100:
+        if not is_number(duty) or not 0 < duty < 100:
             raise StimulusError(f"{label}: code {trim_code} has duty {duty!r}, not a percentage")
+        curve[trim_code] = float(duty)
     if all(duty is None for duty in curve):
         raise StimulusError(f"{label}: the trim curve has no valid code")
     return curve
@@ -85,9 +91,9 @@ def checked_cuts(cuts, label):
     if len(cuts) != WORDS:
         raise StimulusError(f"{label}: the cut list has {len(cuts)} entries, not {WORDS}")
     for word, cut in enumerate(cuts):
-        if isinstance(cut, bool) or not isinstance(cut, int) or not 0 <= cut <= LAST_DAC:
+        if isinstance(cut, bool) or not isinstance(cut, numbers.Integral) or not 0 <= cut <= LAST_DAC:
             raise StimulusError(f"{label}: the cut of bank word {word} is {cut!r}, not a DAC word")
-    return cuts
+    return [int(cut) for cut in cuts]
 
 
 def defined_words(curve):
@@ -124,7 +130,7 @@ def cut_table(model, corners=CORNERS, los=TABLE_LOS):
 
 def power_word(power_dbc):
     """The tester's power word for a harmonic power in dBc."""
-    if isinstance(power_dbc, bool) or not isinstance(power_dbc, (int, float)) or not math.isfinite(power_dbc):
+    if not is_number(power_dbc):
         raise StimulusError(f"harmonic power {power_dbc!r} is not a number of dBc")
     steps = round((power_dbc - POWER_FLOOR_DBC) / POWER_STEP_DB)
     return min(max(steps, 0), POWER_FULL)

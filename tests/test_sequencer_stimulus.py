@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tb import cut_points, run, stimulus
@@ -195,6 +196,14 @@ def test_a_short_or_garbled_curve_fails():
         stimulus.checked_curve(curve[:5] + [143.6] + curve[6:], "range")
     with pytest.raises(stimulus.StimulusError, match="no valid code"):
         stimulus.checked_curve([None] * stimulus.CODES, "dead")
+
+
+def test_numpy_numbers_are_taken_as_plain_ones():
+    curve = stimulus.checked_curve([np.float32(43.5)] * stimulus.CODES, "numpy")
+    assert type(curve[0]) is float and abs(curve[0] - 43.5) < 1e-6
+    assert stimulus.checked_cuts([np.int64(7)] * 32, "numpy") == [7] * 32
+    with pytest.raises(stimulus.StimulusError, match="percentage"):
+        stimulus.checked_curve([np.nan] * stimulus.CODES, "nan")
 
 
 def test_a_garbled_cut_list_fails():
