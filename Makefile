@@ -43,13 +43,13 @@ check-generated: setup
 	$(VENV)/bin/python design/dac_ladder.py
 	diff -u build/dac.sp.committed design/dac.sp
 
-# Sequencer: cut table up to date, lint, synthesis without latches, cell count
+# Sequencer: lint, synthesis without latches, cell count, cut table as the model gives it
 rtl-check: setup
-	$(VENV)/bin/python -m tb.cut_points --check
 	verilator --lint-only -Wall -Irtl rtl/trim_sequencer.sv
 	mkdir -p build/rtl-check
 	yosys -q -p "read_slang rtl/trim_sequencer.sv; synth -top trim_sequencer; check -assert; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR_*; tee -q -o build/rtl-check/stat.txt stat"
 	grep -E "^ +[0-9]+ +cells$$" build/rtl-check/stat.txt
+	$(VENV)/bin/python -m tb.cut_points --check
 
 # Delay array layout, drawn by its Magic script into build/layout
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

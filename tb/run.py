@@ -93,6 +93,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, stimulus.StimulusError, ImportError, OSError) as error:
+    except (BenchError, ValueError, ImportError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

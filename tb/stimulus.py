@@ -14,13 +14,12 @@ CODES = WORDS * DAC_CODES
 LAST_DAC = DAC_CODES - 1
 
 CORNERS = ("tt", "slow", "fast")
-TABLE_LOS = (100e6, 200e6, 400e6, 800e6)
-BENCH_LOS = (100e6, 800e6)
+LOS = (100e6, 800e6)
 
-# The power word counts 0.01 dB steps of HD7 + HD9 above -42.5 dBc and saturates at 255.
+# The power word counts 0.01 dB steps of HD7 + HD9 above -43 dBc and saturates at 255.
 # The sum is flat at its minimum (about 0.02 dB for one DAC step), so a coarser step
 # would tie the codes around the minimum and keep the first of them.
-POWER_FLOOR_DBC = -42.5
+POWER_FLOOR_DBC = -43.0
 POWER_STEP_DB = 0.01
 POWER_FULL = 255
 
@@ -91,8 +90,8 @@ def checked_cuts(cuts, label):
     if len(cuts) != WORDS:
         raise StimulusError(f"{label}: the cut list has {len(cuts)} entries, not {WORDS}")
     for word, cut in enumerate(cuts):
-        if isinstance(cut, bool) or not isinstance(cut, numbers.Integral) or not 0 <= cut <= LAST_DAC:
-            raise StimulusError(f"{label}: the cut of bank word {word} is {cut!r}, not a DAC word")
+        if isinstance(cut, bool) or not isinstance(cut, numbers.Integral) or not -1 <= cut <= LAST_DAC:
+            raise StimulusError(f"{label}: the cut of bank word {word} is {cut!r}, neither a DAC word nor -1")
     return [int(cut) for cut in cuts]
 
 
@@ -100,7 +99,9 @@ def defined_words(curve):
     """Bank words whose cut the curve defines.
 
     A cut compares word S with word S - 1 at D = 0, so it needs both codes
-    valid. Word 0 needs only its own D = 0.
+    valid. Word 0 needs only its own D = 0. Where word S - 1 is dead, the
+    model gives word S its last valid D, which would carry the walk past
+    the cut of a curve on which word S - 1 lives.
     """
     words = []
     for word in range(WORDS):
@@ -111,8 +112,11 @@ def defined_words(curve):
     return words
 
 
-def cut_table(model, corners=CORNERS, los=TABLE_LOS):
-    """The largest cut of each word over every corner and LO, so that no fine code is skipped anywhere."""
+def cut_table(model, corners=CORNERS, los=LOS):
+    """The largest cut of each word over every corner and LO, so that no fine code is skipped anywhere.
+
+    A cut of -1 marks a word that the model's walk never reaches.
+    """
     table = [None] * WORDS
     for corner in corners:
         for f_lo in los:
@@ -120,7 +124,7 @@ def cut_table(model, corners=CORNERS, los=TABLE_LOS):
             curve = checked_curve(model.trim_curve(corner, f_lo), label)
             cuts = checked_cuts(model.cut_points(curve), label)
             for word in defined_words(curve):
-                if table[word] is None or cuts[word] > table[word]:
+                if cuts[word] >= 0 and (table[word] is None or cuts[word] > table[word]):
                     table[word] = cuts[word]
     missing = [word for word, cut in enumerate(table) if cut is None]
     if missing:
@@ -208,7 +212,7 @@ def write_stimulus(folder, model, log=sys.stderr):
     folder.mkdir(parents=True, exist_ok=True)
     table = cut_table(model)
     (folder / "cuts.txt").write_text(" ".join(str(cut) for cut in table) + "\n")
-    runs = [model_run(model, corner, f_lo) for corner in CORNERS for f_lo in BENCH_LOS]
+    runs = [model_run(model, corner, f_lo) for corner in CORNERS for f_lo in LOS]
     runs += directed_runs(model, table)
     for run in runs:
         run.write(folder / f"{run.name}.txt")
@@ -231,6 +235,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (StimulusError, ImportError) as error:
+    except (ValueError, ImportError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
