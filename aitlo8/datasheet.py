@@ -103,9 +103,8 @@ def harmonics_figure(sweeps, run, out):
             share = np.log(megahertz / 100) / np.log(8)
             duty = []
             for code in range(trim.WORDS * trim.DAC_CODES):
-                resistance = model.bank_resistance(units, code)
-                low = (50 - law_low.duty(resistance)) / 100 / 100e6
-                high = (50 - law_high.duty(resistance)) / 100 / 800e6
+                low = (50 - law_low.code_duty(units, code)) / 100 / 100e6
+                high = (50 - law_high.code_duty(units, code)) / 100 / 800e6
                 skew = low * (high / low) ** share if low > 0 and high > 0 else None
                 value = None if skew is None else 50 - 100 * skew * megahertz * 1e6
                 duty.append(value if value is not None and value > law_high.floor else None)

@@ -263,54 +263,58 @@ def spectrum(circuit, duty_shift=0.0, cells=NOMINAL, vbb=1.0, orders=(3, 5, 7, 9
 
 @dataclass(frozen=True)
 class DutyLaw:
-    """Duty of a trim code: duty = fixed - scale * R^slope, in percent.
+    """Duty of a trim code in percent: fixed - scale * (R(D) / R(0))^dac_slope / (P + S)^word_slope.
 
-    R is the bank's triode resistance R_unit(vdac(D)) / (P + S), so the bank
-    delays the rising edge by a power of its resistance and a fixed skew
-    remains at every code. A code whose duty falls below floor has lost its
-    pulse.
+    R(D) is the triode unit's resistance at the DAC word's vdac and P + S the
+    units that the bank word enables. During a slow edge the triode devices
+    leave the linear region, so the delay follows R(D) more steeply than its
+    small-signal value, and dac_slope is fitted apart from word_slope. A
+    fixed skew remains at every code. A code whose duty falls below floor
+    has lost its pulse.
     """
     fixed: float
     scale: float
-    slope: float
+    dac_slope: float
+    word_slope: float
     floor: float = 5.0
 
-    def duty(self, resistance):
-        return self.fixed - self.scale * resistance ** self.slope
+    def duty(self, unit_ratio, units):
+        return self.fixed - self.scale * unit_ratio ** self.dac_slope / units ** self.word_slope
+
+    def code_duty(self, unit_ohm, trim_code):
+        word, dac = trim.split(trim_code)
+        return self.duty(unit_ohm[dac] / unit_ohm[0], PERMANENT_UNITS + word)
 
 
-def bank_resistance(unit_ohm, trim_code):
-    word, dac = trim.split(trim_code)
-    return unit_ohm[dac] / (PERMANENT_UNITS + word)
+def fit_law(points, unit_ohm, dac_slopes=np.arange(0.5, 3.0001, 0.01), word_slopes=np.arange(0.5, 2.0001, 0.01)):
+    """Least-squares law through (trim code, duty) points.
 
-
-def fit_law(points, slopes=np.arange(0.30, 3.0005, 0.001)):
-    """Least-squares law through (resistance, duty) points.
-
-    For each slope the law is linear in fixed and scale, so the slope is
-    searched on a grid. Two points, or points spanning less than 1.5 times in
-    resistance, fix the slope at 1.
+    For given slopes the law is linear in fixed and scale, so the slopes are
+    searched on a grid. With fewer than four points, or points in one bank
+    word, both slopes stay at 1 and only the local law is fitted.
     """
-    points = [(float(r), float(d)) for r, d in points]
+    points = [(int(c), float(d)) for c, d in points]
     if len(points) < 2:
         raise ModelError("a duty law needs at least two codes")
-    resistance = np.array([r for r, _ in points])
+    if len(unit_ohm) != trim.DAC_CODES or any(value <= 0 for value in unit_ohm):
+        raise ModelError("the unit resistances are missing or not positive")
+    ratio = np.array([unit_ohm[trim.split(c)[1]] / unit_ohm[0] for c, _ in points])
+    units = np.array([PERMANENT_UNITS + trim.split(c)[0] for c, _ in points], dtype=float)
     duty = np.array([d for _, d in points])
-    if np.any(resistance <= 0):
-        raise ModelError("a bank resistance is not positive")
-    if len(points) == 2 or resistance.max() < 1.5 * resistance.min():
-        slopes = [1.0]
+    if len(points) < 4 or len(set(units)) == 1:
+        dac_slopes, word_slopes = [1.0], [1.0]
     best = None
-    for slope in slopes:
-        basis = np.column_stack([np.ones_like(resistance), -resistance ** slope])
-        solution, *_ = np.linalg.lstsq(basis, duty, rcond=None)
-        error = float(np.sum((basis @ solution - duty) ** 2))
-        if best is None or error < best[0]:
-            best = (error, solution, slope)
-    _, (fixed, scale), slope = best
+    for dac_slope in dac_slopes:
+        for word_slope in word_slopes:
+            basis = np.column_stack([np.ones_like(ratio), -(ratio ** dac_slope) / units ** word_slope])
+            solution, *_ = np.linalg.lstsq(basis, duty, rcond=None)
+            error = float(np.sum((basis @ solution - duty) ** 2))
+            if best is None or error < best[0]:
+                best = (error, solution, dac_slope, word_slope)
+    _, (fixed, scale), dac_slope, word_slope = best
     if scale <= 0:
-        raise ModelError("the duty does not fall with the bank resistance")
-    return DutyLaw(float(fixed), float(scale), float(slope))
+        raise ModelError("the duty does not fall as the bank weakens")
+    return DutyLaw(float(fixed), float(scale), float(dac_slope), float(word_slope))
 
 
 def curve(law, unit_ohm):
@@ -319,7 +323,7 @@ def curve(law, unit_ohm):
         raise ModelError(f"{len(unit_ohm)} unit resistances, expected {trim.DAC_CODES}")
     result = []
     for trim_code in range(trim.WORDS * trim.DAC_CODES):
-        duty = law.duty(bank_resistance(unit_ohm, trim_code))
+        duty = law.code_duty(unit_ohm, trim_code)
         result.append(duty if duty > law.floor else None)
     return result
 
@@ -370,7 +374,7 @@ def cut_points(duty_curve):
     return cuts
 
 
-LAW_FIELDS = ["corner", "lo_mhz", "fixed_pct", "scale", "slope", "floor_pct", "rms_pct"] + [
+LAW_FIELDS = ["corner", "lo_mhz", "fixed_pct", "scale", "dac_slope", "word_slope", "floor_pct", "rms_pct"] + [
     f"unit_ohm_{dac}" for dac in range(trim.DAC_CODES)]
 
 
@@ -388,7 +392,8 @@ def read_laws(path=LAWS):
         raise ModelError(f"{path}: the header lacks {sorted(needed - set(reader.fieldnames or []))}")
     for number, row in enumerate(reader, start=2):
         try:
-            law = DutyLaw(float(row["fixed_pct"]), float(row["scale"]), float(row["slope"]), float(row["floor_pct"]))
+            law = DutyLaw(float(row["fixed_pct"]), float(row["scale"]), float(row["dac_slope"]),
+                          float(row["word_slope"]), float(row["floor_pct"]))
             units = [float(row[f"unit_ohm_{dac}"]) for dac in range(trim.DAC_CODES)]
             key = (row["corner"], int(row["lo_mhz"]))
         except (TypeError, ValueError):
@@ -413,19 +418,17 @@ def trim_curve(corner, f_lo, path=LAWS):
 
 # Harmonic power that the tester reads
 
-FILTER_POLE_RATIO = 1.5
+def harmonic_power_dbc(duty_pct, f_lo=None):
+    """The larger of HD7 and HD9 for a duty, ideal edges, as read during the trim.
 
-
-def harmonic_power_dbc(duty_pct, f_lo, pole_ratio=FILTER_POLE_RATIO):
-    """HD7 and HD9 power at the output for a duty, ideal edges, behind a first-order pole at pole_ratio fLO."""
+    The trim runs with the filter bank off (f = 0), so both harmonics reach
+    the tester with the same weight, and the least of the larger one lies
+    where they are equal, at 43.65 %. With the filter on, HD9 would be
+    attenuated more and the least sum would move toward lower duty.
+    """
     duty = duty_pct / 100
     wanted = abs(rectangle_harmonic(1, duty))
-    total = 0.0
-    for order in (7, 9):
-        relative = abs(rectangle_harmonic(order, duty)) / wanted
-        filtered = relative * abs(1 + 1j / pole_ratio) / abs(1 + 1j * order / pole_ratio)
-        total += filtered ** 2
-    return 10 * math.log10(total)
+    return max(20 * math.log10(abs(rectangle_harmonic(order, duty)) / wanted) for order in (7, 9))
 
 
 # Third order

@@ -216,11 +216,11 @@ def main():
         raise BenchError("the triode unit's resistance does not rise with D at every code")
 
     # Trim as modelled: local duty law through the probed codes, nearest code in that word
-    law = model.fit_law([(model.bank_resistance(unit_ohm, c), duty_of[c]) for c in probed])
+    law = model.fit_law([(c, duty_of[c]) for c in probed], unit_ohm)
     duty_curve = model.curve(law, unit_ohm)
     word_curve = [duty if trim.split(c)[0] == seed.word else None for c, duty in enumerate(duty_curve)]
     chosen, law_duty, law_step = model.nearest_code(word_curve)
-    say(f"model: law {law.fixed:.4f} - {law.scale:.4g} R^{law.slope:.3f} %, code {chosen} at {law_duty:.3f} %, "
+    say(f"model: local law {law.fixed:.4f} - {law.scale:.4g} R(D)/R(0) %, code {chosen} at {law_duty:.3f} %, "
         f"step {law_step:.4f} %")
 
     # Gain and conductance pulses at the chosen code
@@ -360,22 +360,23 @@ def laws():
     rows = []
     for f_lo in LAW_CODES:
         points = [(trim_code, duty) for lo, trim_code, duty in found if lo == f_lo]
-        alive = [(model.bank_resistance(unit_ohm, c), duty) for c, duty in points if duty is not None]
-        law = model.fit_law(alive)
-        dead = [law.duty(model.bank_resistance(unit_ohm, c)) for c, duty in points if duty is None]
+        alive = [(c, duty) for c, duty in points if duty is not None]
+        law = model.fit_law(alive, unit_ohm)
+        dead = [law.code_duty(unit_ohm, c) for c, duty in points if duty is None]
         floor = max(dead) if dead else model.DutyLaw.floor
-        residual = math.sqrt(sum((law.duty(r) - duty) ** 2 for r, duty in alive) / len(alive))
+        residual = math.sqrt(sum((law.code_duty(unit_ohm, c) - duty) ** 2 for c, duty in alive) / len(alive))
         megahertz = round(f_lo / 1e6)
         for trim_code, duty in points:
             word, dac = trim.split(trim_code)
             text = "lost" if duty is None else f"{duty:.3f} %"
             say(f"laws {megahertz} MHz: code {trim_code} (S {word}, D {dac}) {text}, law "
-                f"{law.duty(model.bank_resistance(unit_ohm, trim_code)):.3f} %")
+                f"{law.code_duty(unit_ohm, trim_code):.3f} %")
         figure(f"fixed{megahertz}_pct", law.fixed)
-        figure(f"slope{megahertz}", law.slope)
+        figure(f"dac_slope{megahertz}", law.dac_slope)
+        figure(f"word_slope{megahertz}", law.word_slope)
         figure(f"rms{megahertz}_pct", residual)
         figure(f"dead{megahertz}", len(dead))
-        rows.append([corner, megahertz, f"{law.fixed:.6f}", f"{law.scale:.6g}", f"{law.slope:.4f}", f"{floor:.4f}",
+        rows.append([corner, megahertz, f"{law.fixed:.6f}", f"{law.scale:.6g}", f"{law.dac_slope:.3f}", f"{law.word_slope:.3f}", f"{floor:.4f}",
                      f"{residual:.4f}"] + [f"{value:.6g}" for value in unit_ohm])
     with (Path(environment["SIGNOFF_DIR"]) / "laws.csv").open("w") as handle:
         handle.write(",".join(model.LAW_FIELDS) + "\n")

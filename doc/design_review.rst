@@ -48,7 +48,9 @@ that covers the finding, and says where that cover is still to come.
      - Leave each word at its last D still above the next word's D = 0, enter the next word at D = 0,
        cut points from the corner with the least overlap, restart the count of rising readings at a
        bank change.
-     - The sequencer bench, not built yet (pending ``sequencer``).
+     - Row ``sequencer_bench``: the bench drives the sequencer from the model's curve at every corner
+       and at 100 and 800 MHz, checks the walk code by code against the cut table, checks that every
+       word reached is entered at D = 0, and adds a run whose minimum lies two codes before a cut.
    * - R5
      - A code that swallows the LO pulse keeps the previous code's measure and can pass the trim.
      - Serious
@@ -61,8 +63,8 @@ that covers the finding, and says where that cover is still to come.
      - Serious
      - Duty is the share of the period in which the mixer arm current exceeds half its on-value, with a
        real mixer cell as the load, in every trim.
-     - ``aitlo8/duty.py`` in every trim search now; the model comparison goals come with the model
-       (pending ``model``).
+     - ``aitlo8/duty.py`` in every trim search, and the goals ``model_hd7_error_*_db`` (model within
+       2 dB of the transistors at every corner).
    * - R7
      - Re-trimming the whole circuit in every mismatch sample broke the time budget.
      - Serious
@@ -89,7 +91,8 @@ that covers the finding, and says where that cover is still to come.
      - Serious
      - A four-phase handshake: synchronise the strobe, capture the power word, drop request, and wait
        for the strobe to fall before the next code. The tester holds the word while the strobe is high.
-     - The sequencer bench with long asynchronous strobes, not built yet (pending ``sequencer``).
+     - Row ``sequencer_bench``: strobes of up to 6 us with edges off the clock grid, with checks that
+       request rises only while the strobe is low and that the code never changes while it is high.
    * - R9
      - A pole at 2 fLO left HD7 short of margin when cap_cmim is 10 % low.
      - Minor
@@ -135,7 +138,8 @@ that covers the finding, and says where that cover is still to come.
        slowest.
      - Minor
      - The wait is sized at ss, 1.08 V, 85 C with margin.
-     - The settling bench of the DAC and the array, with the sequencer (pending ``sequencer``).
+     - Row ``vdac_settle`` of ``bench/vdac_settle.sp`` at ss, 1.08 V, 85 C, against the sequencer's
+       wait of 200 clock cycles.
    * - R15
      - The arm's trough current read 0 mA in a mismatch sample whose arm still carried 0.545 mA,
        because a sample counted as on only above a tenth of the window's peak.
@@ -150,5 +154,7 @@ that covers the finding, and says where that cover is still to come.
    * - R17
      - The noise estimate with the LO frozen leaves out the baseband noise that the mixers upconvert.
      - Minor
-     - The model adds it.
-     - The model, not built yet (pending ``model``).
+     - The model folds the arm noise of a ``.noise`` run of the gate network and arm, at every
+       multiple of fLO away from fLO + 35 MHz, through the switching pulse that it measures.
+     - ``model.noise_dbchz`` with its parts ``noise_arms_dbchz`` and ``noise_load_dbchz``, against
+       the noise deck's figure.

@@ -26,7 +26,7 @@ module trim_sequencer #(parameter int SETTLE_CYCLES = 200, parameter int RISE_LI
   logic strobe_meta, strobe_seen;
   logic [TIMER_BITS-1:0] timer;
   logic [RISE_BITS-1:0] rises;
-  logic [7:0] reading, best_power;
+  logic [7:0] reading, previous, best_power;
   logic [4:0] best_s, best_d;
 
   // Synchronise the strobe
@@ -39,14 +39,16 @@ module trim_sequencer #(parameter int SETTLE_CYCLES = 200, parameter int RISE_LI
       strobe_seen <= strobe_meta;
     end
 
-  // Compare the reading with the best so far
+  // Compare the reading with the best so far and with the word's previous reading.
+  // A rise counts against the previous reading, not the best, because each word is
+  // entered at D = 0 above the duty where the last word was left.
   logic lower, rising, word_end, last_code, finished;
   logic [RISE_BITS-1:0] rises_next;
 
   always_comb begin
     lower = reading < best_power;
-    rising = reading > best_power;
-    if (lower)
+    rising = reading > previous;
+    if (reading < previous)
       rises_next = '0;
     else if (rising && rises != RISE_LAST)
       rises_next = rises + 1'b1;
@@ -68,6 +70,7 @@ module trim_sequencer #(parameter int SETTLE_CYCLES = 200, parameter int RISE_LI
       timer <= '0;
       rises <= '0;
       reading <= 8'hff;
+      previous <= 8'hff;
       best_power <= 8'hff;
       best_s <= STRONGEST;
       best_d <= 5'd0;
@@ -79,6 +82,7 @@ module trim_sequencer #(parameter int SETTLE_CYCLES = 200, parameter int RISE_LI
       d <= 5'd0;
       timer <= '0;
       rises <= '0;
+      previous <= 8'hff;
       best_power <= 8'hff;
       best_s <= STRONGEST;
       best_d <= 5'd0;
@@ -106,6 +110,7 @@ module trim_sequencer #(parameter int SETTLE_CYCLES = 200, parameter int RISE_LI
         RELEASE:
           if (!strobe_seen) begin
             rises <= rises_next;
+            previous <= reading;
             if (lower) begin
               best_power <= reading;
               best_s <= s;
@@ -120,6 +125,7 @@ module trim_sequencer #(parameter int SETTLE_CYCLES = 200, parameter int RISE_LI
               s <= s - 1'b1;
               d <= 5'd0;
               rises <= '0;
+              previous <= 8'hff;
               state <= SETTLE;
             end else begin
               d <= d + 1'b1;

@@ -16,11 +16,10 @@ LAST_DAC = DAC_CODES - 1
 CORNERS = ("tt", "slow", "fast")
 LOS = (100e6, 800e6)
 
-# The power word counts 0.01 dB steps of HD7 + HD9 above -43 dBc and saturates at 255.
-# The sum is flat at its minimum (about 0.02 dB for one DAC step), so a coarser step
-# would tie the codes around the minimum and keep the first of them.
-POWER_FLOOR_DBC = -43.0
-POWER_STEP_DB = 0.01
+# The power word counts 0.1 dB steps of the larger of HD7 and HD9 above -45 dBc and
+# saturates at 255. One DAC step near the minimum moves it by about 0.5 dB.
+POWER_FLOOR_DBC = -45.0
+POWER_STEP_DB = 0.1
 POWER_FULL = 255
 
 # The run's minimum must lie this far inside the power word's range

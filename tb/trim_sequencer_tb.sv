@@ -39,7 +39,7 @@ module trim_sequencer_tb;
   // Walk record and reference
   int walk_code [CODES];
   int walk_length;
-  int best_power, best_code, rises;
+  int best_power, best_code, rises, previous_reading;
   bit stopped, trimming, holding;
   int done_rises;
   realtime code_changed_at;
@@ -172,13 +172,18 @@ module trim_sequencer_tb;
     if (reading < best_power) begin
       best_power = reading;
       best_code = trim_code;
+    end
+    if (reading < previous_reading)
       rises = 0;
-    end else if (reading > best_power)
+    else if (reading > previous_reading && rises < RISE_LIMIT)
       rises++;
+    previous_reading = reading;
     if (rises >= RISE_LIMIT || (word_of(trim_code) == 0 && word_end(trim_code)))
       stopped = 1'b1;
-    else if (word_end(trim_code))
+    else if (word_end(trim_code)) begin
       rises = 0;
+      previous_reading = 255;
+    end
   end
 
   always @(posedge done) begin
@@ -245,6 +250,7 @@ module trim_sequencer_tb;
     best_power = 255;
     best_code = 0;
     rises = 0;
+    previous_reading = 255;
     stopped = 1'b0;
     done_rises = 0;
     run_failures = 0;

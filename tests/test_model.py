@@ -172,23 +172,27 @@ def test_worst_sideband_is_picked_in_both_orders():
 
 
 def test_law_fit_recovers_a_known_law_and_its_curve():
-    law = model.DutyLaw(52.0, 0.004, 1.3)
+    law = model.DutyLaw(50.6, 40.0, 1.3, 0.9)
     units = [1500 + 15 * dac for dac in range(32)]
     codes = [trim.code(31, 0), trim.code(20, 5), trim.code(5, 10), trim.code(1, 30), trim.code(0, 31)]
-    points = [(model.bank_resistance(units, c), law.duty(model.bank_resistance(units, c))) for c in codes]
-    fitted = model.fit_law(points)
-    assert fitted.slope == pytest.approx(1.3, abs=0.002)
-    assert fitted.fixed == pytest.approx(52.0, abs=0.01)
+    points = [(c, law.code_duty(units, c)) for c in codes]
+    fitted = model.fit_law(points, units)
+    assert fitted.dac_slope == pytest.approx(1.3, abs=0.006)
+    assert fitted.word_slope == pytest.approx(0.9, abs=0.006)
+    assert fitted.fixed == pytest.approx(50.6, abs=0.02)
     duty = model.curve(fitted, units)
     assert len(duty) == 1024
     assert duty[0] > duty[31] > duty[32 * 31 + 31]
 
 
 def test_law_fit_refuses_a_rising_law_and_one_point():
+    units = [1500 + 15 * dac for dac in range(32)]
     with pytest.raises(model.ModelError):
-        model.fit_law([(100.0, 40.0), (200.0, 45.0)])
+        model.fit_law([(trim.code(3, 0), 40.0), (trim.code(3, 9), 45.0)], units)
     with pytest.raises(model.ModelError):
-        model.fit_law([(100.0, 40.0)])
+        model.fit_law([(trim.code(3, 0), 40.0)], units)
+    with pytest.raises(model.ModelError):
+        model.fit_law([(trim.code(3, 0), 45.0), (trim.code(3, 9), 40.0)], units[:31])
 
 
 def test_nearest_code_in_both_orders():
@@ -229,13 +233,13 @@ def test_laws_table_missing_or_garbled_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.read_laws(tmp_path / "absent.csv")
     header = ",".join(model.LAW_FIELDS)
-    good = "tt,100,52,0.004,1.3,5,0.01," + ",".join(str(1500 + 15 * d) for d in range(32))
+    good = "tt,100,50.6,40,1.3,0.9,5,0.01," + ",".join(str(1500 + 15 * d) for d in range(32))
     path = tmp_path / "laws.csv"
     path.write_text(header + "\n" + good + "\n")
     assert len(model.trim_curve("tt", 100e6, path)) == 1024
     with pytest.raises(model.ModelError):
         model.trim_curve("nokit", 100e6, path)
-    path.write_text(header + "\n" + good.replace("52", "fifty-two", 1) + "\n")
+    path.write_text(header + "\n" + good.replace("50.6", "fifty", 1) + "\n")
     with pytest.raises(model.ModelError):
         model.read_laws(path)
     path.write_text("corner,lo_mhz\ntt,100\n")
@@ -256,12 +260,13 @@ def test_arm_fit_recovers_a_known_third_order():
         model.fit_arm(gate[:5], current[:5])
 
 
-def test_harmonic_power_is_least_near_the_trim_target():
-    duties = np.arange(42.0, 46.0, 0.01)
-    powers = [model.harmonic_power_dbc(duty, 200e6) for duty in duties]
+def test_harmonic_power_is_least_at_the_trim_target():
+    duties = np.arange(42.0, 46.0, 0.001)
+    powers = [model.harmonic_power_dbc(duty) for duty in duties]
     best = int(np.argmin(powers))
-    assert 43.3 < duties[best] < 44.2
-    assert powers[0] > powers[best] + 6 and powers[-1] > powers[best] + 6
+    assert duties[best] == pytest.approx(43.65, abs=0.005)
+    assert powers[best] == pytest.approx(-31.9, abs=0.05)
+    assert powers[best - 50] > powers[best] + 0.4 and powers[best + 50] > powers[best] + 0.4
 
 
 def test_noise_sum_relative_to_carrier():

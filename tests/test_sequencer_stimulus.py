@@ -114,11 +114,11 @@ def test_a_word_that_the_walk_never_reaches_is_left_to_other_curves():
 def test_power_word_steps_and_saturates():
     floor = stimulus.POWER_FLOOR_DBC
     assert stimulus.power_word(floor) == 0
-    assert stimulus.power_word(floor + 1.0) == 100
-    assert stimulus.power_word(floor + 0.014) == 1
+    assert stimulus.power_word(floor + 10.0) == 100
+    assert stimulus.power_word(floor + 0.14) == 1
     assert stimulus.power_word(floor - 3.0) == 0
-    assert stimulus.power_word(-20.0) == 255
-    assert stimulus.power_word(floor + 1.0) < stimulus.power_word(floor + 1.02)
+    assert stimulus.power_word(-10.0) == 255
+    assert stimulus.power_word(floor + 10.0) < stimulus.power_word(floor + 10.2)
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, None, "-41", True])
@@ -165,7 +165,7 @@ def test_a_minimum_outside_the_power_words_range_fails():
     with pytest.raises(stimulus.StimulusError, match="outside"):
         stimulus.Run("low", curve, [-50.0 for _ in curve])
     with pytest.raises(stimulus.StimulusError, match="outside"):
-        stimulus.Run("high", curve, [-30.0 for _ in curve])
+        stimulus.Run("high", curve, [-15.0 for _ in curve])
 
 
 def test_the_directed_run_puts_its_minimum_two_codes_before_a_cut():

@@ -33,11 +33,12 @@ def law(corner, f_lo):
     """The law through the target code at 43.65 % and the second code at its duty."""
     slope, target, other, other_pct = LAWS[(corner, f_lo)]
     units = unit_ohm(corner)
-    target_r = model.bank_resistance(units, trim.code(*target)) ** slope
-    other_r = model.bank_resistance(units, trim.code(*other)) ** slope
+    unit_law = model.DutyLaw(0.0, -1.0, slope, slope)
+    target_r = unit_law.code_duty(units, trim.code(*target))
+    other_r = unit_law.code_duty(units, trim.code(*other))
     scale = (trim.TARGET_PCT - other_pct) / (other_r - target_r)
     floor = FLOOR_800_PCT if f_lo == 800e6 else model.DutyLaw.floor
-    return model.DutyLaw(trim.TARGET_PCT + scale * target_r, scale, slope, floor)
+    return model.DutyLaw(trim.TARGET_PCT + scale * target_r, scale, slope, slope, floor)
 
 
 def trim_curve(corner, f_lo):
