@@ -139,6 +139,16 @@ def law_harmonics(duty_pct, load, f_lo):
     return found["hd7_db"], found["hd9_db"]
 
 
+def nearest(duty, where, failures):
+    """The model's trimmed code, or the nearest code at any step, listed as a failure."""
+    try:
+        return model.nearest_code(duty)
+    except model.ModelError:
+        found = model.nearest_code(duty, step_limit=math.inf)
+        failures.append(f"{where}: no code meets the 0.1 % step, the nearest steps {found[2]:.3f} %")
+        return found
+
+
 def code_sweep(loads):
     """Every code at 100 and 800 MHz per corner: duty, steps, overlap and HD7/HD9 of the law."""
     table = model.read_laws()
@@ -147,7 +157,7 @@ def code_sweep(loads):
         duty = model.curve(law, units)
         curves[corner, megahertz] = duty
         valid = [value for value in duty if value is not None]
-        trimmed, trimmed_duty, step = model.nearest_code(duty)
+        trimmed, trimmed_duty, step = nearest(duty, f"{corner} {megahertz} MHz", failures)
         hd7, hd9 = law_harmonics(trimmed_duty, loads[corner, megahertz], megahertz * 1e6)
         worst_step = 0.0
         gaps = 0
@@ -172,28 +182,39 @@ def code_sweep(loads):
     return lines, failures, curves
 
 
+def band_duty(duty_100, duty_800, megahertz, floor=model.DutyLaw.floor):
+    """Duty of a code at another LO, its rising delay taken as a time between the two fits.
+
+    The time moves from its 100 MHz fit to its 800 MHz fit in proportion to log fLO. A code
+    that has lost its pulse at 800 MHz keeps its 100 MHz time.
+    """
+    if duty_100 is None:
+        return None
+    skew_low = (50 - duty_100) / 100 / 100e6
+    skew = skew_low
+    if duty_800 is not None:
+        skew_high = (50 - duty_800) / 100 / 800e6
+        if skew_low > 0 and skew_high > 0:
+            skew = skew_low * (skew_high / skew_low) ** (math.log(megahertz / 100) / math.log(8))
+    duty = 50 - 100 * skew * megahertz * 1e6
+    return duty if duty > floor else None
+
+
 def band_sweep(curves, loads):
     """Trimmed HD7 and HD9 at each band, the delay law taken as a time between its 100 and 800 MHz fits."""
-    lines = []
+    lines, failures = [], []
     for corner in CORNERS:
         low, high = curves[corner, 100], curves[corner, 800]
         for megahertz in (100, 200, 400, 800):
-            share = math.log(megahertz / 100) / math.log(8)
             duty = []
             for slow_duty, fast_duty in zip(low, high):
-                if slow_duty is None or fast_duty is None:
-                    duty.append(None)
-                    continue
-                skew_low = (50 - slow_duty) / 100 / 100e6
-                skew_high = (50 - fast_duty) / 100 / 800e6
-                skew = skew_low * (skew_high / skew_low) ** share if skew_low > 0 and skew_high > 0 else None
-                duty.append(None if skew is None else 50 - 100 * skew * megahertz * 1e6)
-            trimmed, trimmed_duty, step = model.nearest_code(duty)
+                duty.append(band_duty(slow_duty, fast_duty, megahertz))
+            trimmed, trimmed_duty, step = nearest(duty, f"{corner} {megahertz} MHz", failures)
             hd7, hd9 = law_harmonics(trimmed_duty, loads[corner, megahertz], megahertz * 1e6)
             pole = loads[corner, megahertz].pole() / (megahertz * 1e6)
             lines.append(f"   {corner}, {megahertz}, {trimmed}, {trimmed_duty:.3f}, {step:.3f}, {pole:.2f}, "
                          f"{hd7:.1f}, {hd9:.1f}")
-    return lines
+    return lines, failures
 
 
 DRAWS = 200
@@ -203,20 +224,27 @@ DRAW_SEED = 1
 def mismatch_sweep(loads, samples):
     """Image and LO leakage at 400 MHz over drawn cells, with the spreads of the transistor samples."""
     offsets, gains, skews, currents, transconductances = [], [], [], [], []
+    period = 1 / 400e6
     for figures in samples.values():
+        # The image sees each cell's differential gain and pulse centre against the
+        # mean of its own sample, because a shift common to all eight cancels
+        cell_gains, centres = [], []
         for k in range(8):
             on_p, on_n = figures[f"on_p{k}_ma"] * 1e-3, figures[f"on_n{k}_ma"] * 1e-3
             gm_p, gm_n = figures[f"gm_p{k}_ms"] * 1e-3, figures[f"gm_n{k}_ms"] * 1e-3
             offsets.append(on_p - on_n)
-            gains.append((gm_p - gm_n) / (gm_p + gm_n))
+            cell_gains.append(gm_p + gm_n)
             currents += [on_p, on_n]
             transconductances += [gm_p, gm_n]
-            skews.append(figures[f"skew{k}_ps"] * 1e-12)
+            centres.append(figures[f"skew{k}_ps"] * 1e-12 + figures[f"duty{k}_pct"] / 100 / 2 * period)
+        gains += list(np.array(cell_gains) / np.mean(cell_gains) - 1)
+        skews += list(np.array(centres) - np.mean(centres))
+    # Each sample lost one degree of freedom to its own mean
+    pooled = len(skews) / (len(skews) - len(samples))
     sigma_offset = float(np.std(offsets))
-    sigma_gain = float(np.std(gains))
-    sigma_skew = float(np.std(skews))
+    sigma_gain = float(np.std(gains) * math.sqrt(pooled))
+    sigma_skew = float(np.std(skews) * math.sqrt(pooled))
     current, gm = float(np.mean(currents)), float(np.mean(transconductances))
-    period = 1 / 400e6
     rng = np.random.default_rng(DRAW_SEED)
     gain_pulse = model.Pulse(gm, trim.TARGET_PCT / 100, 0.0, model.Edges.ideal(10))
     current_pulse = model.Pulse(current, trim.TARGET_PCT / 100, 0.0, model.Edges.ideal(10))
@@ -252,7 +280,7 @@ def sweeps(jobs):
     loads = filter_loads(jobs)
     samples = signoff_sim("spreads", "tt", samples=8)
     code_lines, failures, curves = code_sweep(loads)
-    band_lines = band_sweep(curves, loads)
+    band_lines, band_failures = band_sweep(curves, loads)
     spreads, draws = mismatch_sweep(loads, samples)
     rms = {}
     with model.LAWS.open() as handle:
@@ -291,7 +319,7 @@ def sweeps(jobs):
         ".. csv-table::",
         "   :header: corner, LO MHz, code, duty %, step %, pole / fLO, HD7 dBc, HD9 dBc",
         "",
-    ] + band_lines + [""]
+    ] + band_lines + ["", "Failures: " + ("none." if not band_failures else "; ".join(band_failures) + "."), ""]
     text += [
         "Image and LO leakage over mismatch draws",
         "----------------------------------------",
@@ -299,7 +327,9 @@ def sweeps(jobs):
         f"{DRAWS} draws of eight cells (seed {DRAW_SEED}) at 400 MHz and tt, with the spreads of "
         f"{spreads['samples']} transistor samples of the spreads bench: arm offset sigma "
         f"{spreads['sigma_offset_ua']:.1f} uA at {spreads['on_ma']:.2f} mA, cell gain sigma "
-        f"{spreads['sigma_gain_pct']:.2f} %, phase skew sigma {spreads['sigma_skew_ps']:.2f} ps.",
+        f"{spreads['sigma_gain_pct']:.2f} %, sigma of the pulse centres {spreads['sigma_skew_ps']:.2f} ps. "
+        "Gains and centres are taken against the mean of their own sample. The pulses have ideal edges at "
+        "43.65 %, and the baseband at the gates is 0.25 V through the coupling of the model bench at tt.",
         "",
         ".. csv-table::",
         "   :header: figure, mean dBc, worst dBc, draws above -40 dBc",

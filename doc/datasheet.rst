@@ -1,0 +1,121 @@
+aitlo8 datasheet
+================
+
+aitlo8 is an eight-path polyphase switched-gm upconverter for a frequency-agile transmitter on IHP
+SG13G2. It takes eight baseband phases and a clock at four times the LO, and delivers the upper
+sideband at fLO + fbb as a differential current into 2 x 50 Ohm, at 0 dBm or more for LO frequencies from
+100 to 800 MHz. The eight paths cancel every LO harmonic except 8k +/- 1. The LO duty cycle is trimmed
+to 43.65 %, where the surviving 7th and 9th harmonics are equal at -31.9 dBc before filtering, and a
+switched RC filter at the output adds 11 to 12 dB at 7 fLO.
+
+.. image:: delay_array_layout.png
+   :width: 70 %
+
+The picture shows the drawn delay array, the only block of the macro drawn so far. Its eight units sit
+in the mirrored order 0 to 7 to 0 between dummies, so every phase shares one centroid.
+
+Pins
+----
+
+=================  =========  ==================================================================
+Pin                Direction  Function and range
+=================  =========  ==================================================================
+bb0 to bb7         input      Baseband phase k, Vbb cos(2 pi fbb t + k 45 deg) about vdd/2, from a
+                              1 kOhm source. AC-coupled inside, high-pass corner near 300 kHz.
+                              Vbb = 0.25 V gives the rated output.
+ckp, ckn           input      Differential clock at 4 fLO, 0 V to vdd, 50 Ohm source, 40 ps edges,
+                              400 MHz to 3.2 GHz
+ibias              input      Bias current, 100 uA into the pin
+s0 to s4           input      Triode bank word S, static CMOS levels (s0 is one unit)
+d0 to d4           input      Ladder DAC word D, static CMOS levels
+f0 to f4           input      Output capacitor enables, static CMOS levels (f0 is 0.65 pF)
+outp, outn         output     Differential current into 50 Ohm and a 470 nH choke (Q 20) to vdd on
+                              each side, outside the core
+vdd, vss           supply     1.2 V (1.08 V to 1.32 V), ground
+=================  =========  ==================================================================
+
+The trim code is c = 32 (31 - S) + D. Code 0 (S = 31, D = 0) enables every triode device at the largest
+overdrive and gives the highest duty. Within a bank word the duty falls monotonically as D rises.
+
+Operating conditions
+--------------------
+
+The macro is specified for supplies from 1.08 V to 1.32 V and temperatures from -20 C to 85 C. It is
+signed off at three corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors
+wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs), with eight mismatch samples at tt for the
+rows that depend on matching. Two crossed conditions lie outside the trim's range, as the results table
+shows: ss, 1.08 V, 85 C at 800 MHz and ff, 1.32 V, -20 C at 100 MHz.
+
+Set the filter code for the LO band from this table:
+
+=========  =================  =======================
+LO band    Filter code f      Pole with 50 Ohm
+=========  =================  =======================
+100 MHz    28                 about 1.7 fLO
+200 MHz    15                 about 1.55 fLO
+400 MHz    5                  about 1.95 fLO
+800 MHz    2                  about 1.8 fLO
+=========  =================  =======================
+
+Trim procedure
+--------------
+
+The duty trim is found once per part and LO band on the tester by the trim sequencer (``rtl/``),
+which you place in the test logic beside the macro. Set the filter code to 0 for the trim, so that the
+7th and 9th harmonics reach the tester with the same weight. The sequencer then applies code 0, waits
+2 us for vdac to settle, and raises request. Measure the larger of HD7 and HD9 at the output, put it on
+the power word in steps of 0.1 dB above -45 dBc (255 for anything above -19.5 dBc), and raise strobe.
+Hold the word while strobe is high. The sequencer captures the word through a two-flop synchroniser,
+drops request, and moves to the next code once strobe has fallen. It walks toward lower duty, leaves
+each bank word at the cut point of a committed table and enters the next word at D = 0, so the finest
+codes of every word are measured. It keeps the code of least power, stops after four rising readings
+in a word or at the last code, applies the best code and raises done. Store that code and restore the
+filter code of the band.
+
+=================  =========  ==================================================================
+Sequencer port     Direction  Function
+=================  =========  ==================================================================
+clk                input      100 MHz, the only clock
+reset_n            input      Asynchronous, active low; clears request and done and applies code 0
+start              input      Synchronous to clk; starts a trim from code 0 in any state
+strobe             input      From the tester, asynchronous; passes two flops before use
+power[7:0]         input      Power word, stable while strobe is high
+request            output     A code is applied and settled; measure it
+s[4:0], d[4:0]     output     Bank word S and DAC word D of the applied code
+done               output     The best code is applied; held until the next start or reset
+=================  =========  ==================================================================
+
+The sequencer's wait (parameter SETTLE_CYCLES, 200 cycles) covers twice vdac's settling after a
+full-scale code change at ss, 1.08 V, 85 C, which row ``vdac_settle`` holds.
+
+Results
+-------
+
+Every figure below comes from the sign-off run named in the table's first line. "Transistors, array
+extracted" means the delay array simulated from its extracted layout (capacitance only) and every other
+block from its SPICE netlist. The model rows come from the Python model in ``aitlo8/model.py``, whose
+parameters come from block simulations at the same corner. Samples are eight fixed-seed mismatch
+samples at tt. Noise in ngspice's transient analysis is absent, so both noise figures are estimates: the
+noise row from ``.noise`` with the LO frozen, the model's from ``.noise`` of the arm folded through the
+switching.
+
+.. include:: datasheet_table.rst
+
+Main curves
+-----------
+
+.. image:: datasheet_duty.png
+
+Duty against trim code at 100 and 800 MHz at each corner. The dots are the model's duty law, fitted to
+the circles, which are the delay-stage runs of the transistors (``make model-laws``).
+
+.. image:: datasheet_harmonics.png
+
+Trimmed HD7 and HD9 against the LO frequency. The lines are the Fourier law of the trimmed duty with
+ideal edges behind the output load of each band (``make model-sweeps``). At 200 MHz the circles and
+squares are the transistors and the crosses the model bench, which uses the measured pulse shape and the
+drain feedback of the cells. The ideal-edge law lies 3 to 6 dB above both.
+
+.. image:: datasheet_spectrum.png
+
+Output spectrum of the whole circuit at 400 MHz LO, tt, with mismatch off, over one baseband period.
