@@ -7,7 +7,7 @@ CORNER ?= tt
 CROSSED_BENCHES ?= divider loop startup noise filter trim100 trim800
 JOBS ?= 2
 
-.PHONY: all setup test typical crossed dac check-generated layout extract plot signoff pending clean
+.PHONY: all setup test typical crossed twotone dac check-generated layout extract plot signoff pending clean
 
 all: check-generated test
 
@@ -32,6 +32,11 @@ typical: setup layout
 # Block benches at the crossed corners, outside CI; results in build/crossed
 crossed: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.crossed --bench $(CROSSED_BENCHES) --jobs $(JOBS)
+
+# Two tones at 100 MHz through the whole circuit, outside CI; summary in build/twotone
+# TWOTONE_VOLTS sets each tone's amplitude, and TWOTONE_OUT the folder, which signoff empties first.
+twotone: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.twotone run --volts $(or $(TWOTONE_VOLTS),0.125) --out $(or $(TWOTONE_OUT),build/twotone)
 
 # DAC ladder, sized by its script
 dac: setup
