@@ -7,7 +7,7 @@ CORNER ?= tt
 CROSSED_BENCHES ?= divider loop startup noise filter trim100 trim800
 JOBS ?= 2
 
-.PHONY: all setup test typical crossed dac check-generated layout extract plot flow signoff pending clean model-laws model-sweeps rtl-check
+.PHONY: all setup test typical crossed twotone dac check-generated layout extract plot flow signoff pending clean model-laws model-sweeps rtl-check
 
 all: check-generated test
 
@@ -40,6 +40,11 @@ model-laws: setup layout
 # Code, band and mismatch sweeps of the model, recorded in doc/model_sweeps.rst
 model-sweeps: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.sweeps all --jobs $(JOBS)
+
+# Two tones at 100 MHz through the whole circuit, outside CI; summary in build/twotone
+# TWOTONE_VOLTS sets each tone's amplitude, and TWOTONE_OUT the folder, which signoff empties first.
+twotone: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.twotone run --volts $(or $(TWOTONE_VOLTS),0.125) --out $(or $(TWOTONE_OUT),build/twotone)
 
 # DAC ladder, sized by its script
 dac: setup
