@@ -63,7 +63,7 @@ Trim procedure
 The duty trim is found once per part and LO band on the tester by the trim sequencer (``rtl/``),
 which you place in the test logic beside the macro. Set the filter code to 0 for the trim, so that the
 7th and 9th harmonics reach the tester with the same weight. The sequencer then applies code 0, waits
-2 us for vdac to settle, and raises request. Measure the larger of HD7 and HD9 at the output, put it on
+4.5 us for vdac to settle, and raises request. Measure the larger of HD7 and HD9 at the output, put it on
 the power word in steps of 0.1 dB above -45 dBc (255 for anything above -19.5 dBc), and raise strobe.
 Hold the word while strobe is high. The sequencer captures the word through a two-flop synchroniser,
 drops request, and moves to the next code once strobe has fallen. It walks toward lower duty, leaves
@@ -85,7 +85,7 @@ s[4:0], d[4:0]     output     Bank word S and DAC word D of the applied code
 done               output     The best code is applied; held until the next start or reset
 =================  =========  ==================================================================
 
-The sequencer's wait (parameter SETTLE_CYCLES, 200 cycles) covers twice vdac's settling after a
+The sequencer's wait (parameter SETTLE_CYCLES, 450 cycles) covers twice vdac's settling after a
 full-scale code change at ss, 1.08 V, 85 C, which row ``vdac_settle`` holds.
 
 Results

@@ -306,3 +306,68 @@ as an ``.ic``, and fails unless cells 4 to 7 conduct and the gates have settled 
 -155.1 dBc/Hz at tt (``signoff sim signoff/aitlo8.toml noise --corner tt,slow,fast``). Nodesets on the
 phase and LO lines, a higher iteration limit and ngspice's other gmin stepping all still landed on the
 metastable point.
+
+Model harmonics
+---------------
+The first model read HD7 from the Fourier law of the trimmed duty behind the filter, and at tt it gave
+-43.4 dBc against -49.4 dBc from the transistors (tx200, code 826). Three steps closed the gap, each on
+the delay-stage runs of code 826 at 200 MHz and tt, made by hand and not kept.
+
+1. The arm current of the probe, read through its own Fourier series, gives HD7 = -34.3 dBc and
+   HD9 = -30.3 dBc before the filter, because its rising edge takes 194 ps and its falling edge 49 ps.
+   A trapezoid with those edge times gives -31.7 and -31.7 dBc, 2.6 dB off on HD7, because the edges are
+   not straight and HD7 sits near its null.
+2. The pulse that carries the baseband is not the arm current. With the gates started 10 mV above and
+   below vbias, their difference over 20 mV gives the transconductance pulse, whose duty is 0.12 %
+   lower (43.54 % against 43.66 %) and whose HD7 is -36.1 dBc. An arm swept at DC against its switch's
+   gate voltage and replayed on the LO waveform gave 44.12 % instead, because the edges are not
+   quasi-static.
+3. The drains see the wanted voltage, and the cells' output conductance, switched by the same LO,
+   mixes it back. Only the eighth harmonic of the summed conductance survives the eight paths, and it
+   lands on 7 fLO - fbb and 9 fLO + fbb. With the conductance pulse from a run with the drains 20 mV
+   lower, this term moves HD7 by -2.4 dB and HD9 by -1.3 dB.
+
+The model bench now runs the gate-offset and drain-offset runs at the code that its duty law picks, and
+builds each pulse from its measured edge spectra, so that the duty law moves the falling edge while the
+edges keep their shape. ``tests/test_model.py`` checks the drain term against a sum of the eight cells in
+the time domain. The first runs of the bench gave HD7 -49.5, -51.2 and -48.5 dBc at tt, slow and fast,
+against -49.4, -52.8 and -48.1 dBc from tx200 (``signoff sim signoff/aitlo8.toml model --corner tt``,
+and the same at slow and fast).
+
+Duty law of the model
+---------------------
+A single power of the bank resistance, R(D) / (P + S), fitted to eight delay-stage codes spread over the
+range, left an rms error of 0.14 % to 0.17 % at 100 MHz and put word 0's D = 0 code 0.23 % low at tt, so
+the law showed gaps between the low bank words that the transistors do not have (``make model-laws``,
+first run). The delay follows the DAC more steeply than the triode resistance at 50 mV, because the
+bank devices leave the linear region during a slow edge. The law now has one exponent for R(D) and one
+for P + S, which brings the rms error to 0.04 % to 0.08 % at 100 MHz and 0.03 % to 0.06 % at 800 MHz. A
+series resistance for the switches and the delay PMOS was tried and did not help.
+
+Trim power word
+---------------
+The trim sequencer first compared the sum of HD7 and HD9 behind the filter. The filter takes more off HD9
+than HD7, so the least sum lies near 43.45 %, about four DAC steps below the duty rows, and the sum is so
+flat there that one step moves it by 0.02 dB. The tester now reads the larger of HD7 and HD9 with the
+filter bank off, whose least value lies at 43.65 % and which moves by about 0.5 dB a step.
+
+Sequencer stop rule
+-------------------
+The sequencer first counted a reading as rising when it lay above the best so far. Each bank word is
+entered at D = 0, above the duty where the walk left the last word, so at 100 MHz the first readings of
+every new word lay above the best, and the walk stopped near 46.4 % at every corner. A rise now counts
+against the word's previous reading, and the count restarts at each bank change.
+
+vdac settling
+-------------
+The sequencer's wait was first 2 us, sized from 11.6 pF behind about 14 kOhm (162 ns). The settling bench
+measured a time constant of 355 ns for a rising full-scale change at ss, 1.08 V, 85 C, and 2078 ns to
+settle within a tenth of the end code's step (``signoff sim signoff/aitlo8.toml vdac_settle --corner
+slow --at temp=85``). The wait is now 450 cycles (4.5 us), and row ``vdac_settle`` holds the settling to
+half of it.
+
+Shared probe
+------------
+The model bench runs several codes of one delay-stage probe in parallel threads, and the probe numbered
+its decks with a counter that two threads could read at once, so one deck could overwrite another. The
+number is now taken under a lock.

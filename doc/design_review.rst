@@ -139,7 +139,7 @@ that covers the finding, and says where that cover is still to come.
      - Minor
      - The wait is sized at ss, 1.08 V, 85 C with margin.
      - Row ``vdac_settle`` of ``bench/vdac_settle.sp`` at ss, 1.08 V, 85 C, against the sequencer's
-       wait of 200 clock cycles.
+       wait of 450 clock cycles.
    * - R15
      - The arm's trough current read 0 mA in a mismatch sample whose arm still carried 0.545 mA,
        because a sample counted as on only above a tenth of the window's peak.

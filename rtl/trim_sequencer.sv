@@ -1,6 +1,6 @@
 // Trim sequencer
 
-module trim_sequencer #(parameter int SETTLE_CYCLES = 200, parameter int RISE_LIMIT = 4) (
+module trim_sequencer #(parameter int SETTLE_CYCLES = 450, parameter int RISE_LIMIT = 4) (
   input  logic       clk,
   input  logic       reset_n,
   input  logic       start,

@@ -4,7 +4,7 @@
 
 module reset_tb;
 
-  localparam int SETTLE_CYCLES = 200;
+  localparam int SETTLE_CYCLES = 450;
   localparam int RESETS = 15;
   localparam int WAIT_CYCLES = 20000;
   localparam int AFTER_CYCLES = 40;

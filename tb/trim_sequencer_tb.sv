@@ -4,7 +4,7 @@
 
 module trim_sequencer_tb;
 
-  localparam int SETTLE_CYCLES = 200;
+  localparam int SETTLE_CYCLES = 450;
   localparam int RISE_LIMIT = 4;
   localparam int WORDS = 32;
   localparam int DAC_CODES = 32;
