@@ -273,3 +273,17 @@ def test_noise_sum_relative_to_carrier():
     assert model.noise_dbchz({"a": 1e-18, "b": 1e-18}, 0.0) == pytest.approx(10 * math.log10(2e-15))
     with pytest.raises(model.ModelError):
         model.noise_dbchz({"a": 0.0}, 0.0)
+
+
+def test_bench_log_records_are_read_and_garbled_lines_fail():
+    from aitlo8 import modelbench
+    from aitlo8.benches import BenchError
+    log = "note\nunit_ohm 0 0.1 20000\nunit_ohm 1 0.11 20300\nvbias = 0.7363\n"
+    assert modelbench.records(log, "unit_ohm", 3) == [[0.0, 0.1, 20000.0], [1.0, 0.11, 20300.0]]
+    assert modelbench.echoed(log, "vbias") == pytest.approx(0.7363)
+    with pytest.raises(BenchError):
+        modelbench.records("unit_ohm 0 0.1 2e4Note: gmin stepping\n", "unit_ohm", 3)
+    with pytest.raises(BenchError):
+        modelbench.records("unit_ohm 0 0.1\n", "unit_ohm", 3)
+    with pytest.raises(BenchError):
+        modelbench.echoed(log, "vdac")

@@ -81,7 +81,10 @@ fallback; the deck itself fails unless cells 4 to 7 conduct and every gate has s
 | ngspice 45 with OSDI | every simulation |
 | Magic 8.3 | draws the delay array from `layout/delay_array.tcl` and writes its merged extraction |
 | IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2` | device models, Magic's technology set-up |
-| Python 3.11 with venv | the command benches and the unit tests; `make setup` installs NumPy and pytest from `requirements.txt` |
+| Python 3.11 with venv | the command benches, the model and the unit tests; `make setup` installs NumPy, pytest and matplotlib from `requirements.txt` |
+| Icarus Verilog 13 | the sequencer's self-checking bench and reset test |
+| Verilator 5 and Yosys with `read_slang` | `make rtl-check`, lint and synthesis check of the sequencer |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2 | `make flow` and the `flow` bench |
 | `$PYTHON_EXE` with the klayout module | `make plot`, the layout picture |
 
 ## Getting started
@@ -92,6 +95,12 @@ Two commands set everything up on a fresh machine with the tools above:
 make typical    # draws the array, trims and runs the whole circuit at typical at 800, 400 and 200 MHz
 make test       # the unit tests of the measurement code and the array's placement
 ```
+
+The model's full sweeps and the two-tone run are make targets outside CI, whose results are recorded in
+`doc/`: `make model-laws` fits the duty laws at every corner and writes `aitlo8/duty_laws.csv`,
+`make model-sweeps` writes `doc/model_sweeps.rst`, and `make twotone` runs two tones through the whole
+circuit at 100 MHz. `make flow` takes the trim sequencer through the stock OpenROAD flow, and
+`make rtl-check` lints and synthesises it.
 
 `bash .ci/run` does what CI does: it builds the Python environment, the dac netlist check and the layout
 from source, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints
@@ -137,6 +146,10 @@ starts from the codes in `aitlo8/codes.py`.
 | noise | deck | `.noise` of the output with the LO frozen, at fLO + 35 MHz for a 400 MHz LO, referred to a 0 dBm carrier |
 | divider | deck | clock sweep from 400 MHz and 3.2 to 4.8 GHz with the delay unit's input inverters as the load; highest clock that divides by four |
 | filter | deck | AC of the top cell with the clock held and the output load; pole and attenuation at 7 fLO for each band's code |
+| model | command | block runs at the corner (replica bias, one arm's gate sweep, the gate network's transfer and `.noise`, DAC taps and triode unit, output load of each band, three delay-stage codes at 200 MHz and gate-offset and drain-offset runs at the code the model's duty law picks), then the model: trimmed HD7 and HD9 at 200 MHz, OIP3 at 100 MHz, noise at 35 MHz offset and the arm's transconductance |
+| vdac_settle | deck | DAC and extracted array at ss, 1.08 V, 85 C: vdac settling after full-scale code changes, against the sequencer's wait |
+| sequencer | command, no corners | the sequencer in Icarus, driven from the model's duty curves at every corner at 100 and 800 MHz with long asynchronous strobes, and the reset test |
+| flow | command, no corners | the sequencer through the stock OpenROAD flow for ihp-sg13g2, then worst setup and hold slack at the slow and fast standard-cell corners with a 5 % derate, and the routing violations |
 | spread | deck, in `signoff/delay_array.toml` | rising-edge delay from ph to lo of the eight extracted units, from divider-sized drivers into two switch gates and 20 fF each |
 
 The duty of a phase is the share of the LO period in which its mixer arm current exceeds half its
@@ -197,9 +210,12 @@ about 12 CPU-minutes to a run, counted from the figures above.
 | design/ | one file a block and the top cell aitlo8; `dac_ladder.py` writes `dac.sp` from `dac_grading.csv`, which `dac_ladder.py --sweep` writes from a delay sweep of the array |
 | layout/ | `delay_array.tcl`, the Magic script that draws the array (`make layout` writes `build/layout/`), `extract.tcl`, which writes the merged extraction that sign-off simulates (`build/pex/`), and `plot.py` (`make plot` writes `doc/delay_array_layout.png`) |
 | bench/ | the plain decks; `delay_array_tt.sp` is the deck of the array's own row in `signoff/delay_array.toml` |
-| aitlo8/ | the measurement code (tones, duty, trim search, arm current), the command benches and `crossed.py` for `make crossed` |
+| aitlo8/ | the measurement code (tones, duty, trim search, arm current), the command benches, `crossed.py` for `make crossed`, the model (`model.py`, its bench `modelbench.py` and its duty laws `duty_laws.csv`), the sweeps (`sweeps.py`), the two-tone run (`twotone.py`) and the datasheet's curves (`datasheet.py`) |
+| rtl/ | the trim sequencer and its cut table, which `python3 -m tb.cut_points` writes from the model |
+| tb/ | the sequencer's self-checking bench, its reset test and `run.py`, which runs both |
+| flow/ | the sequencer's stock OpenROAD flow: `flow.py`, its `config.mk`, SDC and report scripts |
 | signoff/ | `aitlo8.toml`, the locked `aitlo8.limits.toml`, `delay_array.toml` and `pending` |
 | tests/ | unit tests, and `tests/faults` for the planted faults |
-| doc/ | `design_review.rst`, `design_notes.rst`, `crossed_corners.rst` and the layout picture |
+| doc/ | `datasheet.rst` with its curves and results table, `model_sweeps.rst`, `design_review.rst`, `design_notes.rst`, `crossed_corners.rst` and the layout picture |
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints at the end of every run.
