@@ -18,6 +18,7 @@ CHOKE_Q = 20.0
 LOAD_OHM = 50.0
 BASEBAND_RATIO = 32
 LO_WIRE_F = 20e-15
+VDAC_WIRE_F = 50e-15
 
 # Delay-stage probe: the arm currents settle within 2.5 ns of the start, and
 # one LO period after that holds the duty to 0.001 %
@@ -142,6 +143,7 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_
     lines += ["Xdivider ckp ckn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 divider",
               "Xdelay ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdac s0 s1 s2 s3 s4 vdd 0 delay_array",
               "Xdac d0 d1 d2 d3 d4 vdac vdd 0 dac",
+              f"XCwvdac vdac 0 cparasitic c={VDAC_WIRE_F:g}",
               "Xreplica ibias vgate vgate vbias vdd 0 replica",
               "Vbbmean bbmean 0 {vdd/2}"]
     for k in range(8):

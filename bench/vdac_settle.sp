@@ -41,8 +41,9 @@ XMPD7 ph7 hold_high vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; divider-sized outpu
 XMND7 ph7 hold_high 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ; divider-sized output stage
 
 * DAC and delay array, wired as in the top cell
-* The top cell puts no wire load on vdac. The extracted array carries the strap along its units.
+* The extracted array carries the strap along its units, and the line from the DAC is the top cell's
 Xdac d0 d1 d2 d3 d4 vdac vdd 0 dac
+XCwvdac vdac 0 cparasitic c=50f
 Xarray ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdac s0 s1 s2 s3 s4 vdd 0 delay_array
 
 * Mixer switch gates and LO wire

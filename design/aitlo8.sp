@@ -35,5 +35,6 @@ XCwlo6 lo6 vss cparasitic c=20f ; as lo0
 XCwlo7 lo7 vss cparasitic c=20f ; as lo0
 XCwoutp outp vss cparasitic c=100f ; output bus past eight cells and the bank
 XCwoutn outn vss cparasitic c=100f ; as outp
+XCwvdac vdac vss cparasitic c=50f ; 250 um of vdac line from the DAC to the array
 
 .ends aitlo8

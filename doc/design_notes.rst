@@ -371,3 +371,42 @@ Shared probe
 The model bench runs several codes of one delay-stage probe in parallel threads, and the probe numbered
 its decks with a counter that two threads could read at once, so one deck could overwrite another. The
 number is now taken under a lock.
+
+Extraction order
+----------------
+``layout/extract.tcl`` wrote the merged devices and wiring capacitors in Magic's order, which changes from
+one build of the layout to the next, and the whole-circuit figures moved by up to about 0.1 dB between
+builds with the same content (two-tone runs on two builds differed by 0.02 to 0.09 dB in IM3). The script
+now orients every merged device by the sorted pair of its drain and source nets and writes devices and
+capacitors in sorted order under fresh numbers, so two builds give the same file.
+
+vdac wire load
+--------------
+The top cell carried wire loads on the LO lines and the outputs but none on vdac, although the plan puts
+one there. It now has 50 fF for about 250 um of line from the DAC to the array, and the delay-stage
+probe and the settling bench carry the same load. Against the 13.2 pF on vdac it moves no figure
+measurably.
+
+Two-tone test at 100 MHz
+------------------------
+``make twotone`` trims at 100 MHz and drives each baseband phase with two tones in series, at 3.125 and
+4.6875 MHz. It starts each gate from its operating point plus both tones' AC phasors, with each tone
+turned so that the conducting cells carry none of its current, removes the gate offsets with a fit of
+offset plus a scaled copy of the predicted two-tone waveform, and takes the FFT over 64 LO periods after
+20 ns. At tt with mismatch off (code 982, filter code 28, before the two changes above), tones of
+0.125 V give -3.81 dBm each and IM3 of -38.35 and -38.48 dBc, so OIP3 is +15.4 dBm. Tones of 0.0625 V
+give -49.73 and -50.00 dBc and OIP3 +15.3 dBm, a slope of 2.97. The model bench gives OIP3 +15.4 dBm at
+tt from the arm's third-order term (``signoff sim signoff/aitlo8.toml model --corner tt``). Each run
+costs about 12 CPU-minutes. With tones in bins 2 and 3 the fifth-order product 3 f1 - 2 f2 falls in the
+LO bin, so the summary labels that bin as holding both.
+
+LO leakage over mismatch draws
+------------------------------
+``make model-sweeps`` draws 200 sets of eight cells with the arm spreads of eight transistor samples. The
+arm-to-arm offset of the on-current has a sigma of 25 uA, above the 15 uA of the plan, and the model puts
+the LO leakage at 400 MHz at -44.0 dBc on average, with 14 of 200 draws above -40 dBc (worst -36.3 dBc,
+``doc/model_sweeps.rst``). The eight transistor samples of row ``lo_leak_400``, which draw their own mismatch, reach -45.3 dBc at
+worst, and a distribution as wide as the model's would keep all eight below that in only about 0.5 % of
+sets of eight, so the model probably overstates the leakage. The cause has not been found. If the model
+is right, the part loses about 7 % at the limit without an offset trim, and a larger gm device or an
+offset trim would lower that. Neither is built.

@@ -61,6 +61,7 @@ if {[catch {
     # fingers did. Dummies with every terminal on one net are dropped.
     set devices [dict create]
     set others {}
+    set wires {}
     set fingers 0
     set dummies 0
     set capacitors 0
@@ -83,14 +84,16 @@ if {[catch {
             }
             set key [list $model $gate $bulk [dict get $size l] [dict get $size w] [lsort [list $drain $source]]]
             set sums [list [dict get $size ad] [dict get $size as] [dict get $size pd] [dict get $size ps]]
-            if {![dict exists $devices $key]} {
-                dict set devices $key [list $drain $source 1 {*}$sums]
-                continue
-            }
-            lassign [dict get $devices $key] first second count ad as pd ps
+            # Orient every finger by the sorted pair of its drain and source nets
+            lassign [lindex $key end] first second
             if {$drain ne $first} {
                 set sums [list [lindex $sums 1] [lindex $sums 0] [lindex $sums 3] [lindex $sums 2]]
             }
+            if {![dict exists $devices $key]} {
+                dict set devices $key [list $first $second 1 {*}$sums]
+                continue
+            }
+            lassign [dict get $devices $key] first second count ad as pd ps
             dict set devices $key [list $first $second [incr count] \
                 [expr {$ad + [lindex $sums 0]}] [expr {$as + [lindex $sums 1]}] \
                 [expr {$pd + [lindex $sums 2]}] [expr {$ps + [lindex $sums 3]}]]
@@ -102,9 +105,9 @@ if {[catch {
             }
             incr capacitors
             set total [expr {$total + $farads}]
-            lappend others $card
+            lappend wires [list {*}[lsort [lrange $words 1 2]] {*}[lrange $words 3 end]]
         } elseif {$kind eq "X"} {
-            lappend others $card
+            lappend others [lrange $words 1 end]
         } elseif {[string match .subckt* $card]} {
             set header $card
         } elseif {$card ne "" && ![string match .ends* $card] && ![string match "\\**" $card]} {
@@ -119,8 +122,10 @@ if {[catch {
     set channel [open delay_array.spice w]
     puts $channel "* delay_array, extracted by Magic from build/layout/delay_array.gds and merged by layout/extract.tcl"
     puts $channel $header
+    # Write in sorted order and number afresh, because Magic's order changes between builds
     set index 0
-    dict for {key sums} $devices {
+    foreach key [lsort [dict keys $devices]] {
+        set sums [dict get $devices $key]
         lassign $key model gate bulk length width
         lassign $sums drain source count ad as pd ps
         puts $channel [format "XM%d %s %s %s %s %s w=%.6gu l=%.6gu ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu m=%d pre_layout=0" \
@@ -128,7 +133,10 @@ if {[catch {
             [expr {$ad / $count * 1e12}] [expr {$as / $count * 1e12}] \
             [expr {$pd / $count * 1e6}] [expr {$ps / $count * 1e6}] $count]
     }
-    foreach card $others {puts $channel $card}
+    set index 0
+    foreach card [lsort $others] {puts $channel "XP[incr index] [join $card]"}
+    set index 0
+    foreach card [lsort $wires] {puts $channel "C[incr index] [join $card]"}
     puts $channel ".ends"
     close $channel
     puts "delay_array: $fingers fingers, $dummies of them shorted dummies, merged into [dict size $devices] devices"
