@@ -64,9 +64,6 @@ FILTER_CODES = {100e6: 28, 200e6: 15, 400e6: 5, 800e6: 2}
 
 OPTIONS = ".options method=gear"
 
-# KLU runs the transients 5 % to 15 % faster; .noise must never see it
-TRANSIENT_OPTIONS = ".options klu"
-
 # Drain currents of cell 0, for the trough and mean arm current
 ARM_PROBES = ["@n.xtop.xmixer0.xmgp.nsg13_lv_nmos[ids]", "@n.xtop.xmixer0.xmgn.nsg13_lv_nmos[ids]"]
 
@@ -117,8 +114,8 @@ def divider_start(prefix, vdd, card=".ic"):
     return [card + " " + " ".join(f"v({prefix}.{node})={level * vdd:g}" for node, level in DIVIDER_STATE.items())]
 
 
-def header(header_path, netlist_path, transient=False):
-    return [f".include {header_path}", f".include {netlist_path}", OPTIONS] + [TRANSIENT_OPTIONS] * transient
+def header(header_path, netlist_path):
+    return [f".include {header_path}", f".include {netlist_path}", OPTIONS]
 
 
 def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_start=None, drain_drop=0.0,
@@ -135,7 +132,7 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_
     settle = probe_settle_periods(f_lo) * period
     stop = probe_clock_cycles(f_lo) / 4 * period
     step = PROBE_MAX_STEP_S[f_lo]
-    lines = ["* aitlo8 delay-stage probe", *header(header_path, netlist_path, transient=True)]
+    lines = ["* aitlo8 delay-stage probe", *header(header_path, netlist_path)]
     word, dac = trim.split(codes[0])
     lines += pin_sources("s", word) + pin_sources("d", dac)
     lines += ["Vdd vdd 0 {vdd}", f"Ibias 0 ibias {BIAS_CURRENT_A:g}"]
@@ -171,7 +168,7 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_
 GATES = [f"xtop.xmixer{k}.g{arm}" for k in range(8) for arm in ("p", "n")]
 
 
-def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta, transient=False):
+def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta):
     """The whole circuit with its sources and load, the LO running from t = 0.
 
     Baseband k is vbb * cos(2 pi fbb t + k pi / 4 + theta), continuous from
@@ -179,7 +176,7 @@ def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code,
     """
     f_bb = f_lo / BASEBAND_RATIO
     word, dac = trim.split(trim_code)
-    lines = ["* aitlo8 whole circuit", *header(header_path, netlist_path, transient), f".include {TOP_CELL}"]
+    lines = ["* aitlo8 whole circuit", *header(header_path, netlist_path), f".include {TOP_CELL}"]
     lines += pin_sources("s", word) + pin_sources("d", dac) + pin_sources("f", filter_code)
     lines += ["Vdd vdd 0 {vdd}", f"Ibias 0 ibias {BIAS_CURRENT_A:g}"]
     lines += clock_sources(f_lo)
@@ -252,7 +249,7 @@ def transmitter_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_cod
     if probe_gates:
         stop = (GATE_PROBE_PERIODS + 0.25) / f_lo
     step = 1 / (TRANSMITTER_STEPS_PER_LO * f_lo)
-    lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta, transient=True)
+    lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta)
     lines += divider_start("xtop.xdivider", vdd)
     lines += [".ic " + " ".join(f"v({node})={volts:.9g}" for node, volts in gate_start.items())]
     probes = "v(outp) v(outn) i(vdd) " + " ".join(ARM_PROBES)

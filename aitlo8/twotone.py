@@ -178,7 +178,7 @@ def two_tone_deck(environment, trim_code, volts, thetas, gate_start, out_path, p
     """The whole circuit with both tones, from the start state, for a number of LO periods."""
     vdd = float(environment["SIGNOFF_VDD"])
     lines = decks.transmitter_netlist(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], F_LO,
-                                      trim_code, decks.FILTER_CODES[F_LO], volts, thetas[0], transient=True)
+                                      trim_code, decks.FILTER_CODES[F_LO], volts, thetas[0])
     lines = two_tone_sources(lines, volts, tone_frequencies(), thetas)
     lines += decks.divider_start("xtop.xdivider", vdd)
     lines += [".ic " + " ".join(f"v({node})={start:.9g}" for node, start in gate_start.items())]

@@ -410,3 +410,12 @@ worst, and a distribution as wide as the model's would keep all eight below that
 sets of eight, so the model probably overstates the leakage. The cause has not been found. If the model
 is right, the part loses about 7 % at the limit without an offset trim, and a larger gm device or an
 offset trim would lower that. Neither is built.
+
+Solver of the transients
+------------------------
+The transients ran with KLU, which was 5 % to 15 % faster. After the 50 fF vdac wire load was added, the
+delay-stage probe at the fast corner stopped at its first time step for code 875 at 200 MHz and code
+1023 at 100 MHz and -20 C ("timestep too small" at a ladder tap, after a singular matrix at the DAC's
+replica node during the operating point). The same decks ran with ngspice's default sparse solver, with
+gmin at 1e-15, with rshunt at 1e12 or with reltol at 1e-4. The decks now use the default solver, which
+every run before KLU used, and pay its CPU time.

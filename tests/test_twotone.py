@@ -162,7 +162,7 @@ def test_a_short_gate_waveform_fails():
 # Decks
 
 def whole_circuit_lines():
-    return decks.transmitter_netlist("header.spice", "cells.spice", F_LO, 982, 28, 0.125, 0.0, transient=True)
+    return decks.transmitter_netlist("header.spice", "cells.spice", F_LO, 982, 28, 0.125, 0.0)
 
 
 def test_each_phase_gets_two_tones_in_series():
