@@ -28,50 +28,70 @@ current at M K ibias = 2.7 mA.
 ## Results
 
 The figures below come from the whole run `bash .ci/run` (which runs `signoff run` on
-`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit 60e933f on 2026-12-20.
-Every bench simulates the delay array extracted from its layout (capacitance only, the merged netlist
-of `layout/extract.tcl`) and the other blocks from their SPICE netlists. Worst is the worst value over
-the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), or over the
-eight mismatch samples at tt where a row has samples.
+`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit 99025b0 on 2026-12-20.
+Every transistor bench simulates the delay array extracted from its layout (capacitance only, the merged
+netlist of `layout/extract.tcl`) and the other blocks from their SPICE netlists. The model rows come from
+the Python model, whose parameters come from block runs of the model bench at the same corner. Worst is
+the worst value over the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V,
+85 C), or over the eight mismatch samples at tt where a row has samples. `doc/datasheet.rst` holds the
+same run as a datasheet.
 
 | Row | Limit | tt | slow | fast | Worst | Status |
 |---|---|---|---|---|---|---|
 | duty100: delay stages at 100 MHz, duty of the code found | 43.60 to 43.70 % | 43.668 | 43.646 | 43.660 | 43.646 | met |
 | step100: DAC step there | at most 0.1 % | 0.051 | 0.046 | 0.054 | 0.054 | met |
-| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.676 | 43.620 | 43.663 | 43.620 | met |
+| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.676 | 43.620 | 43.662 | 43.620 | met |
 | step800: DAC step there | at most 0.1 % | 0.059 | 0.086 | 0.068 | 0.086 | met |
 | code0_800: duty of code 0 at 800 MHz | at least 44.3 % | 47.32 | 45.16 | 48.33 | 45.16 | met |
 | weakest_100: duty of code 1023 at 100 MHz | at most 43.0 % | 41.26 | 37.65 | 42.09 | 42.09 | met |
-| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -49.4 | -52.9 | -48.1 | -48.1 | met |
+| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -49.4 | -52.8 | -48.1 | -48.1 | met |
 | hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -44.8 | -44.8 | -44.9 | -44.8 | met |
-| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -53.9 worst sample | | | -53.9 | met |
-| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -58.6 worst sample | | | -58.6 | met |
-| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -47.8 worst sample | | | -47.8 | met |
-| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -45.3 worst sample | | | -45.3 | met |
+| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -49.7 worst sample | | | -49.7 | met |
+| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -56.6 worst sample | | | -56.6 | met |
+| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -48.3 worst sample | | | -48.3 | met |
+| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -45.4 worst sample | | | -45.4 | met |
 | pout_400: output power at 400 MHz | at least 0 dBm | 1.85 | 1.07 | 1.56 | 1.07 | met |
 | power_800: supply power at 800 MHz | at most 50 mW | 31.6 | | | 31.6 | met |
 | upconvert_tt: output power at 800 MHz, tt | at least 0 dBm | 1.38 | | | 1.38 | met |
 | upconvert: output power at 800 MHz | at least 0 dBm | 1.38 | 0.62 | 1.06 | 0.62 | met |
 | loop_pm: replica loop phase margin | at least 60 deg | 82.7 | 89.0 | 81.5 | 81.5 | met |
 | startup: replica bias settled after a 1 us ramp | at most 20 us | 8.7 | 13.0 | 5.4 | 13.0 | met |
-| divider_fmax: highest clock that divides by four | at least 4.0 GHz | 4.8 | 4.0 | 4.8 | 4.0 | met |
-| filter_200: attenuation at 7 fLO, 200 MHz code | at least 7.6 dB | 11.5 | 12.1 | 10.9 | 10.9 | met |
 | noise_35m: output noise at 35 MHz offset, `.noise` estimate (stretch) | at most -140 dBc/Hz | -155.1 | -156.4 | -154.6 | -154.6 | met |
+| model_hd7: HD7 at 200 MHz, model (stretch rows, no limit) | | -49.5 | -51.2 | -48.5 | | printed |
+| model_hd7_error: model against transistors, HD7 at 200 MHz (goals) | at most 2 dB | 0.16 | 1.62 | 0.44 | 1.62 | met |
+| oip3_100: OIP3 at 100 MHz, model (stretch) | at least +10 dBm | 15.4 | 13.1 | 16.5 | 13.1 | met |
+| model_gm: arm transconductance that the model reads | at least 8.3 mS | 11.47 | 10.83 | 10.78 | 10.78 | met |
+| sequencer_bench: failed checks of the sequencer bench | 0 | 0 | | | 0 | met |
+| sequencer_reset: unknown outputs after reset, Icarus | 0 | 0 | | | 0 | met |
+| flow_violations: routing violations, stock flow | 0 | 0 | | | 0 | met |
+| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.722 | | | 1.722 | met |
+| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.120 | | | 0.120 | met |
+| vdac_settle: vdac settling after a full-scale code change, ss, 1.08 V, 85 C | at most 2250 ns | | 2087 | | 2087 | met |
 | duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % | | 43.010 | | 43.010 | unmet, pending |
 | duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % | | | 43.857 | 43.857 | unmet, pending |
-| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -69.6 | | | -69.6 | met |
+| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -70.6 | | | -70.6 | met |
+| divider_fmax: highest clock that divides by four | at least 4.0 GHz | 4.8 | 4.0 | 4.8 | 4.0 | met |
+| filter_200: attenuation at 7 fLO, 200 MHz code | at least 7.6 dB | 11.5 | 12.1 | 10.9 | 10.9 | met |
 | delay_spread: rising-edge delay spread of the eight extracted units (`signoff/delay_array.toml`) | at most 1 ps | 0.286 | | | 0.286 | met |
 
 The two crossed rows are out of reach of the bank and DAC range, as the design notes show over three
 attempts: at ss, 1.08 V, 85 C the strongest code gives 43.010 % at 800 MHz, and at ff, 1.32 V, -20 C the
 weakest code gives 43.857 % at 100 MHz. The other eight crossed condition and LO pairs trim within 0.03 %
 of the target (`doc/crossed_corners.rst`). The planted faults were caught: the reversed LO order fails
-upconvert_tt, and the open vdac strap in the layout script fails LVS. The model rows (model_hd7_*,
-oip3_100 and the model comparison goals), the sequencer and flow rows are not built yet. The arm current
-at the baseband trough is 0.52 mA or more in every tx run, and the mean arm on-current at 800 MHz and tt
-is 2.79 mA against M K ibias = 2.70 mA. The noise deck takes its frozen operating point from a 20 us
-transient, so signoff notes that its operating point converged only through ngspice's transient
-fallback; the deck itself fails unless cells 4 to 7 conduct and every gate has settled on vbias.
+upconvert_tt, the narrow plus gm device of the mixer moves the model's transconductance below model_gm,
+the sequencer that forgets its best reading at a bank change fails sequencer_bench, and the open vdac
+strap in the layout script fails LVS.
+
+The model's other figures in the same run: HD9 at 200 MHz -43.3, -43.7 and -42.5 dBc at tt, slow and fast
+(the transistors give -44.8 to -44.9 dBc), output power at 200 MHz 1.73 dBm at tt (1.69 dBm on the
+transistors in a tx200 run at tt), and noise at fLO + 35 MHz for a 400 MHz LO of -157.7, -158.5 and
+-156.7 dBc/Hz against its own carrier. That noise figure holds the arms' noise folded through the
+switching pulse from every multiple of fLO (the 1 kOhm sources, the bias resistors and the gm and switch
+devices) and the thermal noise of the load, and leaves out the divider and the LO chain. A two-tone run
+of the whole circuit at 100 MHz and tt (`make twotone`, outside CI, before the solver and wire-load
+changes of the design notes) gave OIP3 +15.4 dBm against the model's +15.4 dBm. The sequencer passes
+its bench at every corner with walks of 31 to 448 codes, and the flow routes it (374 generic cells after
+synthesis) on a 150 um square die.
 
 ## Tools you need
 
@@ -99,11 +119,13 @@ make test       # the unit tests of the measurement code and the array's placeme
 The model's full sweeps and the two-tone run are make targets outside CI, whose results are recorded in
 `doc/`: `make model-laws` fits the duty laws at every corner and writes `aitlo8/duty_laws.csv`,
 `make model-sweeps` writes `doc/model_sweeps.rst`, and `make twotone` runs two tones through the whole
-circuit at 100 MHz. `make flow` takes the trim sequencer through the stock OpenROAD flow, and
-`make rtl-check` lints and synthesises it.
+circuit at 100 MHz (its result is in the design notes). `make flow` takes the trim sequencer through the
+stock OpenROAD flow, and `make rtl-check` lints and synthesises it and checks its cut table against the
+model. `python3 -m aitlo8.datasheet --run build/signoff/aitlo8 --array build/signoff/delay_array --label
+"..."` draws the datasheet's curves and writes its results table from a sign-off run and the sweeps.
 
-`bash .ci/run` does what CI does: it builds the Python environment, the dac netlist check and the layout
-from source, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints
+`bash .ci/run` does what CI does: it builds the Python environment, the dac netlist check, the layout and
+the sequencer's lint and synthesis check from source, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints
 `signoff/pending`, and ends with its CPU time and wall time. To run one bench at one corner, use
 `signoff sim signoff/aitlo8.toml BENCH --corner tt` after `make layout`. `make crossed` runs the block
 benches at the crossed corners of `doc/crossed_corners.rst`.
@@ -173,35 +195,39 @@ analysis and its gate-offset run of 8 LO periods.
 
 | Bench | Trim search | Whole circuit | Total |
 |---|---|---|---|
-| dutytrim | 222 s at 100 MHz (3 probes and code 1023), 100 s at 800 MHz (3 probes and code 0) | none | 5.4 min |
-| tx200 | 162 s | 317 s | 8.0 min |
-| tx400 | 91 s | 181 s | 4.5 min |
-| tx800 | 59 s | 142 s | 3.4 min |
+| dutytrim | 246 s at 100 MHz (3 probes and code 1023), 120 s at 800 MHz (3 probes and code 0) | none | 6.1 min |
+| tx200 | 200 s | 341 s | 9.0 min |
+| tx400 | 98 s | 220 s | 5.3 min |
+| tx800 | 58 s | 170 s | 3.8 min |
+| model | three codes at 200 MHz and four pulse runs at the code found, with the block decks | none | 8.3 min |
 
 | Deck | CPU per clock cycle |
 |---|---|
-| delay-stage probe, 100 MHz LO | 6.18 s |
-| delay-stage probe, 200 MHz LO | 6.02 s |
-| delay-stage probe, 400 MHz LO | 3.37 s |
-| delay-stage probe, 800 MHz LO | 1.92 s |
-| whole circuit, 200 MHz LO | 1.78 s |
-| whole circuit, 400 MHz LO | 0.93 s |
-| whole circuit, 800 MHz LO | 0.63 s |
+| delay-stage probe, 100 MHz LO | 6.82 s |
+| delay-stage probe, 200 MHz LO | 7.42 s |
+| delay-stage probe, 400 MHz LO | 3.62 s |
+| delay-stage probe, 800 MHz LO | 1.49 s |
+| whole circuit, 200 MHz LO | 1.92 s |
+| whole circuit, 400 MHz LO | 1.14 s |
+| whole circuit, 800 MHz LO | 0.75 s |
 
 The probe's time step is limited to 4.88 ps at 100 MHz and 2.44 ps above, which holds the duty within
-0.006 % and costs more per cycle than the first circuit's probe, but the probe is half as long and the
-searches now take three probes where the first took up to twenty. The merged extraction of the array
-costs about as much as its schematic (1.01 s against 1.07 s per clock cycle of the 800 MHz probe at tt
-and 85 C), where Magic's netlist with one device a finger cost 2.81 s.
-The loop, startup, divider and filter decks take seconds to a minute each, and the noise deck about
-75 s, most of it the 20 us transient of its operating point.
+0.006 %, and the searches take three probes where the first circuit's took up to twenty. The transients
+run on ngspice's default sparse solver, which costs 10 % to 20 % more a clock cycle than KLU did in the
+previous run (6.18 s and 1.78 s a cycle for the 100 MHz probe and the 200 MHz whole circuit), because KLU
+stopped the fast-corner probe at its first step (design notes). The merged extraction of the array
+costs about as much as its schematic, where Magic's netlist with one device a finger cost 2.8 times as
+much. The loop, startup, divider, filter and vdac_settle decks take seconds to a minute each, the noise
+deck about 75 s, the sequencer bench 5.4 s of simulation, and the flow 213 s of CPU and 288 s of wall
+time on two cores.
 
-The run named in Results took 7411 s (124 CPU-minutes) of CPU and 1175 s (20 minutes) of wall time on
+The run named in Results took 11215 s (187 CPU-minutes) of CPU and 1556 s (26 minutes) of wall time on
 this machine's eight cores, against the aim of 240 CPU-minutes and 30 minutes and the bound of 60
-minutes. Its spec check took 926 s, the planted fault of the whole circuit 212 s and the array's own
-configuration under a minute. The first circuit's run took 95 minutes of wall time. Against the benches
-it had, the range probes of dutytrim, the divider and filter decks and the noise deck's transient add
-about 12 CPU-minutes to a run, counted from the figures above.
+minutes. Its spec check took 1242 s, the three planted faults of `signoff/aitlo8.toml` 261 s and the
+array's own configuration under a minute. Against the previous run (124 CPU-minutes), the model bench
+adds 25 CPU-minutes at three corners and the flow about 4, and the sequencer, settling deck and RTL
+checks take under one together. The rest of the 63 CPU-minutes is the solver change and the planted
+faults of the model and the sequencer, which this run does not time apart.
 
 ## Layout of the repository
 
