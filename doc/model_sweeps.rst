@@ -1,7 +1,7 @@
 Model sweeps
 ============
 
-Written by ``python3 -m aitlo8.sweeps all`` (``make model-sweeps``) on commit ffb2252, from the duty
+Written by ``python3 -m aitlo8.sweeps all`` (``make model-sweeps``) on commit 69bb050 with uncommitted changes, from the duty
 laws in ``aitlo8/duty_laws.csv`` and the loads and spreads benches of the sweep configuration. Nothing
 here is a CI figure. A failure of a sweep is listed at the end of its section, not dropped.
 
@@ -52,12 +52,12 @@ Failures: slow 800 MHz: no code meets the 0.1 % step, the nearest steps 0.119 %.
 Image and LO leakage over mismatch draws
 ----------------------------------------
 
-200 draws of eight cells (seed 1) at 400 MHz and tt, with the spreads of 8 transistor samples of the spreads bench: arm offset sigma 25.2 uA at 2.76 mA, cell gain sigma 0.28 %, sigma of the pulse centres 2.82 ps. Gains and centres are taken against the mean of their own sample. The pulses have ideal edges at 43.65 %, and the baseband at the gates is 0.25 V through the coupling of the model bench at tt.
+200 draws of eight cells (seed 1) at 400 MHz and tt, with the spreads of 8 transistor samples of the spreads bench: arm offset sigma 25.2 uA at 2.76 mA, cell gain sigma 0.28 %, sigma of the pulse centres 3.01 ps. Gains and centres are taken against the mean of their own sample. The pulses have ideal edges at 43.65 %, and the baseband at the gates is 0.25 V through the coupling of the model bench at tt.
 
 .. csv-table::
    :header: figure, mean dBc, worst dBc, draws above -40 dBc
 
-   image, -50.8, -43.3, 0
+   image, -50.3, -43.0, 0
    lo_leak, -44.0, -36.3, 14
-   hd3, -55.2, -46.2, 0
-   hd5, -62.2, -53.4, 0
+   hd3, -54.6, -45.7, 0
+   hd5, -61.6, -52.8, 0
