@@ -117,6 +117,7 @@ def harmonics_figure(sweeps, run, out):
     axis.axhline(-38, color="grey", lw=0.8)
     axis.set_xscale("log")
     axis.set_xticks(BANDS, [str(band) for band in BANDS])
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("LO (MHz)")
     axis.set_ylabel("dBc")
     axis.set_title("Trimmed HD7 and HD9 (o, s: transistors; x: model with real edges)", fontsize=9)
@@ -229,10 +230,11 @@ def table(runs, out, label):
         lines += [f"   * - {name}: {row.get('about', '')}", f"     - {bound(row)}"]
         lines += [f"     - {cell}" for cell in cells]
         lines += [f"     - {sample_text}", f"     - {source(row)}"]
-    goals = sorted(name for name in figures if name.startswith("goals.") or "error" in name)
-    for name in goals:
-        lines += [f"   * - {name.split('.')[-1]}: model against transistors, HD7 at 200 MHz", "     - <= 2 dB",
-                  f"     - {figures[name]:.3g}", "     -", "     -", "     -", "     - model and transistors"]
+    errors = [figures.get(f"model_hd7_error_{corner}_db") for corner in CORNERS]
+    if any(value is not None for value in errors):
+        lines += ["   * - model_hd7_error: model against transistors, HD7 at 200 MHz, in dB", "     - <= 2 dB"]
+        lines += [f"     - {value:.3g}" if value is not None else "     -" for value in errors]
+        lines += ["     -", "     - model and transistors"]
     out.write_text("\n".join(lines) + "\n")
 
 

@@ -6,7 +6,7 @@ SG13G2. It takes eight baseband phases and a clock at four times the LO, and del
 sideband at fLO + fbb as a differential current into 2 x 50 Ohm, at 0 dBm or more for LO frequencies from
 100 to 800 MHz. The eight paths cancel every LO harmonic except 8k +/- 1. The LO duty cycle is trimmed
 to 43.65 %, where the surviving 7th and 9th harmonics are equal at -31.9 dBc before filtering, and a
-switched RC filter at the output adds 11 to 12 dB at 7 fLO.
+switched RC filter at the output adds 10.9 to 12.1 dB at 7 fLO for a 200 MHz LO.
 
 .. image:: delay_array_layout.png
    :width: 70 %
@@ -91,8 +91,9 @@ full-scale code change at ss, 1.08 V, 85 C, which row ``vdac_settle`` holds.
 Results
 -------
 
-Every figure below comes from the sign-off run named in the table's first line. "Transistors, array
-extracted" means the delay array simulated from its extracted layout (capacitance only) and every other
+Every figure below comes from the CI run (``bash .ci/run``) on a clean clone of commit 99025b0 on
+2026-12-20, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and ``signoff/delay_array.toml``.
+"Transistors, array extracted" means the delay array simulated from its extracted layout (capacitance only) and every other
 block from its SPICE netlist. The model rows come from the Python model in ``aitlo8/model.py``, whose
 parameters come from block simulations at the same corner. Samples are eight fixed-seed mismatch
 samples at tt. Noise in ngspice's transient analysis is absent, so both noise figures are estimates: the
@@ -107,15 +108,20 @@ Main curves
 .. image:: datasheet_duty.png
 
 Duty against trim code at 100 and 800 MHz at each corner. The dots are the model's duty law, fitted to
-the circles, which are the delay-stage runs of the transistors (``make model-laws``).
+the circles, which are the delay-stage runs of the transistors in the run of ``make model-laws`` that
+wrote ``aitlo8/duty_laws.csv``. That run was made before the 50 fF vdac wire load and the sorted
+extraction of the design notes, which move no duty measurably.
 
 .. image:: datasheet_harmonics.png
 
 Trimmed HD7 and HD9 against the LO frequency. The lines are the Fourier law of the trimmed duty with
-ideal edges behind the output load of each band (``make model-sweeps``). At 200 MHz the circles and
-squares are the transistors and the crosses the model bench, which uses the measured pulse shape and the
-drain feedback of the cells. The ideal-edge law lies 3 to 6 dB above both.
+ideal edges behind the output load of each band, from the duty laws and the load runs of
+``make model-sweeps`` on commit 3b42560 (``doc/model_sweeps.rst``). At 200 MHz the circles (HD7) and
+squares (HD9) are the transistors and the crosses the model bench's HD7, both from the CI run above. The
+model bench uses the measured pulse shape and the drain feedback of the cells, and the ideal-edge law
+lies 3 to 9 dB above both.
 
 .. image:: datasheet_spectrum.png
 
-Output spectrum of the whole circuit at 400 MHz LO, tt, with mismatch off, over one baseband period.
+Output spectrum of the whole circuit at 400 MHz LO, tt, with mismatch off, over one baseband period,
+from the tx400 run of the CI run above (transistors, array extracted).

@@ -1,7 +1,7 @@
 Model sweeps
 ============
 
-Written by ``python3 -m aitlo8.sweeps all`` (``make model-sweeps``) on commit 69bb050 with uncommitted changes, from the duty
+Written by ``python3 -m aitlo8.sweeps all`` (``make model-sweeps``) on commit 3b42560, from the duty
 laws in ``aitlo8/duty_laws.csv`` and the loads and spreads benches of the sweep configuration. Nothing
 here is a CI figure. A failure of a sweep is listed at the end of its section, not dropped.
 
