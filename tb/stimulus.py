@@ -8,8 +8,10 @@ import numbers
 import sys
 from pathlib import Path
 
-WORDS = 32
-DAC_CODES = 32
+from aitlo8 import trim
+
+WORDS = trim.WORDS
+DAC_CODES = trim.DAC_CODES
 CODES = WORDS * DAC_CODES
 LAST_DAC = DAC_CODES - 1
 
@@ -36,15 +38,17 @@ class StimulusError(ValueError):
 
 
 def code(word, dac):
-    if not (0 <= word < WORDS and 0 <= dac < DAC_CODES):
-        raise StimulusError(f"no trim code for bank word {word}, DAC word {dac}")
-    return DAC_CODES * (WORDS - 1 - word) + dac
+    try:
+        return trim.code(word, dac)
+    except ValueError as error:
+        raise StimulusError(str(error)) from None
 
 
 def split(trim_code):
-    if not 0 <= trim_code < CODES:
-        raise StimulusError(f"trim code {trim_code} lies outside 0 to {CODES - 1}")
-    return WORDS - 1 - trim_code // DAC_CODES, trim_code % DAC_CODES
+    try:
+        return trim.split(trim_code)
+    except ValueError as error:
+        raise StimulusError(str(error)) from None
 
 
 def load_model(name=DEFAULT_MODEL):
