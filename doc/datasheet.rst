@@ -116,7 +116,7 @@ extraction of the design notes, which move no duty measurably.
 
 Trimmed HD7 and HD9 against the LO frequency. The lines are the Fourier law of the trimmed duty with
 ideal edges behind the output load of each band, from the duty laws and the load runs of
-``make model-sweeps`` on commit 3b42560 (``doc/model_sweeps.rst``). At 200 MHz the circles (HD7) and
+``make model-sweeps`` on commit 0bfa9c5 (``doc/model_sweeps.rst``). At 200 MHz the circles (HD7) and
 squares (HD9) are the transistors and the crosses the model bench's HD7, both from the CI run above. The
 model bench uses the measured pulse shape and the drain feedback of the cells. The ideal-edge law puts
 HD7 5.6 to 9 dB above the transistors and HD9 0 to 1.3 dB below them.

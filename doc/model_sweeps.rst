@@ -1,7 +1,7 @@
 Model sweeps
 ============
 
-Written by ``python3 -m aitlo8.sweeps all`` (``make model-sweeps``) on commit 3b42560, from the duty
+Written by ``python3 -m aitlo8.sweeps all`` (``make model-sweeps``) on commit 0bfa9c5, from the duty
 laws in ``aitlo8/duty_laws.csv`` and the loads and spreads benches of the sweep configuration. Nothing
 here is a CI figure. A failure of a sweep is listed at the end of its section, not dropped.
 
@@ -28,8 +28,9 @@ HD7 and HD9 over the band
 -------------------------
 
 Between 100 and 800 MHz the rising delay of each code is taken as a time that moves from its 100 MHz fit
-to its 800 MHz fit in proportion to log fLO. Edges are ideal, so these figures leave out the 3 to 6 dB
-that the real edges and the drain feedback add at 200 MHz in the model bench.
+to its 800 MHz fit in proportion to log fLO. Edges are ideal, so at 200 MHz these figures put HD7 6 to
+7.5 dB higher and HD9 about 2 dB lower than the model bench, which uses the measured edges and the
+drain feedback (CI run on commit 99025b0).
 
 .. csv-table::
    :header: corner, LO MHz, code, duty %, step %, pole / fLO, HD7 dBc, HD9 dBc
