@@ -7,6 +7,7 @@ import pytest
 from aitlo8 import decks, tones, twotone
 from aitlo8.benches import BenchError
 from aitlo8.waveform import WaveformError
+from test_start import polyphase
 
 POINTS = twotone.WINDOW_PERIODS * 16
 
@@ -68,14 +69,6 @@ def test_missing_tone_short_spectrum_and_bad_bins_fail():
 
 
 # Start state
-
-def polyphase(amplitude, lead):
-    phasors = {}
-    for k in range(8):
-        phasors[f"xtop.xmixer{k}.gp"] = amplitude * cmath.exp(1j * (k * math.pi / 4 + lead))
-        phasors[f"xtop.xmixer{k}.gn"] = amplitude * cmath.exp(1j * ((k + 4) * math.pi / 4 + lead))
-    return phasors
-
 
 def coupling_log(dc, phasors):
     lines = ["Circuit: aitlo8 whole circuit", "Doing analysis at TEMP = 27.000000"]
