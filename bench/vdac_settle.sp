@@ -43,34 +43,34 @@ XMND7 ph7 hold_high 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ; divider-sized output st
 * DAC and delay array, wired as in the top cell
 * The extracted array carries the strap along its units, and the line from the DAC is the top cell's
 Xdac d0 d1 d2 d3 d4 vdac vdd 0 dac
-XCwvdac vdac 0 cparasitic c=50f
+XCwvdac vdac 0 cparasitic c=50f ; the top cell's vdac line from the DAC
 Xarray ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdac s0 s1 s2 s3 s4 vdd 0 delay_array
 
 * Mixer switch gates and LO wire
 XMW0a 0 lo0 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; plus arm switch
 XMW0b 0 lo0 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; minus arm switch
-XCW0 lo0 0 cparasitic c=20f
+XCW0 lo0 0 cparasitic c=20f ; the top cell's 100 um LO line
 XMW1a 0 lo1 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; plus arm switch
 XMW1b 0 lo1 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; minus arm switch
-XCW1 lo1 0 cparasitic c=20f
+XCW1 lo1 0 cparasitic c=20f ; the top cell's 100 um LO line
 XMW2a 0 lo2 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; plus arm switch
 XMW2b 0 lo2 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; minus arm switch
-XCW2 lo2 0 cparasitic c=20f
+XCW2 lo2 0 cparasitic c=20f ; the top cell's 100 um LO line
 XMW3a 0 lo3 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; plus arm switch
 XMW3b 0 lo3 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; minus arm switch
-XCW3 lo3 0 cparasitic c=20f
+XCW3 lo3 0 cparasitic c=20f ; the top cell's 100 um LO line
 XMW4a 0 lo4 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; plus arm switch
 XMW4b 0 lo4 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; minus arm switch
-XCW4 lo4 0 cparasitic c=20f
+XCW4 lo4 0 cparasitic c=20f ; the top cell's 100 um LO line
 XMW5a 0 lo5 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; plus arm switch
 XMW5b 0 lo5 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; minus arm switch
-XCW5 lo5 0 cparasitic c=20f
+XCW5 lo5 0 cparasitic c=20f ; the top cell's 100 um LO line
 XMW6a 0 lo6 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; plus arm switch
 XMW6b 0 lo6 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; minus arm switch
-XCW6 lo6 0 cparasitic c=20f
+XCW6 lo6 0 cparasitic c=20f ; the top cell's 100 um LO line
 XMW7a 0 lo7 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; plus arm switch
 XMW7b 0 lo7 0 0 sg13_lv_nmos w=40u l=0.13u ng=20 ; minus arm switch
-XCW7 lo7 0 cparasitic c=20f
+XCW7 lo7 0 cparasitic c=20f ; the top cell's 100 um LO line
 
 .control
 set num_threads=1
