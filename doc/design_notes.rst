@@ -393,7 +393,7 @@ Two-tone test at 100 MHz
 4.6875 MHz. It starts each gate from its operating point plus both tones' AC phasors, with each tone
 turned so that the conducting cells carry none of its current, removes the gate offsets with a fit of
 offset plus a scaled copy of the predicted two-tone waveform, and takes the FFT over 64 LO periods after
-20 ns. At tt with mismatch off (code 982, filter code 28, before the two changes above), tones of
+20 ns. At tt with mismatch off (commit cc8115a, code 982, filter code 28, before the two changes above), tones of
 0.125 V give -3.81 dBm each and IM3 of -38.35 and -38.48 dBc, so OIP3 is +15.4 dBm. Tones of 0.0625 V
 give -49.73 and -50.00 dBc and OIP3 +15.3 dBm, a slope of 2.97. The model bench gives OIP3 +15.4 dBm at
 tt from the arm's third-order term (``signoff sim signoff/aitlo8.toml model --corner tt``). Each run

@@ -83,13 +83,13 @@ the sequencer that forgets its best reading at a bank change fails sequencer_ben
 strap in the layout script fails LVS.
 
 The model's other figures in the same run: HD9 at 200 MHz -43.3, -43.7 and -42.5 dBc at tt, slow and fast
-(the transistors give -44.8 to -44.9 dBc), output power at 200 MHz 1.73 dBm at tt (1.69 dBm on the
-transistors in a tx200 run at tt), and noise at fLO + 35 MHz for a 400 MHz LO of -157.7, -158.5 and
+(the transistors give -44.8 to -44.9 dBc), output power at 200 MHz 1.73 dBm at tt (1.69 dBm from tx200 in the
+same run, transistors with the array extracted), and noise at fLO + 35 MHz for a 400 MHz LO of -157.7, -158.5 and
 -156.7 dBc/Hz against its own carrier. That noise figure holds the arms' noise folded through the
 switching pulse from every multiple of fLO (the 1 kOhm sources, the bias resistors and the gm and switch
 devices) and the thermal noise of the load, and leaves out the divider and the LO chain. A two-tone run
-of the whole circuit at 100 MHz and tt (`make twotone`, outside CI, before the solver and wire-load
-changes of the design notes) gave OIP3 +15.4 dBm against the model's +15.4 dBm. The sequencer passes
+of the whole circuit at 100 MHz and tt (`make twotone` on commit cc8115a, outside CI, before the solver and
+wire-load changes of the design notes, transistors with the array extracted) gave OIP3 +15.4 dBm against the model's +15.4 dBm. The sequencer passes
 its bench at every corner with walks of 31 to 448 codes, and the flow routes it (374 generic cells after
 synthesis) on a 150 um square die.
 
