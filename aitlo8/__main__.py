@@ -1,6 +1,7 @@
 import sys
 
-from .benches import BenchError, main
+from .benches import main
+from .environment import BenchError
 from .duty import PulseError
 from .ngspice import SimulationError
 from .trim import TrimError

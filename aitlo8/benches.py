@@ -1,92 +1,15 @@
 """Command benches: the trim search on the delay-stage deck, and the whole circuit."""
 
-import os
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import codes, decks, duty, ngspice, offsets, spectrum, tones, trim
+from . import arm, decks, modelbench, ngspice, offsets, spectrum, tones, trim
+from .environment import BenchError, figure, say, signoff_environment
+from .probe import search
 from .waveform import read_wrdata
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def say(message):
-    print(f"# {message}", file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def signoff_environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names} | {"SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", "")}
-
-
-class DelayStageProbe:
-    """Runs batches of trim codes on the delay-stage deck and returns their duty."""
-
-    def __init__(self, environment, f_lo, label):
-        self.environment = environment
-        self.f_lo = f_lo
-        self.folder = Path(environment["SIGNOFF_DIR"]) / label
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.batches = 0
-        self.cpu_s = 0.0
-        self.vdac = {}
-        self.lock = threading.Lock()
-
-    def __call__(self, batch):
-        # Number the run under a lock, because several threads may share one probe
-        with self.lock:
-            self.batches += 1
-            number = self.batches
-        deck, settle, period = decks.delay_stage_deck(
-            self.environment["SIGNOFF_HEADER"], self.environment["SIGNOFF_NETLIST"],
-            float(self.environment["SIGNOFF_VDD"]), self.f_lo, batch, self.folder)
-        deck_path = self.folder / f"probe_{number}.sp"
-        deck_path.write_text(deck)
-        say(f"{self.folder.name}: probing codes {', '.join(map(str, batch))}")
-        _, cpu_s = ngspice.run(deck_path, deck_path.with_suffix(".log"))
-        with self.lock:
-            self.cpu_s += cpu_s
-        found = {}
-        names = [f"arm{k}" for k in range(8)] + ["vdac"]
-        for trim_code in batch:
-            time_axis, columns = read_wrdata(self.folder / f"arm_{trim_code}.txt", names)
-            self.vdac[trim_code] = float(columns["vdac"][0])
-            try:
-                mean, _ = duty.code_duty(time_axis, [columns[f"arm{k}"] for k in range(8)],
-                                         settle, period, decks.PROBE_MEASURED_PERIODS)
-            except duty.PulseError as error:
-                say(f"code {trim_code}: no valid duty ({error})")
-                mean = None
-            found[trim_code] = mean
-        return found
-
-
-# Most codes simulated by one trim search
-PROBE_CAPS = {100e6: 8, 200e6: 5, 400e6: 5, 800e6: 5}
-
-
-def search(environment, f_lo, label):
-    probe = DelayStageProbe(environment, f_lo, label)
-    start = codes.seed(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"]), f_lo)
-    say(f"{label}: seed S {start.word}, D {start.dac}, {start.fall_pct:g} % a DAC step, "
-        f"{start.word_steps:g} DAC steps a bank word, at most {PROBE_CAPS[f_lo]} probes")
-    result = trim.Search(probe, PROBE_CAPS[f_lo]).run(start)
-    say(f"{label}: code {result.code} (S {result.word}, D {result.dac}) gives {result.duty:.3f} %, "
-        f"step {result.step:.4f} %, after {len(result.probes)} probes in {probe.batches} runs")
-    return result, probe
 
 
 def resistance_step(environment, probe, result):
@@ -165,12 +88,10 @@ def dutytrim(tags=("100", "800"), range_end=True):
 # Replica scaling: arm on-current is M * K * ibias
 REPLICA_M = 20
 REPLICA_K = 1.35
-BASEBAND_VOLTS = 0.25
 SAMPLES_PER_LO = 128
 
 
 def transmitter(f_lo, tag):
-    from . import arm
     environment = signoff_environment()
     result, probe = search(environment, f_lo, f"trim{tag}")
     if result.step is None or result.duty is None:
@@ -183,7 +104,7 @@ def transmitter(f_lo, tag):
 
     # Steady-state charge of the coupling capacitors
     coupling = folder / "coupling.sp"
-    coupling.write_text(decks.coupling_deck(header, netlist, vdd, f_lo, result.code, filter_code, BASEBAND_VOLTS))
+    coupling.write_text(decks.coupling_deck(header, netlist, vdd, f_lo, result.code, filter_code, decks.BASEBAND_VOLTS))
     say(f"tx{tag}: gate operating point and baseband response")
     log, start_cpu_s = ngspice.run(coupling, folder / "coupling.log")
     conducting = decks.conducting_at_start()
@@ -192,7 +113,7 @@ def transmitter(f_lo, tag):
 
     # Gate pairs over half a baseband period, to remove the offset left by the first LO edges
     probe_path = folder / "gates.txt"
-    deck, _, _ = decks.transmitter_deck(header, netlist, vdd, f_lo, result.code, filter_code, BASEBAND_VOLTS,
+    deck, _, _ = decks.transmitter_deck(header, netlist, vdd, f_lo, result.code, filter_code, decks.BASEBAND_VOLTS,
                                         theta, gate_start, probe_path, probe_gates=True)
     (folder / "gates.sp").write_text(deck)
     say(f"tx{tag}: gate offsets after the LO starts")
@@ -210,7 +131,7 @@ def transmitter(f_lo, tag):
     # Whole circuit
     waveform = folder / "out.txt"
     deck, start, window = decks.transmitter_deck(
-        header, netlist, vdd, f_lo, result.code, filter_code, BASEBAND_VOLTS, theta, gate_start, waveform)
+        header, netlist, vdd, f_lo, result.code, filter_code, decks.BASEBAND_VOLTS, theta, gate_start, waveform)
     deck_path = folder / "tx.sp"
     deck_path.write_text(deck)
     say(f"tx{tag}: whole circuit at code {result.code}, filter code {filter_code}")
@@ -255,7 +176,6 @@ def main(argv=None):
     if len(argv) == 2 and argv[0] == "tx" and argv[1] in ("200", "400", "800"):
         return transmitter(float(argv[1]) * 1e6, argv[1])
     if argv in (["model"], ["laws"], ["loads"], ["spreads"]):
-        from . import modelbench
         return {"model": modelbench.main, "laws": modelbench.laws, "loads": modelbench.loads,
                 "spreads": modelbench.spreads}[argv[0]]()
     raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800 | model | laws | loads | spreads")

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import codes, decks, model, ngspice, tones, trim
-from .benches import BASEBAND_VOLTS, BenchError, DelayStageProbe, figure, say, signoff_environment
+from .environment import BenchError, figure, say, signoff_environment
+from .probe import DelayStageProbe
 from .waveform import read_wrdata
 
 F_HD7 = 200e6
@@ -165,31 +166,40 @@ def measured(samples_by_phase):
     return found[0], cells, float(np.mean([pulse.duty for pulse in found]))
 
 
-def main():
-    environment = signoff_environment()
-    folder = Path(environment["SIGNOFF_DIR"]) / "model"
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-    vdd = float(environment["SIGNOFF_VDD"])
-    corner, temperature = environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"])
-    period = 1 / F_HD7
-    start = decks.probe_settle_periods(F_HD7) * period
-    cpu = {}
+class ModelRun:
+    """Where and at what corner the model bench runs."""
 
-    # Blocks, load and the trim's probes at once
-    seed = codes.seed(corner, temperature, F_HD7)
+    def __init__(self, environment):
+        self.environment = environment
+        self.folder = Path(environment["SIGNOFF_DIR"]) / "model"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header, self.netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+        self.vdd = float(environment["SIGNOFF_VDD"])
+        self.corner, self.temperature = environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"])
+        self.cpu = {}
+
+
+FOLD_ORDERS = range(-FOLDS, FOLDS + 1)
+BASEBANDS = {"hd7": F_HD7 / decks.BASEBAND_RATIO, "oip3": F_OIP3 / decks.BASEBAND_RATIO,
+             "noise": F_NOISE / decks.BASEBAND_RATIO}
+
+
+def noise_frequencies():
+    """Arm noise frequencies that fold onto fLO + 35 MHz through each harmonic of the pulse."""
+    return [abs(F_NOISE + NOISE_OFFSET - fold * F_NOISE) for fold in FOLD_ORDERS]
+
+
+def block_runs(bench):
+    """Block decks, output load and the trim's probes around the expected 200 MHz code, side by side."""
+    seed = codes.seed(bench.corner, bench.temperature, F_HD7)
     probed = [trim.code(seed.word, dac) for dac in (seed.dac - 1, seed.dac, seed.dac + 1)
               if 0 <= dac < trim.DAC_CODES]
-    folds = range(-FOLDS, FOLDS + 1)
-    noise_frequencies = [abs(F_NOISE + NOISE_OFFSET - fold * F_NOISE) for fold in folds]
-    basebands = {"hd7": F_HD7 / decks.BASEBAND_RATIO, "oip3": F_OIP3 / decks.BASEBAND_RATIO,
-                 "noise": F_NOISE / decks.BASEBAND_RATIO}
     bands = {band: code for band, code in decks.FILTER_CODES.items() if band in NOISE_BANDS}
-    probe = DelayStageProbe(environment, F_HD7, "model/trim200")
+    probe = DelayStageProbe(bench.environment, F_HD7, "model/trim200")
     jobs = {
-        "blocks": lambda: run(folder, "blocks", blocks_deck(header, netlist, basebands)),
-        "noise": lambda: run(folder, "noise", noise_deck(header, netlist, noise_frequencies)),
-        "load": lambda: run(folder, "load", load_deck(header, netlist, vdd, bands)),
+        "blocks": lambda: run(bench.folder, "blocks", blocks_deck(bench.header, bench.netlist, BASEBANDS)),
+        "noise": lambda: run(bench.folder, "noise", noise_deck(bench.header, bench.netlist, noise_frequencies())),
+        "load": lambda: run(bench.folder, "load", load_deck(bench.header, bench.netlist, bench.vdd, bands)),
     }
     for trim_code in probed:
         jobs[f"probe{trim_code}"] = (lambda value: lambda: probe([value]))(trim_code)
@@ -197,113 +207,145 @@ def main():
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
     for name in ("blocks", "noise", "load"):
-        cpu[name] = results[name][1]
-    cpu["probes"] = probe.cpu_s
-    blocks_log, noise_log, load_log = results["blocks"][0], results["noise"][0], results["load"][0]
+        bench.cpu[name] = results[name][1]
+    bench.cpu["probes"] = probe.cpu_s
     duty_of = {}
     for trim_code in probed:
         duty_of.update(results[f"probe{trim_code}"])
     if any(duty is None for duty in duty_of.values()):
         raise BenchError(f"a probed code lost its pulse: {duty_of}")
+    logs = {name: results[name][0] for name in ("blocks", "noise", "load")}
+    return logs, seed, duty_of, bands
 
-    # DAC taps and the triode unit
+
+def triode_unit(blocks_log):
+    """Resistance of one triode unit at every DAC code."""
     units = records(blocks_log, "unit_ohm", 3)
     if [int(row[0]) for row in units] != list(range(trim.DAC_CODES)):
         raise BenchError("the blocks deck did not report every DAC code")
     unit_ohm = [row[2] for row in units]
-    vdac = [row[1] for row in units]
     if any(later <= earlier for earlier, later in zip(unit_ohm, unit_ohm[1:])):
         raise BenchError("the triode unit's resistance does not rise with D at every code")
+    return unit_ohm
 
-    # Trim as modelled: local duty law through the probed codes, nearest code in that word
-    law = model.fit_law([(c, duty_of[c]) for c in probed], unit_ohm)
+
+def modelled_trim(seed, duty_of, unit_ohm):
+    """Local duty law through the probed codes, and the nearest code in the seed's word."""
+    law = model.fit_law(list(duty_of.items()), unit_ohm)
     duty_curve = model.curve(law, unit_ohm)
     word_curve = [duty if trim.split(c)[0] == seed.word else None for c, duty in enumerate(duty_curve)]
     chosen, law_duty, law_step = model.nearest_code(word_curve)
     say(f"model: local law {law.fixed:.4f} - {law.scale:.4g} R(D)/R(0) %, code {chosen} at {law_duty:.3f} %, "
         f"step {law_step:.4f} %")
+    return chosen, law_duty, law_step
 
-    # Gain and conductance pulses at the chosen code
-    bias = echoed(blocks_log, "vbias")
+
+def pulse_runs(bench, chosen, bias):
+    """Gain, conductance and current pulses of the cells at the chosen code."""
     gates = {}
     for sign, name in ((1, "up"), (-1, "down")):
         gates[name] = {f"xmixer{k}.g{arm}": bias + sign * (GATE_STEP if arm == "p" else -GATE_STEP)
                        for k in range(8) for arm in ("p", "n")}
+    at_bias = {node: bias for node in gates["up"]}
     runs = {
         "up": dict(gate_start=gates["up"], tag="up"),
         "down": dict(gate_start=gates["down"], tag="down"),
-        "drop": dict(gate_start={node: bias for node in gates["up"]}, drain_drop=DRAIN_DROP, tag="drop"),
-        "rest": dict(gate_start={node: bias for node in gates["up"]}, tag="rest"),
+        "drop": dict(gate_start=at_bias, drain_drop=DRAIN_DROP, tag="drop"),
+        "rest": dict(gate_start=at_bias, tag="rest"),
     }
+    period = 1 / F_HD7
 
     def pulse_run(name):
-        deck, settle, _ = decks.delay_stage_deck(header, netlist, vdd, F_HD7, [chosen], folder, **runs[name])
-        log, cpu_s = run(folder, f"pulse_{name}", deck)
-        return pulses(folder / f"{runs[name]['tag']}_{chosen}.txt", settle, period), cpu_s
+        deck, settle, _ = decks.delay_stage_deck(bench.header, bench.netlist, bench.vdd, F_HD7, [chosen],
+                                                 bench.folder, **runs[name])
+        _, cpu_s = run(bench.folder, f"pulse_{name}", deck)
+        return pulses(bench.folder / f"{runs[name]['tag']}_{chosen}.txt", settle, period), cpu_s
 
     with ThreadPoolExecutor(len(runs)) as pool:
         waves = dict(zip(runs, pool.map(pulse_run, runs)))
-    cpu["pulses"] = sum(cpu_s for _, cpu_s in waves.values())
+    bench.cpu["pulses"] = sum(cpu_s for _, cpu_s in waves.values())
     up, down, drop, rest = (np.array(waves[name][0]) for name in ("up", "down", "drop", "rest"))
     gain, cells, _ = measured((up - down) / (2 * GATE_STEP))
     conductance, _, _ = measured((rest - drop) / DRAIN_DROP)
     current, _, current_duty = measured(rest)
-    duty_shift = law_duty / 100 - current_duty
+    return gain, conductance, current, current_duty, cells
 
-    # Output load at each band
+
+def output_loads(load_log, bands):
     loads = {}
     for row in records(load_log, "load", 3):
         loads[row[0]] = model.fit_load(row[0], complex(row[1], row[2]))
     if set(loads) != set(bands):
         raise BenchError("the load deck did not report every band")
-    circuit = model.Circuit(F_HD7, gain, conductance, current, loads[F_HD7])
-    found = model.spectrum(circuit, duty_shift=duty_shift, cells=cells)
+    return loads
 
-    # Baseband at the gates through 1 kOhm and the coupling capacitor
+
+def gate_coupling(blocks_log):
+    """Baseband at the gates through 1 kOhm and the coupling capacitor, at each baseband frequency."""
     coupling = {}
-    for name in basebands:
+    for name in BASEBANDS:
         rows = records(blocks_log, f"coupling_{name}", 2)
         if len(rows) != 1:
             raise BenchError(f"the blocks deck reported no coupling at {name}")
         coupling[name] = abs(complex(*rows[0]))
+    return coupling
+
+
+def noise_at_offset(bench, noise_log, gain, conductance, current, load, duty_shift, cells, coupling):
+    """Noise at fLO + 35 MHz for a 400 MHz LO: the switched arm noise and the load's own, and the carrier."""
+    densities = records(noise_log, "arm_noise", 2)
+    if len(densities) != len(FOLD_ORDERS):
+        raise BenchError("the noise deck did not report every fold")
+    offset = F_NOISE + NOISE_OFFSET
+
+    # The edges take twice the share of a 400 MHz period, so order n there is order 2n here
+    gain_400 = model.Pulse(gain.height, gain.duty, gain.rise_cycles,
+                           model.Edges(gain.edges.rise[::2], gain.edges.fall[::2]))
+    unit = model.Pulse(1.0, gain.duty + duty_shift, 0.0, gain_400.edges)
+    arm_density = sum(abs(unit.harmonic(fold)) ** 2 * density for fold, (_, density) in zip(FOLD_ORDERS, densities))
+    side = abs(load.impedance(offset)) ** 2
+    choke_loss = decks.CHOKE_Q * 2 * math.pi * F_NOISE * decks.CHOKE_H
+    parts = {
+        "arms": 2 * model.PATHS * arm_density * side / (2 * decks.LOAD_OHM),
+        "load": 2 * 4 * model.BOLTZMANN * (273.15 + bench.temperature) * (1 / decks.LOAD_OHM + 1 / choke_loss)
+        * side / (2 * decks.LOAD_OHM),
+    }
+    at_noise = model.Circuit(F_NOISE, gain_400, conductance, current, load)
+    carrier = model.spectrum(at_noise, duty_shift=duty_shift, cells=cells,
+                             vbb=decks.BASEBAND_VOLTS * coupling)["pout_dbm"]
+    return parts, carrier
+
+
+def main():
+    bench = ModelRun(signoff_environment())
+    logs, seed, duty_of, bands = block_runs(bench)
+    unit_ohm = triode_unit(logs["blocks"])
+    chosen, law_duty, law_step = modelled_trim(seed, duty_of, unit_ohm)
+
+    # Pulses at the chosen code, harmonics at 200 MHz
+    gain, conductance, current, current_duty, cells = pulse_runs(bench, chosen, echoed(logs["blocks"], "vbias"))
+    duty_shift = law_duty / 100 - current_duty
+    loads = output_loads(logs["load"], bands)
+    circuit = model.Circuit(F_HD7, gain, conductance, current, loads[F_HD7])
+    found = model.spectrum(circuit, duty_shift=duty_shift, cells=cells)
+    coupling = gate_coupling(logs["blocks"])
 
     # Third order from the arm sweep
-    sweep_time, sweep = read_wrdata(folder / "arm_sweep.txt", ["current"])
+    sweep_time, sweep = read_wrdata(bench.folder / "arm_sweep.txt", ["current"])
     arm = model.fit_arm(sweep_time, sweep["current"])
     at_oip3 = model.Circuit(F_OIP3, gain, conductance, current, loads[F_OIP3])
     pout_per_volt = model.spectrum(at_oip3, duty_shift=duty_shift, cells=cells)["pout_dbm"]
     oip3 = model.oip3_dbm(arm, pout_per_volt, 1.0)
 
-    # Noise at fLO + 35 MHz: switched arm noise and the load's own
-    densities = records(noise_log, "arm_noise", 2)
-    if len(densities) != len(noise_frequencies):
-        raise BenchError("the noise deck did not report every fold")
-    load_noise = loads[F_NOISE]
-    offset = F_NOISE + NOISE_OFFSET
-    # The edges take twice the share of a 400 MHz period, so order n there is order 2n here
-    gain_400 = model.Pulse(gain.height, gain.duty, gain.rise_cycles,
-                           model.Edges(gain.edges.rise[::2], gain.edges.fall[::2]))
-    unit = model.Pulse(1.0, gain.duty + duty_shift, 0.0, gain_400.edges)
-    arm_density = sum(abs(unit.harmonic(fold)) ** 2 * density for fold, (_, density) in zip(folds, densities))
-    side = abs(load_noise.impedance(offset)) ** 2
-    choke_loss = decks.CHOKE_Q * 2 * math.pi * F_NOISE * decks.CHOKE_H
-    noise_parts = {
-        "arms": 2 * model.PATHS * arm_density * side / (2 * decks.LOAD_OHM),
-        "load": 2 * 4 * model.BOLTZMANN * (273.15 + temperature) * (1 / decks.LOAD_OHM + 1 / choke_loss)
-        * side / (2 * decks.LOAD_OHM),
-    }
-    at_noise = model.Circuit(F_NOISE, gain_400, conductance, current, load_noise)
-    carrier = model.spectrum(at_noise, duty_shift=duty_shift, cells=cells,
-                             vbb=BASEBAND_VOLTS * coupling["noise"])["pout_dbm"]
-    found_noise = model.noise_dbchz(noise_parts, carrier)
-
+    noise_parts, carrier = noise_at_offset(bench, logs["noise"], gain, conductance, current, loads[F_NOISE],
+                                           duty_shift, cells, coupling["noise"])
     pout_200 = model.spectrum(circuit, duty_shift=duty_shift, cells=cells,
-                              vbb=BASEBAND_VOLTS * coupling["hd7"])["pout_dbm"]
+                              vbb=decks.BASEBAND_VOLTS * coupling["hd7"])["pout_dbm"]
     figures = {
         "hd7_dbc": found["hd7_db"],
         "hd9_dbc": found["hd9_db"],
         "oip3_dbm": oip3,
-        "noise_dbchz": found_noise,
+        "noise_dbchz": model.noise_dbchz(noise_parts, carrier),
         "noise_arms_dbchz": model.noise_dbchz({"arms": noise_parts["arms"]}, carrier),
         "noise_load_dbchz": model.noise_dbchz({"load": noise_parts["load"]}, carrier),
         "carrier_400_dbm": carrier,
@@ -319,7 +361,7 @@ def main():
         "a3_a1_per_v2": arm.a3 / arm.a1,
         "pole_200_ratio": loads[F_HD7].pole() / F_HD7,
         "coupling_200": coupling["hd7"],
-        "cpu_s": sum(cpu.values()),
+        "cpu_s": sum(bench.cpu.values()),
     }
     for name, value in figures.items():
         figure(name, value)

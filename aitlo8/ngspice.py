@@ -1,7 +1,11 @@
 """Running ngspice from the command benches."""
 
+import fcntl
 import os
 import subprocess
+import tempfile
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 
@@ -10,6 +14,50 @@ class SimulationError(RuntimeError):
 
 
 ERROR_MARKERS = ("error", "fatal", "timestep too small", "aborted", "iteration limit")
+
+# Shared by every bench process of this user, so that sign-off's parallel jobs, each with its own
+# pool of runs, never start more ngspice processes than the machine has cores
+SLOTS_FOLDER = Path(tempfile.gettempdir()) / f"aitlo8-ngspice-slots-{os.getuid()}"
+SLOT_POLL_S = 0.2
+
+
+def slot_count():
+    """Processes allowed at once: AITLO8_NGSPICE_SLOTS, or the machine's cores."""
+    text = os.environ.get("AITLO8_NGSPICE_SLOTS", "")
+    if not text:
+        return os.cpu_count() or 1
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"AITLO8_NGSPICE_SLOTS must be a whole number of at least 1, not {text!r}")
+    return int(text)
+
+
+def take_slot(folder, count):
+    """Lock the first free slot file and return its open handle, or None when every slot is held."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in range(count):
+        handle = (folder / f"slot{index}").open("a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextmanager
+def slot(folder=SLOTS_FOLDER, count=None):
+    """Hold one of the machine's simulation slots; wait while every slot is held."""
+    count = slot_count() if count is None else count
+    handle = take_slot(folder, count)
+    while handle is None:
+        time.sleep(SLOT_POLL_S)
+        handle = take_slot(folder, count)
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 def run(deck_path, log_path):
@@ -22,7 +70,7 @@ def run(deck_path, log_path):
     environment = dict(os.environ)
     environment.setdefault("PDK", "ihp-sg13g2")
     environment["OMP_NUM_THREADS"] = "1"
-    with log_path.open("w") as log:
+    with slot(), log_path.open("w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
                                    stderr=subprocess.STDOUT, env=environment)
         _, status, usage = os.wait4(process.pid, 0)

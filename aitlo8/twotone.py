@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, decks, ngspice, offsets, tones
-from .benches import BenchError, figure, say
+from . import decks, ngspice, offsets, tones
+from .environment import BenchError, figure, say, signoff_environment
+from .probe import search
 from .duty import PulseError
 from .ngspice import SimulationError
 from .trim import TrimError
@@ -212,7 +213,7 @@ def summary(found, volts, frequencies):
 
 
 def bench(volts):
-    environment = benches.signoff_environment()
+    environment = signoff_environment()
     if environment["SIGNOFF_SEED"]:
         raise BenchError("the two-tone test runs with mismatch off; run it with --samples 0")
     folder = Path(environment["SIGNOFF_DIR"]) / "twotone"
@@ -222,7 +223,7 @@ def bench(volts):
     frequencies = tone_frequencies()
 
     # Trim at 100 MHz
-    result, probe = benches.search(environment, F_LO, "trim100")
+    result, probe = search(environment, F_LO, "trim100")
     if result.step is None or result.duty is None:
         raise BenchError("the trim at 100 MHz found no code with a valid duty")
     filter_code = decks.FILTER_CODES[F_LO]

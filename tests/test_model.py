@@ -277,7 +277,7 @@ def test_noise_sum_relative_to_carrier():
 
 def test_bench_log_records_are_read_and_garbled_lines_fail():
     from aitlo8 import modelbench
-    from aitlo8.benches import BenchError
+    from aitlo8.environment import BenchError
     log = "note\nunit_ohm 0 0.1 20000\nunit_ohm 1 0.11 20300\nvbias = 0.7363\n"
     assert modelbench.records(log, "unit_ohm", 3) == [[0.0, 0.1, 20000.0], [1.0, 0.11, 20300.0]]
     assert modelbench.echoed(log, "vbias") == pytest.approx(0.7363)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from aitlo8 import decks, tones, twotone
-from aitlo8.benches import BenchError
+from aitlo8.environment import BenchError
 from aitlo8.waveform import WaveformError
 from test_start import polyphase
 
