@@ -5,7 +5,8 @@ The plan of aitlo8 was reviewed before design work by reviewers who had no part 
 only the specification, the locked limits, the plan and the tool notes. Each finding below was worked
 through by hand arithmetic on the plan, the plan was fixed, and no requirement was eased. A second
 reading of the plan added cases S1 and S2. A second review, after the first circuit, read its netlists,
-benches and results and added R10 to R17. The last column names the bench, figure or test in this project
+benches and results and added R10 to R17. A third review, after the specification was built, read and
+ran the built design and the plan for what follows it, and added R18 to R22. The last column names the bench, figure or test in this project
 that covers the finding, and says where that cover is still to come.
 
 .. list-table::
@@ -158,3 +159,42 @@ that covers the finding, and says where that cover is still to come.
        multiple of fLO away from fLO + 35 MHz, through the switching pulse that it measures.
      - ``model.noise_dbchz`` with its parts ``noise_arms_dbchz`` and ``noise_load_dbchz``, against
        the noise deck's figure.
+   * - R19
+     - The step budget was set on the 100 MHz word, while the 800 MHz word binds. With the slowed fall,
+       the resistance-dependent rise at 800 MHz is 79.4 ps plus 53 to 78 ps, so 0.8 % a step gives
+       0.086 % at slow and 0.089 % at ss, 1.08 V, 85 C, and a 1.1 % step would give about 0.118 %.
+     - Serious
+     - The step is budgeted on the 800 MHz word at the slowest condition, at about 0.08 % on the
+       extracted array, so the ladder cannot be coarsened to widen the range.
+     - Row ``step800`` at every locked corner and the crossed step rows at ss, 1.08 V, 85 C and ff,
+       1.32 V, -20 C.
+   * - R20
+     - A layout key on the single mixer cell would repeat one extracted cell eight times and never show
+       the cell order, the output bus or the LO routing, and a new leaf in place of the eight instances
+       would leave the LO-order and arm faults patching netlists that are no longer simulated.
+     - Serious
+     - The drawn mixer block is a one-block file of its own that the top cell instantiates and that
+       sign-off lists in place of its parts, with the faults re-aimed at what is simulated.
+     - Not built yet. The output side is still schematic, and both faults still patch the simulated
+       netlists (``tests/faults/lo_reversed.patch``, ``tests/faults/mixer_arm_narrow.patch``).
+   * - R21
+     - A power-down that gates both clock chains leaves ck equal to ckb, so every latch is transparent
+       and the ring oscillates or sits at mid-rail, where the delay units' input inverters draw crowbar
+       current. An asynchronous release gives a runt first pulse.
+     - Serious
+     - Stop with ck low and ckb high, hold one latch with a reset pair, retime the release to the
+       clock, and bench the wake-up from power-down by transient with no ``.ic``.
+     - Not built yet. aitlo8 has no power-down pin so far.
+   * - R22
+     - The rows planned after the specification did not fit CI. A whole-circuit wake-up over 15 us costs
+       190 to 600 CPU-minutes, and the whole-circuit benches at every crossed condition about 90.
+     - Serious
+     - The crossed, band and yield runs stay outside CI as make targets with their runs recorded, CI
+       adds one output-power row at the worst condition, every new row is counted in clock cycles
+       before it lands, and every ngspice run of a command bench takes one of as many slots as the
+       machine has cores, so the benches' own pools inside sign-off's parallel jobs never run more
+       ngspice processes together than there are cores. Sign-off's plain decks, which are short, are
+       not counted in the slots.
+     - The CPU and wall time that ``.ci/run`` prints and the README's cost table; ``make crossed`` and
+       the band target with their records in ``doc/``; ``tests/test_ngspice.py`` for the slots.
+
