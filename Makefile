@@ -7,7 +7,7 @@ CORNER ?= tt
 CROSSED_BENCHES ?= divider loop startup noise filter trim100 trim800
 JOBS ?= 2
 
-.PHONY: all setup test typical crossed twotone dac check-generated layout extract plot flow signoff pending clean model-laws model-sweeps rtl-check
+.PHONY: all setup test typical crossed band filter-bank twotone dac check-generated layout extract plot flow signoff pending clean model-laws model-sweeps rtl-check
 
 all: check-generated test
 
@@ -32,6 +32,14 @@ typical: setup layout
 # Block benches at the crossed corners, outside CI; results in build/crossed
 crossed: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.crossed --bench $(CROSSED_BENCHES) --jobs $(JOBS)
+
+# Whole circuit at 150, 300 and 600 MHz at tt and ss, 1.08 V, 85 C, outside CI; results in doc/band_results.csv
+band: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.band run --jobs $(JOBS)
+
+# Output capacitance of every filter code at each corner, written to aitlo8/filter_bank.csv
+filter-bank: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.filters measure
 
 # Duty laws of the model at every corner, written to aitlo8/duty_laws.csv
 model-laws: setup layout

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arm, decks, modelbench, ngspice, offsets, spectrum, tones, trim
+from . import arm, decks, filters, modelbench, ngspice, offsets, spectrum, tones, trim
 from .environment import BenchError, figure, say, signoff_environment
 from .probe import search
 from .waveform import read_wrdata
@@ -91,16 +91,16 @@ REPLICA_K = 1.35
 SAMPLES_PER_LO = 128
 
 
-def transmitter(f_lo, tag):
+def transmitter(f_lo, tag, start=None):
     environment = signoff_environment()
-    result, probe = search(environment, f_lo, f"trim{tag}")
+    result, probe = search(environment, f_lo, f"trim{tag}", start=start)
     if result.step is None or result.duty is None:
         raise BenchError(f"the trim at {tag} MHz found no code with a valid duty")
     folder = Path(environment["SIGNOFF_DIR"]) / f"tx{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     vdd = float(environment["SIGNOFF_VDD"])
-    filter_code = decks.FILTER_CODES[f_lo]
+    filter_code = filters.code(f_lo)
 
     # Steady-state charge of the coupling capacitors
     coupling = folder / "coupling.sp"

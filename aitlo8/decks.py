@@ -27,8 +27,15 @@ PROBE_SETTLE_S = 2.5e-9
 PROBE_MEASURED_PERIODS = 1
 
 # Largest time step of the probe. A step of 1/64 of the LO period read the duty
-# 0.06 % to 0.19 % high against a run at reltol = 1e-5; these hold it within 0.006 %.
-PROBE_MAX_STEP_S = {100e6: 4.88e-12, 200e6: 2.44e-12, 400e6: 2.44e-12, 800e6: 2.44e-12}
+# 0.06 % to 0.19 % high against a run at reltol = 1e-5; 2.44 ps from 200 MHz up and
+# 4.88 ps at 100 MHz hold it within 0.006 %. Below 200 MHz the step grows with the
+# period, so the edge-time error stays the same share of it.
+PROBE_STEP_S = 2.44e-12
+PROBE_STEP_LO = 200e6
+
+
+def probe_max_step_s(f_lo):
+    return PROBE_STEP_S * max(1.0, PROBE_STEP_LO / f_lo)
 
 
 def probe_settle_periods(f_lo):
@@ -132,7 +139,7 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_
     period = 1 / f_lo
     settle = probe_settle_periods(f_lo) * period
     stop = probe_clock_cycles(f_lo) / 4 * period
-    step = PROBE_MAX_STEP_S[f_lo]
+    step = probe_max_step_s(f_lo)
     lines = ["* aitlo8 delay-stage probe", *header(header_path, netlist_path)]
     word, dac = trim.split(codes[0])
     lines += pin_sources("s", word) + pin_sources("d", dac)

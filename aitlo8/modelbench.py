@@ -86,7 +86,12 @@ def noise_deck(header, netlist, frequencies):
 
 
 def load_deck(header, netlist, vdd, bands):
-    """Output impedance of one side with the clock held and each band's filter code."""
+    """Output impedance of one side with the clock held and each band's filter code.
+
+    bands maps each LO to its filter code, or is a list of (LO, code) pairs
+    where one LO reads several codes.
+    """
+    pairs = list(bands.items()) if isinstance(bands, dict) else list(bands)
     lines = ["* aitlo8 model output load", *decks.header(header, netlist), f".include {decks.TOP_CELL}",
              "Vdd vdd 0 {vdd}", f"Ibias 0 ibias {decks.BIAS_CURRENT_A:g}",
              "Vckp ckp_source 0 0", "Vckn ckn_source 0 {vdd}",
@@ -104,17 +109,16 @@ def load_deck(header, netlist, vdd, bands):
               "f0 f1 f2 f3 f4 outp outn vdd 0 aitlo8"]
     lines += [line.replace(".ic", ".nodeset") for line in decks.divider_start("xtop.xdivider", vdd)]
     lines += [".control", "set num_threads=1", "op",
-              "let cells = (v(xtop.lo4) gt v(vdd)/2) + (v(xtop.lo5) gt v(vdd)/2) + (v(xtop.lo6) gt v(vdd)/2)"
-              " + (v(xtop.lo7) gt v(vdd)/2)",
+              "let cells = " + " + ".join(f"(v(xtop.lo{k}) gt v(vdd)/2)" for k in range(8)),
               'echo "cells_on $&cells"']
-    for index, (band, filter_code) in enumerate(bands.items()):
+    for index, (band, filter_code) in enumerate(pairs):
         for bit in range(5):
             lines += [f"let level = {decks.bits(filter_code)[bit]}*@Vdd[dc]", f"alter Vf{bit} dc = $&level"]
         choke_loss = decks.CHOKE_Q * 2 * math.pi * band * decks.CHOKE_H
         lines += [f"alter Rchokep = {choke_loss:.6g}", f"alter Rchoken = {choke_loss:.6g}"]
         lines += [f"ac lin 1 {band:.9g} {band:.9g}", "let side_re = real(v(outp,outn)/2)",
                   "let side_im = imag(v(outp,outn)/2)", f'set load_{index} = "{band:.9g} $&side_re $&side_im"']
-    lines += [f'echo "load $load_{index}"' for index in range(len(bands))]
+    lines += [f'echo "load $load_{index}"' for index in range(len(pairs))]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -52,6 +52,7 @@ class DelayStageProbe:
 
 # Most codes simulated by one trim search
 PROBE_CAPS = {100e6: 8, 200e6: 5, 400e6: 5, 800e6: 5}
+BAND_PROBE_CAP = 5
 
 
 def search(environment, f_lo, label, start=None):
@@ -59,7 +60,7 @@ def search(environment, f_lo, label, start=None):
     probe = DelayStageProbe(environment, f_lo, label)
     if start is None:
         start = codes.seed(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"]), f_lo)
-    cap = PROBE_CAPS[f_lo]
+    cap = PROBE_CAPS.get(f_lo, BAND_PROBE_CAP)
     say(f"{label}: seed S {start.word}, D {start.dac}, {start.fall_pct:g} % a DAC step, "
         f"{start.word_steps:g} DAC steps a bank word, at most {cap} probes")
     result = trim.Search(probe, cap).run(start)
