@@ -14,12 +14,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import decks, model, spectrum, tones, trim  # noqa: E402
+from . import band, decks, model, spectrum, tones, trim  # noqa: E402
 from .sweeps import CORNERS, band_duty, law_harmonics  # noqa: E402
 from .waveform import read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
+BAND_COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red"}
 BANDS = (100, 200, 400, 800)
 PROBE_LINE = re.compile(r"laws (\d+) MHz: code (\d+) \(S \d+, D \d+\) ([0-9.]+) %")
 
@@ -114,9 +115,23 @@ def harmonics_figure(sweeps, run, out):
             axis.plot([200], [values["hd9_200", corner]], "s", color=COLOURS[corner])
         if (f"model_hd7_{corner}", corner) in values:
             axis.plot([200], [values[f"model_hd7_{corner}", corner]], "x", color=COLOURS[corner], ms=8)
+    # Mark the band runs between the bench LOs
+    try:
+        rows = band.read_results()
+    except band.BandError as error:
+        raise SystemExit(f"datasheet: {error}") from None
+    for row in rows:
+        if row["hd7_dbc"] is None:
+            continue
+        colour = BAND_COLOURS[row["condition"]]
+        axis.plot([row["lo_mhz"]], [row["hd7_dbc"]], "o", color=colour, mec="black", mew=0.5)
+        axis.plot([row["lo_mhz"]], [row["hd9_dbc"]], "s", color=colour, mec="black", mew=0.5)
+    axis.plot([], [], "o", color=BAND_COLOURS["slow_hot"], mec="black", mew=0.5,
+              label="transistors, ss, 1.08 V, 85 C")
     axis.axhline(-38, color="grey", lw=0.8)
     axis.set_xscale("log")
-    axis.set_xticks(BANDS, [str(band) for band in BANDS])
+    ticks = sorted(set(BANDS) | set(band.LOS_MHZ))
+    axis.set_xticks(ticks, [str(tick) for tick in ticks])
     axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("LO (MHz)")
     axis.set_ylabel("dBc")

@@ -46,16 +46,45 @@ wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs), with eight misma
 rows that depend on matching. Two crossed conditions lie outside the trim's range, as the results table
 shows: ss, 1.08 V, 85 C at 800 MHz and ff, 1.32 V, -20 C at 100 MHz.
 
-Set the filter code for the LO band from this table:
+Filter code
+-----------
 
-=========  =================  =======================
-LO band    Filter code f      Pole with 50 Ohm
-=========  =================  =======================
-100 MHz    28                 about 1.7 fLO
-200 MHz    15                 about 1.55 fLO
-400 MHz    5                  about 1.95 fLO
-800 MHz    2                  about 1.8 fLO
-=========  =================  =======================
+The output filter is a binary bank of cap_cmim capacitors on each side, which with the 50 Ohm load forms
+a first-order low-pass. Set the filter code f from the LO by the rule of ``aitlo8/filters.py``
+(``filters.code``), which every bench uses. The capacitance of one side is the base plus the weight of
+each enabled bit:
+
+=============  =========  ======  ======  ======  ======  ======
+Corner         Base (pF)  f0      f1      f2      f3      f4
+=============  =========  ======  ======  ======  ======  ======
+tt             1.076      0.568   1.137   2.426   5.019   10.192
+slow (wcs)     1.100      0.632   1.264   2.683   5.533   11.201
+fast (bcs)     1.055      0.505   1.009   2.168   4.502   9.163
+=============  =========  ======  ======  ======  ======  ======
+
+The base holds the eight mixer drains, the output wiring and the bank's open branches, and each weight
+is the capacitor less its open branch. The weights come from the model bench's load deck at all 32
+codes (``make filter-bank``, written to ``aitlo8/filter_bank.csv``; transistors, delay array extracted,
+mismatch off), and they add up to every simulated code within 0.1 fF. The filter deck (``signoff sim
+signoff/aitlo8.toml filter --corner tt,slow,fast`` on commit 3a4bc89) reads 18.75, 10.23, 4.07 and
+2.21 pF at tt for the codes of 100, 200, 400 and 800 MHz, where the weights give 18.71, 10.23, 4.07 and
+2.21 pF.
+
+The rule takes the pole with 50 Ohm, 1/(2 pi 50 Ohm C), at typical capacitance. It keeps only the codes
+whose pole lies between 1.5 and 2 times fLO, and of those it takes the one nearest a target ratio. The
+target runs linear in log fLO through the typical poles of the bench codes: 1.70 fLO at 100 MHz (code
+28), 1.56 at 200 MHz (15), 1.95 at 400 MHz (5) and 1.80 at 800 MHz (2), so the bench codes hold at their
+own LOs. The table gives the rule over the band, with the pole's ratio to fLO at each end of every range.
+
+.. include:: filter_rule.rst
+
+At typical capacitance the pole stays between 1.50 and 2.00 fLO over the whole band. Over the capacitor
+corners it spans 1.37 to 2.18 fLO, because cap_cmim moves by 10 % either way and a code step is up to
+26 % of the capacitance above 300 MHz. Holding 1.5 to 2 fLO at both corners needs a typical pole within
+1.65 to 1.81 fLO, which the bank reaches only over part of the band, and the bench codes of 200 and 400 MHz
+leave that window too (1.42 fLO at slow and 2.13 fLO at fast). Below the window the filter costs output
+power, about 0.2 dB at 1.4 fLO against 1.5 fLO, and above it HD7 and HD9 lose attenuation, about 0.6 dB at
+2.2 fLO against 2 fLO.
 
 Trim procedure
 --------------

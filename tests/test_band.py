@@ -70,7 +70,7 @@ def test_calibrated_condition_meets_its_trims_at_the_band_ends():
 
 def test_a_run_without_figures_is_listed_as_failed(tmp_path, monkeypatch):
     monkeypatch.setattr(band.offline, "ROOT", tmp_path)
-    rows = band.collect("tt", 1)
+    rows = band.collect("tt", band.LOS_MHZ, 1)
     assert [row["result"].split(",")[0] for row in rows] == ["failed"] * len(band.LOS_MHZ)
 
 
@@ -82,8 +82,46 @@ def test_results_are_judged_against_the_aims(tmp_path, monkeypatch):
         folder.mkdir(parents=True)
         lines = [f"{name} = {value}" for name, value in (figures | {"pout_dbm": power}).items()]
         (folder / "command.log").write_text("\n".join(["# a progress line"] + lines) + "\n")
-    rows = band.collect("tt", 1)
+    rows = band.collect("tt", band.LOS_MHZ, 1)
     results = [row["result"] for row in rows]
     print(results)
     assert results[0] == "missed: HD9 above -38 dBc"
     assert results[1] == "missed: output power under 0 dBm, HD9 above -38 dBc"
+
+
+def test_results_file_round_trips_and_garbled_rows_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(band, "RESULTS", tmp_path / "band_results.csv")
+    monkeypatch.setattr(band.offline, "ROOT", tmp_path)
+    rows = [{"condition": "tt", "lo_mhz": 150, "code": 893, "pout_dbm": 1.5, "hd7_dbc": -47.0, "hd9_dbc": -44.0,
+             "result": "met"},
+            {"condition": "slow_hot", "lo_mhz": 600, "result": "failed, no figures (signoff sim exited 1)"}]
+    band.write_results(rows, [["signoff", "sim", "band150", "--out", "build/band/tt"],
+                              ["signoff", "sim", "band600", "--out", "build/band/slow_hot"]], "abc1234")
+    text = band.RESULTS.read_text()
+    assert "#   commit abc1234: signoff sim band150 --out build/band/tt" in text
+    found = band.read_results()
+    assert found[0]["hd7_dbc"] == -47.0 and found[0]["code"] == 893
+    assert found[1]["pout_dbm"] is None and found[1]["result"].startswith("failed")
+    band.RESULTS.write_text(text.replace("-47", "minus47"))
+    with pytest.raises(band.BandError, match="not a number"):
+        band.read_results()
+    with pytest.raises(band.BandError, match="no band results"):
+        band.read_results(tmp_path / "absent.csv")
+
+
+def test_a_partial_rerun_keeps_the_other_rows_and_their_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(band, "RESULTS", tmp_path / "band_results.csv")
+    first = [{"condition": "tt", "lo_mhz": 150, "pout_dbm": 1.5, "result": "met"},
+             {"condition": "slow_hot", "lo_mhz": 300, "result": "failed, no figures"}]
+    band.write_results(first, [["signoff", "sim", "band150", "--out", "build/band/tt"],
+                               ["signoff", "sim", "band300", "--out", "build/band/slow_hot"]], "aaa1111")
+    again = [{"condition": "slow_hot", "lo_mhz": 300, "pout_dbm": 0.4, "result": "met"}]
+    band.write_results(again, [["signoff", "sim", "band300", "--out", "build/band/slow_hot"]], "bbb2222")
+    text = band.RESULTS.read_text()
+    print(text)
+    assert "commit aaa1111: signoff sim band150 --out build/band/tt" in text
+    assert "commit aaa1111: signoff sim band300" not in text
+    assert "commit bbb2222: signoff sim band300 --out build/band/slow_hot" in text
+    rows = band.read_results()
+    assert [(row["condition"], row["lo_mhz"], row["result"]) for row in rows] == [
+        ("tt", 150.0, "met"), ("slow_hot", 300.0, "met")]
