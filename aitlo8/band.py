@@ -367,7 +367,16 @@ def main(arguments=None):
     if options.step == "bench":
         if options.megahertz is None:
             parser.error("bench needs a LO in MHz")
-        return bench(options.megahertz)
+        from .duty import PulseError
+        from .environment import BenchError
+        from .ngspice import SimulationError
+        from .waveform import WaveformError
+        try:
+            return bench(options.megahertz)
+        except (BandError, BenchError, SimulationError, trim.TrimError, WaveformError, PulseError,
+                filters.FilterError, model.ModelError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     if options.step == "seeds":
         for condition in options.condition:
             _, corner, temperature, _ = CONDITIONS[condition]

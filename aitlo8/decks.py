@@ -67,7 +67,7 @@ def transmitter_clock_cycles(f_lo):
     return 4 * (settle_periods(f_lo) + BASEBAND_RATIO + 0.25 + GATE_PROBE_PERIODS + 0.25)
 
 
-# Filter code per LO band: pole with 50 Ohm near 1.5 to 2 times fLO
+# Filter codes of the bench LOs, which the filter rule of filters.py keeps at their LOs
 FILTER_CODES = {100e6: 28, 200e6: 15, 400e6: 5, 800e6: 2}
 
 OPTIONS = ".options method=gear"

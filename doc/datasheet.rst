@@ -131,6 +131,25 @@ switching.
 
 .. include:: datasheet_table.rst
 
+Between the bench LOs
+---------------------
+
+The whole circuit was also trimmed and run at 150, 300 and 600 MHz with the filter code of the rule
+above, outside CI (``make band``, ``doc/band.rst``; transistors, array extracted, mismatch off). HD7 and
+HD9 stay at or below -41.3 dBc everywhere. Output power is 1.63 to 1.86 dBm at tt but -0.45 to -0.54 dBm
+at ss, 1.08 V, 85 C, below 0 dBm at all three LOs.
+
+=================  ========  ===========  =========  =========
+Condition          LO (MHz)  Pout (dBm)   HD7 (dBc)  HD9 (dBc)
+=================  ========  ===========  =========  =========
+tt                 150       1.86         -53.9      -44.6
+tt                 300       1.73         -44.8      -44.0
+tt                 600       1.63         -41.6      -42.6
+ss, 1.08 V, 85 C   150       -0.45        -57.7      -43.8
+ss, 1.08 V, 85 C   300       -0.53        -47.5      -43.4
+ss, 1.08 V, 85 C   600       -0.54        -41.9      -41.3
+=================  ========  ===========  =========  =========
+
 Main curves
 -----------
 

@@ -278,6 +278,10 @@ period at 800 MHz reads 0.025 % high, and then measures one period. The first ci
 100 MHz were judged on the biased probe, and with the converged probe its word 2 stepped by 0.098 % to
 0.108 %.
 
+Between the bench LOs the step limit is 2.44 ps from 200 MHz up and grows with the LO period below, to
+4.88 ps at 100 MHz. At 150 MHz and tt (3.25 ps) code 911 read 43.65078 %, against 43.64963 % at 0.5 ps
+and reltol = 1e-5, on the extracted array (band run on commit af9666e).
+
 Whole-circuit start
 -------------------
 With mismatch off at tt, the 800 MHz spectrum of the first circuit fell from -59.3 dBc at fLO + 2 fbb to
@@ -419,3 +423,36 @@ delay-stage probe at the fast corner stopped at its first time step for code 875
 replica node during the operating point). The same decks ran with ngspice's default sparse solver, with
 gmin at 1e-15, with rshunt at 1e12 or with reltol at 1e-4. The decks now use the default solver, which
 every run before KLU used, and pay its CPU time.
+
+Band seeds
+----------
+The first band runs at ss, 1.08 V, 85 C ran out of their five probes at 300 and 600 MHz (``make band`` on
+commit af9666e). Each seed read 0.30 % and 0.21 % above 43.65 %, and its fall per DAC step, taken from
+the slow corner's duty law, was 0.066 % and 0.099 %, where the probes measured 0.043 % and 0.054 %. The
+first estimate therefore stopped two DAC steps short, and the search needed a second round. The laws fit
+the falls poorly away from the codes that the laws bench probed. The seeds now take the fall from the
+seed rows at the bench LOs, joined in log fLO (0.050 % and 0.071 %), and both searches end in five probes
+(commit bab3fb6). Five is still the whole cap there, so a duty law fitted at 85 C would add margin.
+
+Output power at ss, 1.08 V, 85 C over the band
+----------------------------------------------
+The band runs give -0.45, -0.53 and -0.54 dBm at 150, 300 and 600 MHz at ss, 1.08 V, 85 C, against 1.63 to
+1.86 dBm at tt (``doc/band.rst``). The mean arm current falls from 2.84 to 2.90 mA at tt to 2.61 to
+2.72 mA, which costs 0.6 to 0.7 dB. The filter pole at the wcs capacitance costs 0.2 dB more than at
+typical, and the rest, 1.3 to 1.5 dB, is the lower transconductance at that current at 85 C and 1.08 V.
+It was not mended here, because the cure lies in the bias and the mixer cells: more arm current (the
+supply power is 22 to 25 mW there and 26 to 30 mW at tt, against the 50 mW limit at 800 MHz) or a
+replica that holds the arm at the mixers' drain voltage. A filter code moved towards 2 fLO would gain
+only about 0.2 dB.
+
+Filter pole over the capacitor corners
+--------------------------------------
+The filter rule keeps the pole between 1.5 and 2 times fLO at typical capacitance across the band, but
+not at both capacitor corners. cap_cmim moves by 10 % either way, so the window holds at both corners only
+for a typical pole within 1.65 to 1.81 fLO, a span of 10 %, while one code step changes the capacitance
+by up to 26 % above 300 MHz. The bench codes leave that span too: 200 MHz sits at 1.56 fLO at typical, as
+planned, and 1.42 fLO at wcs, and 400 MHz at 1.95 fLO and 2.13 fLO at bcs. Over the band the pole spans
+1.37 to 2.18 fLO at the corners (``doc/filter_rule.rst``). Holding the window at both corners needs finer
+codes at the top of the band (an LSB of about 0.2 pF) and a different 200 MHz code, which the locked
+rows were signed off without, so the bank is unchanged.
+

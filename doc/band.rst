@@ -1,0 +1,192 @@
+Band runs
+=========
+
+CI runs the whole circuit at the four bench LOs (100, 200, 400 and 800 MHz), but you can set any LO from
+100 to 800 MHz. The band runs trim and run the whole circuit at 150, 300 and 600 MHz, between the bench
+LOs, at tt (tt, 1.2 V, 27 C) and at slow_hot (ss, 1.08 V, 85 C, resistors and capacitors wcs), the
+expected worst condition for output power. They stay outside CI. Every figure here comes from the
+transistors, with the delay array extracted from its layout (capacitance only) and the other blocks
+from their SPICE netlists, with mismatch off.
+
+Running the band
+----------------
+
+You run the band with::
+
+    AITLO8_NGSPICE_SLOTS=2 make band
+
+The target calls ``python -m aitlo8.band run``. It writes ``build/band/aitlo8_band.toml``, which includes
+``signoff/aitlo8.toml`` and adds the command benches band150, band300 and band600, and runs one
+``signoff sim`` for each condition, for example::
+
+    signoff sim build/band/aitlo8_band.toml band150 band300 band600 --corner slow --at vdd=1.08 \
+        --at temp=85 --samples 0 -j 2 --out build/band/slow_hot
+
+Nothing is written under ``signoff/``, because CI runs every configuration there. Each band bench
+derives a seed for the trim search from the committed duty laws and seeds, runs the search on the
+delay-stage deck within its cap of five probes, and then runs the whole circuit at the code found, as
+tx400 does (``benches.transmitter``), with the filter code from the filter rule of the datasheet. The
+target writes ``doc/band_results.csv``, whose first lines name the runs. ``--condition`` and ``--lo``
+rerun a subset, and the rows of the other runs stay in the file with their run lines. The figures are
+judged against the aims of the band, at least 0 dBm of output power and at most -38 dBc for HD7 and
+HD9, and the target exits non-zero on a miss or a failed run.
+
+Seeds
+-----
+
+``aitlo8/duty_laws.csv`` holds the duty laws of tt, slow and fast at 100 and 800 MHz at their own
+temperatures. The seed at another LO is derived in four steps:
+
+1. The corner's laws at 100 and 800 MHz are joined as the model's band sweep joins them, with the rising
+   delay of each code taken as a time that moves in proportion to log fLO.
+2. At a condition without a law of its own, each end law's resistance term is scaled so that the law
+   gives the trim found there by the crossed-corner searches. At slow_hot these are code 903 at
+   43.646 % at 100 MHz and code 0 at 43.010 % at 800 MHz (crossed-corner record, Trim searches).
+3. At each bench LO the law misses the committed seed code of the corner (``aitlo8/codes.py``) by a
+   duty, and that miss, joined in log fLO, is added back. At a scaled condition only the part that the
+   scaling at the ends does not take up is added.
+4. Of the bank words that reach 43.65 % in the corrected law, the seed takes the one where the target
+   lies farthest from either end of D, so that an error of a few DAC steps stays inside the word. The
+   fall per DAC step, which sets the search's first estimate, comes from the seed rows of the corner at
+   the bench LOs, joined in log fLO.
+
+A search spends one probe on the seed and three on the codes around its first estimate, so it ends
+within the cap when that estimate lands within about one DAC step.
+
+The delay-stage probe at 150 MHz takes its largest time step from the rule in ``aitlo8/decks.py``:
+2.44 ps from 200 MHz up and 4.88 ps at 100 MHz as before, and below 200 MHz a step that grows with the
+LO period (3.25 ps at 150 MHz). At tt, code 911 at 150 MHz read 43.65078 % at that step (68 CPU-s) and
+43.64963 % at a 0.5 ps step with reltol = 1e-5 (472 CPU-s), 0.0012 % apart, within the 0.006 % that the
+probe must hold. These two runs were made by hand on the delay-stage deck of the band150 run on commit
+af9666e.
+
+Results
+-------
+
+The table gives each run. The pole is that of the filter code at the run's capacitance corner, in units
+of fLO. CPU time is the trim search and the whole circuit (its start runs included), as the bench prints
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - LO
+     - Filter code (pole)
+     - Seed, code found (S, D)
+     - Duty, step
+     - Probes
+     - Output power
+     - HD7, HD9
+     - HD3, HD5
+     - Image, LO leakage
+     - Supply power
+     - CPU
+     - Result
+   * - tt
+     - 150 MHz
+     - 19 (1.64 fLO)
+     - 908, 911 (3, 15)
+     - 43.651 %, 0.047 %
+     - 4
+     - 1.86 dBm
+     - -53.9, -44.6 dBc
+     - -82.6, -86.4 dBc
+     - -72.7, -62.0 dBc
+     - 26.4 mW
+     - 314 s, 566 s
+     - met
+   * - tt
+     - 300 MHz
+     - 8 (1.74 fLO)
+     - 716, 719 (9, 15)
+     - 43.651 %, 0.049 %
+     - 4
+     - 1.73 dBm
+     - -44.8, -44.0 dBc
+     - -84.7, -88.6 dBc
+     - -81.1, -69.4 dBc
+     - 27.5 mW
+     - 203 s, 428 s
+     - met
+   * - tt
+     - 600 MHz
+     - 3 (1.91 fLO)
+     - 432, 434 (18, 18)
+     - 43.634 %, 0.060 %
+     - 4
+     - 1.63 dBm
+     - -41.6, -42.6 dBc
+     - -82.9, -87.8 dBc
+     - -72.7, -53.2 dBc
+     - 29.8 mW
+     - 157 s, 278 s
+     - met
+   * - slow_hot
+     - 150 MHz
+     - 19 (1.50 fLO)
+     - 778, 782 (7, 14)
+     - 43.662 %, 0.043 %
+     - 5
+     - -0.45 dBm
+     - -57.7, -43.8 dBc
+     - -81.6, -86.8 dBc
+     - -71.5, -58.0 dBc
+     - 22.1 mW
+     - 357 s, 416 s
+     - missed, output power
+   * - slow_hot
+     - 300 MHz
+     - 8 (1.60 fLO)
+     - 431, 438 (18, 22)
+     - 43.656 %, 0.044 %
+     - 5
+     - -0.53 dBm
+     - -47.5, -43.4 dBc
+     - -83.7, -88.6 dBc
+     - -75.9, -74.6 dBc
+     - 23.1 mW
+     - 345 s, 358 s
+     - missed, output power
+   * - slow_hot
+     - 600 MHz
+     - 3 (1.77 fLO)
+     - 11, 15 (31, 15)
+     - 43.646 %, 0.056 %
+     - 5
+     - -0.54 dBm
+     - -41.9, -41.3 dBc
+     - -78.2, -87.9 dBc
+     - -72.0, -47.5 dBc
+     - 24.9 mW
+     - 292 s, 247 s
+     - missed, output power
+
+The tt rows and the slow_hot row at 150 MHz come from ``make band`` on commit af9666e. The slow_hot rows
+at 300 and 600 MHz come from ``python -m aitlo8.band run --condition slow_hot --lo 300 600`` on commit
+bab3fb6, after the fix under Findings. The fix changes only the fall per DAC step of the seed. Replayed
+on the duties that the four other searches probed, it finds the same codes, in four probes at slow_hot
+and 150 MHz rather than five, so their whole-circuit runs would be the same. The six runs took 66 CPU-minutes (28 in
+the searches, 38 in the whole circuit), two ngspice processes at a time.
+
+Findings
+--------
+
+HD7 and HD9 meet -38 dBc at every LO and condition run, and HD3, HD5 and the image lie below -70 dBc with
+mismatch off. The margin is smallest at 600 MHz, where HD9 reads -41.3 dBc at slow_hot and HD7
+-41.6 dBc at tt, because the pole sits near 1.9 fLO at tt there.
+
+Output power misses 0 dBm at slow_hot at all three LOs, by 0.45 to 0.54 dB. From tt to slow_hot it falls
+by 2.2 to 2.3 dB. The filter's pole at the wcs capacitance takes about 0.2 dB of that (1.69 against
+1.45 dB of loss at 150 MHz), the mean arm current falls from 2.90 to 2.72 mA at 300 MHz and from 2.84 to
+2.61 mA at 600 MHz (0.6 to 0.7 dB), and the rest is the transconductance at that current at 85 C and
+1.08 V. This is the shortfall that the plan names under "Output power over the range", and the design
+notes give its cause and the cures.
+
+LO leakage reads -47.5 dBc at slow_hot and 600 MHz with mismatch off, against -53.2 dBc at tt, which
+leaves little room for mismatch at the top of the band (the CI rows hold it at 400 MHz only).
+
+The first slow_hot searches at 300 and 600 MHz ran out of their five probes (commit af9666e, no figures).
+Their seeds took the fall per DAC step from the slow law, 0.066 % and 0.099 %, where the probes measured
+0.043 % and 0.054 %, so the first estimate fell two DAC steps short. The seeds now take the fall from the
+seed rows, and both searches end in five probes.
