@@ -37,4 +37,5 @@ def seed(corner, temperature, f_lo):
     for key in ((corner, temperature, megahertz), (corner, None, megahertz)):
         if key in rows:
             return rows[key]
-    raise KeyError(f"no expected trim code for corner {corner} at {temperature:g} C and {megahertz} MHz")
+    at = "its own temperature" if temperature is None else f"{temperature:g} C"
+    raise KeyError(f"no expected trim code for corner {corner} at {at} and {megahertz} MHz")

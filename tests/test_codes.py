@@ -26,3 +26,10 @@ def test_an_unknown_corner_or_lo_fails():
         codes.seed("nokit", 27.0, 400e6)
     with pytest.raises(KeyError):
         codes.seed("tt", 27.0, 300e6)
+
+
+def test_missing_seed_names_the_corner():
+    with pytest.raises(KeyError, match="nocorner at its own temperature and 100 MHz"):
+        codes.seed("nocorner", None, 100e6)
+    with pytest.raises(KeyError, match="at 40 C"):
+        codes.seed("nocorner", 40, 100e6)
