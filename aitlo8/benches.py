@@ -251,7 +251,7 @@ def main(argv=None):
     if argv == ["dutytrim"]:
         return dutytrim()
     if len(argv) == 2 and argv[0] == "trim" and argv[1] in ("100", "800"):
-        return dutytrim((argv[1],), range_end=False)
+        return dutytrim((argv[1],), range_end=True)
     if len(argv) == 2 and argv[0] == "tx" and argv[1] in ("200", "400", "800"):
         return transmitter(float(argv[1]) * 1e6, argv[1])
     if argv in (["model"], ["laws"], ["loads"], ["spreads"]):

@@ -68,7 +68,7 @@ OPTIONS = ".options method=gear"
 ARM_PROBES = ["@n.xtop.xmixer0.xmgp.nsg13_lv_nmos[ids]", "@n.xtop.xmixer0.xmgn.nsg13_lv_nmos[ids]"]
 
 # Triode unit of the delay array, as drawn in delay_array.sp
-TRIODE_UNIT = "sg13_lv_pmos w=0.44u l=0.7u"
+TRIODE_UNIT = "sg13_lv_pmos w=0.88u l=0.7u"
 
 
 def bits(value, width=5):
@@ -139,7 +139,7 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_
     lines += clock_sources(f_lo)
     lines += ["Xdivider ckp ckn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 divider",
               "Xdelay ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdac s0 s1 s2 s3 s4 vdd 0 delay_array",
-              "Xdac d0 d1 d2 d3 d4 vdac vdd 0 dac",
+              "Xdac d0 d1 d2 d3 d4 vdac vservo vdd 0 dac", "Xservo vservo vservo vdd 0 servo",
               f"XCwvdac vdac 0 cparasitic c={VDAC_WIRE_F:g}",
               "Xreplica ibias vgate vgate vbias vdd 0 replica",
               "Vbbmean bbmean 0 {vdd/2}"]

@@ -41,7 +41,7 @@ def blocks_deck(header, netlist, f_values):
 
     # DAC with a triode unit on vdac, 50 mV across it
     lines += [f"Vd{bit} d{bit} 0 0" for bit in range(5)]
-    lines += ["Xdac d0 d1 d2 d3 d4 vdac vdd 0 dac", "Vtriode triode 0 {vdd-0.05}",
+    lines += ["Xdac d0 d1 d2 d3 d4 vdac vservo vdd 0 dac", "Xservo vservo vservo vdd 0 servo", "Vtriode triode 0 {vdd-0.05}",
               f"Xunit triode vdac vdd vdd {decks.TRIODE_UNIT}"]
 
     lines += [".control", "set num_threads=1", "op",

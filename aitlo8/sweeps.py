@@ -22,18 +22,18 @@ include = "signoff/aitlo8.toml"
 [[bench]]
 name = "laws"
 command = "python3 -m aitlo8 laws"
-cell = ["divider", "delay_array", "dac", "mixer", "replica"]
+cell = ["divider", "delay_array", "dac", "servo", "mixer", "replica"]
 minutes = 60
 
 [[bench]]
 name = "loads"
 command = "python3 -m aitlo8 loads"
-cell = ["divider", "delay_array", "dac", "mixer", "replica", "filter"]
+cell = ["divider", "delay_array", "dac", "servo", "mixer", "replica", "filter"]
 
 [[bench]]
 name = "spreads"
 command = "python3 -m aitlo8 spreads"
-cell = ["divider", "delay_array", "dac", "mixer", "replica"]
+cell = ["divider", "delay_array", "dac", "servo", "mixer", "replica"]
 minutes = 20
 
 # Mismatch samples of the spreads bench; a stretch row only selects the samples

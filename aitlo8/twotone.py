@@ -20,7 +20,7 @@ from .waveform import WaveformError, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/aitlo8.toml"
 RUN_CONFIG = Path("build/aitlo8_twotone.toml")
-CELLS = ["divider", "delay_array", "dac", "mixer", "replica", "filter"]
+CELLS = ["divider", "delay_array", "dac", "servo", "mixer", "replica", "filter"]
 
 F_LO = 100e6
 TONE_VOLTS = 0.125

@@ -42,7 +42,8 @@ XMND7 ph7 hold_high 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ; divider-sized output st
 
 * DAC and delay array, wired as in the top cell
 * The extracted array carries the strap along its units, and the line from the DAC is the top cell's
-Xdac d0 d1 d2 d3 d4 vdac vdd 0 dac
+Xdac d0 d1 d2 d3 d4 vdac vservo vdd 0 dac
+Xservo vservo vservo vdd 0 servo
 XCwvdac vdac 0 cparasitic c=50f ; the top cell's vdac line from the DAC
 Xarray ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdac s0 s1 s2 s3 s4 vdd 0 delay_array
 

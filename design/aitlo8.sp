@@ -6,7 +6,8 @@
 * LO generation
 Xdivider ckp ckn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss divider
 Xdelay ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdac s0 s1 s2 s3 s4 vdd vss delay_array
-Xdac d0 d1 d2 d3 d4 vdac vdd vss dac
+Xdac d0 d1 d2 d3 d4 vdac vservo vdd vss dac
+Xservo vservo vservo vdd vss servo
 
 * Bias
 Xreplica ibias vgate vgate vbias vdd vss replica

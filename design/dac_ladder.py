@@ -18,8 +18,8 @@ sys.path.insert(0, str(HERE.parent))
 from aitlo8.duty import crossings  # noqa: E402
 GRADING = HERE / "dac_grading.csv"
 
-REPLICA = "w=14.08u l=0.7u ng=32"
-UNIT = "w=0.44u l=0.7u"
+REPLICA = "w=28.16u l=0.7u ng=32"
+UNIT = "w=0.88u l=0.7u"
 PERMANENT_UNITS = 4
 LADDER_OHM = 60e3
 TAPS = 32
@@ -29,7 +29,7 @@ CONTACT_OHM = 70.0
 # Delay budget of one DAC step on the 100 MHz bank word
 STEP_RATIO = 1.008
 GRADING_WORD = 1
-SWEEP_FRACTIONS = np.linspace(0.0, 0.4, 21)
+SWEEP_FRACTIONS = np.linspace(0.0, 0.28, 15)
 CALIBRATION_WORDS = (0, 1, 2)
 
 CORNERS = {
@@ -47,14 +47,20 @@ def corner_header(corner):
             f".lib cornerCAP.lib cap_{cap}", f".temp {temp}", f".param vdd={vdd}", ".options method=gear"]
 
 
-def replica_volts(corner, folder):
-    """Replica node of the ladder at the corner."""
-    lines = [f"* replica at {corner}", *corner_header(corner), "Vdd vdd 0 {vdd}",
+def ladder_ends(corner, folder):
+    """Servo output and replica node, the two ends of the ladder, at the corner."""
+    lines = [f"* ladder ends at {corner}", *corner_header(corner), f".include {HERE / 'servo.sp'}",
+             "Vdd vdd 0 {vdd}", "Xservo base base vdd 0 servo",
              f"Xreplica top top vdd vdd sg13_lv_pmos {REPLICA}",
-             f"XRladder top 0 0 rppd w=1u l={(LADDER_OHM - CONTACT_OHM) / OHM_PER_UM:.2f}u",
-             ".control", "set num_threads=1", "op", 'echo "replica_volts = $&v(top)"', ".endc", ".end"]
-    log = simulate(folder, f"replica_{corner}.sp", lines)
-    return float(next(line.split("=")[1] for line in log.splitlines() if line.startswith("replica_volts")))
+             f"XRladder top base 0 rppd w=1u l={(LADDER_OHM - CONTACT_OHM) / OHM_PER_UM:.2f}u",
+             ".control", "set num_threads=1", "op", 'echo "base_volts = $&v(base)"',
+             'echo "replica_volts = $&v(top)"', ".endc", ".end"]
+    log = simulate(folder, f"ladder_{corner}.sp", lines)
+    found = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in log.splitlines()
+             if line.startswith(("base_volts", "replica_volts"))}
+    if set(found) != {"base_volts", "replica_volts"}:
+        raise RuntimeError(f"the ladder deck at {corner} did not report both ends")
+    return found["base_volts"], found["replica_volts"]
 
 
 def unit_ohms(corner, volts, folder):
@@ -160,16 +166,16 @@ def simulate(folder, name, lines):
 
 def sweep_corner(corner, folder):
     print(f"# sweeping {corner}", file=sys.stderr, flush=True)
-    replica = replica_volts(corner, folder)
-    volts = [float(fraction * replica) for fraction in SWEEP_FRACTIONS]
+    base, replica = ladder_ends(corner, folder)
+    volts = [float(base + fraction * (replica - base)) for fraction in SWEEP_FRACTIONS]
     ohms = unit_ohms(corner, volts, folder)
 
     # Calibration words first, then the grading word from strong to weak
-    points = [(word, 0.0) for word in reversed(CALIBRATION_WORDS)] + [(GRADING_WORD, gate) for gate in volts]
+    points = [(word, base) for word in reversed(CALIBRATION_WORDS)] + [(GRADING_WORD, gate) for gate in volts]
     out = folder / f"delay_{corner}.txt"
     simulate(folder, f"delay_{corner}.sp", delay_deck(corner, points, out))
     skews = rising_skew(out, points, CORNERS[corner][1])
-    rows = [(corner, word, 0.0, 0.0, skew, "") for (word, _), skew in zip(points, skews[:len(CALIBRATION_WORDS)])]
+    rows = [(corner, word, 0.0, base, skew, "") for (word, _), skew in zip(points, skews[:len(CALIBRATION_WORDS)])]
     rows += [(corner, GRADING_WORD, float(fraction), gate, skew, unit)
              for fraction, gate, skew, unit in zip(SWEEP_FRACTIONS, volts, skews[len(CALIBRATION_WORDS):], ohms)]
     return rows
@@ -183,7 +189,8 @@ def sweep():
         found = list(pool.map(lambda corner: sweep_corner(corner, folder), CORNERS))
     with GRADING.open("w", newline="") as handle:
         handle.write("# Written by design/dac_ladder.py --sweep from the delay array, eight mixer cells and phase\n"
-                     "# drivers at each corner, with vdac forced; regenerate it after any change to the array.\n")
+                     "# drivers at each corner, with vdac forced between the servo output and the replica node;\n"
+                     "# regenerate it after any change to the array, the servo or the replica.\n")
         writer = csv.writer(handle)
         writer.writerow(["corner", "word", "fraction", "vdac_v", "skew_ps", "unit_ohm"])
         for rows in found:
@@ -235,7 +242,7 @@ def main():
     table = read_grading()
     graded = {corner: grade(rows) for corner, rows in table.items()}
     for corner, (fixed, _, delay, sensitivity) in graded.items():
-        print(f"# {corner}: fixed skew {fixed:.1f} ps, delay at vdac 0 {delay[0]:.1f} ps, "
+        print(f"# {corner}: fixed skew {fixed:.1f} ps, delay at the servo output {delay[0]:.1f} ps, "
               f"log slope against resistance {sensitivity:.2f}", file=sys.stderr)
 
     # Grade at the corner whose delay is steepest against resistance
@@ -259,17 +266,19 @@ def main():
         "* Ladder DAC on the triode replica",
         "* Written by design/dac_ladder.py from dac_grading.csv; edit the script, not this file.",
         "",
-        ".subckt dac d0 d1 d2 d3 d4 vdac vdd vss",
+        ".subckt dac d0 d1 d2 d3 d4 vdac vservo vdd vss",
         "",
         "* Replica of the triode bank",
         f"XMreplica replica replica vdd vdd sg13_lv_pmos {REPLICA} ; 32 triode units, "
         "the ladder current keeps it near threshold",
         "",
+        "* The ladder hangs from the servo output, so every tap divides the overdrive left above it.",
+        "",
         f"* Ladder graded at {corner} on bank word {GRADING_WORD}, {100 * (STEP_RATIO - 1):.1f} % of the "
         f"resistance-dependent rise a step",
     ]
     for index, ohms in enumerate(segments):
-        lower = "vss" if index == 0 else f"tap{index}"
+        lower = "vservo" if index == 0 else f"tap{index}"
         if index + 1 == TAPS:
             length = (ohms - 2 * CONTACT_OHM) / (2 * OHM_PER_UM)
             lines.append(f"XRtop {lower} replica vss rppd w=0.5u l={length:.2f}u ; {ohms:.0f} Ohm above the last tap")
@@ -284,8 +293,8 @@ def main():
                   f"XMNinv{bit} d{bit}_n d{bit} vss vss sg13_lv_nmos w=0.3u l=0.13u ; static, minimum size"]
 
     # Selection tree, least significant bit at the leaves
-    # Every tap lies below 0.4 V, where a PMOS half would barely conduct, so the tree is NMOS alone.
-    nodes = ["vss"] + [f"tap{index}" for index in range(1, TAPS)]
+    # Every tap lies at least 0.6 V below vdd, where a PMOS half would barely conduct, so the tree is NMOS alone.
+    nodes = ["vservo"] + [f"tap{index}" for index in range(1, TAPS)]
     for bit in range(5):
         lines += ["", f"* Tree level {bit}"]
         merged = []
@@ -294,7 +303,7 @@ def main():
             for choice, node in enumerate(nodes[2 * pair:2 * pair + 2]):
                 on = f"d{bit}" if choice else f"d{bit}_n"
                 lines.append(f"XMsel{bit}_{2 * pair + choice} {node} {on} {out} vss sg13_lv_nmos w=0.5u l=0.13u ; "
-                             "full overdrive on taps below 0.4 V")
+                             "at least 0.6 V of gate drive on every tap")
             merged.append(out)
         nodes = merged
     lines += ["", ".ends dac"]

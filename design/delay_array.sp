@@ -14,19 +14,19 @@ XMP2 delayed ph_n bank vdd sg13_lv_pmos w=20u l=0.18u ng=10 ; about 130 Ohm agai
 XMN2 delayed ph_n vss vss sg13_lv_nmos w=5u l=0.18u ng=2 ; slow fall, a fixed skew of -53 to -78 ps from tt to fast that lifts every code's duty at 800 MHz
 
 * permanent leg
-XMTP legp vdac vdd vdd sg13_lv_pmos w=1.76u l=0.7u ng=4 ; four units, so adjacent bank words differ by 5/4 at most
+XMTP legp vdac vdd vdd sg13_lv_pmos w=3.52u l=0.7u ng=4 ; four units, so adjacent bank words differ by 5/4 at most
 XMSP bank vss legp vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 ; always on, same series resistance per unit as the switched legs
 
 * switched legs
-XMT1 leg1 vdac vdd vdd sg13_lv_pmos w=0.44u l=0.7u ng=1 ; triode unit, about 20 kOhm at vdac = 0, weak enough for the 100 MHz LO at ff and -20 C
+XMT1 leg1 vdac vdd vdd sg13_lv_pmos w=0.88u l=0.7u ng=1 ; triode unit, 14 kOhm at ss, 85 C and vdac = 0, so the servo keeps 0.1 V of gate above vss there
 XMS1 bank s0_n leg1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; about 8 % of the unit resistance
-XMT2 leg2 vdac vdd vdd sg13_lv_pmos w=0.88u l=0.7u ng=2 ; two units
+XMT2 leg2 vdac vdd vdd sg13_lv_pmos w=1.76u l=0.7u ng=2 ; two units
 XMS2 bank s1_n leg2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ; scaled with its leg
-XMT4 leg4 vdac vdd vdd sg13_lv_pmos w=1.76u l=0.7u ng=4 ; four units
+XMT4 leg4 vdac vdd vdd sg13_lv_pmos w=3.52u l=0.7u ng=4 ; four units
 XMS4 bank s2_n leg4 vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 ; scaled with its leg
-XMT8 leg8 vdac vdd vdd sg13_lv_pmos w=3.52u l=0.7u ng=8 ; eight units
+XMT8 leg8 vdac vdd vdd sg13_lv_pmos w=7.04u l=0.7u ng=8 ; eight units
 XMS8 bank s3_n leg8 vdd sg13_lv_pmos w=9.6u l=0.13u ng=8 ; scaled with its leg
-XMT16 leg16 vdac vdd vdd sg13_lv_pmos w=7.04u l=0.7u ng=16 ; sixteen units
+XMT16 leg16 vdac vdd vdd sg13_lv_pmos w=14.08u l=0.7u ng=16 ; sixteen units
 XMS16 bank s4_n leg16 vdd sg13_lv_pmos w=19.2u l=0.13u ng=16 ; scaled with its leg
 
 * vdac decoupling
