@@ -55,75 +55,75 @@ XMPinv4 d4_n d4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; static, minimum size
 XMNinv4 d4_n d4 vss vss sg13_lv_nmos w=0.3u l=0.13u ; static, minimum size
 
 * Tree level 0
-XMsel0_0 vservo d0_n level1_0 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_1 tap1 d0 level1_0 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_2 tap2 d0_n level1_1 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_3 tap3 d0 level1_1 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_4 tap4 d0_n level1_2 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_5 tap5 d0 level1_2 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_6 tap6 d0_n level1_3 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_7 tap7 d0 level1_3 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_8 tap8 d0_n level1_4 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_9 tap9 d0 level1_4 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_10 tap10 d0_n level1_5 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_11 tap11 d0 level1_5 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_12 tap12 d0_n level1_6 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_13 tap13 d0 level1_6 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_14 tap14 d0_n level1_7 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_15 tap15 d0 level1_7 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_16 tap16 d0_n level1_8 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_17 tap17 d0 level1_8 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_18 tap18 d0_n level1_9 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_19 tap19 d0 level1_9 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_20 tap20 d0_n level1_10 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_21 tap21 d0 level1_10 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_22 tap22 d0_n level1_11 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_23 tap23 d0 level1_11 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_24 tap24 d0_n level1_12 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_25 tap25 d0 level1_12 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_26 tap26 d0_n level1_13 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_27 tap27 d0 level1_13 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_28 tap28 d0_n level1_14 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_29 tap29 d0 level1_14 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_30 tap30 d0_n level1_15 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel0_31 tap31 d0 level1_15 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
+XMsel0_0 vservo d0_n level1_0 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_1 tap1 d0 level1_0 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_2 tap2 d0_n level1_1 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_3 tap3 d0 level1_1 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_4 tap4 d0_n level1_2 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_5 tap5 d0 level1_2 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_6 tap6 d0_n level1_3 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_7 tap7 d0 level1_3 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_8 tap8 d0_n level1_4 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_9 tap9 d0 level1_4 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_10 tap10 d0_n level1_5 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_11 tap11 d0 level1_5 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_12 tap12 d0_n level1_6 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_13 tap13 d0 level1_6 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_14 tap14 d0_n level1_7 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_15 tap15 d0 level1_7 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_16 tap16 d0_n level1_8 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_17 tap17 d0 level1_8 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_18 tap18 d0_n level1_9 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_19 tap19 d0 level1_9 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_20 tap20 d0_n level1_10 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_21 tap21 d0 level1_10 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_22 tap22 d0_n level1_11 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_23 tap23 d0 level1_11 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_24 tap24 d0_n level1_12 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_25 tap25 d0 level1_12 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_26 tap26 d0_n level1_13 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_27 tap27 d0 level1_13 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_28 tap28 d0_n level1_14 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_29 tap29 d0 level1_14 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_30 tap30 d0_n level1_15 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel0_31 tap31 d0 level1_15 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
 
 * Tree level 1
-XMsel1_0 level1_0 d1_n level2_0 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_1 level1_1 d1 level2_0 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_2 level1_2 d1_n level2_1 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_3 level1_3 d1 level2_1 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_4 level1_4 d1_n level2_2 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_5 level1_5 d1 level2_2 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_6 level1_6 d1_n level2_3 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_7 level1_7 d1 level2_3 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_8 level1_8 d1_n level2_4 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_9 level1_9 d1 level2_4 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_10 level1_10 d1_n level2_5 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_11 level1_11 d1 level2_5 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_12 level1_12 d1_n level2_6 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_13 level1_13 d1 level2_6 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_14 level1_14 d1_n level2_7 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel1_15 level1_15 d1 level2_7 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
+XMsel1_0 level1_0 d1_n level2_0 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_1 level1_1 d1 level2_0 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_2 level1_2 d1_n level2_1 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_3 level1_3 d1 level2_1 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_4 level1_4 d1_n level2_2 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_5 level1_5 d1 level2_2 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_6 level1_6 d1_n level2_3 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_7 level1_7 d1 level2_3 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_8 level1_8 d1_n level2_4 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_9 level1_9 d1 level2_4 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_10 level1_10 d1_n level2_5 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_11 level1_11 d1 level2_5 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_12 level1_12 d1_n level2_6 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_13 level1_13 d1 level2_6 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_14 level1_14 d1_n level2_7 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel1_15 level1_15 d1 level2_7 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
 
 * Tree level 2
-XMsel2_0 level2_0 d2_n level3_0 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel2_1 level2_1 d2 level3_0 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel2_2 level2_2 d2_n level3_1 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel2_3 level2_3 d2 level3_1 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel2_4 level2_4 d2_n level3_2 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel2_5 level2_5 d2 level3_2 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel2_6 level2_6 d2_n level3_3 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel2_7 level2_7 d2 level3_3 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
+XMsel2_0 level2_0 d2_n level3_0 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel2_1 level2_1 d2 level3_0 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel2_2 level2_2 d2_n level3_1 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel2_3 level2_3 d2 level3_1 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel2_4 level2_4 d2_n level3_2 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel2_5 level2_5 d2 level3_2 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel2_6 level2_6 d2_n level3_3 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel2_7 level2_7 d2 level3_3 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
 
 * Tree level 3
-XMsel3_0 level3_0 d3_n level4_0 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel3_1 level3_1 d3 level4_0 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel3_2 level3_2 d3_n level4_1 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel3_3 level3_3 d3 level4_1 vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
+XMsel3_0 level3_0 d3_n level4_0 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel3_1 level3_1 d3 level4_0 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel3_2 level3_2 d3_n level4_1 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel3_3 level3_3 d3 level4_1 vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
 
 * Tree level 4
-XMsel4_0 level4_0 d4_n vdac vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
-XMsel4_1 level4_1 d4 vdac vss sg13_lv_nmos w=0.5u l=0.13u ; at least 0.6 V of gate drive on every tap
+XMsel4_0 level4_0 d4_n vdac vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
+XMsel4_1 level4_1 d4 vdac vss sg13_lv_nmos w=2u l=0.13u ; wide, because the servo lifts the taps and the tree sets vdac's settling
 
 .ends dac

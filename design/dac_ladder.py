@@ -302,8 +302,8 @@ def main():
             out = "vdac" if bit == 4 else f"level{bit + 1}_{pair}"
             for choice, node in enumerate(nodes[2 * pair:2 * pair + 2]):
                 on = f"d{bit}" if choice else f"d{bit}_n"
-                lines.append(f"XMsel{bit}_{2 * pair + choice} {node} {on} {out} vss sg13_lv_nmos w=0.5u l=0.13u ; "
-                             "at least 0.6 V of gate drive on every tap")
+                lines.append(f"XMsel{bit}_{2 * pair + choice} {node} {on} {out} vss sg13_lv_nmos w=2u l=0.13u ; "
+                             "wide, because the servo lifts the taps and the tree sets vdac's settling")
             merged.append(out)
         nodes = merged
     lines += ["", ".ends dac"]
