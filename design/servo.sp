@@ -5,10 +5,10 @@
 .subckt servo drive gate vdd vss
 
 * Bias
-XRbias vdd bias vss rhigh w=0.5u l=110u ; about 1.5 uA at tt, follows the resistor corner as the reference does
+XRbias vdd bias vss rhigh w=0.5u l=110u ; about 2.4 uA at tt, follows the resistor corner as the reference does
 XMbias bias bias vss vss sg13_lv_nmos w=2u l=2u ng=1 ; mirror reference
 XMtail tail bias vss vss sg13_lv_nmos w=2u l=2u ng=1 ; one unit to the op-amp tail
-XMref ref bias vss vss sg13_lv_nmos w=6u l=2u ng=3 ; three units through the reference resistor, about 0.2 V across it at tt
+XMref ref bias vss vss sg13_lv_nmos w=6u l=2u ng=3 ; three units, about 9 uA and 0.19 V across the reference at tt
 XMsense sense bias vss vss sg13_lv_nmos w=6u l=2u ng=3 ; matches XMref, so the replica unit carries the same current
 XMsink drive bias vss vss sg13_lv_nmos w=20u l=2u ng=10 ; ten units, more than the ladder current at every corner
 

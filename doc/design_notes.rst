@@ -235,6 +235,129 @@ probe and the merged netlist, dutytrim reads 45.16 % there in the CI run named i
 each unit's two halves (32 fF on drive1) and the bank node (28 fF). The 0.86 % left above 44.3 % in the CI
 run is the margin of the slow corner.
 
+Trim over the whole range, triode servo
+---------------------------------------
+The third attempt trimmed at the three locked corners but not at ss, 1.08 V, 85 C at 800 MHz or at
+ff, 1.32 V, -20 C at 100 MHz. At a fixed code the rising skew grew from 60.5 ps to 87.4 ps between
+-20 C and 85 C at ss (code 0, 800 MHz, where 43.65 % needs 79.4 ps), and fell from 791 ps to 614 ps
+between 85 C and -20 C at ff (the weakest code, 100 MHz, where 43.65 % needs 635 ps). The cause is the
+mobility of the triode bank at full overdrive, and with the range rows' margins (code 0 at least
+44.3 % at 800 MHz, the weakest code at most 43.0 % at 100 MHz) the bank and DAC lacked about 1.23 times
+of conductance span.
+
+Three ways were weighed against the 800 MHz step, which is r s800 (79.4 ps + |fixed skew|) / 1250 ps and
+was already 0.086 % at slow and 0.089 % at ss, 1.08 V, 85 C with the ladder at 0.8 % a step.
+
+* A wider ladder gains range at both ends but coarsens every step in proportion. The step allows at
+  most 0.1 / 0.089 = 1.12 times, which leaves no margin and does not reach 1.23.
+* A fall path that tracks temperature holds the code-0 skew at 800 MHz, but it lengthens the fixed skew
+  and so t_res, which raises the 800 MHz step, and it cannot add the 86 ps that the weakest code needs
+  at 100 MHz at ff and -20 C.
+* A servo holds one triode unit at the resistance of a kit resistor and feeds its gate voltage to the
+  foot of the ladder, so the bank stops following temperature, supply and process, and follows the
+  rppd corner instead.
+
+The servo was chosen. The sweeps below used a copy of the deck of ``design/dac_ladder.py --sweep`` on
+the extracted array (eight phase drivers, eight mixer cells, vdac forced, the rising skew read at 4 ns
+periods), with the triode unit's resistance at 50 mV read at each vdac.
+
+Triode devices
+~~~~~~~~~~~~~~
+Code 0 puts the ladder's foot, now the servo output, on the bank gates, so the servo can only weaken the
+bank. The triode devices (bank units, permanent leg and the DAC's replica) are therefore twice as wide
+(unit 0.88 um by 0.7 um). On the extracted array with the wider units, the unit reads 14.4 kOhm at
+vdac = 0 and 16.6 kOhm at 0.1 V at ss, 1.08 V, 85 C, against about 29 kOhm for the old unit at
+vdac = 0. The sweep also gave the resistance that each range end needs on that array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Unit at code 0 for 71.25 ps (44.3 % at 800 MHz)
+     - Unit on word 0 for 700 ps (43.0 % at 100 MHz)
+   * - ss, 1.08 V, -20 C
+     - at most 22.2 kOhm
+     -
+   * - ss, 1.08 V, 85 C
+     - at most 25.0 kOhm
+     -
+   * - ff, 1.32 V, 85 C
+     -
+     - at least 15.2 kOhm, before the ladder's span
+   * - ff, 1.32 V, -20 C
+     -
+     - at least 13.8 kOhm, before the ladder's span
+
+At the same resistance at 50 mV the cold array is slower at ss and the hot array slower at ff, because
+at low overdrive the bank leaves the linear region earlier during the edge. The binding pair is then
+ss and -20 C for code 0 and ff and 85 C for the weakest code, which are the locked corners, and the
+locked slow corner pairs ss with wcs rppd (about 1.20 times the bcs value at the temperatures of slow
+and fast). The required window, 22.2 kOhm / 1.20 = 18.5 kOhm down to 15.2 kOhm / 1.28 = 11.9 kOhm at
+ff, 85 C and bcs, is 1.55 times wide, so a reference near the middle of it holds both ends at every
+condition.
+
+Servo
+~~~~~
+``design/servo.sp`` passes equal currents through an rppd reference (42 um by 0.5 um, about 21 kOhm at
+tt) and through one triode unit, and a two-stage op-amp drives the unit's gate until both drops are
+equal. The currents come from a rhigh resistor, so the drop follows the resistor corner and stays near
+0.13 V to 0.29 V. The DAC ladder hangs between the servo output and the replica node, so every tap
+divides the overdrive that is left above the servo. Gate voltage of the servo and replica node, from
+the operating point of the servo, replica and ladder (``design/dac_ladder.py``'s ladder deck, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Servo output
+     - Replica node
+   * - tt
+     - 0.368 V
+     - 0.816 V
+   * - slow (ss, 1.08 V, -20 C, wcs)
+     - 0.295 V
+     - 0.637 V
+   * - ss, 1.08 V, 85 C, wcs
+     - 0.225 V
+     - 0.689 V
+   * - ss, 1.08 V, 85 C, bcs
+     - 0.110 V
+     - 0.668 V
+   * - fast (ff, 1.32 V, 85 C, bcs)
+     - 0.407 V
+     - 1.006 V
+   * - ff, 1.32 V, -20 C, bcs
+     - 0.508 V
+     - 0.958 V
+   * - ff, 1.32 V, -20 C, wcs
+     - 0.600 V
+     - 0.973 V
+
+The gate keeps 0.110 V above vss at ss, 1.08 V, 85 C with the resistor at its low corner.
+
+The ladder was regraded by ``design/dac_ladder.py --sweep`` between the servo output and the replica
+node. Its top tap now sits at 0.161 of that span, and the fit of the fixed skew on words 0 to 2 reads
+-119 to -143 ps, because those words run the bank far from its linear region. The step at the 800 MHz
+code did not grow with it (0.071 % to 0.090 % below), because that word runs near the linear region.
+The first grading sweep ran to 0.4 of the span and lost the pulse on word 1 at slow above 0.40 V (a
+skew of more than 0.7 of the sweep's period), so the sweep now stops at 0.28 of the span.
+
+Design failures of the servo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+* The first servo ran 15 to 20 uA a branch. With the reference long enough for the range, 0.4 V to
+  0.9 V then fell across the replica unit, which left the linear region, so its gate followed the
+  current rather than the reference and sat lowest at the fast corner. The branch current is now about
+  9 uA at tt from a rhigh bias resistor.
+* The op-amp's replica-side input device sat 40 mV above its tail and in triode, because the output
+  PMOS needed a low first-stage level, and the two inputs differed by 13 mV at tt. A narrower input
+  pair and a wider output device hold the first stage 0.14 V or more above the tail, and the inputs now
+  differ by 2 to 7 mV (``servo_loop.error_mv``).
+* With the 0.5 um switch tree vdac took 3186 ns to settle from D = 0 to D = 31 at ss, 1.08 V, 85 C,
+  and had not settled by the end of the 4 us run (time constant 571 ns), because the servo lifts the
+  taps by 0.2 V to 0.5 V and the NMOS switches lose gate drive. The tree switches are now 2 um wide,
+  and vdac settles in 1096 ns (time constant 180 ns), inside row vdac_settle, so the sequencer's wait of
+  4.5 us stays.
+
 Trim nets beside the joins
 --------------------------
 The first drawing of the array put the trim nets s0_n to s4_n on tracks next to the join tracks. Each
