@@ -46,8 +46,8 @@ the trim searches run four conditions at a time::
 
     make crossed CROSSED_BENCHES="trim100 trim800" JOBS=8
 
-Each trim search costs 1 to 6 CPU-minutes at one condition when its seed lies within a code or two
-of the answer.
+Each trim search costs 2 to 8 CPU-minutes at one condition when its seed lies within a code or two
+of the answer, the probe of its range end included.
 
 Benches
 -------
@@ -144,39 +144,79 @@ tt,slow,fast``.
      - held
    * - duty100 of trim100 (%)
      - 43.60 to 43.70
-     -
-     - 43.646
-     - 43.857, code 1023
-     - 43.628
-     - 43.652
-     - 43.654
-     - failed at fast_cold
+     - 43.644 to 43.662
+     - 43.661
+     - 43.657
+     - 43.659
+     - 43.658
+     - 43.645
+     - held
+   * - step100 of trim100 (%)
+     - at most 0.1
+     - 0.054 to 0.060
+     - 0.044
+     - 0.055
+     - 0.055
+     - 0.049
+     - 0.057
+     - held
+   * - weakest_duty100 of trim100 (%)
+     - at most 43.0
+     - 33.68 to 41.41
+     - 37.56
+     - 40.28
+     - 41.69
+     - 38.29
+     - 37.46
+     - held
    * - duty800 of trim800 (%)
      - 43.60 to 43.70
-     -
-     - 43.010, code 0
-     - 43.672
-     - 43.620
-     - 43.685
-     - 43.648
-     - failed at slow_hot
+     - 43.646 to 43.666
+     - 43.642
+     - 43.610
+     - 43.643
+     - 43.627
+     - 43.660
+     - held
+   * - step800 of trim800 (%)
+     - at most 0.1
+     - 0.073 to 0.090
+     - 0.071
+     - 0.092
+     - 0.065
+     - 0.076
+     - 0.080
+     - held
+   * - code0_duty800 of trim800 (%)
+     - at least 44.3
+     - 45.40 to 49.46
+     - 45.78
+     - 49.58
+     - 48.64
+     - 47.41
+     - 48.51
+     - held
 
 A divider figure of 4.8 GHz is the top of its sweep, so the ring may divide faster still. The trim rows
-are judged against the duty limits of duty100_fast_cold and duty800_slow_hot, which hold the trims at the
-crossed temperature ends in CI. The two failed entries are the end codes of the trim range, whose duty
-misses the limits.
+are judged against the limits of the rows duty100_fast_cold, step100_fast_cold, weakest_100_fast_cold,
+duty800_slow_hot, step800_slow_hot and code0_800_slow_hot, which hold the trims at the two binding
+crossed conditions in CI. The locked column of the trim rows comes from ``signoff sim
+signoff/aitlo8.toml dutytrim --corner C`` at tt, slow and fast with the triode servo (see the design
+notes, Trim over the whole range).
 
 Trim searches
 -------------
 
-Each of the eight searches ran as one ``signoff sim`` call in the form that ``make crossed`` builds,
-three at a time on three cores, for example::
+The ten searches ran through ``make crossed CROSSED_BENCHES="trim100 trim800" JOBS=4``, two conditions
+at a time with both searches of a condition in parallel, for example::
 
-    signoff sim build/crossed/aitlo8_crossed.toml trim800 --corner fast --at temp=-20 --at vdd=1.32 \
-        --samples 0 -j 1 --out build/crossed/fast_cold-trim800
+    signoff sim build/crossed/aitlo8_crossed.toml trim100 trim800 --corner fast --at temp=-20 \
+        --at vdd=1.32 --samples 0 -j 2 --out build/crossed/fast_cold
 
 The code is c = 32 (31 - S) + D. The step is the larger duty change to the two D neighbours in the same
-bank word. CPU time is the search's own ngspice time, as the bench prints it.
+bank word. Each search also probes its end of the range once (code 0 at 800 MHz, code 1023 at
+100 MHz), which the probe count leaves out. CPU time is the search's own ngspice time, range end
+included, as the bench prints it.
 
 .. list-table::
    :header-rows: 1
@@ -188,113 +228,98 @@ bank word. CPU time is the search's own ngspice time, as the bench prints it.
      - Step
      - Probes
      - CPU
-     - Result
    * - slow_hot
      - 100 MHz
-     - 903 (3, 7)
-     - 43.646 %
-     - 0.048 %
-     - 5
-     - 282 s
-     - held
+     - 919 (3, 23)
+     - 43.661 %
+     - 0.044 %
+     - 4
+     - 466 s
    * - slow_hot
      - 800 MHz
-     - 0 (31, 0), the strongest code
-     - 43.010 %
-     - 0.089 % to code 1
-     - separate search
-     -
-     - failed, no code reaches 43.65 %
-   * - fast_cold
-     - 100 MHz
-     - 1023 (0, 31), the weakest code
-     - 43.857 %
-     - 0.049 %
-     - separate search
-     -
-     - failed, no code reaches 43.65 %
-   * - fast_cold
-     - 800 MHz
-     - 542 (15, 30)
-     - 43.672 %
-     - 0.056 %
+     - 161 (26, 1)
+     - 43.642 %
+     - 0.071 %
      - 3
-     - 50 s
-     - held
+     - 181 s
+   * - fast_cold
+     - 100 MHz
+     - 976 (1, 16)
+     - 43.657 %
+     - 0.055 %
+     - 3
+     - 396 s
+   * - fast_cold
+     - 800 MHz
+     - 490 (16, 10)
+     - 43.610 %
+     - 0.092 %
+     - 5
+     - 294 s
    * - fast_low
      - 100 MHz
-     - 966 (1, 6)
-     - 43.628 %
-     - 0.053 %
+     - 991 (1, 31)
+     - 43.659 %
+     - 0.055 %
+     - 5
+     - 540 s
+   * - fast_low
+     - 800 MHz
+     - 409 (19, 25)
+     - 43.643 %
+     - 0.065 %
      - 3
      - 174 s
-     - held
-   * - fast_low
-     - 800 MHz
-     - 204 (25, 12)
-     - 43.620 %
-     - 0.061 %
-     - 3
-     - 70 s
-     - held
    * - slow_bcs
      - 100 MHz
-     - 914 (3, 18)
-     - 43.652 %
-     - 0.047 %
+     - 933 (2, 5)
+     - 43.658 %
+     - 0.049 %
      - 3
-     - 196 s
-     - held
+     - 298 s
    * - slow_bcs
      - 800 MHz
-     - 99 (28, 3)
-     - 43.685 %
-     - 0.082 %
+     - 289 (22, 1)
+     - 43.627 %
+     - 0.076 %
      - 3
-     - 91 s
-     - held
+     - 140 s
    * - fast_wcs
      - 100 MHz
-     - 996 (0, 4)
-     - 43.654 %
-     - 0.054 %
-     - 3
-     - 144 s
-     - held
+     - 936 (2, 8)
+     - 43.645 %
+     - 0.057 %
+     - 4
+     - 451 s
    * - fast_wcs
      - 800 MHz
-     - 450 (17, 2)
-     - 43.648 %
-     - 0.068 %
+     - 389 (19, 5)
+     - 43.660 %
+     - 0.080 %
      - 3
-     - 65 s
-     - held
+     - 125 s
 
-The two failed entries come from two separate searches on the extracted array at the binding
-conditions, which were not repeated here. At slow_hot and 800 MHz the strongest code gives 43.010 %.
-At fast_cold and 100 MHz the weakest code gives 43.857 %.
-
-Two searches first stopped on their cap of five probes, because their seeds lay far from the answer.
-At fast_cold and 800 MHz the seed of the fast corner (code 450) read 46.025 %, and codes 511 and 539
-read 43.914 % and 43.853 %. At fast_low and 800 MHz the same seed read 39.747 %, and codes 198 and 202
-to 204 read 43.987 %, 43.745 %, 43.681 % and 43.620 %. Both conditions now have seed rows of their own
-in ``aitlo8/codes.py``, taken from these duties, and the table gives the runs from those seeds. The
-first fast_low search at 100 MHz ran from the fast corner's seed and found the same code in six probes
-and 350 CPU-seconds. The eight searches and their reruns took 29 CPU-minutes in all.
+The seeds of the servo design first came from a sweep of the bank words at the servo's gate voltage on
+the sweep deck, and two searches stopped on their cap of five probes. At fast_low and 800 MHz codes 388
+and 403 to 405 read 44.742 %, 43.982 %, 43.929 % and 43.870 %, and the search needed codes 408 to 410.
+At fast_cold and 800 MHz the search found code 490 after five probes, with code 489 at 43.701 %, so the
+nearest code lies 0.040 % from the target there. The seed rows in ``aitlo8/codes.py`` now hold the codes
+found, and the table gives the fast_low search at 800 MHz from its new seed.
 
 Findings
 --------
 
-No block stopped working, and no circuit was changed. The trim missed its duty limits at the two
-binding conditions, because the trim range of the bank and DAC is too short there.
+With the triode servo (design notes, Trim over the whole range) every trim meets its duty and step
+limits at the five conditions, and the range ends keep their margins: code 0 gives 45.78 % or more at
+800 MHz, and the weakest code 41.69 % or less at 100 MHz. The tightest figures are the 800 MHz
+step at fast_cold, 0.092 %, and the code found there, 0.040 % from 43.65 %.
 
-At slow_hot and 800 MHz the strongest code (bank word 31, DAC word 0) gives 43.010 %, 0.64 % below
-43.65 %. With 0.089 % a DAC step there, that is about seven DAC steps, or about 6 % of the
-resistance-dependent rising delay, beyond the strong end of the range. At fast_cold and 100 MHz the
-weakest code (bank word 0, DAC word 31) gives 43.857 %, 0.21 % above the target. With 0.049 % a step,
-that is about four DAC steps, or about 3 % of that delay, beyond the weak end. The bank and DAC together
-would need about 9 % more span in delay to reach both. The other eight condition and LO pairs trim
-within 0.03 % of 43.65 % with steps of 0.082 % or less.
+At fast_low and 100 MHz the bank words 0 and 1 do not overlap. Word 1 reaches 43.659 % at D = 31, and
+word 0 reads 43.420 % at D = 1, so about 0.19 % (three to four DAC steps) of duty has no code. The trim
+still lands at 43.659 % there, on word 1's last code, whose one neighbour steps by 0.055 %. The servo
+holds the triode resistance at a small drain voltage, and at 1.08 V with ff devices the delay follows
+the DAC more weakly than at the corners where the ladder was graded. No row covers the overlap at a
+crossed condition, so this is recorded and not fixed.
 
 The divider's toggle limit follows the process and the supply, not the temperature or the passives. At
 ss and 1.08 V it divides at 4.0 GHz and not at 4.4 GHz, at -20 C and at 85 C and with either passive
@@ -330,5 +355,4 @@ at slow moves the figure by 0.01 dB. The deck costs about 75 CPU-seconds at each
 What was not run
 ----------------
 
-The searches at slow_hot and 800 MHz and at fast_cold and 100 MHz were not repeated through
-``make crossed``. The whole-circuit benches (tx200, tx400, tx800) were not run at the crossed conditions.
+The whole-circuit benches (tx200, tx400, tx800) were not run at the crossed conditions.

@@ -292,9 +292,10 @@ At the same resistance at 50 mV the cold array is slower at ss and the hot array
 at low overdrive the bank leaves the linear region earlier during the edge. The binding pair is then
 ss and -20 C for code 0 and ff and 85 C for the weakest code, which are the locked corners, and the
 locked slow corner pairs ss with wcs rppd (about 1.20 times the bcs value at the temperatures of slow
-and fast). The required window, 22.2 kOhm / 1.20 = 18.5 kOhm down to 15.2 kOhm / 1.28 = 11.9 kOhm at
-ff, 85 C and bcs, is 1.55 times wide, so a reference near the middle of it holds both ends at every
-condition.
+and fast). At ff, 85 C and bcs the servo's unit must then lie between 22.2 kOhm / 1.20 = 18.5 kOhm and
+15.2 kOhm / 1.16 = 13.1 kOhm, where 1.16 is the unit's resistance span from the ladder's foot to its top
+tap there. That window is 1.41 times wide. The reference chosen below puts the unit at about 14.9 kOhm
+there and at about 20.6 kOhm at slow, 8 % inside the code-0 bound.
 
 Servo
 ~~~~~
