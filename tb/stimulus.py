@@ -204,8 +204,18 @@ def directed_runs(model, table, corner="tt", f_lo=100e6):
                           f"{base.name}_minimum_before_bank_change"))
 
     # Place the minimum 0.2 % below the weakest valid code, so the walk runs to its last code
-    weakest = min(duty for duty in base.curve if duty is not None)
-    runs.append(model_run(model, corner, f_lo, optimum - weakest + 0.2, f"{base.name}_minimum_past_last_code"))
+    # The power law is symmetric about 50 % duty, so a curve moved by much more than its distance from
+    # 50 % starts on the far side and its power rises from code 0. The run takes the corner whose range
+    # of duty is narrowest.
+    def duty_range(run):
+        valid = [duty for duty in run.curve if duty is not None]
+        return max(valid) - min(valid)
+
+    narrowest = min((model_run(model, name, f_lo) for name in CORNERS), key=duty_range)
+    optimum = narrowest.curve[narrowest.least]
+    weakest = min(duty for duty in narrowest.curve if duty is not None)
+    runs.append(model_run(model, narrowest.name.split("_")[0], f_lo, optimum - weakest + 0.2,
+                          f"{narrowest.name}_minimum_past_last_code"))
     return runs
 
 
