@@ -171,7 +171,7 @@ tt,slow,fast``.
      - held
    * - duty800 of trim800 (%)
      - 43.60 to 43.70
-     - 43.646 to 43.666
+     - 43.646 to 43.664
      - 43.642
      - 43.610
      - 43.643
@@ -213,8 +213,9 @@ at a time with both searches of a condition in parallel, for example::
     signoff sim build/crossed/aitlo8_crossed.toml trim100 trim800 --corner fast --at temp=-20 \
         --at vdd=1.32 --samples 0 -j 2 --out build/crossed/fast_cold
 
-The code is c = 32 (31 - S) + D. The step is the larger duty change to the two D neighbours in the same
-bank word. Each search also probes its end of the range once (code 0 at 800 MHz, code 1023 at
+The runs used the netlists of commit 0ce18c9 and the seeds of commit 55b0200, with the delay array
+extracted and every other block from its schematic. The code is c = 32 (31 - S) + D. The step is the
+larger duty change to the two D neighbours in the same bank word. Each search also probes its end of the range once (code 0 at 800 MHz, code 1023 at
 100 MHz), which the probe count leaves out. CPU time is the search's own ngspice time, range end
 included, as the bench prints it.
 

@@ -339,8 +339,9 @@ The gate keeps 0.110 V above vss at ss, 1.08 V, 85 C with the resistor at its lo
 At code 0 the servo drives vdac's 13 pF through the switch tree. ``bench/servo_loop.sp`` (row
 ``servo_pm``) opens the join between the op-amp output and the replica unit's gate and reads the loop
 gain by Tian's two-run method, with the DAC at code 0, the vdac line and the extracted array on the
-output. On commit 0ce18c9 (``signoff sim signoff/aitlo8.toml servo_loop --corner C``, schematic servo
-and DAC, extracted array) it gives:
+output. With the netlists of commit 0ce18c9, which the hand-back commit keeps (``signoff sim
+signoff/aitlo8.toml servo_loop --corner C``, schematic servo and DAC, extracted array), it gives the
+figures below, each run in about 8 s of wall time:
 
 .. list-table::
    :header-rows: 1
@@ -395,10 +396,12 @@ skew of more than 0.7 of the sweep's period), so the sweep now stops at 0.28 of 
 
 Results
 ~~~~~~~
-On the extracted array every locked trim row holds, and both crossed rows are met. Locked corners from
-``signoff sim signoff/aitlo8.toml dutytrim --corner C``, the crossed conditions from ``trim800 --corner
-slow --at temp=85`` and ``trim100 --corner fast --at temp=-20`` (schematic for every block but the
-array):
+On the extracted array every locked trim row holds, and both crossed rows are met. The locked corners
+come from ``signoff sim signoff/aitlo8.toml dutytrim --corner C`` (slow on commit e866288, tt and fast on
+commit ba92404, with the same netlists), the crossed conditions from the crossed runs of
+``make crossed CROSSED_BENCHES="trim100 trim800" JOBS=4`` on the same netlists, with every block but the
+array from its schematic. Each dutytrim run cost 6.5 to 8.3 CPU-minutes (three probes a search and one
+range end each).
 
 .. list-table::
    :header-rows: 1
@@ -414,8 +417,8 @@ array):
      - 48.09 %
      - 39.07 %
    * - slow
-     - 869, 43.652 %, 0.055 %
-     - 99, 43.666 %, 0.090 %
+     - 869, 43.651 %, 0.055 %
+     - 99, 43.664 %, 0.090 %
      - 45.40 %
      - 33.68 %
    * - fast
@@ -453,7 +456,8 @@ Design failures of the servo
   and had not settled by the end of the 4 us run (time constant 571 ns), because the servo lifts the
   taps by 0.2 V to 0.5 V and the NMOS switches lose gate drive. The tree switches are now 2 um wide,
   and vdac settles in 1096 ns (time constant 180 ns), inside row vdac_settle, so the sequencer's wait of
-  4.5 us stays.
+  4.5 us stays (``signoff sim signoff/aitlo8.toml vdac_settle --corner slow --at temp=85``, netlists of
+  commit 0ce18c9, schematic DAC and servo, extracted array).
 
 Duty laws and the sequencer with the servo
 ------------------------------------------
@@ -463,6 +467,15 @@ the laws bench runs three probes at once). The rms error at the probed codes is 
 D = 0 codes and the seed code in each run, so inside a word it can miss: at tt and 800 MHz its nearest
 code is 304 (S 22, D 16) where the search finds 357 (S 20, D 5), and at slow and 800 MHz its steps
 exceed 0.1 % everywhere, while the transistors step by 0.090 % at code 99.
+
+The servo moves every code, so the seeds at 200 and 400 MHz at the locked corners, which tx200, tx400
+and the model bench start from, were found again. Each search ran alone with the probe and search of the
+trim benches (a configuration under build/ that includes ``signoff/aitlo8.toml``), first from the laws'
+nearest code, which missed by up to two bank words inside a word's D range, and then from the probed
+duties. The seed rows now hold the codes found: 810 (S 6, D 10) at 43.650 %, 628 (S 12, D 20) at
+43.660 % and 875 (S 4, D 11) at 43.634 % at 200 MHz at tt, slow and fast, and 572 (S 14, D 28) at
+43.648 %, 314 (S 22, D 26) at 43.626 % and 719 (S 9, D 15) at 43.646 % at 400 MHz, with steps of
+0.051 % to 0.067 %. tx200, tx400 and tx800 themselves were not run.
 
 The new laws widen the trim range at tt and 100 MHz to 49.75 % down to 39.09 %. The sequencer bench's
 directed run that puts the minimum 0.2 % below the weakest code moved the whole power law by 4.76 %
