@@ -8,12 +8,12 @@ Vsupply vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 
 * triode threshold reference
-* The reference draws 150 nA so that its gate sits one threshold below vdd and sets the top of the vdac range.
+* The reference draws 150 nA so that its gate sits one threshold below vdd, and vdac is set from it.
 Iref vref 0 150n
-XMREF vref vref vdrive vdrive sg13_lv_pmos w=0.44u l=0.5u ng=1 ; one triode unit
+XMREF vref vref vdrive vdrive sg13_lv_pmos w=0.88u l=0.7u ng=1 ; one triode unit
 
 * trim inputs
-* Bank word 2 with vdac at 21/31 of its range lies near the 100 MHz trim at typical, where the rising edge is slowest.
+* Bank word 2 with vdac at half the reference (0.42 V) lies at the 100 MHz trim at typical, where the rising edge is slowest.
 Vdac vdac 0 0
 Vs0 s0 0 0
 Vs1 s1 0 {vdd}
@@ -83,7 +83,7 @@ set num_threads=1
 * set vdac from the reference
 op
 let vsup = v(vdd)
-let vd = 0.29*v(vref)*21/31
+let vd = 0.5*v(vref)
 set vsup = "$&vsup"
 echo "vdac = $&vd V"
 alter vdac dc = $&vd

@@ -439,8 +439,11 @@ range end each).
 
 The other crossed conditions are in the crossed corners document. The 800 MHz step stays the binding
 figure, 0.090 % at slow and 0.092 % at ff, 1.32 V, -20 C, where no row holds it. vdac settles in 1096 ns
-at ss, 1.08 V, 85 C (row ``vdac_settle``), and the drawn array passes DRC and LVS with a rising-edge
-spread of 0.285 ps (``signoff run signoff/delay_array.toml``).
+at ss, 1.08 V, 85 C (row ``vdac_settle``), and the drawn array with the wider units passes DRC and LVS
+(``signoff run signoff/delay_array.toml``, SIGNOFF PASS). Its spread bench first kept its old vdac of
+0.15 V, where the wider bank is far stronger than at any trim, and read 0.285 ps. It now sets vdac at half
+its reference unit's gate voltage (0.42 V at tt, bank word 2), where the 100 MHz trim at typical sits
+with the servo (code 948 reads 0.416 V), and reads 0.311 ps against the 1 ps of row ``delay_spread``.
 
 Design failures of the servo
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
