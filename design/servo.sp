@@ -5,7 +5,7 @@
 .subckt servo drive gate vdd vss
 
 * Bias
-XRbias vdd bias vss rhigh w=0.5u l=110u ; about 2.4 uA at tt, follows the resistor corner as the reference does
+XRbias vdd bias vss rhigh w=0.5u l=110u ; about 2.4 uA at tt, moves with the resistor corner so the drop across the reference moves less
 XMbias bias bias vss vss sg13_lv_nmos w=2u l=2u ng=1 ; mirror reference
 XMtail tail bias vss vss sg13_lv_nmos w=2u l=2u ng=1 ; one unit to the op-amp tail
 XMref ref bias vss vss sg13_lv_nmos w=6u l=2u ng=3 ; three units, about 9 uA and 0.19 V across the reference at tt

@@ -265,9 +265,9 @@ Triode devices
 ~~~~~~~~~~~~~~
 Code 0 puts the ladder's foot, now the servo output, on the bank gates, so the servo can only weaken the
 bank. The triode devices (bank units, permanent leg and the DAC's replica) are therefore twice as wide
-(unit 0.88 um by 0.7 um). On the extracted array with the wider units, the unit reads 14.4 kOhm at
-vdac = 0 and 16.6 kOhm at 0.1 V at ss, 1.08 V, 85 C, against about 29 kOhm for the old unit at
-vdac = 0. The sweep also gave the resistance that each range end needs on that array.
+(unit 0.88 um by 0.7 um). With the wider units the unit reads 14.4 kOhm at vdac = 0 and 16.6 kOhm at
+0.1 V at ss, 1.08 V, 85 C. The sweep on the extracted array with the wider units also gave the
+resistance that each range end needs.
 
 .. list-table::
    :header-rows: 1
@@ -288,8 +288,9 @@ vdac = 0. The sweep also gave the resistance that each range end needs on that a
      -
      - at least 13.8 kOhm, before the ladder's span
 
-At the same resistance at 50 mV the cold array is slower at ss and the hot array slower at ff, because
-at low overdrive the bank leaves the linear region earlier during the edge. The binding pair is then
+At the same resistance at 50 mV the cold array gives the larger skew at both ends, because its gate
+then sits higher, and at low overdrive the bank leaves the linear region earlier during the edge. The
+binding pair is then
 ss and -20 C for code 0 and ff and 85 C for the weakest code, which are the locked corners, and the
 locked slow corner pairs ss with wcs rppd (about 1.20 times the bcs value at the temperatures of slow
 and fast). At ff, 85 C and bcs the servo's unit must then lie between 22.2 kOhm / 1.20 = 18.5 kOhm and
@@ -301,8 +302,8 @@ Servo
 ~~~~~
 ``design/servo.sp`` passes equal currents through an rppd reference (42 um by 0.5 um, about 21 kOhm at
 tt) and through one triode unit, and a two-stage op-amp drives the unit's gate until both drops are
-equal. The currents come from a rhigh resistor, so the drop follows the resistor corner and stays near
-0.13 V to 0.29 V. The DAC ladder hangs between the servo output and the replica node, so every tap
+equal. The currents come from a rhigh resistor, whose corner moves with the reference's, so the drop
+stays between 0.13 V and 0.29 V and follows mostly the supply. The DAC ladder hangs between the servo output and the replica node, so every tap
 divides the overdrive that is left above the servo. Gate voltage of the servo and replica node, from
 the operating point of the servo, replica and ladder (``design/dac_ladder.py``'s ladder deck, schematic):
 
