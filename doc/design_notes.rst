@@ -479,7 +479,11 @@ nearest code, which missed by up to two bank words inside a word's D range, and 
 duties. The seed rows now hold the codes found: 810 (S 6, D 10) at 43.650 %, 628 (S 12, D 20) at
 43.660 % and 875 (S 4, D 11) at 43.634 % at 200 MHz at tt, slow and fast, and 572 (S 14, D 28) at
 43.648 %, 314 (S 22, D 26) at 43.626 % and 719 (S 9, D 15) at 43.646 % at 400 MHz, with steps of
-0.051 % to 0.067 %. tx200, tx400 and tx800 themselves were not run.
+0.051 % to 0.067 %. From these seeds the whole-circuit benches at tt with mismatch off
+(``signoff sim signoff/aitlo8.toml tx200 --corner tt --samples 0``, and the same for tx400 and tx800,
+commit 801dc8a, transistors with the array extracted) found the same codes in three probes and give
+HD7 -49.3 dBc and HD9 -44.8 dBc at 200 MHz, output power 1.85 dBm and LO leakage -68.2 dBc at 400 MHz,
+and output power 1.37 dBm and 31.6 mW at 800 MHz. They were not run at slow or fast, nor with mismatch.
 
 The new laws widen the trim range at tt and 100 MHz to 49.75 % down to 39.09 %. The sequencer bench's
 directed run that puts the minimum 0.2 % below the weakest code moved the whole power law by 4.76 %
