@@ -10,13 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/aitlo8.toml"
 FOLDER = Path("build/crossed")
 
-# Shortest bench of each block
+# Shortest bench of each block, then the whole circuit
 BENCHES = {
     "divider": ["divider"],
     "replica": ["loop", "startup"],
     "mixer": ["noise"],
     "filter": ["filter"],
     "delay_array and dac": ["trim100", "trim800"],
+    "whole circuit": ["tx200", "tx400", "tx800"],
 }
 
 # Each condition is a corner with its supply and temperature
