@@ -1,11 +1,12 @@
 Crossed corners
 ===============
 
-aitlo8 is signed off at three locked corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and
-capacitors wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs). The specification allows any
-supply from 1.08 V to 1.32 V and any temperature from -20 C to 85 C, and the kit's passive corners move
-apart from its transistor corners, so the locked corners do not combine every worst case. Each block's
-shortest bench is therefore also run at five crossed conditions, outside CI.
+aitlo8 is signed off at three locked corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors
+and capacitors wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs). The specification allows
+any supply from 1.08 V to 1.32 V and any temperature from -20 C to 85 C, and the kit's passive corners
+move apart from its transistor corners, so the locked corners do not combine every worst case. Each
+block's shortest bench is therefore also run at five crossed conditions, outside CI, and so is the whole
+circuit at 200, 400 and 800 MHz.
 
 Conditions
 ----------
@@ -47,12 +48,18 @@ the trim searches run four conditions at a time::
     make crossed CROSSED_BENCHES="trim100 trim800" JOBS=8
 
 Each trim search costs 1 to 6 CPU-minutes at one condition when its seed lies within a code or two
-of the answer.
+of the answer. The whole-circuit benches run with::
+
+    make crossed CROSSED_BENCHES="tx200 tx400 tx800" JOBS=2
+
+They take their trim seeds at 200 and 400 MHz from rows of ``aitlo8/codes.py`` for each condition, and
+their cost is given under Whole circuit.
 
 Benches
 -------
 
-Each block is judged on its shortest bench that carries a row.
+Each block is judged on its shortest bench that carries a row, and the whole circuit on its own three
+benches.
 
 ===================  ===================  ===============================================================
 Block                Bench                Why this bench
@@ -70,20 +77,26 @@ filter               filter               AC deck of the top cell with the clock
                                           more about the filter than the noise deck does. A few seconds.
 delay_array and dac  trim100, trim800     The trim searches at 100 and 800 MHz. No shorter bench reads
                                           the duty at the mixer switch.
+whole circuit        tx200, tx400, tx800  The trim search at the bench's LO, then one transient of the
+                                          whole circuit: output power, harmonics, image, LO leakage,
+                                          supply power and arm current.
 ===================  ===================  ===============================================================
 
 Results
 -------
 
-The divider, loop, startup and filter rows of the table below come from
-``make crossed CROSSED_BENCHES="divider loop startup noise filter"``, which took 371 CPU-seconds and
-265 s of wall time on two cores, with every block from its schematic. The noise row comes from
-``make crossed CROSSED_BENCHES="noise" JOBS=3`` (296 CPU-seconds, 118 s of wall time on three cores)
-after the noise deck was changed to start the divider on its cycle (see Findings). The trim rows come
-from the searches listed under Trim searches. The noise and trim runs simulate the delay array from its
-extracted layout and every other block from its schematic. The locked column gives the range over tt,
-slow and fast from ``signoff sim signoff/aitlo8.toml divider filter loop startup noise --corner
-tt,slow,fast``.
+The divider and filter rows of the table below come from ``make crossed CROSSED_BENCHES="divider loop
+startup noise filter"``, which took 371 CPU-seconds and 265 s of wall time on two cores, with every block
+from its schematic, before the replica and mixer change of the design notes (Output power over the
+range). The loop and startup rows come from ``make crossed CROSSED_BENCHES="loop startup"`` on commit
+53b12d6, after that change, with the locked column from ``signoff sim signoff/aitlo8.toml loop startup
+--corner tt,slow,fast`` on the same commit. The noise row comes from ``make crossed
+CROSSED_BENCHES="noise" JOBS=3`` (296 CPU-seconds, 118 s of wall time on three cores) after the noise
+deck was changed to start the divider on its cycle (see Findings). The trim rows come from the searches
+listed under Trim searches. The noise and trim runs simulate the delay array from its extracted layout
+and every other block from its schematic. The locked column of the other rows gives the range over tt,
+slow and fast from ``signoff sim signoff/aitlo8.toml divider filter noise --corner tt,slow,fast`` before
+that change.
 
 .. list-table::
    :header-rows: 1
@@ -108,21 +121,21 @@ tt,slow,fast``.
      - held
    * - loop_pm (deg)
      - at least 60
-     - 81.5 to 89.0
-     - 83.9
-     - 83.9
+     - 79.8 to 89.5
+     - 83.3
      - 82.5
-     - 83.6
-     - 81.3
+     - 80.9
+     - 82.2
+     - 79.5
      - held
    * - startup (us)
      - at most 20
-     - 5.4 to 13.0
+     - 5.3 to 13.0
      - 10.4
      - 6.6
-     - 5.5
+     - 5.4
      - 6.8
-     - 10.3
+     - 10.2
      - held
    * - noise_35m (dBc/Hz), stretch
      - at most -140
@@ -285,7 +298,7 @@ and 350 CPU-seconds. The eight searches and their reruns took 29 CPU-minutes in 
 Findings
 --------
 
-No block stopped working, and no circuit was changed. The trim missed its duty limits at the two
+No block stopped working in the block runs. The trim missed its duty limits at the two
 binding conditions, because the trim range of the bank and DAC is too short there.
 
 At slow_hot and 800 MHz the strongest code (bank word 31, DAC word 0) gives 43.010 %, 0.64 % below
@@ -327,8 +340,317 @@ reads -155.1 dBc/Hz at tt, -156.4 dBc/Hz at slow and -154.6 dBc/Hz at fast, and 
 at slow moves the figure by 0.01 dB. The deck costs about 75 CPU-seconds at each corner, against about
 12 s with the plain operating point.
 
+Whole circuit
+-------------
+
+The whole-circuit benches ran once at each condition with
+``make crossed CROSSED_BENCHES="tx200 tx400 tx800" JOBS=2`` on commit 53b12d6, with the array extracted
+and every other block from its schematic, mismatch off. Each run trims at its own condition and LO and
+then simulates one baseband period of the whole circuit. The arm figures belong to cell 0, against
+M K ibias = 2.7 mA. The limits are those of the specification: output power at least 0 dBm at 400 and
+800 MHz, HD7 and HD9 at most -38 dBc at 200 MHz, HD3, HD5, the image and LO leakage at most -40 dBc at
+400 MHz. The other entries have no limit and are given for the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - LO (MHz)
+     - Code, duty (%)
+     - Pout (dBm)
+     - HD3 (dBc)
+     - HD5 (dBc)
+     - HD7 (dBc)
+     - HD9 (dBc)
+     - Image (dBc)
+     - LO leakage (dBc)
+     - Power (mW)
+     - Arm mean (mA)
+     - Arm trough (mA)
+   * - slow_hot
+     - 200
+     - 660, 43.650
+     - +0.58
+     - -86.0
+     - -86.6
+     - -52.4
+     - -44.9
+     - -78.4
+     - -66.6
+     - 22.7
+     - 2.752 (+1.9 %)
+     - 0.571
+   * - slow_hot
+     - 400
+     - 249, 43.644
+     - +0.82
+     - -82.1
+     - -89.2
+     - -44.5
+     - -42.8
+     - -85.5
+     - -67.2
+     - 23.9
+     - 2.728 (+1.0 %)
+     - 0.571
+   * - slow_hot
+     - 800
+     - 0, 42.941
+     - +0.30
+     - -84.3
+     - -86.7
+     - -37.4
+     - -39.1
+     - -69.6
+     - -45.6
+     - 26.0
+     - 2.661 (-1.4 %)
+     - 0.559
+   * - fast_cold
+     - 200
+     - 924, 43.674
+     - +4.08
+     - -83.9
+     - -84.3
+     - -45.7
+     - -46.1
+     - -69.1
+     - -59.9
+     - 31.5
+     - 3.075 (+13.9 %)
+     - 0.264
+   * - fast_cold
+     - 400
+     - 784, 43.638
+     - +4.10
+     - -78.1
+     - -83.5
+     - -40.4
+     - -44.6
+     - -69.6
+     - -62.0
+     - 33.3
+     - 3.027 (+12.1 %)
+     - 0.261
+   * - fast_cold
+     - 800
+     - 543, 43.642
+     - +3.59
+     - -74.4
+     - -90.8
+     - -41.3
+     - -42.5
+     - -86.4
+     - -60.8
+     - 37.4
+     - 2.937 (+8.8 %)
+     - 0.255
+   * - fast_low
+     - 200
+     - 796, 43.642
+     - +1.78
+     - -80.0
+     - -88.4
+     - -47.0
+     - -44.4
+     - -67.1
+     - -58.2
+     - 23.5
+     - 2.849 (+5.5 %)
+     - 0.539
+   * - fast_low
+     - 400
+     - 558, 43.639
+     - +1.83
+     - -77.0
+     - -87.7
+     - -42.0
+     - -43.5
+     - -66.9
+     - -62.7
+     - 24.8
+     - 2.815 (+4.3 %)
+     - 0.532
+   * - fast_low
+     - 800
+     - 203, 43.636
+     - +1.36
+     - -73.1
+     - -89.6
+     - -41.7
+     - -41.7
+     - -74.8
+     - -45.0
+     - 27.6
+     - 2.733 (+1.2 %)
+     - 0.519
+   * - slow_bcs
+     - 200
+     - 714, 43.661
+     - +2.13
+     - -81.0
+     - -89.3
+     - -50.3
+     - -44.9
+     - -76.7
+     - -62.8
+     - 22.8
+     - 2.762 (+2.3 %)
+     - 0.360
+   * - slow_bcs
+     - 400
+     - 396, 43.673
+     - +2.22
+     - -81.0
+     - -88.3
+     - -42.5
+     - -42.1
+     - -87.7
+     - -66.0
+     - 24.0
+     - 2.731 (+1.1 %)
+     - 0.353
+   * - slow_bcs
+     - 800
+     - 99, 43.638
+     - +1.76
+     - -82.0
+     - -84.9
+     - -39.7
+     - -40.3
+     - -73.9
+     - -46.4
+     - 26.5
+     - 2.680 (-0.7 %)
+     - 0.358
+   * - fast_wcs
+     - 200
+     - 875, 43.659
+     - +2.42
+     - -79.3
+     - -84.9
+     - -48.2
+     - -46.9
+     - -66.4
+     - -59.7
+     - 30.8
+     - 3.000 (+11.1 %)
+     - 0.461
+   * - fast_wcs
+     - 400
+     - 688, 43.627
+     - +2.60
+     - -74.8
+     - -82.9
+     - -42.8
+     - -44.9
+     - -63.0
+     - -57.9
+     - 32.6
+     - 2.960 (+9.6 %)
+     - 0.461
+   * - fast_wcs
+     - 800
+     - 450, 43.633
+     - +2.11
+     - -72.8
+     - -90.0
+     - -43.4
+     - -42.9
+     - -68.2
+     - -58.5
+     - 36.9
+     - 2.875 (+6.5 %)
+     - 0.454
+
+With mismatch off every limit of the specification holds at the five conditions. The worst HD7 or HD9
+at 200 MHz is -44.4 dBc (HD9 at fast_low), and at 400 MHz the worst HD3 is -74.8 dBc, the worst image
+-63.0 dBc and the worst LO leakage -57.9 dBc, all at fast_wcs. That LO leakage lies above the -60 dBc of
+the project's row lo_leak_clean, which holds the baseband start at tt only, so ``make crossed`` reports
+that row as missed at fast_wcs and exits non-zero. No run of the earlier circuit covered fast_wcs.
+
+Output power is lowest at slow_hot, where the gm device gives the least transconductance at its fixed
+current: +0.58 dBm at 200 MHz, +0.82 dBm at 400 MHz and +0.30 dBm at 800 MHz. The 800 MHz figure is
+held in CI by the row upconvert_slow_hot of ``signoff/aitlo8.toml``. That row adds one tx800 run at
+ss, 1.08 V, 85 C to every CI run: two trim probes (26 clock cycles, 65 CPU-seconds) and the whole
+circuit (226 clock cycles, 203 CPU-seconds), 4.5 CPU-minutes in all. A trim that reaches 43.65 % there
+will need about one probe more.
+
+At slow_hot and 800 MHz the trim fails as recorded under Trim searches. The search stops at code 0,
+which gives 42.941 % at the mixer switch on this circuit, and the whole circuit runs at that code. HD7
+there reads -37.4 dBc, which the specification does not limit at 800 MHz. A trimmed duty of 43.65 %
+would add about 0.1 dB of output power, from the fundamental of the pulse. These figures come from the circuit of the design notes
+(Output power over the range). Before that change the same condition gave -0.86 dBm at 800 MHz and
+-0.35 dBm at 400 MHz.
+
+The LO leakage at 800 MHz, with mismatch off, lies between -60.8 and -45.0 dBc. It is a tone at fLO
+that grows with the gm device's width (design notes). The specification limits LO leakage at 400 MHz
+only, where it reads -67.2 to -57.9 dBc here.
+
+The arm mean reads 2.661 to 3.075 mA against 2.7 mA, and it falls from 200 MHz to 800 MHz at every
+condition. That figure holds the square-law rise of the mean current under the baseband swing and the
+median of a pulse whose rising edge the trim slows, so it is not the replica's error (design notes, Arm
+current of the whole-circuit benches). On the operating-point deck the replica itself holds the arm
+within -0.7 % to +0.8 % of 2.7 mA at every condition with the mixer drains at vdd - 0.05 V. The trough
+stays at or above 0.255 mA, so no arm cuts off.
+
+The seeds at 200 and 400 MHz were first estimated from the model's duty laws at 100 and 800 MHz, scaled
+at each condition to the codes of the crossed trim searches. At slow_hot and 400 MHz that estimate (bank
+word 26, DAC word 26) read 44.247 %, and the search stopped at its cap of five probes. Codes 248 to 250
+and 252 read 43.667, 43.622, 43.575 and 43.484 % there, and the next seed was taken from them. The
+seeds in ``aitlo8/codes.py`` now hold the codes found in the runs above, and every search in the table
+took two to five probes. The 800 MHz searches found the codes of the Trim searches table or a
+neighbour of them (543 at fast_cold, 203 at fast_low), because the duty is read from the arm current,
+whose pulse the wider gm device changes a little.
+
+Cost
+~~~~
+
+CPU time on one thread, as the benches print it. The trim figure covers the probes of the search (13
+clock cycles a probe at 800 MHz, 9 below), and the whole-circuit figure the coupling analysis, the
+gate-offset run and the transient (178, 194 and 226 clock cycles of the 4 fLO clock at 200, 400 and
+800 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - tx200, trim and whole (s)
+     - tx400, trim and whole (s)
+     - tx800, trim and whole (s)
+     - Whole circuit a clock cycle, 200/400/800 MHz (s)
+   * - slow_hot
+     - 372 and 362
+     - 171 and 286
+     - 65 and 203
+     - 2.03, 1.47, 0.90
+   * - fast_cold
+     - 332 and 745
+     - 229 and 617
+     - 72 and 366
+     - 4.18, 3.18, 1.62
+   * - fast_low
+     - 265 and 489
+     - 174 and 342
+     - 99 and 251
+     - 2.75, 1.76, 1.11
+   * - slow_bcs
+     - 245 and 380
+     - 175 and 244
+     - 94 and 225
+     - 2.13, 1.26, 1.00
+   * - fast_wcs
+     - 258 and 547
+     - 201 and 417
+     - 100 and 259
+     - 3.07, 2.15, 1.15
+
+The fifteen runs took 143 CPU-minutes and 78 minutes of wall time on two cores.
+
 What was not run
 ----------------
 
 The searches at slow_hot and 800 MHz and at fast_cold and 100 MHz were not repeated through
-``make crossed``. The whole-circuit benches (tx200, tx400, tx800) were not run at the crossed conditions.
+``make crossed``. The whole-circuit benches ran with mismatch off only. After the replica and mixer
+change only the loop, startup and whole-circuit benches were run at the crossed conditions. The
+divider, noise, filter and trim rows of the Results table come from the circuit before it.

@@ -419,3 +419,120 @@ delay-stage probe at the fast corner stopped at its first time step for code 875
 replica node during the operating point). The same decks ran with ngspice's default sparse solver, with
 gmin at 1e-15, with rshunt at 1e12 or with reltol at 1e-4. The decks now use the default solver, which
 every run before KLU used, and pay its CPU time.
+
+Output power over the range
+---------------------------
+At ss, 1.08 V, 85 C (slow_hot of the crossed conditions) the circuit of commit 8facd8a missed 0 dBm at
+400 and 800 MHz. The gm device then ran at a high overdrive, and at 85 C its transconductance at a fixed
+arm current is lowest, so more current buys little there and a wider device buys more. Every figure in
+the table below comes from a whole-circuit run at slow_hot (``signoff sim
+build/crossed/aitlo8_crossed.toml tx800 --corner slow --at temp=85 --at vdd=1.08 --samples 0``, and the
+same for tx400), transistors with the array extracted and mismatch off. The first and last rows are
+commits 8facd8a and 53b12d6, and the rows between them were working states that are not kept. At
+800 MHz the trim stops at code 0, 42.94 % to 43.09 %, because the trim range ends there (Trim range and
+step, third attempt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Circuit
+     - Pout 800 MHz (dBm)
+     - Pout 400 MHz (dBm)
+     - LO leakage 800 MHz (dBc)
+     - Arm mean at 800 MHz against 2.7 mA
+   * - gm device 40 um by 0.2 um, single-device mirrors (commit 8facd8a)
+     - -0.86
+     - -0.35
+     - -48.2
+     - 2.643 mA, -2.1 %
+   * - 60 um by 0.2 um, coupling capacitor 2.9 pF, shielded mirrors
+     - +0.01
+     - +0.59
+     - -43.1
+     - 2.671 mA, -1.1 %
+   * - 80 um by 0.2 um, 1.9 pF
+     - +0.23
+     -
+     - -40.3
+     - 2.617 mA, -3.1 %
+   * - 60 um by 0.2 um, 1.9 pF
+     - -0.12
+     -
+     - -43.6
+     - 2.640 mA, -2.2 %
+   * - as above, K centred at the mixer drain, 800 MHz filter capacitor 1.0 pF
+     - +0.15
+     -
+     - -43.7
+     - 2.597 mA, -3.8 %
+   * - 60 um by 0.16 um, 1.9 pF, K centred at the mixer drain (kept, commit 53b12d6)
+     - +0.30
+     - +0.82
+     - -45.6
+     - 2.661 mA, -1.4 %
+
+An operating-point deck of one arm (replica, gm device and switch, drain at vdd - 0.15 V, hand runs
+on the schematic, not kept) put the fundamental of the arm current under a 0.24 V gate swing at
+2.11 mA for 40 um by 0.2 um at slow_hot, 2.38 mA for 60 um, 2.49 mA for 72 um and 2.55 mA for 80 um.
+Raising the arm current by 11 % and 22 % (K = 1.5 and 1.65) at 60 um gave only 2.44 mA and 2.48 mA, so
+the current was left at M K ibias. The whole circuit gave about 85 % of the deck's gain in dB.
+
+The 80 um device was dropped for its LO leakage. With mismatch off the leakage at 800 MHz is a clean
+tone at fLO that grows with the gm device, -48.2, -43.6 and -40.3 dBc at 40, 60 and 80 um by 0.2 um,
+and -46.0 dBc at tt for 60 um, while at 400 MHz it stays near -67 to -73 dBc. A shorter device gives
+the same gain with less gate, and 60 um by 0.16 um gave both more power and less leakage than 60 um by
+0.2 um. Its larger DIBL is taken up by the replica's feed (Replica bias at the crossed corners). The
+1.0 pF filter capacitor moved the 800 MHz pole from 1.62 to about 1.85 fLO at wcs and gained about
+0.3 dB, but it breaks the binary weighting of the bank and moves the 200 MHz pole, so it was not kept.
+The filter deck at tt, slow and fast on the working state with 60 um by 0.2 um (``signoff sim
+signoff/aitlo8.toml filter --corner tt,slow,fast``, schematic) gave a filter_200 attenuation of 10.8
+to 12.1 dB against 10.9 to 12.1 dB before, and the 800 MHz pole at 1.73, 1.62 and 1.86 fLO.
+
+The coupling capacitor of each arm stays at 1.9 pF, about 15 times the gate of the wider device. At
+2.9 pF the start-up of the bias after the supply ramp took 18.2 us at slow against 13.0 us, because
+vbias charges sixteen larger gate networks through their 270 kOhm resistors. A hand run with the old
+mixer cells and the new replica gave 12.9 us, and the new cells with 1.9 pF gave 13.0 us.
+
+Replica bias at the crossed corners
+-----------------------------------
+The single-device NMOS copies of ibias followed their drain voltages. The reference copy's drain sits
+at the PMOS reference gate, about vdd - 0.55 V, while the diode sits at its gate voltage, so the copy
+moved with the supply and the corner. On an operating-point deck of the replica and eight cells with
+their switches held on and every mixer drain at the replica drain level (hand runs on the schematic at
+the three locked corners and the five crossed conditions, not kept) the arm current read -1.6 % at ss
+and 1.08 V against +1.8 % to +2.4 % at ff and 1.32 V, and an ideal 100 uA copy brought all eight
+conditions within -0.35 % to +0.23 %. Every copy is now a stack of the 4 um long unit and a shield of
+eight times its W/L with both gates on ibias. Longer single devices (8 um) made it worse, -2.7 % to
++3.1 %, and a shield of the unit's own size gave -4.6 % to +0.3 %. With the shield the arm current
+reads -0.7 % to +0.8 % at all eight conditions with the mixer drains at vdd - 0.05 V.
+
+That level is where the mixer drains sit while they conduct at 0 dBm. At slow_hot and 800 MHz the drain
+of cell 0's plus arm swings from 0.95 V to 1.22 V over the baseband period as the output follows the
+wanted tone, and weighted by the arm current its mean lies about 0.04 V under vdd. The replica holds its
+own drain at vdd - 0.15 V, and between the two levels the DIBL of the gm device adds about 1.7 % (60 um
+by 0.16 um). The feed device xpout is therefore 1.85 % narrower than 27 reference units. With every
+mixer drain at vdd the arm current reads +0.1 % to +1.7 % (arm_ma of the loop bench at the eight
+conditions on commit 53b12d6, from ``signoff sim signoff/aitlo8.toml loop startup --corner
+tt,slow,fast`` and ``make crossed CROSSED_BENCHES="loop startup"``). The same runs give a phase margin
+of 79.5 to 89.5 degrees and a start-up of 5.3 to 13.0 us.
+
+Arm current of the whole-circuit benches
+----------------------------------------
+The tx benches print arm_mean_ma, the mean over the baseband period of the median on-current of each
+LO pulse of cell 0, against M K ibias. That figure is not the replica's error. Two effects of the
+circuit move it by more than the 1 % budget, and they move it differently at each LO:
+
+1. The baseband swings the gate by 0.24 V, and the curvature of the gm device raises the mean current
+   over the baseband period. On the operating-point deck that adds 5 % at slow_hot and 13 % at tt for
+   60 um by 0.2 um.
+2. The trim slows the rising edge of the LO, so the arm current climbs for about 40 % of its pulse
+   before it levels off. At 800 MHz the median falls on that climb. A hand run of the tx800 deck at tt
+   with the baseband at rest (60 um by 0.2 um, array extracted) read a median of 2.460 mA, 8.9 % under
+   2.7 mA, while the level at the end of each pulse was 2.67 mA.
+
+On commit 53b12d6 at slow_hot the figure reads 2.752 mA at 200 MHz, 2.728 mA at 400 MHz and 2.661 mA
+at 800 MHz, a spread of 3.4 % over one condition, so no bias holds all three within 1 %. The replica
+is therefore centred on the operating-point deck as above, and the tx figures at every condition are
+recorded in the crossed corners document. A figure that judges the replica needs the arm's level at
+the end of its pulse with the baseband at rest, which the tx benches do not print.
