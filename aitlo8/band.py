@@ -25,7 +25,7 @@ CONDITIONS = {
 # LO with the code found and its duty. These are the slow_hot searches of the crossed-corner record
 # (Trim searches), where 800 MHz stopped at the strongest code.
 CALIBRATION = {
-    ("slow", 85): {100: (903, 43.646), 800: (0, 43.010)},
+    ("slow", 85): {100: (919, 43.661), 800: (161, 43.642)},
 }
 
 RESULTS = offline.ROOT / "doc" / "band_results.csv"
@@ -116,9 +116,12 @@ def seed_from_curve(curve):
     """Search seed: of the words that reach the target, the one where it lies farthest from an end of D.
 
     A law off by a few DAC steps then still puts the target inside the seed's word,
-    where the search brackets it in one round of three probes.
+    where the search brackets it in one round of three probes. Codes whose step in the
+    law meets the limit are preferred. Where none does, the coarser codes are taken,
+    because the law of the servo design overstates the step at the top of the band by
+    up to two times and the search judges the step on the transistors.
     """
-    best = None
+    candidates = {True: None, False: None}
     for word in range(trim.WORDS):
         duties = [curve[trim.code(word, dac)] for dac in range(trim.DAC_CODES)]
         for dac in range(1, trim.DAC_CODES - 1):
@@ -126,13 +129,15 @@ def seed_from_curve(curve):
             if None in (above, here, below) or not above > here > below:
                 continue
             fall = (above - below) / 2
-            if abs(here - trim.TARGET_PCT) > fall / 2 or fall > trim.STEP_LIMIT_PCT:
+            if abs(here - trim.TARGET_PCT) > fall / 2:
                 continue
+            fine = fall <= trim.STEP_LIMIT_PCT
             room = min(dac, trim.LAST - dac)
-            if best is None or room > best[0]:
-                best = (room, word, dac, fall)
+            if candidates[fine] is None or room > candidates[fine][0]:
+                candidates[fine] = (room, word, dac, fall)
+    best = candidates[True] or candidates[False]
     if best is None:
-        raise BandError("no code of the law reaches the target with a step within the limit")
+        raise BandError("no code of the law reaches the target")
     _, word, dac, fall = best
     neighbour = word + 1 if word + 1 < trim.WORDS else word - 1
     other = curve[trim.code(neighbour, dac)]

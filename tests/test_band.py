@@ -48,10 +48,21 @@ def test_seed_fails_where_no_code_reaches_the_target():
         band.seed_from_curve(curve)
 
 
-def test_seed_skips_codes_whose_step_is_too_coarse():
+def test_seed_takes_a_coarse_code_only_where_no_fine_one_reaches_the_target():
     curve = stepped_curve(fall=0.15, word_steps=3.0)
-    with pytest.raises(band.BandError, match="no code"):
-        band.seed_from_curve(curve)
+    seed = band.seed_from_curve(curve)
+    assert seed.fall_pct == pytest.approx(0.15)
+
+
+def test_seed_prefers_a_fine_code_to_more_room():
+    # Word 5 steps 0.15 % and holds the target at D = 15, word 10 steps 0.05 % and holds it at D = 5
+    curve = [10.0] * (trim.WORDS * trim.DAC_CODES)
+    for word, fall, dac_at_target in ((5, 0.15, 15), (10, 0.05, 5)):
+        for dac in range(trim.DAC_CODES):
+            curve[trim.code(word, dac)] = trim.TARGET_PCT + fall * (dac_at_target - dac)
+    seed = band.seed_from_curve(curve)
+    assert (seed.word, seed.dac) == (10, 5)
+    assert seed.fall_pct == pytest.approx(0.05)
 
 
 def test_committed_laws_give_a_seed_at_every_band_lo_and_condition():
