@@ -483,7 +483,7 @@ duties. The seed rows now hold the codes found: 810 (S 6, D 10) at 43.650 %, 628
 (``signoff sim signoff/aitlo8.toml tx200 --corner tt --samples 0``, and the same for tx400 and tx800,
 commit 801dc8a, transistors with the array extracted) found the same codes in three probes and give
 HD7 -49.3 dBc and HD9 -44.8 dBc at 200 MHz, output power 1.85 dBm and LO leakage -68.2 dBc at 400 MHz,
-and output power 1.37 dBm and 31.6 mW at 800 MHz. tx200 and tx400 at slow and fast (commit a0f1b9e)
+and output power 1.37 dBm and 31.6 mW at 800 MHz. tx200 and tx400 at slow and fast (commit 46631c5)
 also found their seeds' codes in three probes, with HD7 -52.7 and -48.0 dBc, HD9 -45.0 and -44.7 dBc at
 200 MHz and output power 1.07 and 1.56 dBm at 400 MHz. tx800 at slow and fast and every run with
 mismatch were not made.
