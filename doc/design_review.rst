@@ -6,8 +6,9 @@ only the specification, the locked limits, the plan and the tool notes. Each fin
 through by hand arithmetic on the plan, the plan was fixed, and no requirement was eased. A second
 reading of the plan added cases S1 and S2. A second review, after the first circuit, read its netlists,
 benches and results and added R10 to R17. A third review, after the specification was built, read and
-ran the built design and the plan for what follows it, and added R18 to R22. The last column names the bench, figure or test in this project
-that covers the finding, and says where that cover is still to come.
+ran the built design and the plan for what follows it, and added R18 to R22. The last column names the
+bench, figure or test in this project that covers the finding, and says where that cover is still to
+come.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +160,21 @@ that covers the finding, and says where that cover is still to come.
        multiple of fLO away from fLO + 35 MHz, through the switching pulse that it measures.
      - ``model.noise_dbchz`` with its parts ``noise_arms_dbchz`` and ``noise_load_dbchz``, against
        the noise deck's figure.
+   * - R18
+     - A servo on the triode gate can only weaken the bank, because code 0 already puts the gates at
+       vss. At ss, 1.08 V, 85 C code 0 gave 43.01 % at 800 MHz, and a servo set for that case would have
+       made the locked slow corner 1.5 times weaker. A servo on rppd also pairs the resistor's corners
+       the wrong way with the locked corners.
+     - Serious
+     - The triode devices are twice as wide, so the servo's gate keeps 0.110 V above vss at ss, 1.08 V,
+       85 C with rppd at its low corner. The servo (``design/servo.sp``) holds one triode unit at the
+       resistance of an rppd reference chosen inside the window that both range ends allow at both
+       resistor corners, and its output is the foot of the DAC ladder. Its loop is shown with vdac's
+       load at code 0, and vdac's settling with the servo is inside the sequencer's wait.
+     - Rows ``duty800_slow_hot``, ``duty100_fast_cold``, ``step800_slow_hot``, ``step100_fast_cold``,
+       ``code0_800_slow_hot`` and ``weakest_100_fast_cold``; the locked trim rows and ``code0_800`` and
+       ``weakest_100``; row ``servo_pm`` of ``bench/servo_loop.sp``; row ``vdac_settle``; the trims at
+       five crossed conditions in ``doc/crossed_corners.rst``.
    * - R19
      - The step budget was set on the 100 MHz word, while the 800 MHz word binds. With the slowed fall,
        the resistance-dependent rise at 800 MHz is 79.4 ps plus 53 to 78 ps, so 0.8 % a step gives

@@ -14,14 +14,19 @@ the kit's sg13_lv devices, resistors and capacitors, and the delay array is draw
                           s[4:0] ---+ vdac             |       |   +---v----+
                              +------+---+    bb0..7 ---+ vbias |   | filter |<-- f[4:0]
                  d[4:0] ---->|   dac    |                 +----+----+  +--------+
-                             +----------+       ibias --->| replica |
-                                                          +---------+
+                             +----^-----+       ibias --->| replica |
+                                  | vservo                +---------+
+                             +----+-----+
+                             |  servo   |
+                             +----------+
 ```
 
 A static latch ring divides the clock at 4 fLO into eight 50 % phases 45 degrees apart. Each phase
 passes a delay stage whose rising edge is slowed by a bank of triode PMOS devices on vdac: four
-permanent units and five binary-weighted switched legs. The ladder DAC sets vdac as a fraction of the
-triode overdrive, with its taps graded for equal steps of the delay. The eight LO phases switch eight
+permanent units and five binary-weighted switched legs. A servo holds one triode unit at the resistance
+of an rppd reference, so the bank follows neither temperature nor supply, and its output is the foot of
+the ladder DAC. The DAC sets vdac between the servo output and a diode-connected replica of the bank,
+with its taps graded for equal steps of the delay. The eight LO phases switch eight
 split-switch mixer cells whose gm devices carry the baseband phases, and a replica loop holds the arm
 current at M K ibias = 2.7 mA.
 
@@ -144,15 +149,20 @@ benches at the crossed corners of `doc/crossed_corners.rst`.
 | vdd, vss | supply | 1.2 V (1.08 V to 1.32 V), ground |
 
 The trim code is c = 32 (31 - S) + D, where S is the bank word s[4:0] and D the DAC word d[4:0]. Code 0
-enables every triode device at the largest overdrive and sits near 50 % duty. Within a bank word the duty
-falls as D rises, by about 0.05 % a step at 100 MHz and 0.06 % to 0.09 % at 800 MHz, and one bank word
-is worth 7 to 28 DAC steps. The filter code for each LO band is in the table below, and the trim search
-starts from the codes in `aitlo8/codes.py`.
+enables every triode device with its gate at the servo output, the strongest setting, and sits near 50 %
+duty. Within a bank word the duty falls as D rises, by 0.044 % to 0.060 % a step at 100 MHz and 0.065 %
+to 0.092 % at 800 MHz over the locked corners and the crossed conditions, and one bank word is worth 4 to
+30 DAC steps. The trim search starts from the codes in `aitlo8/codes.py`.
 
-| LO band | Filter code f[4:0] | Pole with 50 Ohm |
+The filter code follows a rule for every LO from 100 to 800 MHz (`aitlo8/filters.py`, which every bench
+uses): of the codes whose pole with 50 Ohm lies between 1.5 and 2 fLO at typical capacitance, the one
+nearest a target ratio that runs through the bench codes. The datasheet's Filter code section and
+`doc/filter_rule.rst` give the code for each LO with the pole's ratio to fLO at the capacitor corners.
+
+| LO | Filter code f[4:0] | Pole with 50 Ohm, typical |
 |---|---|---|
 | 100 MHz | 28 | about 1.7 fLO |
-| 200 MHz | 15 | about 1.55 fLO |
+| 200 MHz | 15 | about 1.56 fLO |
 | 400 MHz | 5 | about 1.95 fLO |
 | 800 MHz | 2 | about 1.8 fLO |
 
