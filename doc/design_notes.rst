@@ -536,3 +536,49 @@ at 800 MHz, a spread of 3.4 % over one condition, so no bias holds all three wit
 is therefore centred on the operating-point deck as above, and the tx figures at every condition are
 recorded in the crossed corners document. A figure that judges the replica needs the arm's level at
 the end of its pulse with the baseband at rest, which the tx benches do not print.
+
+Locked corners after the change
+-------------------------------
+The whole-circuit rows at the locked corners were run again on commit 53b12d6 with ``signoff sim
+signoff/aitlo8.toml tx800 tx400 --corner tt,slow,fast --samples 0`` (transistors, array extracted,
+mismatch off). The earlier figures are those of the CI run on commit 99025b0 in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Before (tt, slow, fast)
+   * - pout_400 (dBm)
+     - at least 0
+     - 2.92
+     - 2.07
+     - 2.71
+     - 1.85, 1.07, 1.56
+   * - upconvert (dBm)
+     - at least 0
+     - 2.45
+     - 1.62
+     - 2.21
+     - 1.38, 0.62, 1.06
+   * - power_800 (mW)
+     - at most 50
+     - 32.0
+     -
+     -
+     - 31.6
+   * - lo_leak_clean (dBc)
+     - at most -60
+     - -74.9
+     -
+     -
+     - -70.6
+
+The row upconvert_slow_hot reads +0.30 dBm from the crossed run of tx800 at slow_hot on the same
+commit. The 200 MHz rows (hd7_200, hd9_200) and the rows with eight mismatch samples at 400 MHz were
+not run again. HD7 and HD9 at 200 MHz read -44.4 dBc or less at the five crossed conditions on the
+same commit (crossed corners document). Note that ``signoff sim`` with these corners also starts tx800
+at tt and 85 C for the temperature of the new row, as it does for duty800_slow_hot.
