@@ -23,7 +23,7 @@ CONDITIONS = {
 
 # Trims found at conditions that have no duty law of their own: corner and temperature, then the
 # LO with the code found and its duty. These are the slow_hot searches of the crossed-corner record
-# (Trim searches), where 800 MHz stopped at the strongest code.
+# (Trim searches).
 CALIBRATION = {
     ("slow", 85): {100: (919, 43.661), 800: (161, 43.642)},
 }
