@@ -763,7 +763,7 @@ step, third attempt).
      -
      - -43.7
      - 2.597 mA, -3.8 %
-   * - 60 um by 0.16 um, 1.9 pF, K centred at the mixer drain (kept, commit 53b12d6)
+   * - 60 um by 0.16 um, 1.9 pF, K centred at the mixer drain (commit 53b12d6, withdrawn as below)
      - +0.30
      - +0.82
      - -45.6
@@ -799,8 +799,8 @@ moved with the supply and the corner. On an operating-point deck of the replica 
 their switches held on and every mixer drain at the replica drain level (hand runs on the schematic at
 the three locked corners and the five crossed conditions, not kept) the arm current read -1.6 % at ss
 and 1.08 V against +1.8 % to +2.4 % at ff and 1.32 V, and an ideal 100 uA copy brought all eight
-conditions within -0.35 % to +0.23 %. Every copy is now a stack of the 4 um long unit and a shield of
-eight times its W/L with both gates on ibias. Longer single devices (8 um) made it worse, -2.7 % to
+conditions within -0.35 % to +0.23 %. In commit 53b12d6 every copy was a stack of the 4 um long unit
+and a shield of eight times its W/L with both gates on ibias. Longer single devices (8 um) made it worse, -2.7 % to
 +3.1 %, and a shield of the unit's own size gave -4.6 % to +0.3 %. With the shield the arm current
 reads -0.7 % to +0.8 % at all eight conditions with the mixer drains at vdd - 0.05 V.
 
@@ -808,7 +808,7 @@ That level is where the mixer drains sit while they conduct at 0 dBm. At slow_ho
 of cell 0's plus arm swings from 0.95 V to 1.22 V over the baseband period as the output follows the
 wanted tone, and weighted by the arm current its mean lies about 0.04 V under vdd. The replica holds its
 own drain at vdd - 0.15 V, and between the two levels the DIBL of the gm device adds about 1.7 % (60 um
-by 0.16 um). The feed device xpout is therefore 1.85 % narrower than 27 reference units. With every
+by 0.16 um). The feed device xpout was therefore 1.85 % narrower than 27 reference units. With every
 mixer drain at vdd the arm current reads +0.1 % to +1.7 % (arm_ma of the loop bench at the eight
 conditions on commit 53b12d6, from ``signoff sim signoff/aitlo8.toml loop startup --corner
 tt,slow,fast`` and ``make crossed CROSSED_BENCHES="loop startup"``). The same runs give a phase margin
@@ -879,3 +879,19 @@ commit. The 200 MHz rows (hd7_200, hd9_200) and the rows with eight mismatch sam
 not run again. HD7 and HD9 at 200 MHz read -44.4 dBc or less at the five crossed conditions on the
 same commit (crossed corners document). Note that ``signoff sim`` with these corners also starts tx800
 at tt and 85 C for the temperature of the new row, as it does for duty800_slow_hot.
+
+Gm device withdrawn
+-------------------
+The sign-off run of the merged design on commit e20ab3c (``bash .ci/run`` on a clean clone, triode servo
+with the 60 um by 0.16 um gm device and the shielded replica mirrors) failed the model's agreement goal
+at slow. The model read HD7 at 200 MHz as -49.83 dBc against -51.85 dBc from tx200 at the same code
+628, 2.02 dB apart against the 2 dB goal, while tt and fast agreed within 0.2 dB. With the servo and
+the 40 um by 0.2 um device the model bench reads -51.04 dBc at slow (``signoff sim signoff/aitlo8.toml
+model --corner slow`` on commit 4e122b1) against -52.7 dBc from tx200, 1.66 dB apart. The wider, shorter
+device therefore moves the transistors' HD7 in a way that the model does not follow, and the cause was
+not found. The mixer and the replica of commit 8facd8a are kept, so the shielded mirrors went with the
+device, because their feed was centred for its DIBL. Output power at ss, 1.08 V, 85 C and 800 MHz then
+stays below 0 dBm, and row upconvert_slow_hot stands in the pending list with the attempts above as its
+record. The wider device can return once the model holds it within 2 dB, and the shielded mirrors with
+a feed centred for the device that is kept.
+
