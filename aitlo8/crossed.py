@@ -17,6 +17,7 @@ BENCHES = {
     "mixer": ["noise"],
     "filter": ["filter"],
     "delay_array and dac": ["trim100", "trim800"],
+    "servo": ["servo_loop"],
     "whole circuit": ["tx200", "tx400", "tx800"],
 }
 

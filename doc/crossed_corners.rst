@@ -88,9 +88,10 @@ Results
 The divider and filter rows of the table below come from ``make crossed CROSSED_BENCHES="divider loop
 startup noise filter"``, which took 371 CPU-seconds and 265 s of wall time on two cores, with every block
 from its schematic, before the replica and mixer change of the design notes (Output power over the
-range). The loop and startup rows come from ``make crossed CROSSED_BENCHES="loop startup"`` on commit
-53b12d6, after that change, with the locked column from ``signoff sim signoff/aitlo8.toml loop startup
---corner tt,slow,fast`` on the same commit. The noise row comes from ``make crossed
+range). The loop, startup and servo_pm rows come from ``python -m aitlo8.crossed --bench loop startup
+servo_loop`` on the present design (the triode servo, and the replica and mixer kept after the gm device
+was withdrawn), with the locked column of loop and startup from the CI run named in the README and that
+of servo_pm from ``signoff sim signoff/aitlo8.toml servo_loop --corner tt,slow,fast``. The noise row comes from ``make crossed
 CROSSED_BENCHES="noise" JOBS=3`` (296 CPU-seconds, 118 s of wall time on three cores) after the noise
 deck was changed to start the divider on its cycle (see Findings). The trim rows come from the searches
 listed under Trim searches. The noise and trim runs simulate the delay array from its extracted layout
@@ -121,21 +122,30 @@ that change.
      - held
    * - loop_pm (deg)
      - at least 60
-     - 79.8 to 89.5
-     - 83.3
+     - 81.5 to 89.0
+     - 83.9
+     - 83.9
      - 82.5
-     - 80.9
-     - 82.2
-     - 79.5
+     - 83.6
+     - 81.3
      - held
    * - startup (us)
      - at most 20
-     - 5.3 to 13.0
+     - 5.4 to 13.0
      - 10.4
      - 6.6
-     - 5.4
+     - 5.5
      - 6.8
-     - 10.2
+     - 10.3
+     - held
+   * - servo_pm (deg)
+     - at least 60
+     - 70.6 to 74.4
+     - 70.4
+     - 75.3
+     - 69.9
+     - 71.6
+     - 72.9
      - held
    * - noise_35m (dBc/Hz), stretch
      - at most -140
@@ -376,6 +386,13 @@ then simulates one baseband period of the whole circuit. The arm figures belong 
 M K ibias = 2.7 mA. The limits are those of the specification: output power at least 0 dBm at 400 and
 800 MHz, HD7 and HD9 at most -38 dBc at 200 MHz, HD3, HD5, the image and LO leakage at most -40 dBc at
 400 MHz. The other entries have no limit and are given for the band.
+
+Note that commit 53b12d6 is not the present design. It has the delay array and DAC from before the
+triode servo, so the 800 MHz trim at slow_hot stops at code 0 (42.94 %), and it has the 60 um by 0.16 um
+gm device with the shielded replica mirrors, which were withdrawn afterwards (design notes, Gm device
+withdrawn). The present design, with the servo and the 40 um by 0.2 um device, has not been run
+through the whole-circuit benches at the crossed conditions, apart from tx800 at slow_hot in the
+sign-off run (row upconvert_slow_hot).
 
 .. list-table::
    :header-rows: 1
@@ -676,5 +693,8 @@ The fifteen runs took 143 CPU-minutes and 78 minutes of wall time on two cores.
 What was not run
 ----------------
 
-The whole-circuit runs were made on the circuit before the triode servo, and the trim searches on the
-servo design before the replica and mixer change. Neither has been repeated on the circuit that has both.
+The whole-circuit runs were made on commit 53b12d6, before the triode servo and with a gm device that
+was withdrawn afterwards, and they have not been repeated on the present design. The trim searches
+were made on the servo design with the gm device that is kept, on the netlists of commit 0ce18c9. The
+divider, noise and filter benches were not run again at the crossed conditions after the servo was
+added.
