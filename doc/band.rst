@@ -63,8 +63,11 @@ af9666e.
 Results
 -------
 
-The table gives each run. The pole is that of the filter code at the run's capacitance corner, in units
-of fLO. CPU time is the trim search and the whole circuit (its start runs included), as the bench prints
+The table gives each run. Note that the runs were made on the delay array and DAC from before the
+triode servo (design notes, Trim over the whole range), so their codes are not those of the present
+design, and they have not been repeated on it. The trimmed duty, the mixer and the replica are those of
+the present design. The pole is that of the filter code at the run's capacitance corner, in units of
+fLO. CPU time is the trim search and the whole circuit (its start runs included), as the bench prints
 them.
 
 .. list-table::
