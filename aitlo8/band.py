@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import codes, filters, model, offline, trim
+from . import codes, decks, filters, model, offline, trim
 from .sweeps import band_duty
 
 LOS_MHZ = (150, 300, 600)
@@ -184,14 +184,13 @@ def bench(megahertz):
 # The make target
 
 FOLDER = Path("build/band")
-CELLS = '["divider", "delay_array", "dac", "mixer", "replica", "filter"]'
 
 
 def config_text():
     lines = ["# Written by aitlo8/band.py for the band runs outside CI", 'include = "signoff/aitlo8.toml"']
     for megahertz in LOS_MHZ:
         lines += ["", "[[bench]]", f'name = "band{megahertz}"', f'command = "python3 -m aitlo8.band bench {megahertz}"',
-                  f"cell = {CELLS}", "minutes = 120"]
+                  f"cell = {decks.cell_list()}", "minutes = 120"]
     return "\n".join(lines) + "\n"
 
 

@@ -70,6 +70,14 @@ def transmitter_clock_cycles(f_lo):
 # Filter codes of the bench LOs, which the filter rule of filters.py keeps at their LOs
 FILTER_CODES = {100e6: 28, 200e6: 15, 400e6: 5, 800e6: 2}
 
+# Blocks of the whole circuit, as the offline configurations list them for signoff
+WHOLE_CIRCUIT_CELLS = ("divider", "delay_array", "dac", "servo", "mixer", "replica", "filter")
+
+
+def cell_list():
+    """The whole circuit's blocks as a TOML list."""
+    return "[" + ", ".join(f'"{cell}"' for cell in WHOLE_CIRCUIT_CELLS) + "]"
+
 OPTIONS = ".options method=gear"
 
 # Drain currents of cell 0, for the trough and mean arm current

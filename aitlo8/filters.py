@@ -169,13 +169,13 @@ def bank_bench():
 
 
 FOLDER = Path("build/filter")
-BANK_CONFIG = '''# Written by aitlo8/filters.py for the bank runs outside CI
+BANK_CONFIG = f'''# Written by aitlo8/filters.py for the bank runs outside CI
 include = "signoff/aitlo8.toml"
 
 [[bench]]
 name = "bank"
 command = "python3 -m aitlo8.filters bench"
-cell = ["divider", "delay_array", "dac", "mixer", "replica", "filter"]
+cell = {decks.cell_list()}
 '''
 
 

@@ -21,7 +21,6 @@ from .waveform import WaveformError, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/aitlo8.toml"
 RUN_CONFIG = Path("build/aitlo8_twotone.toml")
-CELLS = ["divider", "delay_array", "dac", "servo", "mixer", "replica", "filter"]
 
 F_LO = 100e6
 TONE_VOLTS = 0.125
@@ -302,7 +301,6 @@ def bench(volts):
 # Run through signoff, outside CI
 
 def configuration(volts):
-    cells = ", ".join(f'"{cell}"' for cell in CELLS)
     return "\n".join([
         "# Written by aitlo8/twotone.py for the run outside CI",
         f'include = "{CONFIG}"',
@@ -310,7 +308,7 @@ def configuration(volts):
         "[[bench]]",
         'name = "twotone"',
         f'command = "python3 -m aitlo8.twotone bench --volts {volts:g}"',
-        f"cell = [{cells}]",
+        f"cell = {decks.cell_list()}",
         "minutes = 60",
     ]) + "\n"
 
