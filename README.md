@@ -124,7 +124,9 @@ make test       # the unit tests of the measurement code and the array's placeme
 The model's full sweeps and the two-tone run are make targets outside CI, whose results are recorded in
 `doc/`: `make model-laws` fits the duty laws at every corner and writes `aitlo8/duty_laws.csv`,
 `make model-sweeps` writes `doc/model_sweeps.rst`, and `make twotone` runs two tones through the whole
-circuit at 100 MHz (its result is in the design notes). `make flow` takes the trim sequencer through the
+circuit at 100 MHz (its result is in the design notes). `make band` trims and runs the whole circuit at
+150, 300 and 600 MHz at tt and at ss, 1.08 V, 85 C (`doc/band.rst`), and `make filter-bank` measures the
+filter bank's capacitance for the filter rule (`doc/filter_rule.rst`). `make flow` takes the trim sequencer through the
 stock OpenROAD flow, and `make rtl-check` lints and synthesises it and checks its cut table against the
 model. `python3 -m aitlo8.datasheet --run build/signoff/aitlo8 --array build/signoff/delay_array --label
 "..."` draws the datasheet's curves and writes its results table from a sign-off run and the sweeps.
@@ -133,7 +135,9 @@ model. `python3 -m aitlo8.datasheet --run build/signoff/aitlo8 --array build/sig
 the sequencer's lint and synthesis check from source, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints
 `signoff/pending`, and ends with its CPU time and wall time. To run one bench at one corner, use
 `signoff sim signoff/aitlo8.toml BENCH --corner tt` after `make layout`. `make crossed` runs the block
-benches at the crossed corners of `doc/crossed_corners.rst`.
+benches at the crossed corners of `doc/crossed_corners.rst`, and `CROSSED_BENCHES="tx200 tx400 tx800"`
+adds the whole circuit there. Every ngspice run of a command bench takes one of as many slots as the
+machine has cores (`AITLO8_NGSPICE_SLOTS` sets fewer), so parallel benches share the cores.
 
 ## Ports
 
@@ -170,7 +174,7 @@ nearest a target ratio that runs through the bench codes. The datasheet's Filter
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| dutytrim | command | trim search on the delay-stage deck (divider, delay array, DAC, replica, eight mixer cells as the load) at 100 and 800 MHz, the two searches in parallel, and the duty of code 0 at 800 MHz and of code 1023 at 100 MHz |
+| dutytrim | command | trim search on the delay-stage deck (divider, delay array, DAC and servo, replica, eight mixer cells as the load) at 100 and 800 MHz, the two searches in parallel, and the duty of code 0 at 800 MHz and of code 1023 at 100 MHz |
 | trim100, trim800 | command | one of those searches alone, for the rows at ss, 1.08 V, 85 C and ff, 1.32 V, -20 C |
 | tx200, tx400, tx800 | command | the same search at the bench's LO, then one whole-circuit transient and FFT over one baseband period |
 | loop | deck | replica loop gain by Tian's method at the op-amp output, phase margin |
@@ -179,6 +183,7 @@ nearest a target ratio that runs through the bench codes. The datasheet's Filter
 | divider | deck | clock sweep from 400 MHz and 3.2 to 4.8 GHz with the delay unit's input inverters as the load; highest clock that divides by four |
 | filter | deck | AC of the top cell with the clock held and the output load; pole and attenuation at 7 fLO for each band's code |
 | model | command | block runs at the corner (replica bias, one arm's gate sweep, the gate network's transfer and `.noise`, DAC taps and triode unit, output load of each band, three delay-stage codes at 200 MHz and gate-offset and drain-offset runs at the code the model's duty law picks), then the model: trimmed HD7 and HD9 at 200 MHz, OIP3 at 100 MHz, noise at 35 MHz offset and the arm's transconductance |
+| servo_loop | deck | triode servo loop gain at code 0, with the switch tree, vdac and the drawn array as its load, phase margin |
 | vdac_settle | deck | DAC and extracted array at ss, 1.08 V, 85 C: vdac settling after full-scale code changes, against the sequencer's wait |
 | sequencer | command, no corners | the sequencer in Icarus, driven from the model's duty curves at every corner at 100 and 800 MHz with long asynchronous strobes, and the reset test |
 | flow | command, no corners | the sequencer through the stock OpenROAD flow for ihp-sg13g2, then worst setup and hold slack at the slow and fast standard-cell corners with a 5 % derate, and the routing violations |
@@ -246,12 +251,12 @@ faults of the model and the sequencer, which this run does not time apart.
 | design/ | one file a block and the top cell aitlo8; `dac_ladder.py` writes `dac.sp` from `dac_grading.csv`, which `dac_ladder.py --sweep` writes from a delay sweep of the array |
 | layout/ | `delay_array.tcl`, the Magic script that draws the array (`make layout` writes `build/layout/`), `extract.tcl`, which writes the merged extraction that sign-off simulates (`build/pex/`), and `plot.py` (`make plot` writes `doc/delay_array_layout.png`) |
 | bench/ | the plain decks; `delay_array_tt.sp` is the deck of the array's own row in `signoff/delay_array.toml` |
-| aitlo8/ | the measurement code (tones, duty, trim search, arm current), the command benches, `crossed.py` for `make crossed`, the model (`model.py`, its bench `modelbench.py` and its duty laws `duty_laws.csv`), the sweeps (`sweeps.py`), the two-tone run (`twotone.py`) and the datasheet's curves (`datasheet.py`) |
+| aitlo8/ | the measurement code (tones, duty, trim search, arm current), the sign-off environment (`environment.py`) and the delay-stage probe with its search (`probe.py`) below the command benches (`benches.py`), the ngspice runner with its slots (`ngspice.py`), `crossed.py` for `make crossed`, the filter rule (`filters.py`, with the bank law `filter_bank.csv`), the band runs (`band.py`), the model (`model.py`, its bench `modelbench.py` and its duty laws `duty_laws.csv`), the sweeps (`sweeps.py`), the two-tone run (`twotone.py`) and the datasheet's curves (`datasheet.py`) |
 | rtl/ | the trim sequencer and its cut table, which `python3 -m tb.cut_points` writes from the model |
 | tb/ | the sequencer's self-checking bench, its reset test and `run.py`, which runs both |
 | flow/ | the sequencer's stock OpenROAD flow: `flow.py`, its `config.mk`, SDC and report scripts |
 | signoff/ | `aitlo8.toml`, the locked `aitlo8.limits.toml`, `delay_array.toml` and `pending` |
 | tests/ | unit tests, and `tests/faults` for the planted faults |
-| doc/ | `datasheet.rst` with its curves and results table, `model_sweeps.rst`, `design_review.rst`, `design_notes.rst`, `crossed_corners.rst` and the layout picture |
+| doc/ | `datasheet.rst` with its curves and results table, `model_sweeps.rst`, `design_review.rst`, `design_notes.rst`, `crossed_corners.rst`, `band.rst` with `band_results.csv`, `filter_rule.rst` and the layout picture |
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints at the end of every run.
