@@ -34,8 +34,11 @@ outp, outn         output     Differential current into 50 Ohm and a 470 nH chok
 vdd, vss           supply     1.2 V (1.08 V to 1.32 V), ground
 =================  =========  ==================================================================
 
-The trim code is c = 32 (31 - S) + D. Code 0 (S = 31, D = 0) enables every triode device at the largest
-overdrive and gives the highest duty. Within a bank word the duty falls monotonically as D rises.
+The trim code is c = 32 (31 - S) + D. Code 0 (S = 31, D = 0) enables every triode device with its gate at
+the output of the triode servo, the strongest setting, and gives the highest duty. Within a bank word the
+duty falls monotonically as D rises. The servo holds one triode unit at the resistance of an rppd
+reference, so the duty of a code moves little with supply and temperature, and the trim codes differ
+between conditions mostly with the process and the resistor corner.
 
 Operating conditions
 --------------------
@@ -43,8 +46,11 @@ Operating conditions
 The macro is specified for supplies from 1.08 V to 1.32 V and temperatures from -20 C to 85 C. It is
 signed off at three corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors
 wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs), with eight mismatch samples at tt for the
-rows that depend on matching. Two crossed conditions lie outside the trim's range, as the results table
-shows: ss, 1.08 V, 85 C at 800 MHz and ff, 1.32 V, -20 C at 100 MHz.
+rows that depend on matching. The trim also holds at the two crossed conditions where the triode bank is
+slowest at 800 MHz (ss, 1.08 V, 85 C) and fastest at 100 MHz (ff, 1.32 V, -20 C), which the results
+table shows, and at three more crossed conditions outside CI (``doc/crossed_corners.rst``). Output power
+at ss, 1.08 V, 85 C and 800 MHz is -0.80 dBm, below 0 dBm (``signoff sim signoff/aitlo8.toml tx800
+--corner slow --at temp=85`` on commit a40790a, transistors, array extracted, mismatch off).
 
 Filter code
 -----------
