@@ -141,7 +141,8 @@ Between the bench LOs
 ---------------------
 
 The whole circuit was also trimmed and run at 150, 300 and 600 MHz with the filter code of the rule
-above, outside CI (``make band``, ``doc/band.rst``; transistors, array extracted, mismatch off). HD7 and
+above, outside CI (``make band``, ``doc/band.rst``; transistors, array extracted, mismatch off), on the
+delay array and DAC from before the triode servo. HD7 and
 HD9 stay at or below -41.3 dBc everywhere. Output power is 1.63 to 1.86 dBm at tt but -0.45 to -0.54 dBm
 at ss, 1.08 V, 85 C, below 0 dBm at all three LOs.
 
