@@ -126,8 +126,8 @@ full-scale code change at ss, 1.08 V, 85 C, which row ``vdac_settle`` holds.
 Results
 -------
 
-Every figure below comes from the CI run (``bash .ci/run``) on a clean clone of commit 99025b0 on
-2026-12-20, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and ``signoff/delay_array.toml``.
+Every figure below comes from the CI run (``bash .ci/run``) on a clean clone of commit a40790a on
+2026-12-21, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and ``signoff/delay_array.toml``.
 "Transistors, array extracted" means the delay array simulated from its extracted layout (capacitance only) and every other
 block from its SPICE netlist. The model rows come from the Python model in ``aitlo8/model.py``, whose
 parameters come from block simulations at the same corner. Samples are eight fixed-seed mismatch
@@ -164,17 +164,19 @@ Main curves
 
 Duty against trim code at 100 and 800 MHz at each corner. The dots are the model's duty law, fitted to
 the circles, which are the delay-stage runs of the transistors in the run of ``make model-laws`` that
-wrote ``aitlo8/duty_laws.csv``. That run was made before the 50 fF vdac wire load and the sorted
-extraction of the design notes, which move no duty measurably.
+wrote ``aitlo8/duty_laws.csv`` on the design with the triode servo (design notes, Duty laws and the
+sequencer with the servo).
 
 .. image:: datasheet_harmonics.png
 
 Trimmed HD7 and HD9 against the LO frequency. The lines are the Fourier law of the trimmed duty with
 ideal edges behind the output load of each band, from the duty laws and the load runs of
-``make model-sweeps`` on commit 0bfa9c5 (``doc/model_sweeps.rst``). At 200 MHz the circles (HD7) and
-squares (HD9) are the transistors and the crosses the model bench's HD7, both from the CI run above. The
+``make model-laws`` on the servo design and the load runs of the model sweeps on commit a40790a. At
+200 MHz the circles (HD7) and squares (HD9) are the transistors and the crosses the model bench's HD7,
+both from the CI run above. At 150, 300 and 600 MHz the circles and squares are the band runs of
+``doc/band.rst`` (red for ss, 1.08 V, 85 C), made on the delay array from before the servo. The
 model bench uses the measured pulse shape and the drain feedback of the cells. The ideal-edge law puts
-HD7 5.6 to 9 dB above the transistors and HD9 0 to 1.3 dB below them.
+HD7 about 5.5 to 9 dB above the transistors and HD9 up to about 1 dB below them, as read from the curves.
 
 .. image:: datasheet_spectrum.png
 

@@ -33,7 +33,7 @@ current at M K ibias = 2.7 mA.
 ## Results
 
 The figures below come from the whole run `bash .ci/run` (which runs `signoff run` on
-`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit 99025b0 on 2026-12-20.
+`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit a40790a on 2026-12-21.
 Every transistor bench simulates the delay array extracted from its layout (capacitance only, the merged
 netlist of `layout/extract.tcl`) and the other blocks from their SPICE netlists. The model rows come from
 the Python model, whose parameters come from block runs of the model bench at the same corner. Worst is
@@ -43,52 +43,59 @@ same run as a datasheet.
 
 | Row | Limit | tt | slow | fast | Worst | Status |
 |---|---|---|---|---|---|---|
-| duty100: delay stages at 100 MHz, duty of the code found | 43.60 to 43.70 % | 43.668 | 43.646 | 43.660 | 43.646 | met |
-| step100: DAC step there | at most 0.1 % | 0.051 | 0.046 | 0.054 | 0.054 | met |
-| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.676 | 43.620 | 43.662 | 43.620 | met |
-| step800: DAC step there | at most 0.1 % | 0.059 | 0.086 | 0.068 | 0.086 | met |
-| code0_800: duty of code 0 at 800 MHz | at least 44.3 % | 47.32 | 45.16 | 48.33 | 45.16 | met |
-| weakest_100: duty of code 1023 at 100 MHz | at most 43.0 % | 41.26 | 37.65 | 42.09 | 42.09 | met |
-| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -49.4 | -52.8 | -48.1 | -48.1 | met |
-| hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -44.8 | -44.8 | -44.9 | -44.8 | met |
-| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -49.7 worst sample | | | -49.7 | met |
-| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -56.6 worst sample | | | -56.6 | met |
-| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -48.3 worst sample | | | -48.3 | met |
-| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -45.4 worst sample | | | -45.4 | met |
+| duty100: delay stages at 100 MHz, duty of the code found | 43.60 to 43.70 % | 43.644 | 43.651 | 43.662 | 43.662 | met |
+| step100: DAC step there | at most 0.1 % | 0.054 | 0.055 | 0.060 | 0.060 | met |
+| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.659 | 43.664 | 43.646 | 43.664 | met |
+| step800: DAC step there | at most 0.1 % | 0.080 | 0.090 | 0.073 | 0.090 | met |
+| code0_800: duty of code 0 at 800 MHz | at least 44.3 % | 48.09 | 45.40 | 49.46 | 45.40 | met |
+| weakest_100: duty of code 1023 at 100 MHz | at most 43.0 % | 39.07 | 33.68 | 41.41 | 41.41 | met |
+| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -49.3 | -52.7 | -48.0 | -48.0 | met |
+| hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -44.8 | -45.0 | -44.7 | -44.7 | met |
+| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -50.3 worst sample | | | -50.3 | met |
+| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -56.5 worst sample | | | -56.5 | met |
+| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -48.9 worst sample | | | -48.9 | met |
+| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -43.9 worst sample | | | -43.9 | met |
 | pout_400: output power at 400 MHz | at least 0 dBm | 1.85 | 1.07 | 1.56 | 1.07 | met |
-| power_800: supply power at 800 MHz | at most 50 mW | 31.6 | | | 31.6 | met |
-| upconvert_tt: output power at 800 MHz, tt | at least 0 dBm | 1.38 | | | 1.38 | met |
-| upconvert: output power at 800 MHz | at least 0 dBm | 1.38 | 0.62 | 1.06 | 0.62 | met |
+| power_800: supply power at 800 MHz | at most 50 mW | 31.6 |  |  | 31.6 | met |
+| upconvert_tt: output power at 800 MHz, tt | at least 0 dBm | 1.37 |  |  | 1.37 | met |
+| upconvert: output power at 800 MHz | at least 0 dBm | 1.37 | 0.63 | 1.05 | 0.63 | met |
 | loop_pm: replica loop phase margin | at least 60 deg | 82.7 | 89.0 | 81.5 | 81.5 | met |
 | startup: replica bias settled after a 1 us ramp | at most 20 us | 8.7 | 13.0 | 5.4 | 13.0 | met |
+| servo_pm: triode servo loop phase margin at code 0 | at least 60 deg | 71.9 | 74.4 | 70.6 | 70.6 | met |
 | noise_35m: output noise at 35 MHz offset, `.noise` estimate (stretch) | at most -140 dBc/Hz | -155.1 | -156.4 | -154.6 | -154.6 | met |
-| model_hd7: HD7 at 200 MHz, model (stretch rows, no limit) | | -49.5 | -51.2 | -48.5 | | printed |
-| model_hd7_error: model against transistors, HD7 at 200 MHz (goals) | at most 2 dB | 0.16 | 1.62 | 0.44 | 1.62 | met |
+| model_hd7: HD7 at 200 MHz, model (stretch rows, no limit) |  | -49.5 | -51.0 | -48.5 |  | printed |
+| model_hd7_error: model against transistors, HD7 at 200 MHz (goals) | at most 2 dB | 0.19 | 1.66 | 0.49 | 1.66 | met |
 | oip3_100: OIP3 at 100 MHz, model (stretch) | at least +10 dBm | 15.4 | 13.1 | 16.5 | 13.1 | met |
 | model_gm: arm transconductance that the model reads | at least 8.3 mS | 11.47 | 10.83 | 10.78 | 10.78 | met |
-| sequencer_bench: failed checks of the sequencer bench | 0 | 0 | | | 0 | met |
-| sequencer_reset: unknown outputs after reset, Icarus | 0 | 0 | | | 0 | met |
-| flow_violations: routing violations, stock flow | 0 | 0 | | | 0 | met |
-| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.722 | | | 1.722 | met |
-| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.120 | | | 0.120 | met |
-| vdac_settle: vdac settling after a full-scale code change, ss, 1.08 V, 85 C | at most 2250 ns | | 2087 | | 2087 | met |
-| duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % | | 43.010 | | 43.010 | unmet, pending |
-| duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % | | | 43.857 | 43.857 | unmet, pending |
-| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -70.6 | | | -70.6 | met |
+| sequencer_bench: failed checks of the sequencer bench | 0 | 0 |  |  | 0 | met |
+| sequencer_reset: unknown outputs after reset, Icarus | 0 | 0 |  |  | 0 | met |
+| flow_violations: routing violations, stock flow | 0 | 0 |  |  | 0 | met |
+| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.722 |  |  | 1.722 | met |
+| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.120 |  |  | 0.120 | met |
+| vdac_settle: vdac settling after a full-scale code change, ss, 1.08 V, 85 C | at most 2250 ns |  | 1096 |  | 1096 | met |
+| duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % |  | 43.642 |  | 43.642 | met |
+| step800_slow_hot: its DAC step | at most 0.1 % |  | 0.071 |  | 0.071 | met |
+| code0_800_slow_hot: code 0 at 800 MHz there | at least 44.3 % |  | 45.78 |  | 45.78 | met |
+| upconvert_slow_hot: output power at 800 MHz there | at least 0 dBm |  | -0.80 |  | -0.80 | unmet, pending |
+| duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % |  |  | 43.657 | 43.657 | met |
+| step100_fast_cold: its DAC step | at most 0.1 % |  |  | 0.055 | 0.055 | met |
+| weakest_100_fast_cold: code 1023 at 100 MHz there | at most 43.0 % |  |  | 40.28 | 40.28 | met |
+| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -68.2 |  |  | -68.2 | met |
 | divider_fmax: highest clock that divides by four | at least 4.0 GHz | 4.8 | 4.0 | 4.8 | 4.0 | met |
 | filter_200: attenuation at 7 fLO, 200 MHz code | at least 7.6 dB | 11.5 | 12.1 | 10.9 | 10.9 | met |
-| delay_spread: rising-edge delay spread of the eight extracted units (`signoff/delay_array.toml`) | at most 1 ps | 0.286 | | | 0.286 | met |
+| delay_spread: rising-edge delay spread of the eight extracted units (`signoff/delay_array.toml`) | at most 1 ps | 0.311 |  |  | 0.311 | met |
 
-The two crossed rows are out of reach of the bank and DAC range, as the design notes show over three
-attempts: at ss, 1.08 V, 85 C the strongest code gives 43.010 % at 800 MHz, and at ff, 1.32 V, -20 C the
-weakest code gives 43.857 % at 100 MHz. The other eight crossed condition and LO pairs trim within 0.03 %
-of the target (`doc/crossed_corners.rst`). The planted faults were caught: the reversed LO order fails
-upconvert_tt, the narrow plus gm device of the mixer moves the model's transconductance below model_gm,
-the sequencer that forgets its best reading at a bank change fails sequencer_bench, and the open vdac
-strap in the layout script fails LVS.
+The triode servo closes the trim at both binding crossed conditions, ss, 1.08 V, 85 C at 800 MHz and
+ff, 1.32 V, -20 C at 100 MHz, with the step and the end of the range held there too, and the trims at
+three more crossed conditions outside CI are in `doc/crossed_corners.rst`. Output power at ss, 1.08 V,
+85 C and 800 MHz is -0.80 dBm, under 0 dBm, and row upconvert_slow_hot stands in `signoff/pending` with
+its attempts (design notes, Output power over the range and Gm device withdrawn). The planted faults
+were caught: the reversed LO order fails upconvert_tt, the narrow plus gm device of the mixer moves the
+model's transconductance below model_gm, the sequencer that forgets its best reading at a bank change
+fails sequencer_bench, and the open vdac strap in the layout script fails LVS.
 
-The model's other figures in the same run: HD9 at 200 MHz -43.3, -43.7 and -42.5 dBc at tt, slow and fast
-(the transistors give -44.8 to -44.9 dBc), output power at 200 MHz 1.73 dBm at tt (1.69 dBm from tx200 in the
+The model's other figures in the same run: HD9 at 200 MHz -43.2, -43.9 and -42.4 dBc at tt, slow and fast
+(the transistors give -44.7 to -45.0 dBc), output power at 200 MHz 1.73 dBm at tt (1.69 dBm from tx200 in the
 same run, transistors with the array extracted), and noise at fLO + 35 MHz for a 400 MHz LO of -157.7, -158.5 and
 -156.7 dBc/Hz against its own carrier. That noise figure holds the arms' noise folded through the
 switching pulse from every multiple of fLO (the 1 kOhm sources, the bias resistors and the gm and switch
@@ -210,21 +217,22 @@ analysis and its gate-offset run of 8 LO periods.
 
 | Bench | Trim search | Whole circuit | Total |
 |---|---|---|---|
-| dutytrim | 246 s at 100 MHz (3 probes and code 1023), 120 s at 800 MHz (3 probes and code 0) | none | 6.1 min |
-| tx200 | 200 s | 341 s | 9.0 min |
-| tx400 | 98 s | 220 s | 5.3 min |
-| tx800 | 58 s | 170 s | 3.8 min |
-| model | three codes at 200 MHz and four pulse runs at the code found, with the block decks | none | 8.3 min |
+| dutytrim | 370 s at 100 MHz (3 probes and code 1023), 165 s at 800 MHz (3 probes and code 0) | none | 8.9 min |
+| tx200 | 284 s | 469 s | 12.6 min |
+| tx400 | 142 s | 443 s | 9.8 min |
+| tx800 | 131 s | 355 s | 8.1 min |
+| tx800 at ss, 1.08 V, 85 C (row upconvert_slow_hot) | 104 s | 244 s | 5.8 min |
+| model | three codes at 200 MHz and four pulse runs at the code found, with the block decks | none | 11.3 min |
 
 | Deck | CPU per clock cycle |
 |---|---|
-| delay-stage probe, 100 MHz LO | 6.82 s |
-| delay-stage probe, 200 MHz LO | 7.42 s |
-| delay-stage probe, 400 MHz LO | 3.62 s |
-| delay-stage probe, 800 MHz LO | 1.49 s |
-| whole circuit, 200 MHz LO | 1.92 s |
-| whole circuit, 400 MHz LO | 1.14 s |
-| whole circuit, 800 MHz LO | 0.75 s |
+| delay-stage probe, 100 MHz LO | 10.28 s |
+| delay-stage probe, 200 MHz LO | 10.50 s |
+| delay-stage probe, 400 MHz LO | 5.27 s |
+| delay-stage probe, 800 MHz LO | 3.17 s |
+| whole circuit, 200 MHz LO | 2.63 s |
+| whole circuit, 400 MHz LO | 2.28 s |
+| whole circuit, 800 MHz LO | 1.57 s |
 
 The probe's time step is limited to 4.88 ps at 100 MHz and 2.44 ps above, which holds the duty within
 0.006 %, and the searches take three probes where the first circuit's took up to twenty. The transients
@@ -236,13 +244,16 @@ much. The loop, startup, divider, filter and vdac_settle decks take seconds to a
 deck about 75 s, the sequencer bench 5.4 s of simulation, and the flow 213 s of CPU and 288 s of wall
 time on two cores.
 
-The run named in Results took 11215 s (187 CPU-minutes) of CPU and 1556 s (26 minutes) of wall time on
+The run named in Results took 18532 s (309 CPU-minutes) of CPU and 2715 s (45 minutes) of wall time on
 this machine's eight cores, against the aim of 240 CPU-minutes and 30 minutes and the bound of 60
-minutes. Its spec check took 1242 s, the three planted faults of `signoff/aitlo8.toml` 261 s and the
-array's own configuration under a minute. Against the previous run (124 CPU-minutes), the model bench
-adds 25 CPU-minutes at three corners and the flow about 4, and the sequencer, settling deck and RTL
-checks take under one together. The rest of the 63 CPU-minutes is the solver change and the planted
-faults of the model and the sequencer, which this run does not time apart.
+minutes. Its spec check took 2168 s, the three planted faults of `signoff/aitlo8.toml` 469 s and the
+array's own configuration under a minute. Against the run before it (commit 99025b0, 187 CPU-minutes and
+26 minutes), the new rows add one tx800 run at ss, 1.08 V, 85 C (about 6 CPU-minutes, 252 clock cycles),
+the range end in both crossed trim searches (one probe each, about 2 CPU-minutes) and the servo's loop
+deck (seconds a corner). The rest is a higher cost per clock cycle, 1.4 to 2.1 times the earlier
+figures. It came in with the change that added the triode servo, the wider triode devices and the wider
+DAC switches, and this run does not time those parts apart. Every ngspice run of a command bench now holds one of eight slots, so
+the model bench's own pool no longer runs beside sign-off's eight jobs with more processes than cores.
 
 ## Layout of the repository
 
