@@ -30,16 +30,17 @@ SEEDS = [
     ("fast_low", None, 800, 19, 25, 0.056, 7),
 
     # 200 and 400 MHz at the crossed conditions, from the corner's duty laws scaled to the crossed
-    # trims at 100 and 800 MHz (aitlo8.band's calibrated law), with the fall of the locked rows
+    # trims at 100 and 800 MHz (aitlo8.band's calibrated law), with the fall of the locked rows, and
+    # moved to the codes that the searches of the crossed record asked for where they ran out
     ("slow", 85, 200, 8, 11, 0.051, 9),
-    ("slow", 85, 400, 17, 16, 0.064, 5),
+    ("slow", 85, 400, 17, 8, 0.064, 5),
     ("fast", -20, 200, 5, 18, 0.054, 16),
     ("fast", -20, 400, 10, 17, 0.061, 12),
     ("fast_low", None, 200, 5, 24, 0.055, 15),
     ("fast_low", None, 400, 10, 9, 0.056, 12),
-    ("slow_bcs", None, 200, 9, 19, 0.057, 8),
-    ("slow_bcs", None, 400, 17, 15, 0.067, 5),
-    ("fast_wcs", None, 200, 7, 15, 0.065, 13),
+    ("slow_bcs", None, 200, 9, 30, 0.057, 8),
+    ("slow_bcs", None, 400, 17, 26, 0.067, 5),
+    ("fast_wcs", None, 200, 7, 24, 0.065, 13),
     ("fast_wcs", None, 400, 13, 13, 0.072, 10),
 ]
 

@@ -390,9 +390,8 @@ M K ibias = 2.7 mA. The limits are those of the specification: output power at l
 Note that commit 53b12d6 is not the present design. It has the delay array and DAC from before the
 triode servo, so the 800 MHz trim at slow_hot stops at code 0 (42.94 %), and it has the 60 um by 0.16 um
 gm device with the shielded replica mirrors, which were withdrawn afterwards (design notes, Gm device
-withdrawn). The present design, with the servo and the 40 um by 0.2 um device, has not been run
-through the whole-circuit benches at the crossed conditions, apart from tx800 at slow_hot in the
-sign-off run (row upconvert_slow_hot).
+withdrawn). The present design, with the servo and the 40 um by 0.2 um device, is under Whole circuit on the
+present design.
 
 .. list-table::
    :header-rows: 1
@@ -690,11 +689,62 @@ gate-offset run and the transient (178, 194 and 226 clock cycles of the 4 fLO cl
 
 The fifteen runs took 143 CPU-minutes and 78 minutes of wall time on two cores.
 
+Whole circuit on the present design
+-----------------------------------
+
+The whole-circuit benches ran again at every condition on the present design (triode servo, 40 um by
+0.2 um gm device) with ``python -m aitlo8.crossed --bench tx200 tx400 tx800 --jobs 15`` on commit 30ce97b,
+whose netlists are those of the CI run on commit a40790a (transistors, array extracted, mismatch off,
+about 25 minutes of wall time on eight cores with every ngspice run in one of eight slots). Each cell
+gives the trim code and the figures in dBm, dBc and mW. Five searches at 200 and 400 MHz ran out of
+their five probes, because their seeds came from the calibrated duty laws and missed by a word or more.
+The seed rows of ``aitlo8/codes.py`` were then moved to the codes that those searches asked for, and
+those runs have not been repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - 200 MHz: code, Pout, HD7, HD9
+     - 400 MHz: code, Pout, HD3, HD5, image, LO leakage
+     - 800 MHz: code, Pout, power, LO leakage
+     - Arm mean 200/400/800 (mA), least trough (mA)
+   * - slow_hot
+     - 740, -0.62, -52.9, -44.0
+     - failed: search out of its 5 probes (probed 458, 459, 460, 464; still needed 456, 457)
+     - 161, -0.80, 26.2, -48.8
+     - 2.728 /  / 2.654, 0.780
+   * - fast_cold
+     - 852, 3.13, -47.2, -44.4
+     - 686, 3.19, -81.0, -87.0, -73.6, -64.0
+     - 490, 2.67, 37.0, -58.5
+     - 3.050 / 3.012 / 2.919, 0.441
+   * - fast_low
+     - 862, 0.65, -48.3, -43.5
+     - 685, 0.73, -81.3, -88.1, -68.7, -64.8
+     - 409, 0.25, 27.4, -45.1
+     - 2.823 / 2.797 / 2.709, 0.729
+   * - slow_bcs
+     - failed: search out of its 5 probes (probed 723, 731, 732, 733; still needed 734, 735)
+     - failed: search out of its 5 probes (probed 463, 470, 471, 472; still needed 473, 474, 475)
+     - 289, 0.77, 26.2, -48.5
+     -  /  / 2.657, 0.543
+   * - fast_wcs
+     - failed: search out of its 5 probes (probed 783, 789, 790, 791; still needed 792, 793)
+     - 596, 1.43, -77.3, -85.2, -65.2, -59.8
+     - 389, 0.93, 36.6, -57.4
+     -  / 2.935 / 2.841, 0.676
+
+Output power misses 0 dBm at slow_hot at 200 MHz (-0.62 dBm) and 800 MHz (-0.80 dBm, row
+upconvert_slow_hot, pending). Every harmonic, image and leakage figure that ran meets its limit, and
+HD9 at 200 MHz reads -43.5 dBc at fast_low, the closest. At fast_low the power at 800 MHz is +0.25 dBm.
+
 What was not run
 ----------------
 
-The whole-circuit runs were made on commit 53b12d6, before the triode servo and with a gm device that
-was withdrawn afterwards, and they have not been repeated on the present design. The trim searches
+The whole-circuit runs of the table under Whole circuit were made on commit 53b12d6, before the triode
+servo and with a gm device that was withdrawn afterwards. On the present design the five searches that
+ran out of probes under Whole circuit on the present design were not repeated. The trim searches
 were made on the servo design with the gm device that is kept, on the netlists of commit 0ce18c9. The
 divider, noise and filter benches were not run again at the crossed conditions after the servo was
 added.
