@@ -695,7 +695,7 @@ Whole circuit on the present design
 The whole-circuit benches ran again at every condition on the present design (triode servo, 40 um by
 0.2 um gm device) with ``python -m aitlo8.crossed --bench tx200 tx400 tx800 --jobs 15`` on commit 30ce97b,
 whose netlists are those of the CI run on commit a40790a (transistors, array extracted, mismatch off,
-about 25 minutes of wall time on eight cores with every ngspice run in one of eight slots). Each cell
+about 20 minutes of wall time on eight cores with every ngspice run in one of eight slots). Each cell
 gives the trim code and the figures in dBm, dBc and mW. Five searches at 200 and 400 MHz ran out of
 their five probes, because their seeds came from the calibrated duty laws and missed by a word or more.
 The seed rows of ``aitlo8/codes.py`` were then moved to the codes that those searches asked for, and
