@@ -895,3 +895,24 @@ stays below 0 dBm, and row upconvert_slow_hot stands in the pending list with th
 record. The wider device can return once the model holds it within 2 dB, and the shielded mirrors with
 a feed centred for the device that is kept.
 
+
+Seeds after a circuit change
+----------------------------
+The trim seeds of ``aitlo8/codes.py`` follow the circuit they were found on. On the sign-off run of
+commit e20ab3c the 800 MHz search at ss, 1.08 V, 85 C ran out of its five probes, because its seed
+(code 161) came from the servo design with the 40 um gm device and the 60 um device moved the answer
+to about code 136 (codes 160 and 131 read 43.617 % and 43.980 %). The seed returned to code 161 with
+the 40 um device. The 200 and 400 MHz seeds of the crossed conditions, derived from the duty laws
+scaled to the crossed trims, missed by a word or more in five of ten searches (crossed corners
+document, Whole circuit on the present design), and those rows now hold the codes that the searches
+asked for. A seed must be renewed from a search whenever the delay array, the DAC, the servo or the
+mixer's gm device changes.
+
+CI cost of the servo design
+---------------------------
+The sign-off run on commit a40790a took 309 CPU-minutes and 45 minutes of wall time, against 187 and
+26 on commit 99025b0. The new rows add about 8 CPU-minutes. The rest is a cost per clock cycle 1.4 to
+2.1 times higher on the delay-stage probe and the whole circuit (README, Simulation cost), which came
+in with the servo, the wider triode devices and the wider DAC switches. Those parts were not timed
+apart, so the cause and a cure remain open. The run stays inside the bound of 60 minutes and over the
+aim of 240 CPU-minutes.

@@ -102,7 +102,7 @@ switching pulse from every multiple of fLO (the 1 kOhm sources, the bias resisto
 devices) and the thermal noise of the load, and leaves out the divider and the LO chain. A two-tone run
 of the whole circuit at 100 MHz and tt (`make twotone` on commit cc8115a, outside CI, before the solver and
 wire-load changes of the design notes, transistors with the array extracted) gave OIP3 +15.4 dBm against the model's +15.4 dBm. The sequencer passes
-its bench at every corner with walks of 31 to 448 codes, and the flow routes it (374 generic cells after
+its bench at every corner with walks of 29 to 443 codes, and the flow routes it (374 generic cells after
 synthesis) on a 150 um square die.
 
 ## Tools you need
