@@ -158,10 +158,10 @@ def bank_bench():
                                            float(environment["SIGNOFF_VDD"]), pairs))
     if "cells_on 4" not in log:
         raise BenchError("the load deck did not hold four cells on")
-    rows = records(log, "load", 3)
+    rows = records(log, "load", 4)
     if len(rows) != CODES:
         raise BenchError(f"the load deck reported {len(rows)} codes, not {CODES}")
-    for code, (band, real, imaginary) in enumerate(rows):
+    for code, (band, _, real, imaginary) in enumerate(rows):
         load = model.fit_load(band, complex(real, imaginary))
         figure(f"cap{code}_pf", 1e12 * load.capacitance)
         figure(f"conductance{code}_ms", 1e3 * load.conductance)

@@ -208,6 +208,35 @@ def fit_load(f_lo, impedance):
     return Load(rest.imag / omega, rest.real, f_lo)
 
 
+@dataclass(frozen=True)
+class MeasuredLoad:
+    """One output side read at every frequency that the spectrum needs, with the lumped fit at fLO.
+
+    The filter switches stay in series with the bank capacitors, so near 7 and 9 fLO the side's
+    impedance falls below the lumped fit, most where the switches are weakest (ss and low supply).
+    """
+    lumped: Load
+    points: tuple
+
+    def impedance(self, frequency):
+        for measured, value in self.points:
+            if abs(measured - frequency) <= 1e-6 * frequency:
+                return value
+        raise ModelError(f"the load was not read at {frequency / 1e6:.6g} MHz")
+
+    def pole(self):
+        return self.lumped.pole()
+
+
+def spectrum_frequencies(f_lo, orders=(3, 5, 7, 9)):
+    """Every frequency at which spectrum() reads the load: fLO, and n fLO + fbb and n fLO - fbb."""
+    f_bb = f_lo / BASEBAND_RATIO
+    found = {f_lo}
+    for order in (1, *orders):
+        found |= {order * f_lo + f_bb, order * f_lo - f_bb}
+    return sorted(found)
+
+
 # Spectrum at the output
 
 @dataclass(frozen=True)

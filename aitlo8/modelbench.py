@@ -85,11 +85,12 @@ def noise_deck(header, netlist, frequencies):
     return "\n".join(lines) + "\n"
 
 
-def load_deck(header, netlist, vdd, bands):
+def load_deck(header, netlist, vdd, bands, frequencies=None):
     """Output impedance of one side with the clock held and each band's filter code.
 
     bands maps each LO to its filter code, or is a list of (LO, code) pairs
-    where one LO reads several codes.
+    where one LO reads several codes. Each band is read at its LO, and at the
+    frequencies that frequencies maps it to.
     """
     pairs = list(bands.items()) if isinstance(bands, dict) else list(bands)
     lines = ["* aitlo8 model output load", *decks.header(header, netlist), f".include {decks.TOP_CELL}",
@@ -111,14 +112,19 @@ def load_deck(header, netlist, vdd, bands):
     lines += [".control", "set num_threads=1", "op",
               "let cells = " + " + ".join(f"(v(xtop.lo{k}) gt v(vdd)/2)" for k in range(8)),
               'echo "cells_on $&cells"']
+    echoes = []
     for index, (band, filter_code) in enumerate(pairs):
         for bit in range(5):
             lines += [f"let level = {decks.bits(filter_code)[bit]}*@Vdd[dc]", f"alter Vf{bit} dc = $&level"]
         choke_loss = decks.CHOKE_Q * 2 * math.pi * band * decks.CHOKE_H
         lines += [f"alter Rchokep = {choke_loss:.6g}", f"alter Rchoken = {choke_loss:.6g}"]
-        lines += [f"ac lin 1 {band:.9g} {band:.9g}", "let side_re = real(v(outp,outn)/2)",
-                  "let side_im = imag(v(outp,outn)/2)", f'set load_{index} = "{band:.9g} $&side_re $&side_im"']
-    lines += [f'echo "load $load_{index}"' for index in range(len(pairs))]
+        reads = sorted({band, *(frequencies or {}).get(band, ())})
+        for point, frequency in enumerate(reads):
+            lines += [f"ac lin 1 {frequency:.9g} {frequency:.9g}", "let side_re = real(v(outp,outn)/2)",
+                      "let side_im = imag(v(outp,outn)/2)",
+                      f'set load_{index}_{point} = "{band:.9g} {frequency:.9g} $&side_re $&side_im"']
+            echoes.append(f'echo "load $load_{index}_{point}"')
+    lines += echoes
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -203,7 +209,8 @@ def block_runs(bench):
     jobs = {
         "blocks": lambda: run(bench.folder, "blocks", blocks_deck(bench.header, bench.netlist, BASEBANDS)),
         "noise": lambda: run(bench.folder, "noise", noise_deck(bench.header, bench.netlist, noise_frequencies())),
-        "load": lambda: run(bench.folder, "load", load_deck(bench.header, bench.netlist, bench.vdd, bands)),
+        "load": lambda: run(bench.folder, "load", load_deck(bench.header, bench.netlist, bench.vdd, bands,
+                                                             load_frequencies())),
     }
     for trim_code in probed:
         jobs[f"probe{trim_code}"] = (lambda value: lambda: probe([value]))(trim_code)
@@ -275,10 +282,29 @@ def pulse_runs(bench, chosen, bias):
     return gain, conductance, current, current_duty, cells
 
 
+def load_frequencies():
+    """Frequencies at which each band's side is read: the spectrum's tones, and the noise offset at 400 MHz."""
+    found = {band: model.spectrum_frequencies(band) for band in NOISE_BANDS}
+    found[F_NOISE] = sorted({*found[F_NOISE], F_NOISE + NOISE_OFFSET})
+    return found
+
+
+def band_loads(load_log):
+    """Each band's rows of the load deck: band, frequency and the complex impedance of one side."""
+    found = {}
+    for band, frequency, real, imaginary in records(load_log, "load", 4):
+        found.setdefault(band, []).append((frequency, complex(real, imaginary)))
+    return found
+
+
 def output_loads(load_log, bands):
+    """Each band's side as read, with its lumped fit at the band's LO."""
     loads = {}
-    for row in records(load_log, "load", 3):
-        loads[row[0]] = model.fit_load(row[0], complex(row[1], row[2]))
+    for band, points in band_loads(load_log).items():
+        at_lo = [value for frequency, value in points if frequency == band]
+        if len(at_lo) != 1:
+            raise BenchError(f"the load deck did not read the {band / 1e6:g} MHz band at its LO")
+        loads[band] = model.MeasuredLoad(model.fit_load(band, at_lo[0]), tuple(points))
     if set(loads) != set(bands):
         raise BenchError("the load deck did not report every band")
     return loads
@@ -364,6 +390,8 @@ def main():
         "arm_g_ms": 1e3 * conductance.height,
         "a3_a1_per_v2": arm.a3 / arm.a1,
         "pole_200_ratio": loads[F_HD7].pole() / F_HD7,
+        "filter7_200_db": 20 * math.log10(abs(loads[F_HD7].impedance(7 * F_HD7 - F_HD7 / decks.BASEBAND_RATIO))
+                                          / abs(loads[F_HD7].lumped.impedance(7 * F_HD7 - F_HD7 / decks.BASEBAND_RATIO))),
         "coupling_200": coupling["hd7"],
         "cpu_s": sum(bench.cpu.values()),
     }
@@ -439,10 +467,10 @@ def loads():
     bands = dict(decks.FILTER_CODES)
     log, _ = run(folder, "load", load_deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                                            float(environment["SIGNOFF_VDD"]), bands))
-    rows = records(log, "load", 3)
+    rows = records(log, "load", 4)
     if sorted(row[0] for row in rows) != sorted(bands):
         raise BenchError("the load deck did not report every band")
-    for band, real, imaginary in rows:
+    for band, _, real, imaginary in rows:
         load = model.fit_load(band, complex(real, imaginary))
         megahertz = round(band / 1e6)
         figure(f"cap{megahertz}_pf", 1e12 * load.capacitance)

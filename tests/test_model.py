@@ -96,6 +96,43 @@ def test_load_fit_recovers_capacitance_and_conductance():
         model.fit_load(200e6, 50.0 + 10j)
 
 
+def test_measured_load_reads_the_switch_resistance_that_the_lumped_fit_misses():
+    f_lo, f_bb = 200e6, 200e6 / 32
+    capacitance, switch_ohm = 10e-12, 2.2
+
+    # Side with the bank behind its switch, read at every tone
+    def side(frequency):
+        omega = 2 * math.pi * frequency
+        lumped = model.Load(0.0, 0.0, f_lo)
+        branch = switch_ohm + 1 / (1j * omega * capacitance)
+        return 1 / (1 / lumped.impedance(frequency) + 1 / branch)
+
+    points = tuple((frequency, side(frequency)) for frequency in model.spectrum_frequencies(f_lo))
+    load = model.MeasuredLoad(model.fit_load(f_lo, side(f_lo)), points)
+    seventh = 7 * f_lo - f_bb
+    assert load.impedance(seventh) == side(seventh)
+    assert abs(load.impedance(seventh)) < abs(load.lumped.impedance(seventh)) * 0.99
+    assert load.pole() == pytest.approx(1 / (2 * math.pi * 50 * capacitance), rel=0.01)
+
+    # The spectrum reads every tone; a missing one fails
+    gain = model.Pulse(1e-2, 0.4365, 0.0, model.Edges.ideal(20))
+    empty = model.Pulse(0.0, 0.4365, 0.0, model.Edges.ideal(20))
+    found = model.spectrum(model.Circuit(f_lo, gain, empty, gain, load))
+    filter_db = 20 * math.log10(abs(side(seventh)) / abs(side(f_lo + f_bb)))
+    assert found["hd7_db"] == pytest.approx(relative_db(7, 0.4365) + filter_db, abs=1e-9)
+    short = model.MeasuredLoad(load.lumped, tuple(point for point in points if point[0] != seventh))
+    with pytest.raises(model.ModelError):
+        model.spectrum(model.Circuit(f_lo, gain, empty, gain, short))
+
+
+def test_spectrum_frequencies_hold_both_sidebands_of_every_order():
+    f_lo, f_bb = 400e6, 400e6 / 32
+    found = model.spectrum_frequencies(f_lo)
+    assert len(found) == 11
+    assert f_lo in found and 7 * f_lo - f_bb in found and 9 * f_lo + f_bb in found
+    assert 7 * f_lo + f_bb in found and f_lo - f_bb in found
+
+
 def circuit(conductance_height, capacitance=10e-12):
     duty = 0.4365
     gain = model.Pulse(1e-2, duty, 0.0, model.Edges.ideal(20))
@@ -287,3 +324,19 @@ def test_bench_log_records_are_read_and_garbled_lines_fail():
         modelbench.records("unit_ohm 0 0.1\n", "unit_ohm", 3)
     with pytest.raises(BenchError):
         modelbench.echoed(log, "vdac")
+
+
+def test_load_rows_build_each_band_and_a_band_without_its_lo_fails():
+    from aitlo8 import modelbench
+    from aitlo8.environment import BenchError
+    side = model.Load(10e-12, 1e-3, 200e6)
+    rows = [f"load 200e6 {frequency:.9g} {side.impedance(frequency).real:.9g} {side.impedance(frequency).imag:.9g}"
+            for frequency in model.spectrum_frequencies(200e6)]
+    loads = modelbench.output_loads("\n".join(rows), {200e6: 15})
+    assert loads[200e6].lumped.capacitance == pytest.approx(10e-12, rel=1e-6)
+    assert loads[200e6].impedance(1400e6 - 6.25e6) == pytest.approx(side.impedance(1400e6 - 6.25e6), rel=1e-6)
+    without_lo = [row for row in rows if not row.startswith("load 200e6 200000000 ")]
+    with pytest.raises(BenchError):
+        modelbench.output_loads("\n".join(without_lo), {200e6: 15})
+    with pytest.raises(BenchError):
+        modelbench.output_loads("\n".join(rows), {200e6: 15, 400e6: 5})
