@@ -390,7 +390,7 @@ def main():
         "arm_g_ms": 1e3 * conductance.height,
         "a3_a1_per_v2": arm.a3 / arm.a1,
         "pole_200_ratio": loads[F_HD7].pole() / F_HD7,
-        "filter7_200_db": 20 * math.log10(abs(loads[F_HD7].impedance(7 * F_HD7 - F_HD7 / decks.BASEBAND_RATIO))
+        "load_error7_200_db": 20 * math.log10(abs(loads[F_HD7].impedance(7 * F_HD7 - F_HD7 / decks.BASEBAND_RATIO))
                                           / abs(loads[F_HD7].lumped.impedance(7 * F_HD7 - F_HD7 / decks.BASEBAND_RATIO))),
         "coupling_200": coupling["hd7"],
         "cpu_s": sum(bench.cpu.values()),
