@@ -111,7 +111,7 @@ def transmitter(f_lo, tag, start=None):
     theta, gate_start = decks.start_state(log, conducting)
     say(f"tx{tag}: cells {conducting} conduct at t = 0, baseband phase {theta:.4f} rad")
 
-    # Gate pairs over half a baseband period, to remove the offset left by the first LO edges
+    # Fit the offset that the first LO edges leave on each gate pair, over half a baseband period after the settling
     probe_path = folder / "gates.txt"
     deck, _, _ = decks.transmitter_deck(header, netlist, vdd, f_lo, result.code, filter_code, decks.BASEBAND_VOLTS,
                                         theta, gate_start, probe_path, probe_gates=True)
@@ -123,7 +123,7 @@ def transmitter(f_lo, tag, start=None):
     for k in range(8):
         plus, minus = f"xtop.xmixer{k}.gp", f"xtop.xmixer{k}.gn"
         offset = offsets.gate_offset(time_axis, gates[plus] - gates[minus], f_lo, f_lo / decks.BASEBAND_RATIO,
-                                     count=decks.GATE_PROBE_PERIODS)
+                                     decks.settle_periods(f_lo), decks.GATE_FIT_PERIODS)
         say(f"tx{tag}: cell {k} gate offset {offset * 1e3:.2f} mV")
         gate_start[plus] -= offset / 2
         gate_start[minus] += offset / 2

@@ -56,15 +56,22 @@ def settle_periods(f_lo):
     return max(2, math.ceil(SETTLE_S * f_lo - 1e-9))
 
 
-# Gate probe run: a quarter of a baseband period, long enough to separate each gate pair's offset
-GATE_PROBE_PERIODS = 8
+# Gate probe run: the same start as the whole circuit, then half a baseband
+# period over which each gate pair's offset is fitted apart from the baseband
+GATE_FIT_PERIODS = BASEBAND_RATIO // 2
+
+
+def gate_probe_periods(f_lo):
+    return settle_periods(f_lo) + GATE_FIT_PERIODS
+
 
 # Largest time step of the whole circuit, a share of the LO period
 TRANSMITTER_STEPS_PER_LO = 128
 
 
 def transmitter_clock_cycles(f_lo):
-    return 4 * (settle_periods(f_lo) + BASEBAND_RATIO + 0.25 + GATE_PROBE_PERIODS + 0.25)
+    """Clock cycles of the gate probe run and the whole-circuit run together."""
+    return 4 * (gate_probe_periods(f_lo) + 0.25 + settle_periods(f_lo) + BASEBAND_RATIO + 0.25)
 
 
 # Filter codes of the bench LOs, which the filter rule of filters.py keeps at their LOs
@@ -256,14 +263,14 @@ def transmitter_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_cod
                      out_path, settle=None, probe_gates=False):
     """The whole circuit over one baseband period after the LO has settled.
 
-    With probe_gates, the run stops after half a baseband period and records
-    the sixteen mixer gates instead of the output.
+    With probe_gates, the run stops half a baseband period after the settling
+    and records the sixteen mixer gates instead of the output.
     """
     f_bb = f_lo / BASEBAND_RATIO
     window_start = (settle_periods(f_lo) if settle is None else settle) / f_lo
     stop = window_start + 1 / f_bb + 0.25 / f_lo
     if probe_gates:
-        stop = (GATE_PROBE_PERIODS + 0.25) / f_lo
+        stop = (gate_probe_periods(f_lo) + 0.25) / f_lo
     step = 1 / (TRANSMITTER_STEPS_PER_LO * f_lo)
     lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta)
     lines += divider_start("xtop.xdivider", vdd)

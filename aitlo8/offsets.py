@@ -5,27 +5,49 @@ import numpy as np
 from .waveform import WaveformError
 
 
-def period_means(time, values, period, count):
-    """Mean of a waveform over each of the first count periods, by the trapezoid rule."""
-    means = []
-    for number in range(count):
+def period_means(time, values, period, count, first=0):
+    """Mean of a waveform over each of count periods from period first on.
+
+    The waveform is taken as piecewise linear between its samples and
+    integrated exactly between the period boundaries, because a sum over
+    the samples inside each period leaves a bias of the LO ripple times
+    the share of a step that it misses at either end.
+    """
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape or len(time) < 2:
+        raise WaveformError("the waveform is garbled: its time and values differ in length")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)):
+        raise WaveformError("the waveform is garbled: a value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("the waveform's time does not rise monotonically")
+    boundaries = np.arange(first, first + count + 1) * period
+    for number in range(first, first + count):
         begin, end = number * period, (number + 1) * period
-        inside = (time >= begin) & (time <= end)
-        if inside.sum() < 3 or end > time[-1]:
+        if begin < time[0] or end > time[-1] or np.count_nonzero((time > begin) & (time < end)) < 2:
             raise WaveformError(f"period {number} is not covered by the waveform")
-        means.append(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    return np.array(means)
+
+    # Integrate from the first sample to each boundary
+    areas = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    index = np.clip(np.searchsorted(time, boundaries, side="right") - 1, 0, len(time) - 2)
+    into = boundaries - time[index]
+    slope = (values[index + 1] - values[index]) / (time[index + 1] - time[index])
+    integral = areas[index] + into * (values[index] + slope * into / 2)
+    return np.diff(integral) / period
 
 
-def gate_offset(time, differential, f_lo, f_bb, skip=1, count=16):
+def gate_offset(time, differential, f_lo, f_bb, first, count):
     """Offset of a gate pair's difference: a least-squares fit of offset plus a baseband sine.
 
-    The LO-period means remove the LO ripple, and the first periods are
-    skipped while the divider starts.
+    The fit takes the means of count LO periods from period first on, which
+    removes the LO ripple. Over half a baseband period or more the offset
+    and the sine are well apart, while a shorter span lets the sine's error
+    pass into the offset many times over.
     """
+    if count * f_bb < 0.5 * f_lo * (1 - 1e-9):
+        raise WaveformError(f"{count} LO periods are less than half a baseband period")
     period = 1 / f_lo
-    means = period_means(time, differential, period, count)[skip:]
-    centres = (np.arange(skip, count) + 0.5) * period
+    means = period_means(time, differential, period, count, first)
+    centres = (np.arange(first, first + count) + 0.5) * period
     phase = 2 * np.pi * f_bb * centres
     basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase)])
     solution, *_ = np.linalg.lstsq(basis, means, rcond=None)

@@ -31,6 +31,9 @@ TONE_BINS = (2, 3)
 SAMPLES_PER_LO = 128
 LOAD_OHM = 100.0
 
+# Gate probe run of eight LO periods, fitted against the AC analysis's tone shape
+GATE_PROBE_PERIODS = 8
+
 # Least ratio of each tone to the larger product, 20 dB
 PRODUCT_MARGIN = 10.0
 
@@ -250,7 +253,7 @@ def bench(volts):
     # Remove the offset that the first LO edges leave on each gate pair
     probe_path = folder / "gates.txt"
     (folder / "gates.sp").write_text(two_tone_deck(environment, result.code, volts, thetas, gate_start,
-                                                   probe_path, decks.GATE_PROBE_PERIODS, probe_gates=True))
+                                                   probe_path, GATE_PROBE_PERIODS, probe_gates=True))
     say("twotone: gate offsets after the LO starts")
     _, cpu_s = ngspice.run(folder / "gates.sp", folder / "gates.log")
     whole_cpu_s += cpu_s
@@ -260,7 +263,7 @@ def bench(volts):
         plus, minus = f"xtop.xmixer{k}.gp", f"xtop.xmixer{k}.gn"
         expected = {frequency: cell_differential(phasors, k) * cmath.exp(1j * theta)
                     for frequency, phasors, theta in zip(frequencies, tone_phasors, thetas)}
-        offset = gate_offset(time_axis, gates[plus] - gates[minus], F_LO, expected, decks.GATE_PROBE_PERIODS)
+        offset = gate_offset(time_axis, gates[plus] - gates[minus], F_LO, expected, GATE_PROBE_PERIODS)
         say(f"twotone: cell {k} gate offset {offset * 1e3:.2f} mV")
         largest = max(largest, abs(offset))
         gate_start[plus] -= offset / 2
@@ -281,7 +284,7 @@ def bench(volts):
     output = tones.resample(time_axis, columns["outp"] - columns["outn"], settle / F_LO, WINDOW_PERIODS / F_LO,
                             WINDOW_PERIODS * SAMPLES_PER_LO)
     found = two_tone_figures(tones.amplitudes(output), WINDOW_PERIODS, *TONE_BINS)
-    cycles = 4 * (settle + WINDOW_PERIODS + 0.25 + decks.GATE_PROBE_PERIODS + 0.25)
+    cycles = 4 * (settle + WINDOW_PERIODS + 0.25 + GATE_PROBE_PERIODS + 0.25)
     found |= {
         "tone_volts": volts,
         "code": result.code,

@@ -1,29 +1,97 @@
 import numpy as np
 import pytest
 
-from aitlo8 import offsets
+from aitlo8 import decks, offsets
 from aitlo8.waveform import WaveformError
 
 F_LO = 800e6
-F_BB = F_LO / 32
+F_BB = F_LO / decks.BASEBAND_RATIO
+FIRST = decks.settle_periods(F_LO)
+COUNT = decks.GATE_FIT_PERIODS
 
 
-def differential(offset, amplitude=0.43, phase=0.7, ripple=0.14, points=64 * 17):
-    time = np.linspace(0, 17 / F_LO, points + 1)
+def differential(offset, amplitude=0.43, phase=0.7, ripple=0.14, periods=None, per_period=128):
+    """Gate pair difference: a start transient, the offset, the baseband and an LO ripple.
+
+    The samples are spread unevenly, as a simulator's steps are, so no
+    period boundary falls on a sample.
+    """
+    periods = decks.gate_probe_periods(F_LO) + 0.25 if periods is None else periods
+    points = int(periods * per_period)
+    spread = np.random.default_rng(7).uniform(0.2, 1.8, points)
+    time = np.concatenate([[0.0], np.cumsum(spread)]) * periods / F_LO / spread.sum()
     wave = offset + amplitude * np.cos(2 * np.pi * F_BB * time + phase)
-    wave += ripple * np.sign(np.sin(2 * np.pi * F_LO * time))
+    wave += ripple * (np.sin(2 * np.pi * F_LO * time) + 0.5 * np.cos(4 * np.pi * F_LO * time + 0.3))
+    wave += 0.05 * np.exp(-time / 1.5e-9)
     return time, wave
 
 
+def test_the_fit_spans_half_a_baseband_period_after_the_settling():
+    print(f"fit over LO periods {FIRST} to {FIRST + COUNT} at 800 MHz")
+    assert COUNT == decks.BASEBAND_RATIO // 2
+    assert FIRST / F_LO >= decks.SETTLE_S
+    assert decks.gate_probe_periods(F_LO) == FIRST + COUNT
+
+
 @pytest.mark.parametrize("offset", [-6e-3, 0.0, 2e-3])
-@pytest.mark.parametrize("count", [8, 16])
-def test_offset_is_found_under_a_baseband_tone_and_lo_ripple(offset, count):
-    time, wave = differential(offset)
-    assert offsets.gate_offset(time, wave, F_LO, F_BB, count=count) == pytest.approx(offset, abs=2e-4)
+@pytest.mark.parametrize("phase", [0.0, 0.7, 2.5])
+def test_offset_is_found_under_a_baseband_tone_and_lo_ripple(offset, phase):
+    time, wave = differential(offset, phase=phase)
+    found = offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT)
+    print(f"offset {offset * 1e3:+.1f} mV at phase {phase}: found {found * 1e3:+.4f} mV")
+    assert found == pytest.approx(offset, abs=2e-5)
 
 
-def test_a_short_waveform_fails():
+def test_the_start_transient_is_left_out():
     time, wave = differential(1e-3)
-    keep = time < 8 / F_LO
+    early = offsets.gate_offset(time, wave, F_LO, F_BB, 0, COUNT)
+    late = offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT)
+    print(f"from period 0: {early * 1e3:.3f} mV, after the settling: {late * 1e3:.3f} mV")
+    assert abs(early - 1e-3) > 1e-4
+    assert late == pytest.approx(1e-3, abs=2e-5)
+
+
+def test_a_span_shorter_than_half_a_baseband_period_fails():
+    time, wave = differential(1e-3)
     with pytest.raises(WaveformError):
-        offsets.gate_offset(time[keep], wave[keep], F_LO, F_BB)
+        offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT - 1)
+
+
+def test_a_waveform_that_ends_inside_the_span_fails():
+    time, wave = differential(1e-3, periods=FIRST + COUNT - 0.5)
+    with pytest.raises(WaveformError):
+        offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT)
+
+
+def test_a_waveform_that_starts_late_fails():
+    time, wave = differential(1e-3)
+    keep = time > (FIRST + 1) / F_LO
+    with pytest.raises(WaveformError):
+        offsets.gate_offset(time[keep], wave[keep], F_LO, F_BB, FIRST, COUNT)
+
+
+def test_a_garbled_waveform_fails():
+    time, wave = differential(1e-3)
+    wave[len(wave) * 3 // 4] = np.nan
+    with pytest.raises(WaveformError):
+        offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT)
+    time, wave = differential(1e-3)
+    with pytest.raises(WaveformError):
+        offsets.gate_offset(time[::-1], wave, F_LO, F_BB, FIRST, COUNT)
+    with pytest.raises(WaveformError):
+        offsets.gate_offset(time, wave[:-5], F_LO, F_BB, FIRST, COUNT)
+
+
+@pytest.mark.parametrize("f_lo", [200e6, 400e6, 800e6])
+def test_the_gate_deck_runs_through_the_fit_span(f_lo):
+    deck, _, _ = decks.transmitter_deck("header.spice", "cells.spice", 1.2, f_lo, 500, 5, 0.25, 0.0,
+                                        {node: 0.7 for node in decks.GATES}, "gates.txt", probe_gates=True)
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+    fit_end = (decks.settle_periods(f_lo) + decks.GATE_FIT_PERIODS) / f_lo
+    print(f"{f_lo / 1e6:g} MHz: gate run to {stop * 1e9:.3f} ns, fit ends at {fit_end * 1e9:.3f} ns")
+    assert fit_end < stop < fit_end + 0.5 / f_lo
+
+
+def test_the_cycle_count_holds_both_runs():
+    assert decks.transmitter_clock_cycles(800e6) == 4 * ((16 + 16 + 0.25) + (16 + 32 + 0.25))
+    assert decks.transmitter_clock_cycles(200e6) == 4 * ((4 + 16 + 0.25) + (4 + 32 + 0.25))
