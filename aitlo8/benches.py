@@ -109,6 +109,7 @@ def transmitter(f_lo, tag, start=None):
     log, start_cpu_s = ngspice.run(coupling, folder / "coupling.log")
     conducting = decks.conducting_at_start()
     theta, gate_start = decks.start_state(log, conducting)
+    time_constants = decks.gate_time_constants(log)
     say(f"tx{tag}: cells {conducting} conduct at t = 0, baseband phase {theta:.4f} rad")
 
     # Fit the offset that the first LO edges leave on each gate pair, over half a baseband period after the settling
@@ -123,8 +124,9 @@ def transmitter(f_lo, tag, start=None):
     for k in range(8):
         plus, minus = f"xtop.xmixer{k}.gp", f"xtop.xmixer{k}.gn"
         offset = offsets.gate_offset(time_axis, gates[plus] - gates[minus], f_lo, f_lo / decks.BASEBAND_RATIO,
-                                     decks.settle_periods(f_lo), decks.GATE_FIT_PERIODS)
-        say(f"tx{tag}: cell {k} gate offset {offset * 1e3:.2f} mV")
+                                     decks.settle_periods(f_lo), decks.GATE_FIT_PERIODS, time_constants[k])
+        say(f"tx{tag}: cell {k} gate offset {offset * 1e3:.2f} mV at the start, "
+            f"time constant {time_constants[k] * 1e9:.0f} ns")
         gate_start[plus] -= offset / 2
         gate_start[minus] += offset / 2
 

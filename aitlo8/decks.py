@@ -65,6 +65,10 @@ def gate_probe_periods(f_lo):
     return settle_periods(f_lo) + GATE_FIT_PERIODS
 
 
+# The coupling deck reads each gate network's time constant far below the
+# baseband, where the baseband source resistance plays no part
+GATE_NETWORK_HZ = 300e3
+
 # Largest time step of the whole circuit, a share of the LO period
 TRANSMITTER_STEPS_PER_LO = 128
 
@@ -219,18 +223,44 @@ def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code,
 
 
 def coupling_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_code, vbb):
-    """Operating point and baseband AC response of every mixer gate, with the clock held."""
+    """Operating point, baseband response and gate network response of every mixer gate, with the clock held."""
     f_bb = f_lo / BASEBAND_RATIO
     lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, 0.0)
     lines += [".control", "set num_threads=1", "op"]
     for index, node in enumerate(GATES):
         lines += [f"let gate_dc_{index} = v({node})", f'echo "gate_dc {node} $&gate_dc_{index}"']
-    lines += [f"ac lin 1 {f_bb:.9g} {f_bb:.9g}"]
-    for index, node in enumerate(GATES):
-        lines += [f"let gate_re_{index} = real(v({node}))", f"let gate_im_{index} = imag(v({node}))",
-                  f'echo "gate_ac {node} $&gate_re_{index} $&gate_im_{index}"']
+    for label, frequency in (("gate_ac", f_bb), ("gate_network", GATE_NETWORK_HZ)):
+        lines += [f"ac lin 1 {frequency:.9g} {frequency:.9g}"]
+        for index, node in enumerate(GATES):
+            lines += [f"let gate_re_{index} = real(v({node}))", f"let gate_im_{index} = imag(v({node}))",
+                      f'echo "{label} {node} $&gate_re_{index} $&gate_im_{index}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def gate_time_constants(log_text):
+    """Time constant of each cell's differential gate offset, from the coupling deck's log.
+
+    Through the coupling capacitor and the gate resistor the differential
+    gate follows the difference of its two baseband sources, 2 vbb at
+    k pi / 4, as j w a / (1 + j w tau), whose real and imaginary parts
+    stand in the ratio w tau.
+    """
+    phasors = {}
+    for line in log_text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "gate_network":
+            phasors[fields[1]] = complex(float(fields[2]), float(fields[3]))
+    if set(phasors) != set(GATES):
+        raise ValueError("the coupling deck did not report every gate's network response")
+    omega = 2 * math.pi * GATE_NETWORK_HZ
+    constants = []
+    for k in range(8):
+        response = (phasors[f"xtop.xmixer{k}.gp"] - phasors[f"xtop.xmixer{k}.gn"]) * cmath.exp(-1j * k * math.pi / 4)
+        if not response.imag > 0 or not response.real > 0:
+            raise ValueError(f"cell {k}'s gate network responds as no high-pass: {response:.4g}")
+        constants.append(response.real / (omega * response.imag))
+    return constants
 
 
 def start_state(log_text, conducting):

@@ -35,20 +35,24 @@ def period_means(time, values, period, count, first=0):
     return np.diff(integral) / period
 
 
-def gate_offset(time, differential, f_lo, f_bb, first, count):
-    """Offset of a gate pair's difference: a least-squares fit of offset plus a baseband sine.
+def gate_offset(time, differential, f_lo, f_bb, first, count, time_constant):
+    """Offset of a gate pair's difference at t = 0, where the start removes it.
 
-    The fit takes the means of count LO periods from period first on, which
-    removes the LO ripple. Over half a baseband period or more the offset
-    and the sine are well apart, while a shorter span lets the sine's error
-    pass into the offset many times over.
+    The offset decays through the gate network with its time constant, so
+    the fit takes that decay plus a baseband sine, by least squares on the
+    means of count LO periods from period first on. The means remove the
+    LO ripple. Over half a baseband period or more the offset and the sine
+    are well apart, while a shorter span lets the sine's error pass into the
+    offset many times over.
     """
     if count * f_bb < 0.5 * f_lo * (1 - 1e-9):
         raise WaveformError(f"{count} LO periods are less than half a baseband period")
+    if not np.isfinite(time_constant) or time_constant <= 0:
+        raise WaveformError(f"the gate network's time constant {time_constant} s is not a positive number")
     period = 1 / f_lo
     means = period_means(time, differential, period, count, first)
     centres = (np.arange(first, first + count) + 0.5) * period
     phase = 2 * np.pi * f_bb * centres
-    basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase)])
+    basis = np.column_stack([np.exp(-centres / time_constant), np.cos(phase), np.sin(phase)])
     solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
     return float(solution[0])

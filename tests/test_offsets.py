@@ -8,10 +8,11 @@ F_LO = 800e6
 F_BB = F_LO / decks.BASEBAND_RATIO
 FIRST = decks.settle_periods(F_LO)
 COUNT = decks.GATE_FIT_PERIODS
+TAU = 650e-9
 
 
 def differential(offset, amplitude=0.43, phase=0.7, ripple=0.14, periods=None, per_period=128):
-    """Gate pair difference: a start transient, the offset, the baseband and an LO ripple.
+    """Gate pair difference: a start transient, the decaying offset, the baseband and an LO ripple.
 
     The samples are spread unevenly, as a simulator's steps are, so no
     period boundary falls on a sample.
@@ -20,7 +21,7 @@ def differential(offset, amplitude=0.43, phase=0.7, ripple=0.14, periods=None, p
     points = int(periods * per_period)
     spread = np.random.default_rng(7).uniform(0.2, 1.8, points)
     time = np.concatenate([[0.0], np.cumsum(spread)]) * periods / F_LO / spread.sum()
-    wave = offset + amplitude * np.cos(2 * np.pi * F_BB * time + phase)
+    wave = offset * np.exp(-time / TAU) + amplitude * np.cos(2 * np.pi * F_BB * time + phase)
     wave += ripple * (np.sin(2 * np.pi * F_LO * time) + 0.5 * np.cos(4 * np.pi * F_LO * time + 0.3))
     wave += 0.05 * np.exp(-time / 1.5e-9)
     return time, wave
@@ -37,15 +38,32 @@ def test_the_fit_spans_half_a_baseband_period_after_the_settling():
 @pytest.mark.parametrize("phase", [0.0, 0.7, 2.5])
 def test_offset_is_found_under_a_baseband_tone_and_lo_ripple(offset, phase):
     time, wave = differential(offset, phase=phase)
-    found = offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT)
+    found = offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT, TAU)
     print(f"offset {offset * 1e3:+.1f} mV at phase {phase}: found {found * 1e3:+.4f} mV")
     assert found == pytest.approx(offset, abs=2e-5)
 
 
+def test_the_offset_is_carried_back_to_the_start():
+    time, wave = differential(4e-3)
+    found = offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT, TAU)
+    held = offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT, 1e3)
+    centre = (FIRST + COUNT / 2) / F_LO
+    print(f"4 mV at the start: found {found * 1e3:.4f} mV, {held * 1e3:.4f} mV without the decay")
+    assert found == pytest.approx(4e-3, abs=2e-5)
+    assert held == pytest.approx(4e-3 * np.exp(-centre / TAU), abs=2e-5)
+
+
+@pytest.mark.parametrize("time_constant", [0.0, -TAU, np.nan])
+def test_a_time_constant_that_is_no_decay_fails(time_constant):
+    time, wave = differential(1e-3)
+    with pytest.raises(WaveformError):
+        offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT, time_constant)
+
+
 def test_the_start_transient_is_left_out():
     time, wave = differential(1e-3)
-    early = offsets.gate_offset(time, wave, F_LO, F_BB, 0, COUNT)
-    late = offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT)
+    early = offsets.gate_offset(time, wave, F_LO, F_BB, 0, COUNT, TAU)
+    late = offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT, TAU)
     print(f"from period 0: {early * 1e3:.3f} mV, after the settling: {late * 1e3:.3f} mV")
     assert abs(early - 1e-3) > 1e-4
     assert late == pytest.approx(1e-3, abs=2e-5)
@@ -54,32 +72,32 @@ def test_the_start_transient_is_left_out():
 def test_a_span_shorter_than_half_a_baseband_period_fails():
     time, wave = differential(1e-3)
     with pytest.raises(WaveformError):
-        offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT - 1)
+        offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT - 1, TAU)
 
 
 def test_a_waveform_that_ends_inside_the_span_fails():
     time, wave = differential(1e-3, periods=FIRST + COUNT - 0.5)
     with pytest.raises(WaveformError):
-        offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT)
+        offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT, TAU)
 
 
 def test_a_waveform_that_starts_late_fails():
     time, wave = differential(1e-3)
     keep = time > (FIRST + 1) / F_LO
     with pytest.raises(WaveformError):
-        offsets.gate_offset(time[keep], wave[keep], F_LO, F_BB, FIRST, COUNT)
+        offsets.gate_offset(time[keep], wave[keep], F_LO, F_BB, FIRST, COUNT, TAU)
 
 
 def test_a_garbled_waveform_fails():
     time, wave = differential(1e-3)
     wave[len(wave) * 3 // 4] = np.nan
     with pytest.raises(WaveformError):
-        offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT)
+        offsets.gate_offset(time, wave, F_LO, F_BB, FIRST, COUNT, TAU)
     time, wave = differential(1e-3)
     with pytest.raises(WaveformError):
-        offsets.gate_offset(time[::-1], wave, F_LO, F_BB, FIRST, COUNT)
+        offsets.gate_offset(time[::-1], wave, F_LO, F_BB, FIRST, COUNT, TAU)
     with pytest.raises(WaveformError):
-        offsets.gate_offset(time, wave[:-5], F_LO, F_BB, FIRST, COUNT)
+        offsets.gate_offset(time, wave[:-5], F_LO, F_BB, FIRST, COUNT, TAU)
 
 
 @pytest.mark.parametrize("f_lo", [200e6, 400e6, 800e6])
