@@ -916,3 +916,215 @@ The sign-off run on commit a40790a took 309 CPU-minutes and 45 minutes of wall t
 in with the servo, the wider triode devices and the wider DAC switches. Those parts were not timed
 apart, so the cause and a cure remain open. The run stays inside the bound of 60 minutes and over the
 aim of 240 CPU-minutes.
+
+Gate offsets over half a baseband period
+----------------------------------------
+fLO is exactly 32 fbb, and half a baseband period turns every bb_k into bb_(k+4), which swaps the plus
+and minus arm of every cell and outp with outn. A matched circuit's differential output therefore holds
+only odd harmonics of fbb, and with mismatch off any tone at fLO comes from the bench's start or its
+numerics. The whole-circuit bench fitted each gate pair's offset from the means of LO periods 1 to 7 of
+a run of 8.25 LO periods, 79 degrees of baseband arc, inside the 20 ns that the start needs. At 800 MHz
+and tt that left -48.9 dBc of LO leakage.
+
+A hand copy of that gate run at 800 MHz, extended to 64 LO periods with the outputs saved, shows the
+cause (the deck of the run below on commit 11f1756, code 357, a hand run that is not kept). Weighted by each cell's LO phase, the eight
+offsets add to 28.7 mV at -94 degrees in the old fit, while every span of half a baseband period from
+the 8th LO period on reads 33.4 to 30.9 mV at -86 degrees. The old removal therefore missed by about
+7 mV, and the real run kept a residue of 7.1 mV in its window, which reads as the -48.9 dBc.
+
+The gate run now lasts settle_periods(fLO) plus 16 LO periods, and the fit takes the 16 LO-period means
+after the settling. Over exactly half a baseband period an offset and the baseband sine are well apart,
+and the means remove the LO ripple. The means are integrated exactly between the period boundaries,
+because a sum over the samples inside each period leaves a bias of the LO ripple times the share of a
+step that it misses at either end.
+
+Fitting a constant offset over the new span gave -59.9 dBc at 800 MHz and -63.7 dBc at 400 MHz, which
+is worse than before at 400 MHz. The offset decays through the gate network (1.9 pF and 270 kOhm), so by
+the centre of the span, 30 ns at 800 MHz, 40 ns at 400 MHz and 60 ns at 200 MHz, it has lost 4.5 % to
+9 % of the value that the start must remove. The coupling deck therefore reads each gate network's
+time constant from its response at 300 kHz, where the real and imaginary parts of the differential
+gate's response stand in the ratio of 2 pi f tau. It reads 649 and 657 ns at tt, and the 800 MHz
+offsets fall by 6 % over 40 ns in the long run, which agrees. The fit takes the offset as decaying with
+that time constant and returns its value at t = 0. On the long run every span of 16 LO periods from
+the 8th period on then gives the same offsets within 0.07 mV.
+
+Runs
+~~~~
+Each row is ``signoff sim signoff/aitlo8.toml tx800 --corner tt --samples 0 --out
+build/signoff/start_tx800_tt_STATE`` and the same for tx400 and tx200, on the schematic with the
+extracted delay array and mismatch off. The tx800 run also starts the whole circuit at tt and 85 C for
+row upconvert_slow_hot, and that run is listed too. Before is commit 11f1756, the constant offset is
+commit fd4cf9b and the decaying offset is commit cf46f29, the design as it stands. The trim codes are
+810, 572, 357 and 360, the same in every state. CPU is the whole-circuit part, coupling deck, gate run
+and measured run, on a machine shared with other runs, and CPU a cycle divides it by each state's own
+count of clock cycles (Cost, below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 11 11 11 11 10
+
+   * - Run
+     - LO leakage (dBc)
+     - Pout (dBm)
+     - HD7 (dBc)
+     - HD9 (dBc)
+     - Image (dBc)
+     - CPU (s)
+     - CPU a cycle (ms)
+   * - 200 MHz, before
+     - -64.42
+     - 1.692
+     - -49.33
+     - -44.78
+     - -75.16
+     - 482.8
+     - 2712
+   * - 200 MHz, decaying offset
+     - -71.79
+     - 1.692
+     - -49.31
+     - -44.78
+     - -74.64
+     - 654.4
+     - 2896
+   * - 400 MHz, before
+     - -68.17
+     - 1.855
+     - -42.44
+     - -43.69
+     - -75.22
+     - 407.9
+     - 2102
+   * - 400 MHz, constant offset
+     - -63.72
+     - 1.855
+     - -42.43
+     - -43.68
+     - -78.78
+     - 517.6
+     - 2006
+   * - 400 MHz, decaying offset
+     - -79.96
+     - 1.855
+     - -42.43
+     - -43.69
+     - -75.01
+     - 522.9
+     - 2027
+   * - 800 MHz, before
+     - -48.87
+     - 1.371
+     - -42.39
+     - -42.36
+     - -73.13
+     - 313.5
+     - 1387
+   * - 800 MHz, constant offset
+     - -59.86
+     - 1.371
+     - -42.39
+     - -42.36
+     - -74.06
+     - 432.4
+     - 1343
+   * - 800 MHz, decaying offset
+     - -70.14
+     - 1.371
+     - -42.39
+     - -42.36
+     - -74.15
+     - 403.9
+     - 1254
+   * - 800 MHz at 85 C, before
+     - -44.83
+     - 0.447
+     - -42.11
+     - -41.83
+     - -74.13
+     - 286.1
+     - 1266
+   * - 800 MHz at 85 C, constant offset
+     - -59.87
+     - 0.446
+     - -42.11
+     - -41.82
+     - -75.23
+     - 407.0
+     - 1264
+   * - 800 MHz at 85 C, decaying offset
+     - -74.07
+     - 0.446
+     - -42.11
+     - -41.83
+     - -74.92
+     - 439.4
+     - 1365
+
+The 200 MHz run with the constant offset was not made. Output power, HD7 and HD9 stay within 0.02 dB,
+and the image stays between -73 and -79 dBc. Row lo_leak_clean_800 now holds the 800 MHz leakage at tt
+to -60 dBc beside lo_leak_clean at 400 MHz.
+
+What is left at 800 MHz
+~~~~~~~~~~~~~~~~~~~~~~~
+A hand copy of the 800 MHz run on commit cf46f29, extended to 64 LO periods (not kept), reads the LO
+leakage over windows that start later. It falls from -60.7 dBc at 8 LO periods through -70.1 dBc at 16 to -85.3 dBc
+at 24, about 9.4 dB each 10 ns, the chokes' L/R, and beyond that the residual gate offsets, 0.2 mV
+weighted, hold it between -73 and -77 dBc. The output common mode rises 69 mV above vdd within 4 LO
+periods and settles with the same time constant, because the chokes start with the current of the four cells that conduct
+at the operating point instead of the running mean. A second hand copy that started each choke at its
+running mean, through a current source beside the choke that steps to zero just after t = 0, read -79
+to -82 dBc from windows starting at 4 to 20 LO periods. The bench does not start the chokes that way,
+because it meets -60 dBc with 10 dB to spare.
+
+Cost
+~~~~
+The gate run grows from 8.25 LO periods to settle_periods(fLO) plus 16.25, so each whole-circuit run
+takes more clock cycles of the 4 fLO clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - LO
+     - Cycles before
+     - Cycles now
+     - Added
+     - Added CPU a run at the CI rates of the README
+   * - 200 MHz
+     - 178
+     - 226
+     - 48
+     - 126 s at 2.63 s a cycle
+   * - 400 MHz
+     - 194
+     - 258
+     - 64
+     - 146 s at 2.28 s a cycle
+   * - 800 MHz
+     - 226
+     - 322
+     - 96
+     - 151 s at 1.57 s a cycle
+
+CI runs the whole circuit 3 times at 200 MHz (tt, slow, fast), 11 times at 400 MHz (the three corners
+and eight mismatch samples at tt) and 7 times at 800 MHz (the three corners, ss at 1.08 V and 85 C, and
+the planted fault lo_reversed at three corners). That adds about 3040 CPU seconds, 51 CPU-minutes, to a
+CI run. The crossed and band make targets pay the same per run.
+
+No saving was found that pays for it. Three were measured on the 800 MHz hand copies above.
+
+* A shorter whole-circuit settle. With the present start, the window from 8 LO periods reads -60.7 dBc
+  of LO leakage and -69.0 dBc of image, against -70.1 and -74.2 dBc from 16. With the chokes started at
+  their mean, HD7 still moves by about 0.026 dB every 4 LO periods (-42.52 dBc from 4 periods, -42.41
+  from 16, -42.31 from 32). Meanwhile vdac, which drops by 2 mV at the first LO edges, recovers by about
+  0.19 mV every 4 LO periods. The two were not separated further. A window moved earlier by 8 LO periods
+  would move HD7 by about 0.05 dB, as much as the 0.005 % duty resolution stands for.
+* A coarser step in the gate run. At 64 and 32 steps an LO period the offsets move by 0.025 mV at most,
+  but ngspice's own steps at the clock edges set the cost, and the run took 165 and 160 CPU seconds
+  against 180 s at 128 steps.
+* An earlier fit. The decaying fit over LO periods 8 to 24 agrees with the fit over 16 to 32 within
+  0.07 mV, so a gate run of 24 LO periods would serve at 800 MHz and save 32 clock cycles a run, but the
+  start is not settled at that point, and the fit stays after the settling.
+
+The two-tone bench at 100 MHz, which runs outside CI, keeps its own gate run of 8 LO periods fitted
+against the tones' predicted shape.

@@ -25,11 +25,13 @@ come.
        leakage near 0 dBc with no mismatch).
      - Serious
      - No source is switched on at t = 0. Each coupling capacitor starts with its steady-state
-       charge, taken from an AC analysis of the gate networks, and a short run of half a baseband
-       period measures the offset that the first LO edges leave on each gate pair and removes it
+       charge, taken from an AC analysis of the gate networks, and a run that settles for 20 ns and
+       then spans half a baseband period measures the offset that the first LO edges leave on each
+       gate pair, carries it back to t = 0 with the gate network's time constant and removes it
        before the measured run. A cosine grown from its mean under a smooth envelope with the clock held
        was tried first, and it left the LO leakage at -47.5 dBc at 800 MHz.
-     - ``tx400.lo_leak_nominal_dbc`` at tt with mismatch off, row ``lo_leak_clean`` (at most -60 dBc).
+     - ``tx400.lo_leak_nominal_dbc`` and ``tx800.lo_leak_nominal_dbc`` at tt with mismatch off, rows
+       ``lo_leak_clean`` and ``lo_leak_clean_800`` (at most -60 dBc).
    * - R2
      - Output power 1.2 dB short of budget, and an arm at 1.4 mA cut off at the baseband trough.
      - Serious

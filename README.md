@@ -203,8 +203,10 @@ measured duty law, and returns the code nearest 43.65 % among the probed codes w
 neighbours meets 0.1 %. It takes at most 8 probes at 100 MHz and 5 elsewhere, and fails past that. The
 whole-circuit benches start every coupling capacitor with its steady-state charge, taken from an AC
 analysis of the gate networks, and turn the baseband phase so that the cells that conduct at t = 0 carry
-no differential current, so the chokes start in steady state too. The window starts 20 ns after the
-clock. Noise in ngspice's transient analysis is absent, so the noise figure is an estimate from `.noise`
+no differential current, so the chokes start with no differential current. A first run over 20 ns and
+half a baseband period fits the offset that the first LO edges leave on each gate pair, carried back to
+t = 0 with the gate network's time constant, and the measured run starts with those offsets removed. The
+window starts 20 ns after the clock. Noise in ngspice's transient analysis is absent, so the noise figure is an estimate from `.noise`
 and says so.
 
 ## Simulation cost
