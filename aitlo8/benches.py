@@ -112,7 +112,7 @@ def transmitter(f_lo, tag, start=None):
     time_constants = decks.gate_time_constants(log)
     say(f"tx{tag}: cells {conducting} conduct at t = 0, baseband phase {theta:.4f} rad")
 
-    # Fit the offset that the first LO edges leave on each gate pair, over half a baseband period after the settling
+    # Remove the gate offsets that the first LO edges leave
     probe_path = folder / "gates.txt"
     deck, _, _ = decks.transmitter_deck(header, netlist, vdd, f_lo, result.code, filter_code, decks.BASEBAND_VOLTS,
                                         theta, gate_start, probe_path, probe_gates=True)

@@ -56,8 +56,8 @@ def settle_periods(f_lo):
     return max(2, math.ceil(SETTLE_S * f_lo - 1e-9))
 
 
-# Gate probe run: the same start as the whole circuit, then half a baseband
-# period over which each gate pair's offset is fitted apart from the baseband
+# The gate probe run settles as the whole circuit does, then spans the half
+# baseband period over which each gate pair's offset is fitted
 GATE_FIT_PERIODS = BASEBAND_RATIO // 2
 
 
@@ -256,7 +256,8 @@ def gate_time_constants(log_text):
     omega = 2 * math.pi * GATE_NETWORK_HZ
     constants = []
     for k in range(8):
-        response = (phasors[f"xtop.xmixer{k}.gp"] - phasors[f"xtop.xmixer{k}.gn"]) * cmath.exp(-1j * k * math.pi / 4)
+        difference = phasors[f"xtop.xmixer{k}.gp"] - phasors[f"xtop.xmixer{k}.gn"]
+        response = difference * cmath.exp(-1j * k * math.pi / 4)
         if not response.imag > 0 or not response.real > 0:
             raise ValueError(f"cell {k}'s gate network responds as no high-pass: {response:.4g}")
         constants.append(response.real / (omega * response.imag))
