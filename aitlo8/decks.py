@@ -56,15 +56,26 @@ def settle_periods(f_lo):
     return max(2, math.ceil(SETTLE_S * f_lo - 1e-9))
 
 
-# Gate probe run: a quarter of a baseband period, long enough to separate each gate pair's offset
-GATE_PROBE_PERIODS = 8
+# The gate probe run settles as the whole circuit does, then spans the half
+# baseband period over which each gate pair's offset is fitted
+GATE_FIT_PERIODS = BASEBAND_RATIO // 2
+
+
+def gate_probe_periods(f_lo):
+    return settle_periods(f_lo) + GATE_FIT_PERIODS
+
+
+# The coupling deck reads each gate network's time constant far below the
+# baseband, where the baseband source resistance plays no part
+GATE_NETWORK_HZ = 300e3
 
 # Largest time step of the whole circuit, a share of the LO period
 TRANSMITTER_STEPS_PER_LO = 128
 
 
 def transmitter_clock_cycles(f_lo):
-    return 4 * (settle_periods(f_lo) + BASEBAND_RATIO + 0.25 + GATE_PROBE_PERIODS + 0.25)
+    """Clock cycles of the gate probe run and the whole-circuit run together."""
+    return 4 * (gate_probe_periods(f_lo) + 0.25 + settle_periods(f_lo) + BASEBAND_RATIO + 0.25)
 
 
 # Filter codes of the bench LOs, which the filter rule of filters.py keeps at their LOs
@@ -212,18 +223,45 @@ def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code,
 
 
 def coupling_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_code, vbb):
-    """Operating point and baseband AC response of every mixer gate, with the clock held."""
+    """Operating point, baseband response and gate network response of every mixer gate, with the clock held."""
     f_bb = f_lo / BASEBAND_RATIO
     lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, 0.0)
     lines += [".control", "set num_threads=1", "op"]
     for index, node in enumerate(GATES):
         lines += [f"let gate_dc_{index} = v({node})", f'echo "gate_dc {node} $&gate_dc_{index}"']
-    lines += [f"ac lin 1 {f_bb:.9g} {f_bb:.9g}"]
-    for index, node in enumerate(GATES):
-        lines += [f"let gate_re_{index} = real(v({node}))", f"let gate_im_{index} = imag(v({node}))",
-                  f'echo "gate_ac {node} $&gate_re_{index} $&gate_im_{index}"']
+    for label, frequency in (("gate_ac", f_bb), ("gate_network", GATE_NETWORK_HZ)):
+        lines += [f"ac lin 1 {frequency:.9g} {frequency:.9g}"]
+        for index, node in enumerate(GATES):
+            lines += [f"let gate_re_{index} = real(v({node}))", f"let gate_im_{index} = imag(v({node}))",
+                      f'echo "{label} {node} $&gate_re_{index} $&gate_im_{index}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def gate_time_constants(log_text):
+    """Time constant of each cell's differential gate offset, from the coupling deck's log.
+
+    Through the coupling capacitor and the gate resistor the differential
+    gate follows the difference of its two baseband sources, 2 vbb at
+    k pi / 4, as j w a / (1 + j w tau), whose real and imaginary parts
+    stand in the ratio w tau.
+    """
+    phasors = {}
+    for line in log_text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "gate_network":
+            phasors[fields[1]] = complex(float(fields[2]), float(fields[3]))
+    if set(phasors) != set(GATES):
+        raise ValueError("the coupling deck did not report every gate's network response")
+    omega = 2 * math.pi * GATE_NETWORK_HZ
+    constants = []
+    for k in range(8):
+        difference = phasors[f"xtop.xmixer{k}.gp"] - phasors[f"xtop.xmixer{k}.gn"]
+        response = difference * cmath.exp(-1j * k * math.pi / 4)
+        if not response.imag > 0 or not response.real > 0:
+            raise ValueError(f"cell {k}'s gate network responds as no high-pass: {response:.4g}")
+        constants.append(response.real / (omega * response.imag))
+    return constants
 
 
 def start_state(log_text, conducting):
@@ -256,14 +294,14 @@ def transmitter_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_cod
                      out_path, settle=None, probe_gates=False):
     """The whole circuit over one baseband period after the LO has settled.
 
-    With probe_gates, the run stops after half a baseband period and records
-    the sixteen mixer gates instead of the output.
+    With probe_gates, the run stops half a baseband period after the settling
+    and records the sixteen mixer gates instead of the output.
     """
     f_bb = f_lo / BASEBAND_RATIO
     window_start = (settle_periods(f_lo) if settle is None else settle) / f_lo
     stop = window_start + 1 / f_bb + 0.25 / f_lo
     if probe_gates:
-        stop = (GATE_PROBE_PERIODS + 0.25) / f_lo
+        stop = (gate_probe_periods(f_lo) + 0.25) / f_lo
     step = 1 / (TRANSMITTER_STEPS_PER_LO * f_lo)
     lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta)
     lines += divider_start("xtop.xdivider", vdd)
