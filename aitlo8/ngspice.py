@@ -60,8 +60,12 @@ def slot(folder=SLOTS_FOLDER, count=None):
         handle.close()
 
 
+def messages_path(log_path):
+    return log_path.with_name(log_path.name + ".err")
+
+
 def run(deck_path, log_path):
-    """Run one deck in batch mode on one thread; any error in the log fails.
+    """Run one deck in batch mode on one thread; any error in the log or its messages fails.
 
     Returns the log text and the CPU seconds of that ngspice process alone,
     so that runs in parallel threads are counted apart.
@@ -70,17 +74,21 @@ def run(deck_path, log_path):
     environment = dict(os.environ)
     environment.setdefault("PDK", "ihp-sg13g2")
     environment["OMP_NUM_THREADS"] = "1"
-    with slot(), log_path.open("w") as log:
+
+    # Keep the messages apart, because ngspice buffers its printed lines and a note
+    # written between two flushes would otherwise split a line that a bench parses
+    with slot(), log_path.open("w") as log, messages_path(log_path).open("w") as messages:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
-                                   stderr=subprocess.STDOUT, env=environment)
+                                   stderr=messages, env=environment)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu_s = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"{deck_path}: ngspice exited {process.returncode}; see {log_path}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if any(marker in lowered for marker in ERROR_MARKERS) and "no error" not in lowered:
-            raise SimulationError(f"{deck_path}: {line.strip()}; see {log_path}")
+    for path in (log_path, messages_path(log_path)):
+        for line in path.read_text(errors="replace").splitlines():
+            lowered = line.lower()
+            if any(marker in lowered for marker in ERROR_MARKERS) and "no error" not in lowered:
+                raise SimulationError(f"{deck_path}: {line.strip()}; see {path}")
     return text, cpu_s

@@ -1,3 +1,6 @@
+import contextlib
+import os
+
 import pytest
 
 from aitlo8 import ngspice
@@ -35,3 +38,31 @@ def test_garbled_slot_count_fails(monkeypatch, text):
     monkeypatch.setenv("AITLO8_NGSPICE_SLOTS", text)
     with pytest.raises(ngspice.SimulationError):
         ngspice.slot_count()
+
+
+def fake_ngspice(folder, script):
+    """An ngspice stand-in that prints as the script says."""
+    program = folder / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    return program.parent
+
+
+def test_a_note_between_flushes_leaves_the_printed_lines_whole(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, "printf 'gate_dc xtop.x'\necho 'Note: Starting dynamic gmin stepping' >&2\n"
+                                    "printf 'mixer4.gp 0.68\\n'\n")
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(ngspice, "slot", contextlib.nullcontext)
+    (tmp_path / "deck.sp").write_text("title\n")
+    text, _ = ngspice.run(tmp_path / "deck.sp", tmp_path / "deck.log")
+    assert text.splitlines() == ["gate_dc xtop.xmixer4.gp 0.68"]
+
+
+def test_an_error_among_the_messages_fails(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, "echo 'value = 1'\necho 'Error: timestep too small' >&2\n")
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(ngspice, "slot", contextlib.nullcontext)
+    (tmp_path / "deck.sp").write_text("title\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(tmp_path / "deck.sp", tmp_path / "deck.log")
