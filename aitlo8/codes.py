@@ -15,7 +15,7 @@ SEEDS = [
     ("slow", None, 400, 22, 26, 0.064, 5),
     ("slow", None, 800, 28, 3, 0.09, 4),
     ("slow", 85, 100, 3, 23, 0.044, 26),
-    ("slow", 85, 800, 26, 1, 0.071, 4),
+    ("slow", 85, 800, 27, 11, 0.056, 8),
     ("fast", None, 100, 1, 29, 0.06, 30),
     ("fast", -20, 100, 1, 16, 0.055, 30),
     ("fast", None, 200, 4, 11, 0.054, 15),
@@ -33,7 +33,7 @@ SEEDS = [
     # trims at 100 and 800 MHz (aitlo8.band's calibrated law), with the fall of the locked rows, and
     # moved to the codes that the searches of the crossed record asked for where they ran out
     ("slow", 85, 200, 8, 11, 0.051, 9),
-    ("slow", 85, 400, 17, 8, 0.064, 5),
+    ("slow", 85, 400, 17, 14, 0.043, 5),
     ("fast", -20, 200, 5, 18, 0.054, 16),
     ("fast", -20, 400, 10, 17, 0.061, 12),
     ("fast_low", None, 200, 5, 24, 0.055, 15),

@@ -4,10 +4,16 @@
 .subckt replica ibias drive gate vbias vdd vss
 
 * Mirror ibias
-xnbias ibias ibias vss vss sg13_lv_nmos w=10u l=4u ng=10 ; ten 10 uA units, 4 um long to keep the copy error from drain voltage near 2 %
-xnref pgate ibias vss vss sg13_lv_nmos w=10u l=4u ng=10 ; 1:1 copy of ibias into the PMOS reference
-xnshift cbias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ; one unit, 10 uA through the level shift
-xntail tail ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ; one unit, 10 uA op-amp tail
+* Every copy is a two-device stack with both gates on ibias. The wide upper device shields the lower one,
+* so the copy no longer follows the drain voltage, which moved the single devices by -1.7 % to +1.8 %.
+xnbias bmid ibias vss vss sg13_lv_nmos w=10u l=4u ng=10 ; ten 10 uA units, 4 um long
+xnbiasc ibias ibias bmid vss sg13_lv_nmos w=80u l=1u ng=10 ; shield, eight times the lower W/L
+xnref rmid ibias vss vss sg13_lv_nmos w=10u l=4u ng=10 ; 1:1 copy of ibias into the PMOS reference
+xnrefc pgate ibias rmid vss sg13_lv_nmos w=80u l=1u ng=10 ; as xnbiasc
+xnshift smid ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ; one unit, 10 uA through the level shift
+xnshiftc cbias ibias smid vss sg13_lv_nmos w=8u l=1u ng=1 ; as xnbiasc, one unit
+xntail tmid ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ; one unit, 10 uA op-amp tail
+xntailc tail ibias tmid vss sg13_lv_nmos w=8u l=1u ng=1 ; as xnbiasc, one unit
 
 * Hold the reference drain at the replica drain level
 * 0.15 V is at the edge of saturation, so xpref runs at the same drain voltage as xpout to keep K exact.
@@ -17,8 +23,10 @@ xpshift cbias cbias shift vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; one finger at 10 u
 xrshift vdd shift vss rppd w=1u l=61u ; 15.8 kOhm at 10 uA, less the xpcas to xpshift VSG step, sets the 0.15 V gap
 
 * Feed the replica arm
-xpout drain pgate vdd vdd sg13_lv_pmos w=162u l=0.5u ng=27 ; 27 units against 20 give K = 1.35
-xngm drain gate source vss sg13_lv_nmos w=2u l=0.2u ng=1 ; one finger of the mixer gm device, M = 20
+* While they conduct at 0 dBm the mixer drains sit near vdd - 0.05 V, 0.1 V above the replica drain, and draw
+* 2.0 % more current there, so xpout is made that much narrower than 27 reference units.
+xpout drain pgate vdd vdd sg13_lv_pmos w=158.7u l=0.5u ng=27 ; 27 fingers of 5.88 um, K = 1.35 at the mixer drain
+xngm drain gate source vss sg13_lv_nmos w=5u l=0.2u ng=1 ; one 5 um finger of the mixer gm device, M = 20
 xnsw source vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; one finger of the mixer switch, held on
 
 * Folded-cascode first stage
