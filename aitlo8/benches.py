@@ -1,5 +1,7 @@
 """Command benches: the trim search on the delay-stage deck, and the whole circuit."""
 
+import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,7 +10,7 @@ import numpy as np
 
 from . import arm, decks, filters, modelbench, ngspice, offsets, spectrum, tones, trim
 from .environment import BenchError, figure, say, signoff_environment
-from .probe import search
+from .probe import DelayStageProbe, search
 from .waveform import read_wrdata
 
 
@@ -91,11 +93,29 @@ REPLICA_K = 1.35
 SAMPLES_PER_LO = 128
 
 
-def transmitter(f_lo, tag, start=None):
+def fixed_code(environment, f_lo, tag, trim_code):
+    """Duty of one given code from a single probe, in place of the search."""
+    probe = DelayStageProbe(environment, f_lo, f"trim{tag}")
+    say(f"trim{tag}: code {trim_code} given, probed once without a search")
+    duty_pct = probe([trim_code])[trim_code]
+    if duty_pct is None:
+        raise BenchError(f"code {trim_code} has no valid duty at {tag} MHz")
+    word, dac = trim.split(trim_code)
+    return trim.Result(word, dac, duty_pct, None, {(word, dac): duty_pct}), probe
+
+
+def transmitter(f_lo, tag, start=None, trim_code=None, steps_per_lo=None, reltol=None):
     environment = signoff_environment()
-    result, probe = search(environment, f_lo, f"trim{tag}", start=start)
-    if result.step is None or result.duty is None:
-        raise BenchError(f"the trim at {tag} MHz found no code with a valid duty")
+    if trim_code is None:
+        result, probe = search(environment, f_lo, f"trim{tag}", start=start)
+        if result.step is None or result.duty is None:
+            raise BenchError(f"the trim at {tag} MHz found no code with a valid duty")
+    else:
+        result, probe = fixed_code(environment, f_lo, tag, trim_code)
+    if steps_per_lo is not None or reltol is not None:
+        say(f"tx{tag}: step limit 1/{steps_per_lo or decks.TRANSMITTER_STEPS_PER_LO} of the LO period, "
+            f"reltol {'default' if reltol is None else f'{reltol:g}'}")
+    deck_options = {"steps_per_lo": steps_per_lo, "reltol": reltol}
     folder = Path(environment["SIGNOFF_DIR"]) / f"tx{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
@@ -114,7 +134,7 @@ def transmitter(f_lo, tag, start=None):
     # Gate pairs over half a baseband period, to remove the offset left by the first LO edges
     probe_path = folder / "gates.txt"
     deck, _, _ = decks.transmitter_deck(header, netlist, vdd, f_lo, result.code, filter_code, decks.BASEBAND_VOLTS,
-                                        theta, gate_start, probe_path, probe_gates=True)
+                                        theta, gate_start, probe_path, probe_gates=True, **deck_options)
     (folder / "gates.sp").write_text(deck)
     say(f"tx{tag}: gate offsets after the LO starts")
     _, probe_cpu_s = ngspice.run(folder / "gates.sp", folder / "gates.log")
@@ -131,7 +151,8 @@ def transmitter(f_lo, tag, start=None):
     # Whole circuit
     waveform = folder / "out.txt"
     deck, start, window = decks.transmitter_deck(
-        header, netlist, vdd, f_lo, result.code, filter_code, decks.BASEBAND_VOLTS, theta, gate_start, waveform)
+        header, netlist, vdd, f_lo, result.code, filter_code, decks.BASEBAND_VOLTS, theta, gate_start, waveform,
+        **deck_options)
     deck_path = folder / "tx.sp"
     deck_path.write_text(deck)
     say(f"tx{tag}: whole circuit at code {result.code}, filter code {filter_code}")
@@ -167,15 +188,64 @@ def transmitter(f_lo, tag, start=None):
     return 0
 
 
+# Coarsest whole-circuit step that the fixed-code mode accepts
+LEAST_STEPS_PER_LO = 16
+
+
+def whole_number(text, least, most, what):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{what} must be a whole number, not {text!r}") from None
+    if value < least or (most is not None and value > most):
+        span = f"from {least} to {most}" if most is not None else f"at least {least}"
+        raise argparse.ArgumentTypeError(f"{what} must be {span}, not {value}")
+    return value
+
+
+def given_code(text):
+    return whole_number(text, 0, trim.WORDS * trim.DAC_CODES - 1, "the trim code")
+
+
+def given_steps(text):
+    return whole_number(text, LEAST_STEPS_PER_LO, None, "the steps a LO period")
+
+
+def given_reltol(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"reltol must be a number, not {text!r}") from None
+    if not (math.isfinite(value) and 0 < value < 1):
+        raise argparse.ArgumentTypeError(f"reltol must lie between 0 and 1, not {text}")
+    return value
+
+
+def transmitter_options(argv):
+    """Options of the whole-circuit bench; bare, it trims and runs as CI does."""
+    parser = argparse.ArgumentParser(prog="python3 -m aitlo8 tx",
+                                     description="Whole circuit at one LO, trimmed or at a given code.")
+    parser.add_argument("lo_mhz", choices=["200", "400", "800"])
+    parser.add_argument("--code", type=given_code, help="trim code to run, its duty probed once, no search")
+    parser.add_argument("--steps-per-lo", type=given_steps,
+                        help=f"largest whole-circuit step as a share of the LO period "
+                             f"(default {decks.TRANSMITTER_STEPS_PER_LO})")
+    parser.add_argument("--reltol", type=given_reltol, help="reltol of the whole-circuit decks (default ngspice's)")
+    return parser.parse_args(argv)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv == ["dutytrim"]:
         return dutytrim()
     if len(argv) == 2 and argv[0] == "trim" and argv[1] in ("100", "800"):
         return dutytrim((argv[1],), range_end=True)
-    if len(argv) == 2 and argv[0] == "tx" and argv[1] in ("200", "400", "800"):
-        return transmitter(float(argv[1]) * 1e6, argv[1])
+    if argv[:1] == ["tx"]:
+        options = transmitter_options(argv[1:])
+        return transmitter(float(options.lo_mhz) * 1e6, options.lo_mhz, trim_code=options.code,
+                           steps_per_lo=options.steps_per_lo, reltol=options.reltol)
     if argv in (["model"], ["laws"], ["loads"], ["spreads"]):
         return {"model": modelbench.main, "laws": modelbench.laws, "loads": modelbench.loads,
                 "spreads": modelbench.spreads}[argv[0]]()
-    raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800 | model | laws | loads | spreads")
+    raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800 [--code N] "
+                     "[--steps-per-lo K] [--reltol X] | model | laws | loads | spreads")

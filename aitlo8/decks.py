@@ -253,19 +253,22 @@ def start_state(log_text, conducting):
 
 
 def transmitter_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_code, vbb, theta, gate_start,
-                     out_path, settle=None, probe_gates=False):
+                     out_path, settle=None, probe_gates=False, steps_per_lo=None, reltol=None):
     """The whole circuit over one baseband period after the LO has settled.
 
     With probe_gates, the run stops after half a baseband period and records
-    the sixteen mixer gates instead of the output.
+    the sixteen mixer gates instead of the output. steps_per_lo and reltol
+    override the step limit and ngspice's default reltol.
     """
     f_bb = f_lo / BASEBAND_RATIO
     window_start = (settle_periods(f_lo) if settle is None else settle) / f_lo
     stop = window_start + 1 / f_bb + 0.25 / f_lo
     if probe_gates:
         stop = (GATE_PROBE_PERIODS + 0.25) / f_lo
-    step = 1 / (TRANSMITTER_STEPS_PER_LO * f_lo)
+    step = 1 / ((steps_per_lo or TRANSMITTER_STEPS_PER_LO) * f_lo)
     lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta)
+    if reltol is not None:
+        lines.append(f".options reltol={reltol:g}")
     lines += divider_start("xtop.xdivider", vdd)
     lines += [".ic " + " ".join(f"v({node})={volts:.9g}" for node, volts in gate_start.items())]
     probes = "v(outp) v(outn) i(vdd) " + " ".join(ARM_PROBES)

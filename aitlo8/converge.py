@@ -1,0 +1,56 @@
+"""Time-step runs of the whole circuit."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import decks
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/aitlo8.toml"
+FOLDER = Path("build/converge")
+
+# Codes that the model's comparison holds at 200 MHz, by corner
+CODES = {"tt": 810, "slow": 628}
+
+# Step and reltol of each variant, beside CI's 128 steps at the default reltol
+VARIANTS = {
+    "": [],
+    "_k256": ["--steps-per-lo", "256"],
+    "_k512": ["--steps-per-lo", "512"],
+    "_reltol": ["--reltol", "1e-4"],
+}
+
+
+def bench_name(code, variant):
+    return f"tx200_{code}{variant}"
+
+
+def config_text():
+    """A configuration that adds one fixed-code bench a code and variant to the locked one."""
+    lines = ["# Written by aitlo8/converge.py for the runs outside CI", f'include = "{CONFIG}"']
+    for code in sorted(set(CODES.values())):
+        for variant, words in VARIANTS.items():
+            command = " ".join(["python3 -m aitlo8 tx 200 --code", str(code), *words])
+            lines += ["", "[[bench]]", f'name = "{bench_name(code, variant)}"', f'command = "{command}"',
+                      f"cell = {decks.cell_list()}", "minutes = 240"]
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m aitlo8.converge", description=__doc__)
+    parser.parse_args(arguments)
+
+    # Write the configuration under build, never in signoff, because CI runs every file there
+    config = ROOT / FOLDER / "aitlo8_converge.toml"
+    config.parent.mkdir(parents=True, exist_ok=True)
+    config.write_text(config_text())
+    print(f"converge: configuration written to {config.relative_to(ROOT)}", flush=True)
+    for corner, code in CODES.items():
+        names = " ".join(bench_name(code, variant) for variant in VARIANTS)
+        print(f"converge: at {corner}, code {code}: {names}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
