@@ -7,7 +7,7 @@ CORNER ?= tt
 CROSSED_BENCHES ?= divider loop startup noise filter servo_loop trim100 trim800
 JOBS ?= 2
 
-.PHONY: all setup test typical crossed band filter-bank twotone dac check-generated layout extract plot flow signoff pending clean model-laws model-sweeps rtl-check
+.PHONY: all setup test typical crossed converge band filter-bank twotone dac check-generated layout extract plot flow signoff pending clean model-laws model-sweeps rtl-check
 
 all: check-generated test
 
@@ -32,6 +32,10 @@ typical: setup layout
 # Block benches at the crossed corners, outside CI; results in build/crossed
 crossed: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.crossed --bench $(CROSSED_BENCHES) --jobs $(JOBS)
+
+# Fixed-code benches of tx200 at each time step, outside CI; configuration in build/converge
+converge: setup layout
+	$(VENV)/bin/python -m aitlo8.converge
 
 # Whole circuit at 150, 300 and 600 MHz at tt and ss, 1.08 V, 85 C, outside CI; results in doc/band_results.csv
 band: setup layout

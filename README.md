@@ -133,7 +133,7 @@ The model's full sweeps and the two-tone run are make targets outside CI, whose 
 `make model-sweeps` writes `doc/model_sweeps.rst`, and `make twotone` runs two tones through the whole
 circuit at 100 MHz (its result is in the design notes). `make band` trims and runs the whole circuit at
 150, 300 and 600 MHz at tt and at ss, 1.08 V, 85 C (`doc/band.rst`), and `make filter-bank` measures the
-filter bank's capacitance for the filter rule (`doc/filter_rule.rst`). `make flow` takes the trim sequencer through the
+filter bank's capacitance for the filter rule (`doc/filter_rule.rst`). `make converge` writes the configuration of the fixed-code tx200 benches at each time step (design notes, Time step of the whole circuit). `make flow` takes the trim sequencer through the
 stock OpenROAD flow, and `make rtl-check` lints and synthesises it and checks its cut table against the
 model. `python3 -m aitlo8.datasheet --run build/signoff/aitlo8 --array build/signoff/delay_array --label
 "..."` draws the datasheet's curves and writes its results table from a sign-off run and the sweeps.
@@ -183,7 +183,7 @@ nearest a target ratio that runs through the bench codes. The datasheet's Filter
 |---|---|---|
 | dutytrim | command | trim search on the delay-stage deck (divider, delay array, DAC and servo, replica, eight mixer cells as the load) at 100 and 800 MHz, the two searches in parallel, and the duty of code 0 at 800 MHz and of code 1023 at 100 MHz |
 | trim100, trim800 | command | one of those searches alone, for the rows at ss, 1.08 V, 85 C and ff, 1.32 V, -20 C |
-| tx200, tx400, tx800 | command | the same search at the bench's LO, then one whole-circuit transient and FFT over one baseband period |
+| tx200, tx400, tx800 | command | the same search at the bench's LO, then one whole-circuit transient and FFT over one baseband period; outside CI, `--code N` probes code N once in place of the search, and `--steps-per-lo K` and `--reltol X` set the whole circuit's step and reltol |
 | loop | deck | replica loop gain by Tian's method at the op-amp output, phase margin |
 | startup | deck | replica bias after a 1 us supply ramp |
 | noise | deck | `.noise` of the output with the LO frozen, at fLO + 35 MHz for a 400 MHz LO, referred to a 0 dBm carrier |
@@ -262,7 +262,7 @@ the model bench's own pool no longer runs beside sign-off's eight jobs with more
 | design/ | one file a block and the top cell aitlo8; `dac_ladder.py` writes `dac.sp` from `dac_grading.csv`, which `dac_ladder.py --sweep` writes from a delay sweep of the array |
 | layout/ | `delay_array.tcl`, the Magic script that draws the array (`make layout` writes `build/layout/`), `extract.tcl`, which writes the merged extraction that sign-off simulates (`build/pex/`), and `plot.py` (`make plot` writes `doc/delay_array_layout.png`) |
 | bench/ | the plain decks; `delay_array_tt.sp` is the deck of the array's own row in `signoff/delay_array.toml` |
-| aitlo8/ | the measurement code (tones, duty, trim search, arm current), the sign-off environment (`environment.py`) and the delay-stage probe with its search (`probe.py`) below the command benches (`benches.py`), the ngspice runner with its slots (`ngspice.py`), `crossed.py` for `make crossed`, the filter rule (`filters.py`, with the bank law `filter_bank.csv`), the band runs (`band.py`), the model (`model.py`, its bench `modelbench.py` and its duty laws `duty_laws.csv`), the sweeps (`sweeps.py`), the two-tone run (`twotone.py`) and the datasheet's curves (`datasheet.py`) |
+| aitlo8/ | the measurement code (tones, duty, trim search, arm current), the sign-off environment (`environment.py`) and the delay-stage probe with its search (`probe.py`) below the command benches (`benches.py`), the ngspice runner with its slots (`ngspice.py`), `crossed.py` for `make crossed`, `converge.py` for `make converge`, the filter rule (`filters.py`, with the bank law `filter_bank.csv`), the band runs (`band.py`), the model (`model.py`, its bench `modelbench.py` and its duty laws `duty_laws.csv`), the sweeps (`sweeps.py`), the two-tone run (`twotone.py`) and the datasheet's curves (`datasheet.py`) |
 | rtl/ | the trim sequencer and its cut table, which `python3 -m tb.cut_points` writes from the model |
 | tb/ | the sequencer's self-checking bench, its reset test and `run.py`, which runs both |
 | flow/ | the sequencer's stock OpenROAD flow: `flow.py`, its `config.mk`, SDC and report scripts |
