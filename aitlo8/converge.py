@@ -18,6 +18,7 @@ VARIANTS = {
     "": [],
     "_k256": ["--steps-per-lo", "256"],
     "_k512": ["--steps-per-lo", "512"],
+    "_k1024": ["--steps-per-lo", "1024"],
     "_reltol": ["--reltol", "1e-4"],
 }
 
