@@ -20,6 +20,7 @@ VARIANTS = {
     "_k512": ["--steps-per-lo", "512"],
     "_k1024": ["--steps-per-lo", "1024"],
     "_reltol": ["--reltol", "1e-4"],
+    "_k512_reltol": ["--steps-per-lo", "512", "--reltol", "1e-4"],
 }
 
 
