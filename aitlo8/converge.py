@@ -19,6 +19,7 @@ VARIANTS = {
     "_k256": ["--steps-per-lo", "256"],
     "_k512": ["--steps-per-lo", "512"],
     "_k1024": ["--steps-per-lo", "1024"],
+    "_k2048": ["--steps-per-lo", "2048"],
     "_reltol": ["--reltol", "1e-4"],
     "_k512_reltol": ["--steps-per-lo", "512", "--reltol", "1e-4"],
 }
