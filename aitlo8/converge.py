@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/aitlo8.toml"
 FOLDER = Path("build/converge")
 
-# Codes that the model's comparison holds at 200 MHz, by corner
-CODES = {"tt": 810, "slow": 628}
+# Codes by LO in MHz and corner: the model's comparison at 200 MHz, and the
+# search seeds at 400 and 800 MHz for the cost of a finer step there
+CODES = {("200", "tt"): 810, ("200", "slow"): 628, ("400", "tt"): 572, ("800", "tt"): 357}
 
 # Step and reltol of each variant, beside CI's 128 steps at the default reltol
 VARIANTS = {
@@ -25,17 +26,17 @@ VARIANTS = {
 }
 
 
-def bench_name(code, variant):
-    return f"tx200_{code}{variant}"
+def bench_name(lo_mhz, code, variant):
+    return f"tx{lo_mhz}_{code}{variant}"
 
 
 def config_text():
     """A configuration that adds one fixed-code bench a code and variant to the locked one."""
     lines = ["# Written by aitlo8/converge.py for the runs outside CI", f'include = "{CONFIG}"']
-    for code in sorted(set(CODES.values())):
+    for lo_mhz, code in sorted(set((lo_mhz, code) for (lo_mhz, _), code in CODES.items())):
         for variant, words in VARIANTS.items():
-            command = " ".join(["python3 -m aitlo8 tx 200 --code", str(code), *words])
-            lines += ["", "[[bench]]", f'name = "{bench_name(code, variant)}"', f'command = "{command}"',
+            command = " ".join(["python3 -m aitlo8 tx", lo_mhz, "--code", str(code), *words])
+            lines += ["", "[[bench]]", f'name = "{bench_name(lo_mhz, code, variant)}"', f'command = "{command}"',
                       f"cell = {decks.cell_list()}", "minutes = 240"]
     return "\n".join(lines) + "\n"
 
@@ -49,9 +50,9 @@ def main(arguments=None):
     config.parent.mkdir(parents=True, exist_ok=True)
     config.write_text(config_text())
     print(f"converge: configuration written to {config.relative_to(ROOT)}", flush=True)
-    for corner, code in CODES.items():
-        names = " ".join(bench_name(code, variant) for variant in VARIANTS)
-        print(f"converge: at {corner}, code {code}: {names}", flush=True)
+    for (lo_mhz, corner), code in CODES.items():
+        names = " ".join(bench_name(lo_mhz, code, variant) for variant in VARIANTS)
+        print(f"converge: {lo_mhz} MHz at {corner}, code {code}: {names}", flush=True)
     return 0
 
 

@@ -95,6 +95,7 @@ def test_the_configuration_holds_each_code_and_variant():
     assert text.count("[[bench]]") == len(converge.CODES) * len(converge.VARIANTS)
     assert 'command = "python3 -m aitlo8 tx 200 --code 628 --steps-per-lo 512"' in text
     assert 'command = "python3 -m aitlo8 tx 200 --code 810 --reltol 1e-4"' in text
-    for code in converge.CODES.values():
-        options = benches.transmitter_options(["200", "--code", str(code), "--steps-per-lo", "256"])
-        assert options.code == code
+    assert 'command = "python3 -m aitlo8 tx 800 --code 357 --steps-per-lo 512"' in text
+    for (lo_mhz, _), code in converge.CODES.items():
+        options = benches.transmitter_options([lo_mhz, "--code", str(code), "--steps-per-lo", "256"])
+        assert (options.lo_mhz, options.code) == (lo_mhz, code)
