@@ -12,7 +12,7 @@ FOLDER = Path("build/converge")
 
 # Codes by LO in MHz and corner: the model's comparison at 200 MHz, and the
 # search seeds at 400 and 800 MHz for the cost of a finer step there
-CODES = {("200", "tt"): 810, ("200", "slow"): 628, ("400", "tt"): 572, ("800", "tt"): 357}
+CODES = {("200", "tt"): 810, ("200", "slow"): 628, ("200", "fast"): 875, ("400", "tt"): 572, ("800", "tt"): 357}
 
 # Step and reltol of each variant, beside CI's 128 steps at the default reltol
 VARIANTS = {
