@@ -14,9 +14,10 @@ FOLDER = Path("build/converge")
 # search seeds at 400 and 800 MHz for the cost of a finer step there
 CODES = {("200", "tt"): 810, ("200", "slow"): 628, ("200", "fast"): 875, ("400", "tt"): 572, ("800", "tt"): 357}
 
-# Step and reltol of each variant, beside CI's 128 steps at the default reltol
+# Step and reltol of each variant, beside the bare bench as CI runs it
 VARIANTS = {
     "": [],
+    "_k128": ["--steps-per-lo", "128"],
     "_k256": ["--steps-per-lo", "256"],
     "_k512": ["--steps-per-lo", "512"],
     "_k1024": ["--steps-per-lo", "1024"],
