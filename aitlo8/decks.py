@@ -145,15 +145,17 @@ def header(header_path, netlist_path):
     return [f".include {header_path}", f".include {netlist_path}", OPTIONS]
 
 
-def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_start=None, drain_drop=0.0,
+def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_start=None, drain_tone=None,
                      tag="arm"):
     """Divider, delay array, DAC and mixer cells as the load, one transient a code.
 
     Each plus-arm drain returns to vdd through its own source, so its current
     is the arm current whose duty is measured. The source is 0 V unless
-    drain_drop lowers the drains. gate_start maps each mixer gate to its
-    start voltage; the gate networks hold it for the whole run, because
-    their time constant is 0.5 us.
+    drain_tone, a pair of volts and phase in degrees, swings every plus drain
+    by volts sin(wLO t + phase) and every minus drain by the opposite, as the
+    wanted tone does. gate_start maps each mixer gate to its start voltage;
+    the gate networks hold it for the whole run, because their time constant
+    is 0.5 us.
     """
     period = 1 / f_lo
     settle = probe_settle_periods(f_lo) * period
@@ -171,10 +173,16 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_
               "Xreplica ibias vgate vgate vbias vdd 0 replica",
               "Vbbmean bbmean 0 {vdd/2}"]
     for k in range(8):
-        lines += [f"Rbb{k} bbmean bb{k} {BASEBAND_OHM:g}",
-                  f"Xmixer{k} lo{k} bb{k} bb{(k + 4) % 8} arm{k} vdd vbias 0 mixer",
-                  f"Varm{k} vdd arm{k} {drain_drop:.6g}",
-                  f"XCwlo{k} lo{k} 0 cparasitic c={LO_WIRE_F:g}"]
+        lines += [f"Rbb{k} bbmean bb{k} {BASEBAND_OHM:g}", f"XCwlo{k} lo{k} 0 cparasitic c={LO_WIRE_F:g}"]
+        if drain_tone is None:
+            lines += [f"Xmixer{k} lo{k} bb{k} bb{(k + 4) % 8} arm{k} vdd vbias 0 mixer", f"Varm{k} vdd arm{k} 0"]
+            continue
+
+        # Swing both drains of the cell in opposite phase, because the two gates share their baseband nodes
+        volts, phase = drain_tone
+        lines += [f"Xmixer{k} lo{k} bb{k} bb{(k + 4) % 8} arm{k} armn{k} vbias 0 mixer",
+                  f"Varm{k} vdd arm{k} sin(0 {-volts:.6g} {f_lo:.9g} 0 0 {phase:g})",
+                  f"Varmn{k} vdd armn{k} sin(0 {volts:.6g} {f_lo:.9g} 0 0 {phase:g})"]
     lines += divider_start("xdivider", vdd)
     if gate_start:
         lines += [".ic " + " ".join(f"v({node})={volts:.9g}" for node, volts in gate_start.items())]

@@ -178,6 +178,41 @@ def offset_harmonic(order, current, cells=NOMINAL, duty=None):
                for index, cell in enumerate(cells))
 
 
+@dataclass(frozen=True)
+class DrainConversion:
+    """Current of the eight cells' drains at n fLO per volt of a drain tone at fLO, read with the LO running.
+
+    upper[n] is the response at n fLO to exp(+j wLO t) and lower[n] to exp(-j wLO t). Read this way the
+    conversion holds the switched drain capacitance and the gate that follows the drain through Cgd, which
+    a conductance pulse from a DC drain step leaves out.
+    """
+    upper: tuple
+    lower: tuple
+
+    def current(self, order, upper, wanted_volts):
+        if order >= len(self.upper):
+            raise ModelError(f"the drain conversion holds no order {order}")
+        if upper:
+            return self.upper[order] * wanted_volts
+        return self.lower[order] * wanted_volts.conjugate()
+
+
+def drain_conversion(cosine, sine, volts, orders=17):
+    """Conversion from the summed drain currents of two runs, one with a cosine and one with a sine on the drains.
+
+    Each run is one LO period sampled uniformly, less the run with the drains at rest. Since
+    cos = (e+ + e-) / 2 and sin = (e+ - e-) / 2j, the response to e+ is (cosine + j sine) / volts.
+    """
+    cosine, sine = np.asarray(cosine, dtype=float), np.asarray(sine, dtype=float)
+    if cosine.shape != sine.shape or len(cosine) < 8 * (orders + 1) or not volts > 0:
+        raise ModelError("the drain runs need equal periods of at least eight samples an order, and a drive")
+    if not (np.all(np.isfinite(cosine)) and np.all(np.isfinite(sine))):
+        raise ModelError("the drain runs hold samples that are not finite")
+    c = np.fft.fft(cosine)[:orders + 1] / len(cosine)
+    s = np.fft.fft(sine)[:orders + 1] / len(sine)
+    return DrainConversion(tuple((c + 1j * s) / volts), tuple((c - 1j * s) / volts))
+
+
 # Output network
 
 @dataclass(frozen=True)
@@ -247,6 +282,7 @@ class Circuit:
     conductance: Pulse
     current: Pulse
     load: Load
+    drain: "DrainConversion" = None
 
 
 def spectrum(circuit, duty_shift=0.0, cells=NOMINAL, vbb=1.0, orders=(3, 5, 7, 9)):
@@ -268,7 +304,9 @@ def spectrum(circuit, duty_shift=0.0, cells=NOMINAL, vbb=1.0, orders=(3, 5, 7, 9
 
     def tone(order, upper):
         current = vbb * sideband(order, upper, gain, cells, duty_of(gain))
-        if upper:
+        if circuit.drain is not None:
+            current += circuit.drain.current(order, upper, wanted_volts)
+        elif upper:
             current -= conductance_harmonic(order - 1, conductance, cells, duty_of(conductance)) * (-wanted_volts)
         else:
             current -= conductance_harmonic(order + 1, conductance, cells, duty_of(conductance)) * (
@@ -460,6 +498,21 @@ def harmonic_power_dbc(duty_pct, f_lo=None):
     return max(20 * math.log10(abs(rectangle_harmonic(order, duty)) / wanted) for order in (7, 9))
 
 
+# Describing function of the arm
+
+def describing_step(amplitude):
+    """Gate offset whose odd difference gives the arm's transconductance under a cosine of this amplitude.
+
+    Under A cos the first harmonic of a1 v + a3 v^3 is (a1 + 3/4 a3 A^2) A, and
+    (i(d) - i(-d)) / 2d = a1 + a3 d^2 equals it at d = A sqrt(3) / 2. That is the
+    three-point Gauss-Chebyshev rule of the describing-function integral, exact to
+    third order.
+    """
+    if not (math.isfinite(amplitude) and amplitude > 0):
+        raise ModelError(f"a baseband amplitude of {amplitude} V has no describing function")
+    return amplitude * math.sqrt(3) / 2
+
+
 # Third order
 
 @dataclass(frozen=True)
@@ -467,6 +520,10 @@ class Arm:
     """Differential cell current against gate voltage: 2 (a1 v + a3 v^3), from the arm's sweep."""
     a1: float
     a3: float
+
+    def describing_gain(self, amplitude):
+        """Transconductance under a cosine of this amplitude, to third order."""
+        return self.a1 + 0.75 * self.a3 * amplitude ** 2
 
     def input_ip3(self):
         """Gate amplitude at which the third-order tones would equal the wanted ones."""

@@ -16,7 +16,7 @@ F_OIP3 = 100e6
 F_NOISE = 400e6
 NOISE_OFFSET = 35e6
 GATE_STEP = 0.01
-DRAIN_DROP = 0.02
+DRAIN_TONE_VOLTS = 0.02
 ARM_SPAN = 0.15
 SWEEP_STEP = 0.005
 FOLDS = 17
@@ -251,17 +251,23 @@ def modelled_trim(seed, duty_of, unit_ohm):
     return chosen, law_duty, law_step
 
 
-def pulse_runs(bench, chosen, bias):
-    """Gain, conductance and current pulses of the cells at the chosen code."""
+def pulse_runs(bench, chosen, bias, gain_step):
+    """Gain and current pulses of the cells at the chosen code, and the drains' conversion.
+
+    The gain pulse is the odd difference of two runs with every gate pair
+    offset by gain_step, and the drain conversion comes from two runs with a
+    cosine and a sine on the drains.
+    """
     gates = {}
     for sign, name in ((1, "up"), (-1, "down")):
-        gates[name] = {f"xmixer{k}.g{arm}": bias + sign * (GATE_STEP if arm == "p" else -GATE_STEP)
+        gates[name] = {f"xmixer{k}.g{arm}": bias + sign * (gain_step if arm == "p" else -gain_step)
                        for k in range(8) for arm in ("p", "n")}
     at_bias = {node: bias for node in gates["up"]}
     runs = {
         "up": dict(gate_start=gates["up"], tag="up"),
         "down": dict(gate_start=gates["down"], tag="down"),
-        "drop": dict(gate_start=at_bias, drain_drop=DRAIN_DROP, tag="drop"),
+        "cosine": dict(gate_start=at_bias, drain_tone=(DRAIN_TONE_VOLTS, 90.0), tag="cosine"),
+        "sine": dict(gate_start=at_bias, drain_tone=(DRAIN_TONE_VOLTS, 0.0), tag="sine"),
         "rest": dict(gate_start=at_bias, tag="rest"),
     }
     period = 1 / F_HD7
@@ -275,11 +281,12 @@ def pulse_runs(bench, chosen, bias):
     with ThreadPoolExecutor(len(runs)) as pool:
         waves = dict(zip(runs, pool.map(pulse_run, runs)))
     bench.cpu["pulses"] = sum(cpu_s for _, cpu_s in waves.values())
-    up, down, drop, rest = (np.array(waves[name][0]) for name in ("up", "down", "drop", "rest"))
-    gain, cells, _ = measured((up - down) / (2 * GATE_STEP))
-    conductance, _, _ = measured((rest - drop) / DRAIN_DROP)
+    up, down, cosine, sine, rest = (np.array(waves[name][0]) for name in ("up", "down", "cosine", "sine", "rest"))
+    gain, cells, _ = measured((up - down) / (2 * gain_step))
+    drain = model.drain_conversion((cosine - rest).sum(axis=0), (sine - rest).sum(axis=0), DRAIN_TONE_VOLTS,
+                                   orders=FOLDS)
     current, _, current_duty = measured(rest)
-    return gain, conductance, current, current_duty, cells
+    return gain, drain, current, current_duty, cells
 
 
 def load_frequencies():
@@ -351,26 +358,34 @@ def main():
     logs, seed, duty_of, bands = block_runs(bench)
     unit_ohm = triode_unit(logs["blocks"])
     chosen, law_duty, law_step = modelled_trim(seed, duty_of, unit_ohm)
-
-    # Pulses at the chosen code, harmonics at 200 MHz
-    gain, conductance, current, current_duty, cells = pulse_runs(bench, chosen, echoed(logs["blocks"], "vbias"))
-    duty_shift = law_duty / 100 - current_duty
-    loads = output_loads(logs["load"], bands)
-    circuit = model.Circuit(F_HD7, gain, conductance, current, loads[F_HD7])
-    found = model.spectrum(circuit, duty_shift=duty_shift, cells=cells)
     coupling = gate_coupling(logs["blocks"])
 
-    # Third order from the arm sweep
+    # Pulses at the chosen code under the baseband's own swing at the gates
+    amplitude = decks.BASEBAND_VOLTS * coupling["hd7"]
+    gain, drain, current, current_duty, cells = pulse_runs(bench, chosen, echoed(logs["blocks"], "vbias"),
+                                                           model.describing_step(amplitude))
+    no_drain = model.Pulse(0.0, gain.duty, gain.rise_cycles, gain.edges)
+
+    # Harmonics at 200 MHz
+    duty_shift = law_duty / 100 - current_duty
+    loads = output_loads(logs["load"], bands)
+    circuit = model.Circuit(F_HD7, gain, no_drain, current, loads[F_HD7], drain)
+    found = model.spectrum(circuit, duty_shift=duty_shift, cells=cells)
+
+    # Third order from the arm sweep, on the small-signal gain
     sweep_time, sweep = read_wrdata(bench.folder / "arm_sweep.txt", ["current"])
     arm = model.fit_arm(sweep_time, sweep["current"])
-    at_oip3 = model.Circuit(F_OIP3, gain, conductance, current, loads[F_OIP3])
+    small = arm.a1 / arm.describing_gain(amplitude)
+    small_gain = model.Pulse(small * gain.height, gain.duty, gain.rise_cycles, gain.edges)
+    at_oip3 = model.Circuit(F_OIP3, small_gain, no_drain, current, loads[F_OIP3])
     pout_per_volt = model.spectrum(at_oip3, duty_shift=duty_shift, cells=cells)["pout_dbm"]
     oip3 = model.oip3_dbm(arm, pout_per_volt, 1.0)
 
-    noise_parts, carrier = noise_at_offset(bench, logs["noise"], gain, conductance, current, loads[F_NOISE],
+    noise_parts, carrier = noise_at_offset(bench, logs["noise"], gain, no_drain, current, loads[F_NOISE],
                                            duty_shift, cells, coupling["noise"])
     pout_200 = model.spectrum(circuit, duty_shift=duty_shift, cells=cells,
                               vbb=decks.BASEBAND_VOLTS * coupling["hd7"])["pout_dbm"]
+    seventh = 7 * F_HD7 - F_HD7 / decks.BASEBAND_RATIO
     figures = {
         "hd7_dbc": found["hd7_db"],
         "hd9_dbc": found["hd9_db"],
@@ -385,13 +400,13 @@ def main():
         "law_step_pct": law_step,
         "pulse_duty_pct": 100 * current_duty,
         "gain_duty_pct": 100 * gain.duty,
-        "conductance_duty_pct": 100 * conductance.duty,
         "gm_ms": 1e3 * gain.height,
-        "arm_g_ms": 1e3 * conductance.height,
+        "gm_small_ms": 1e3 * small_gain.height,
+        "drain8_ms": 1e3 * abs(drain.upper[8]),
         "a3_a1_per_v2": arm.a3 / arm.a1,
         "pole_200_ratio": loads[F_HD7].pole() / F_HD7,
-        "load_error7_200_db": 20 * math.log10(abs(loads[F_HD7].impedance(7 * F_HD7 - F_HD7 / decks.BASEBAND_RATIO))
-                                          / abs(loads[F_HD7].lumped.impedance(7 * F_HD7 - F_HD7 / decks.BASEBAND_RATIO))),
+        "load_error7_200_db": 20 * math.log10(abs(loads[F_HD7].impedance(seventh))
+                                              / abs(loads[F_HD7].lumped.impedance(seventh))),
         "coupling_200": coupling["hd7"],
         "cpu_s": sum(bench.cpu.values()),
     }

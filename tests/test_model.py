@@ -340,3 +340,59 @@ def test_load_rows_build_each_band_and_a_band_without_its_lo_fails():
         modelbench.output_loads("\n".join(without_lo), {200e6: 15})
     with pytest.raises(BenchError):
         modelbench.output_loads("\n".join(rows), {200e6: 15, 400e6: 5})
+
+
+def test_describing_step_gives_the_first_harmonic_of_a_cubic_arm():
+    a1, a3, amplitude = 1.2e-2, -3.0e-2, 0.24
+    step = model.describing_step(amplitude)
+    odd = ((a1 * step + a3 * step ** 3) - (-a1 * step - a3 * step ** 3)) / (2 * step)
+
+    # First harmonic of the current under A cos, by a fine sum
+    phase = np.linspace(0, 2 * math.pi, 20000, endpoint=False)
+    volts = amplitude * np.cos(phase)
+    first = 2 * np.mean((a1 * volts + a3 * volts ** 3) * np.cos(phase)) / amplitude
+    assert odd == pytest.approx(first, rel=1e-9)
+    assert model.Arm(a1, a3).describing_gain(amplitude) == pytest.approx(first, rel=1e-9)
+    assert abs(odd - a1) > 0.1 * abs(a1)
+    for bad in (0.0, -0.1, float("nan")):
+        with pytest.raises(model.ModelError):
+            model.describing_step(bad)
+
+
+def test_drain_conversion_of_a_conductance_pulse_is_its_harmonics():
+    duty, volts, points = 0.4365, 0.02, 4096
+    conductance = model.Pulse(8e-4, 0.44, 0.03, model.Edges.ideal(40))
+    moment = np.arange(points) / points
+
+    # Drain current of the eight cells under a cosine and a sine on the drains
+    def cells_current(phase):
+        total = np.zeros(points)
+        for k in range(8):
+            pulse = sum(conductance.harmonic(n) * np.exp(2j * math.pi * n * (moment - k / 8)) for n in range(-40, 41)).real
+            total += pulse * volts * np.sin(2 * math.pi * moment + phase)
+        return total
+
+    drain = model.drain_conversion(cells_current(math.pi / 2), cells_current(0.0), volts)
+    for order in (7, 9):
+        assert drain.lower[order] == pytest.approx(model.conductance_harmonic(order + 1, conductance), abs=1e-9)
+        assert drain.upper[order] == pytest.approx(model.conductance_harmonic(order - 1, conductance), abs=1e-9)
+    assert abs(drain.lower[7]) > 1e-5
+
+    # The spectrum reads the same HD7 and HD9 either way
+    gain = model.Pulse(1e-2, duty, 0.0, model.Edges.ideal(40))
+    load = model.Load(10e-12, 0.0, 200e6)
+    by_pulse = model.spectrum(model.Circuit(200e6, gain, conductance, gain, load))
+    by_conversion = model.spectrum(model.Circuit(200e6, gain, model.Pulse(0.0, duty, 0.0, gain.edges), gain, load,
+                                                 drain))
+    for name in ("hd7_db", "hd9_db"):
+        assert by_conversion[name] == pytest.approx(by_pulse[name], abs=1e-6)
+
+    # Swapped runs turn the answer, and garbled runs fail
+    swapped = model.drain_conversion(cells_current(0.0), cells_current(math.pi / 2), volts)
+    assert abs(swapped.lower[7] - drain.lower[7]) > 0.5 * abs(drain.lower[7])
+    with pytest.raises(model.ModelError):
+        model.drain_conversion(np.ones(points), np.ones(points - 1), volts)
+    with pytest.raises(model.ModelError):
+        model.drain_conversion(np.full(points, np.nan), np.ones(points), volts)
+    with pytest.raises(model.ModelError):
+        drain.current(40, True, 1.0)
