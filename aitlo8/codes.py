@@ -6,22 +6,26 @@ from .trim import Seed
 # LO in MHz, bank word S, DAC word D expected nearest 43.65 %, duty fall per
 # DAC step there in %, and the DAC steps that one bank word is worth there
 SEEDS = [
-    ("tt", None, 100, 2, 20, 0.054, 17),
-    ("tt", None, 200, 6, 10, 0.052, 13),
-    ("tt", None, 400, 14, 28, 0.067, 7),
-    ("tt", None, 800, 20, 5, 0.077, 6),
-    ("slow", None, 100, 4, 5, 0.055, 9),
-    ("slow", None, 200, 12, 20, 0.051, 5),
-    ("slow", None, 400, 22, 26, 0.064, 5),
-    ("slow", None, 800, 28, 3, 0.09, 4),
-    ("slow", 85, 100, 3, 23, 0.044, 26),
+    # Codes found by the searches of CI's conditions on the 100 um by 0.2 um gm device
+    ("tt", None, 100, 2, 18, 0.054, 17),
+    ("tt", None, 200, 6, 12, 0.055, 13),
+    ("tt", None, 400, 13, 25, 0.062, 8),
+    ("tt", None, 800, 20, 7, 0.071, 6),
+    ("slow", None, 100, 4, 3, 0.057, 9),
+    ("slow", None, 200, 12, 21, 0.054, 5),
+    ("slow", None, 400, 22, 29, 0.063, 5),
+    ("slow", None, 800, 28, 4, 0.082, 4),
+    ("slow", 85, 400, 17, 13, 0.043, 5),
     ("slow", 85, 800, 27, 11, 0.056, 8),
-    ("fast", None, 100, 1, 29, 0.06, 30),
-    ("fast", -20, 100, 1, 16, 0.055, 30),
-    ("fast", None, 200, 4, 11, 0.054, 15),
-    ("fast", None, 400, 9, 15, 0.061, 14),
-    ("fast", None, 800, 15, 9, 0.069, 10),
-    ("fast", -20, 800, 16, 10, 0.09, 8),
+    ("fast", None, 100, 1, 27, 0.059, 30),
+    ("fast", -20, 100, 1, 13, 0.055, 30),
+    ("fast", None, 200, 4, 13, 0.057, 15),
+    ("fast", None, 400, 9, 20, 0.06, 14),
+    ("fast", None, 800, 15, 11, 0.063, 10),
+    ("fast", -20, 800, 16, 12, 0.08, 8),
+
+    # Crossed conditions outside CI, found on the 40 um device and not searched again since
+    ("slow", 85, 100, 3, 23, 0.044, 26),
     ("slow_bcs", None, 100, 2, 5, 0.048, 20),
     ("slow_bcs", None, 800, 22, 1, 0.076, 5),
     ("fast_wcs", None, 100, 2, 8, 0.057, 25),
@@ -29,11 +33,11 @@ SEEDS = [
     ("fast_low", None, 100, 1, 31, 0.055, 30),
     ("fast_low", None, 800, 19, 25, 0.056, 7),
 
-    # 200 and 400 MHz at the crossed conditions, from the corner's duty laws scaled to the crossed
-    # trims at 100 and 800 MHz (aitlo8.band's calibrated law), with the fall of the locked rows, and
-    # moved to the codes that the searches of the crossed record asked for where they ran out
+    # 200 and 400 MHz at the crossed conditions outside CI, from the corner's duty laws scaled to the
+    # crossed trims at 100 and 800 MHz (aitlo8.band's calibrated law), with the fall of the locked
+    # rows, and moved to the codes that the searches of the crossed record asked for where they ran
+    # out, on the 40 um device
     ("slow", 85, 200, 8, 11, 0.051, 9),
-    ("slow", 85, 400, 17, 14, 0.043, 5),
     ("fast", -20, 200, 5, 18, 0.054, 16),
     ("fast", -20, 400, 10, 17, 0.061, 12),
     ("fast_low", None, 200, 5, 24, 0.055, 15),
