@@ -916,3 +916,295 @@ The sign-off run on commit a40790a took 309 CPU-minutes and 45 minutes of wall t
 in with the servo, the wider triode devices and the wider DAC switches. Those parts were not timed
 apart, so the cause and a cure remain open. The run stays inside the bound of 60 minutes and over the
 aim of 240 CPU-minutes.
+
+Gm device widened for output power
+----------------------------------
+The 40 um by 0.2 um gm device gave -0.80 dBm at 800 MHz at ss, 1.08 V, 85 C (slow_hot), under the
+specification's 0 dBm. The arm runs near velocity saturation there, so width buys transconductance at
+the fixed arm current and more current buys little. Width was preferred to a shorter device, because
+sigma L/L and DIBL grow as L shrinks. The gm device is now 100 um by 0.2 um in twenty 5 um fingers, and
+the replica's gm finger is one of them (M = 20). The replica has the shielded NMOS mirrors of commit
+53b12d6, and its feed device xpout is 2.0 % narrower than 27 reference units, because the mixer drains
+conduct near vdd - 0.05 V, 0.1 V above the replica drain, and the 100 um device draws 2.0 % more current
+there. The coupling capacitor grew from 1.9 pF to 2.4 pF. Output power at slow_hot is +0.57 dBm at
+800 MHz and +1.12 dBm at 400 MHz, so row upconvert_slow_hot is met and has left the pending list. The
+model's HD7 agreement at slow does not hold on this device (Harmonics and the model on the wider device
+below). The width was chosen on output power and the arm's trough at
+ff, 1.32 V, -20 C, and not on the LO leakage that the whole-circuit bench reads with mismatch off,
+which a matched circuit cannot make (Output power over the range, and the design review's finding on
+the gm device's width).
+
+One arm at its operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench arm_op (``bench/arm_op.sp``) holds one mixer cell on the replica's bias as in the top cell,
+with its switch on and both drains at vdd - 0.05 V. It prints the arm's DC current against
+M K ibias = 2.7 mA in percent (arm_error_pct), the fundamental of the arm current under a 0.24 V gate
+swing (arm_fundamental_ma, from a DC sweep of a source in series with the gate bias, read at 64 angles of
+half a period), the current at the bottom of that swing (arm_trough_dc_ma) and the division of the
+baseband between the coupling capacitor and the gate at 25 MHz (coupling_division_db). The table gives
+the candidates on the schematic, run at tt, slow and fast (``signoff sim signoff/aitlo8.toml arm_op
+--corner tt,slow,fast --samples 0``), at slow_hot and fast_cold (``--corner slow --at temp=85 --at
+vdd=1.08`` and ``--corner fast --at temp=-20 --at vdd=1.32``) and at fast_low, slow_bcs and fast_wcs
+(``build/crossed/aitlo8_crossed.toml`` as ``python -m aitlo8.crossed`` writes it, with the same
+``--at`` as that script). The last row is commit b443084, and the other rows were working states on
+the bench of commit 1270c44 that are not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm device, coupling, xpout
+     - Arm current error, eight conditions (%)
+     - Fundamental tt (mA)
+     - Fundamental slow_hot (mA)
+     - Division slow_hot (dB)
+     - Trough fast_cold (mA)
+   * - 40 um, 1.9 pF, 162 um, single-device mirrors (commit a40790a)
+     - -0.45 to +3.91
+     - 2.740
+     - 2.127
+     - -0.25
+     - 0.449
+   * - 60 um, 1.9 pF, 162 um
+     - +1.06 to +2.35
+     - 3.109
+     - 2.402
+     - -0.34
+     - 0.270
+   * - 80 um, 1.9 pF, 162 um
+     - +1.16 to +2.54
+     - 3.359
+     - 2.572
+     - -0.42
+     - 0.175
+   * - 100 um, 1.9 pF, 162 um
+     - +1.24 to +2.70
+     - 3.545
+     - 2.694
+     - -0.50
+     - 0.117
+   * - 80 um, 1.9 pF, 159 um
+     - -0.63 to +0.76
+     - 3.337
+     - 2.561
+     - -0.42
+     - 0.165
+   * - 100 um, 1.9 pF, 158.9 um
+     - -0.60 to +0.86
+     - 3.521
+     - 2.683
+     - -0.50
+     - 0.109
+   * - 120 um, 1.9 pF, 158.6 um
+     - -0.71 to +0.82
+     - 3.664
+     - 2.776
+     - -0.58
+     - 0.076
+   * - 100 um, 2.4 pF, 158.7 um (commit b443084)
+     - -0.72 to +0.74
+     - 3.520
+     - 2.682
+     - -0.41
+     - 0.108
+
+Every device is L = 0.2 um in twenty fingers, and every row but the first has the shielded mirrors. At
+the full 27 reference units the wider devices read 1.1 % to 2.7 % high with the drains at vdd - 0.05 V,
+which is the DIBL across the 0.1 V between the replica drain and the mixer drains, and a feed narrower
+by that mean brings every condition within 1 %. The kept design reads -0.72 % at slow_bcs and +0.74 %
+at fast_wcs.
+
+Whole circuit at slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The best candidates were run through the whole circuit at slow_hot (``signoff sim signoff/aitlo8.toml
+tx800 --corner slow --at temp=85 --samples 0``, and the same for tx400), transistors with the array
+extracted and mismatch off. The 80 um and 100 um rows at 1.9 pF were working states on commit 11f1756
+that are not kept, and the last row is commit b443084. Against 40 um the whole circuit gains 74 % of
+the deck's gain in dB for both widths (fundamental and division together), where the earlier attempts
+gave about 85 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm device, coupling
+     - Pout 800 MHz (dBm)
+     - Pout 400 MHz (dBm)
+     - Code 800, 400
+     - Arm mean 800 MHz (mA)
+     - Arm trough 800 MHz (mA)
+     - HD7, HD9 800 MHz (dBc)
+     - Image 800 MHz (dBc)
+     - Supply 800 MHz (mW)
+   * - 40 um, 1.9 pF (commit a40790a)
+     - -0.80
+     -
+     - 161
+     -
+     -
+     -
+     -
+     -
+   * - 80 um, 1.9 pF
+     - +0.27
+     - +0.79
+     - 139, 460
+     - 2.591
+     - 0.502
+     - -40.8, -41.0
+     - -70.2
+     - 26.1
+   * - 100 um, 1.9 pF
+     - +0.46
+     - +1.01
+     - 139, 461
+     - 2.569
+     - 0.424
+     - -40.9, -41.0
+     - -70.5
+     - 26.0
+   * - 100 um, 2.4 pF (commit b443084)
+     - +0.57
+     - +1.12
+     - 139, 461
+     - 2.596
+     - 0.422
+     - -40.8, -41.0
+     - -70.5
+     - 26.1
+
+At 400 MHz the kept design gives HD7 -44.7 dBc, HD9 -42.9 dBc, image -80.5 dBc, an arm mean of
+2.655 mA with a trough of 0.423 mA, and 23.6 mW.
+
+Coupling capacitor
+~~~~~~~~~~~~~~~~~~
+The division on the deck puts the effective gate at about 0.056 pF for 40 um and 0.113 pF for 100 um,
+so 1.9 pF lost 0.50 dB of gate swing on the 100 um device at slow_hot. At 2.4 pF the loss is 0.41 dB,
+and the whole circuit gained 0.11 dB at 800 MHz. The capacitor charges through its 270 kOhm resistor at
+start-up, so the start-up row grew from 13.2 us (100 um, 1.9 pF) to 15.6 us at slow, against 20 us
+(``signoff sim signoff/aitlo8.toml loop startup --corner slow,fast --samples 0``, schematic). The
+high-pass corner falls from 310 kHz to 246 kHz. A larger capacitor would gain less than 0.1 dB more
+and take the start-up towards its limit, so 2.4 pF was kept.
+
+Arm trough at ff, 1.32 V, -20 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At a fixed current and gate swing a wider device runs at a lower overdrive, so its trough falls. tx800
+at fast_cold (``signoff sim signoff/aitlo8.toml tx800 --corner fast --at temp=-20 --samples 0`` on the
+design of commit b443084) gives an arm trough of 0.117 mA against 0.44 mA with the 40 um device, at code
+492 with +3.94 dBm and 37.3 mW. The arm still conducts through its trough. The bound taken is 0.1 mA,
+four times the model's arm-current offset of 25 uA, so that the arm stays on in a mismatch sample. The
+120 um device reads 0.076 mA on the deck, under that bound, which is why it was not taken.
+
+Locked rows on the kept device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On commit b443084 with the seed rows below (transistors, array extracted, mismatch off), the replica
+loop's phase margin is 90.0 and 78.9 degrees at slow and fast, and the start-up takes 15.6 and 6.3 us.
+The filter bench gives filter_200 at 11.38, 12.01 and 10.78 dB at tt, slow and fast, and the 800 MHz
+pole at 1.616 fLO at tt and 1.512 fLO at slow_hot, because the wider drains add to the output node
+(``signoff sim signoff/aitlo8.toml filter --corner tt,slow,fast --samples 0``). tx800 at tt gives
++2.74 dBm and 31.8 mW at code 359 (``signoff sim signoff/aitlo8.toml tx800 --corner tt --samples 0``,
+which also ran tt at 85 C for the temperature of row upconvert_slow_hot: +1.85 dBm at code 362).
+
+Output power from tt to slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At 800 MHz the kept device falls 2.17 dB from tt (+2.74 dBm) to slow_hot (+0.57 dBm). The split below
+follows the one in Output power over the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - slow_hot
+     - Loss (dB)
+   * - Arm current, arm_mean_ma of tx800
+     - 2.762 mA
+     - 2.596 mA
+     - 0.54
+   * - Filter pole at fLO + fbb, filter bench
+     - 1.616 fLO
+     - 1.512 fLO
+     - 0.17
+   * - Transconductance at that current, the rest
+     -
+     -
+     - 1.46
+
+The deck reads the same split from its side: at a fixed 0.24 V gate swing and nearly equal DC current
+(2.705 and 2.687 mA) the fundamental falls from 3.520 to 2.682 mA, 2.36 dB, of which the whole circuit
+keeps about 60 %. Temperature and supply still take most of it, and the wider device moves the whole
+range up by about 1.4 dB rather than narrowing it.
+
+Trim seeds on the wider device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The gm device loads the delay-stage probe, so every seed of CI's searches was found again on commit
+b443084 (``signoff sim signoff/aitlo8.toml trim100 --corner tt --at temp=27 --samples 0``, and the
+same for trim800, tx200 and tx400 at each corner, where the explicit temperature keeps signoff from
+adding a run at the temperature of another row). The searches of dutytrim ran as trim100 and trim800,
+which run the same search with the same figures one at a time. Each row below now holds the code found,
+with the fall per DAC step read from the probed duties. Every search ended within its cap, in three or
+four probes. Before that, the first 400 MHz search at slow_hot on the 100 um device ran out of its five
+probes from the seed of the 40 um device (code 456, still needing 461 and 462), and its seed was moved
+to the code asked for before the run was repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - 100 MHz
+     - 200 MHz
+     - 400 MHz
+     - 800 MHz
+   * - tt
+     - 946 (was 948), 43.629 %
+     - 812 (810), 43.637 %
+     - 601 (572), 43.641 %
+     - 359 (357), 43.644 %
+   * - slow
+     - 867 (869), 43.654 %
+     - 629 (628), 43.663 %
+     - 317 (314), 43.673 %
+     - 100 (99), 43.681 %
+   * - fast
+     - 987 (989), 43.665 %
+     - 877 (875), 43.627 %
+     - 724 (719), 43.643 %
+     - 523 (521), 43.682 %
+   * - slow_hot
+     -
+     -
+     - 461 (456), 43.650 %
+     - 139 (161), 43.663 %
+   * - fast_cold
+     - 973 (976), 43.669 %
+     -
+     -
+     - 492 (490), 43.661 %
+
+The trim rows on the same runs: step800 0.072, 0.083 and 0.065 % and code0_800 48.03, 45.41 and
+49.52 % at tt, slow and fast, step100 0.054, 0.057 and 0.059 % and weakest_100 38.91, 33.53 and
+41.27 %, and at slow_hot step800 0.056 % and code 0 at 45.74 %. The seeds of the crossed conditions
+outside CI (fast_low, slow_bcs, fast_wcs, and slow_hot at 100 and 200 MHz, fast_cold at 200 and
+400 MHz) were not searched again, and the duty laws and the sequencer's cut table were not refitted.
+
+Harmonics and the model on the wider device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The wider device raises HD7 at 200 MHz by about 5 dB at every corner. tx200 gives HD7 -44.2, -47.9 and
+-43.2 dBc and HD9 -46.3, -46.4 and -46.3 dBc at tt, slow and fast, against -49.3, -52.7 and -48.0 dBc
+and -44.8, -45.0 and -44.7 dBc with the 40 um device, so the smallest margin to the specification's
+-38 dBc is 5.2 dB at fast. HD7 and HD9 are no longer equal at the trimmed 43.65 %, which suggests that
+the larger gate and source-node capacitance changes the shape of the current pulse rather than its
+duty at half height. The cause was not isolated. tx400 gives +3.30, +2.44 and +3.00 dBm at tt, slow and
+fast, LO leakage with mismatch off of -67.2 dBc at tt, and images of -76.6, -101.9 and -63.3 dBc.
+
+The model bench at slow (``signoff sim signoff/aitlo8.toml model --corner slow --at temp=-20
+--samples 0`` on commit b443084 with these seeds) reads HD7 -44.68 dBc at code 629 against -47.88 dBc
+from tx200 at the same code, 3.2 dB apart against the 2 dB goal (1.66 dB with the 40 um device). Its
+arm transconductance is 14.13 mS against 10.83 mS before. The model is not changed here, so the goal
+model_hd7_error_slow is missed with this device until the model follows it. tt and fast were not run.
+
+Split lines in the ngspice logs
+-------------------------------
+The first whole-circuit run of the 80 um device at slow_hot stopped with "the coupling deck did not
+report every gate". The coupling deck's AC run needed gmin stepping, and ngspice wrote its note on
+standard error while a printed gate line sat half flushed in the buffer of standard output, so the line
+read ``gate_dc xtop.xNote: Starting dynamic gmin stepping``. Both streams went to one log. The messages
+now go to a file of their own beside the log (``NAME.log.err``), and both are searched for errors.
