@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/aitlo8.toml
 CORNER ?= tt
-CROSSED_BENCHES ?= divider loop startup noise filter servo_loop trim100 trim800
+CROSSED_BENCHES ?= divider loop startup noise arm_op filter servo_loop trim100 trim800
 JOBS ?= 2
 
 .PHONY: all setup test typical crossed band filter-bank twotone dac check-generated layout extract plot flow signoff pending clean model-laws model-sweeps rtl-check

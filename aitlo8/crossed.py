@@ -14,7 +14,7 @@ FOLDER = Path("build/crossed")
 BENCHES = {
     "divider": ["divider"],
     "replica": ["loop", "startup"],
-    "mixer": ["noise"],
+    "mixer": ["noise", "arm_op"],
     "filter": ["filter"],
     "delay_array and dac": ["trim100", "trim800"],
     "servo": ["servo_loop"],

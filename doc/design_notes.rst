@@ -1190,16 +1190,21 @@ Harmonics and the model on the wider device
 The wider device raises HD7 at 200 MHz by about 5 dB at every corner. tx200 gives HD7 -44.2, -47.9 and
 -43.2 dBc and HD9 -46.3, -46.4 and -46.3 dBc at tt, slow and fast, against -49.3, -52.7 and -48.0 dBc
 and -44.8, -45.0 and -44.7 dBc with the 40 um device, so the smallest margin to the specification's
--38 dBc is 5.2 dB at fast. HD7 and HD9 are no longer equal at the trimmed 43.65 %, which suggests that
-the larger gate and source-node capacitance changes the shape of the current pulse rather than its
-duty at half height. The cause was not isolated. tx400 gives +3.30, +2.44 and +3.00 dBm at tt, slow and
-fast, LO leakage with mismatch off of -67.2 dBc at tt, and images of -76.6, -101.9 and -63.3 dBc.
+-38 dBc is 5.2 dB at fast. The larger of the two moved less, from -44.8, -45.0 and -44.7 dBc to -44.2,
+-46.4 and -43.2 dBc. With the 40 um device HD7 sat 3.3 to 7.7 dB under HD9 at the trimmed duty. With
+the 100 um device it sits 2.1 to 3.1 dB over HD9 at tt and fast and 1.5 dB under at slow, so the wider
+device moves the harmonic balance of the current pulse across the joint minimum. A larger gate and
+source-node capacitance that changes the pulse's shape at a fixed duty at half height would explain
+that, but the cause was not isolated. tx400 gives +3.30, +2.44 and +3.00 dBm at tt, slow and fast, LO
+leakage with mismatch off of -67.2 dBc at tt, and images of -76.6, -101.9 and -63.3 dBc.
 
 The model bench at slow (``signoff sim signoff/aitlo8.toml model --corner slow --at temp=-20
 --samples 0`` on commit b443084 with these seeds) reads HD7 -44.68 dBc at code 629 against -47.88 dBc
-from tx200 at the same code, 3.2 dB apart against the 2 dB goal (1.66 dB with the 40 um device). Its
-arm transconductance is 14.13 mS against 10.83 mS before. The model is not changed here, so the goal
-model_hd7_error_slow is missed with this device until the model follows it. tt and fast were not run.
+from tx200 at the same code, 3.2 dB apart against the 2 dB goal (1.66 dB with the 40 um device). The
+model follows the direction of the change, 6.4 dB up from -51.04 dBc against 4.8 dB for the
+transistors. Its arm transconductance is 14.13 mS against 10.83 mS before. The model is not changed
+here, so the goal model_hd7_error_slow is missed with this device until the model follows it. The model
+bench at tt and fast was not run.
 
 Split lines in the ngspice logs
 -------------------------------

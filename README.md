@@ -186,6 +186,7 @@ nearest a target ratio that runs through the bench codes. The datasheet's Filter
 | tx200, tx400, tx800 | command | the same search at the bench's LO, then one whole-circuit transient and FFT over one baseband period |
 | loop | deck | replica loop gain by Tian's method at the op-amp output, phase margin |
 | startup | deck | replica bias after a 1 us supply ramp |
+| arm_op | deck | one mixer cell on the replica's bias with its switch on and its drains at vdd - 0.05 V: arm current against M K ibias, fundamental of the arm current under a 0.24 V gate swing, the current at the bottom of that swing and the coupling division at 25 MHz; prints figures, no row |
 | noise | deck | `.noise` of the output with the LO frozen, at fLO + 35 MHz for a 400 MHz LO, referred to a 0 dBm carrier |
 | divider | deck | clock sweep from 400 MHz and 3.2 to 4.8 GHz with the delay unit's input inverters as the load; highest clock that divides by four |
 | filter | deck | AC of the top cell with the clock held and the output load; pole and attenuation at 7 fLO for each band's code |
