@@ -929,9 +929,8 @@ conduct near vdd - 0.05 V, 0.1 V above the replica drain, and the 100 um device 
 there. The coupling capacitor grew from 1.9 pF to 2.4 pF. Output power at slow_hot is +0.57 dBm at
 800 MHz and +1.12 dBm at 400 MHz, so row upconvert_slow_hot is met and has left the pending list. The
 model's HD7 agreement at slow does not hold on this device (Harmonics and the model on the wider device
-below). The width was chosen on output power and the arm's trough at
-ff, 1.32 V, -20 C, and not on the LO leakage that the whole-circuit bench reads with mismatch off,
-which a matched circuit cannot make (Output power over the range, and the design review's finding on
+below). The width was chosen on output power and the arm's trough at ff, 1.32 V, -20 C, and not on the
+LO leakage that the whole-circuit bench reads with mismatch off, which a matched circuit cannot make (Output power over the range, and the design review's finding on
 the gm device's width).
 
 One arm at its operating point
@@ -1095,13 +1094,63 @@ four times the model's arm-current offset of 25 uA, so that the arm stays on in 
 
 Locked rows on the kept device
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-On commit b443084 with the seed rows below (transistors, array extracted, mismatch off), the replica
-loop's phase margin is 90.0 and 78.9 degrees at slow and fast, and the start-up takes 15.6 and 6.3 us.
-The filter bench gives filter_200 at 11.38, 12.01 and 10.78 dB at tt, slow and fast, and the 800 MHz
+On the design of commit b443084 the replica loop's phase margin is 90.0 and 78.9 degrees at slow and
+fast, and the start-up takes 15.6 and 6.3 us (schematic). With the array extracted, the filter bench
+gives filter_200 at 11.38, 12.01 and 10.78 dB at tt, slow and fast, and the 800 MHz
 pole at 1.616 fLO at tt and 1.512 fLO at slow_hot, because the wider drains add to the output node
 (``signoff sim signoff/aitlo8.toml filter --corner tt,slow,fast --samples 0``). tx800 at tt gives
-+2.74 dBm and 31.8 mW at code 359 (``signoff sim signoff/aitlo8.toml tx800 --corner tt --samples 0``,
-which also ran tt at 85 C for the temperature of row upconvert_slow_hot: +1.85 dBm at code 362).
++2.74 dBm and 31.8 mW at code 359 with the seed rows below (``signoff sim signoff/aitlo8.toml tx800 --corner tt --samples 0``,
+which also ran tt at 85 C for the temperature of row upconvert_slow_hot: +1.85 dBm at code 362). The
+whole-circuit rows at the three corners, with mismatch off, against the CI run on commit a40790a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Before (tt, slow, fast)
+   * - upconvert, tx800 (dBm)
+     - at least 0
+     - 2.74
+     - 1.92
+     - 2.43
+     - 1.37, 0.63, 1.05
+   * - pout_400, tx400 (dBm)
+     - at least 0
+     - 3.30
+     - 2.44
+     - 3.00
+     - 1.85, 1.07, 1.56
+   * - hd7_200, tx200 (dBc)
+     - at most -38
+     - -44.2
+     - -47.9
+     - -43.2
+     - -49.3, -52.7, -48.0
+   * - hd9_200, tx200 (dBc)
+     - at most -38
+     - -46.3
+     - -46.4
+     - -46.3
+     - -44.8, -45.0, -44.7
+   * - power_800, tx800 (mW)
+     - at most 50
+     - 31.8
+     -
+     -
+     - 31.6
+   * - lo_leak_clean, tx400 (dBc)
+     - at most -60
+     - -67.2
+     -
+     -
+     - -68.2
+
+tx800 at slow and fast found codes 100 and 523, and drew 26.4 and 36.4 mW. The rows with eight mismatch
+samples at 400 MHz were not run.
 
 Output power from tt to slow_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1128,9 +1177,9 @@ follows the one in Output power over the range.
      -
      - 1.46
 
-The deck reads the same split from its side: at a fixed 0.24 V gate swing and nearly equal DC current
-(2.705 and 2.687 mA) the fundamental falls from 3.520 to 2.682 mA, 2.36 dB, of which the whole circuit
-keeps about 60 %. Temperature and supply still take most of it, and the wider device moves the whole
+On the deck, at a fixed 0.24 V gate swing and nearly equal DC current (2.705 and 2.687 mA), the
+fundamental falls from 3.520 to 2.682 mA, 2.36 dB, and the whole circuit's 1.46 dB is about 60 % of
+that. Temperature and supply still take most of it, and the wider device moves the whole
 range up by about 1.4 dB rather than narrowing it.
 
 Trim seeds on the wider device
@@ -1193,9 +1242,11 @@ and -44.8, -45.0 and -44.7 dBc with the 40 um device, so the smallest margin to 
 -38 dBc is 5.2 dB at fast. The larger of the two moved less, from -44.8, -45.0 and -44.7 dBc to -44.2,
 -46.4 and -43.2 dBc. With the 40 um device HD7 sat 3.3 to 7.7 dB under HD9 at the trimmed duty. With
 the 100 um device it sits 2.1 to 3.1 dB over HD9 at tt and fast and 1.5 dB under at slow, so the wider
-device moves the harmonic balance of the current pulse across the joint minimum. A larger gate and
-source-node capacitance that changes the pulse's shape at a fixed duty at half height would explain
-that, but the cause was not isolated. tx400 gives +3.30, +2.44 and +3.00 dBm at tt, slow and fast, LO
+device moves the harmonic balance of the current pulse across the joint minimum. The 80 um candidate
+(1.9 pF, working state on commit b443084, tx200 at tt) gives HD7 -44.9 dBc and HD9 -46.1 dBc at code
+810 and 43.677 %, close to the 100 um device, so most of the shift comes with the first 40 um of added
+width. A larger gate and source-node capacitance that changes the pulse's shape at a fixed duty at half
+height would explain that, but the cause was not isolated. tx400 gives +3.30, +2.44 and +3.00 dBm at tt, slow and fast, LO
 leakage with mismatch off of -67.2 dBc at tt, and images of -76.6, -101.9 and -63.3 dBc.
 
 The model bench at slow (``signoff sim signoff/aitlo8.toml model --corner slow --at temp=-20
