@@ -59,8 +59,10 @@ def settle_periods(f_lo):
 # Gate probe run: a quarter of a baseband period, long enough to separate each gate pair's offset
 GATE_PROBE_PERIODS = 8
 
-# Largest time step of the whole circuit, a share of the LO period
-TRANSMITTER_STEPS_PER_LO = 128
+# Largest time step of the whole circuit, a share of the LO period. At 128 steps
+# HD7 at 200 MHz and ss read 0.95 dB below the 2048-step answer and 0.6 dB at
+# 256, while 512 steps hold it within 0.2 dB.
+TRANSMITTER_STEPS_PER_LO = 512
 
 
 def transmitter_clock_cycles(f_lo):

@@ -555,6 +555,301 @@ ahead of the window, which costs nothing at 800 MHz because the gate-offset run 
 periods. At 400 MHz and tt that start gives LO leakage -69.05 dBc, image -86.9 dBc and HD3 -88.6 dBc,
 against -83.6, -78.0 and -81.3 dBc with a 10 ns start.
 
+Time step of the whole circuit
+------------------------------
+The whole-circuit decks limited their step to 1/128 of the LO period (39 ps at 200 MHz) at the default
+reltol with Gear integration, although the delay-stage probe needed 2.44 ps to hold the duty within
+0.006 % (Probe time step). Near 43.65 % HD7 moves about 1.1 dB per 0.1 % of duty, and the model's HD7
+goal at 200 MHz is judged against tx200, so tx200 was rerun at fixed codes with finer steps and with
+reltol = 1e-4. The runs used the bench's fixed-code mode, which probes the given code's duty once on the
+delay-stage deck in place of the search, and the configuration that ``make converge`` writes under
+``build/converge``. Each run was ``signoff sim build/converge/aitlo8_converge.toml BENCH --corner CORNER
+--samples 0``, where bench tx200_628_k512, for example, runs ``python3 -m aitlo8 tx 200 --code 628
+--steps-per-lo 512``. All are transistors with the array extracted and mismatch off. The codes are 628 at
+slow and 810 at tt, which CI's searches returned in the CI run on commit a40790a, and the fast seed 875,
+whose HD7 at 128 steps (-48.05 dBc) matches that run's -48.0 dBc at fast. The duty is the probe's and
+does not depend on the whole circuit's step. Whole CPU counts the AC start analysis, the gate-offset run
+and the whole-circuit run, and the step and reltol given apply to the last two. The CPU figures come
+from runs sharing the machine with other work, so they scatter by about 10 %.
+
+.. list-table:: tx200 at fixed codes
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 12 12
+
+   * - Corner and code
+     - Steps a period
+     - reltol
+     - HD7 (dBc)
+     - HD9 (dBc)
+     - Pout (dBm)
+     - LO leakage (dBc)
+     - Image (dBc)
+     - Whole CPU (s)
+     - CPU a clock cycle (s)
+   * - slow, 628
+     - 128
+     - default
+     - -52.70
+     - -44.98
+     - 0.800
+     - -67.1
+     - -74.3
+     - 482
+     - 2.71
+   * - slow, 628
+     - 256
+     - default
+     - -52.36
+     - -44.86
+     - 0.799
+     - -67.8
+     - -76.2
+     - 452
+     - 2.54
+   * - slow, 628
+     - 512
+     - default
+     - -51.95
+     - -44.91
+     - 0.800
+     - -66.8
+     - -75.7
+     - 538
+     - 3.02
+   * - slow, 628
+     - 1024
+     - default
+     - -51.79
+     - -44.87
+     - 0.800
+     - -66.9
+     - -75.8
+     - 909
+     - 5.11
+   * - slow, 628
+     - 2048
+     - default
+     - -51.75
+     - -44.86
+     - 0.800
+     - -66.9
+     - -75.8
+     - 1675
+     - 9.41
+   * - slow, 628
+     - 128
+     - 1e-4
+     - -51.89
+     - -44.73
+     - 0.799
+     - -66.8
+     - -75.4
+     - 1106
+     - 6.21
+   * - slow, 628
+     - 512
+     - 1e-4
+     - -51.88
+     - -44.79
+     - 0.800
+     - -66.7
+     - -75.9
+     - 1062
+     - 5.96
+   * - tt, 810
+     - 128
+     - default
+     - -49.33
+     - -44.78
+     - 1.692
+     - -64.4
+     - -75.2
+     - 503
+     - 2.82
+   * - tt, 810
+     - 512
+     - default
+     - -49.33
+     - -44.71
+     - 1.690
+     - -64.3
+     - -75.8
+     - 527
+     - 2.96
+   * - fast, 875
+     - 128
+     - default
+     - -48.05
+     - -44.73
+     - 1.497
+     - -58.5
+     - -67.6
+     - 589
+     - 3.31
+   * - fast, 875
+     - 512
+     - default
+     - -47.85
+     - -44.19
+     - 1.492
+     - -58.5
+     - -67.1
+     - 626
+     - 3.51
+   * - fast, 875
+     - 1024
+     - default
+     - -47.59
+     - -43.91
+     - 1.491
+     - -58.5
+     - -67.1
+     - 1162
+     - 6.53
+
+The duty read 43.660 % at slow, 43.650 % at tt and 43.634 % at fast. The runs at slow and tt at 128
+steps and at slow at 512 steps are commit e2ddad1, where 128 steps was the bare bench. The slow runs at
+256 and 1024 steps and the tt run at 512 steps are commit 6b6c158, slow at reltol = 1e-4 and 128 steps is
+0183d0b, and slow at 2048 steps and at 512 steps with reltol = 1e-4 are 280074d. The fast runs are commit
+806d527 with the change to 512 steps below not yet committed, and their step was given explicitly. These
+commits differ only in the configuration's generator.
+
+At slow, HD7 rose by 0.95 dB from 128 to 2048 steps and stayed within 0.2 dB of the 2048-step answer
+from 512 steps on, and reltol = 1e-4 read within 0.15 dB of that answer at 128 and at 512 steps. At tt HD7 did not move. At fast HD7 rose by
+0.20 dB from 128 to 512 steps and by 0.26 dB more at 1024, and HD9 by 0.54 dB and 0.28 dB more, so
+the fast corner has not settled at 1024 steps. HD9 moved by at most 0.25 dB at slow. The change per halving did not
+shrink at first (0.34 dB from 128 to 256 steps at slow, 0.41 dB from 256 to 512), so 256 steps left HD7
+0.60 dB from the 2048-step answer. The ngspice step control already took a median step of 16 ps
+inside the window at 128 steps, well under the 39 ps limit, so the limit bound only between edges, and
+512 steps cost 5 % to 12 % more at 200 MHz. From 512 steps on the limit binds almost everywhere, and
+each halving nearly doubles the cost. Reltol = 1e-4 cost 2.3 times as much as 128 steps at the default reltol.
+
+The bench resamples the waveform to 128 points a period by linear interpolation before its FFT. A hand
+check on the kept waveforms at slow, not itself kept, found that this reads HD7 0.1 dB high at 1024 and
+2048 steps against 2048 points a period, by linear and cubic interpolation alike, and 0.01 dB at 128
+steps. The resampling is left as it is, because its error is a third of the 0.3 dB aim.
+
+.. list-table:: tx400 and tx800 at tt, seed codes
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 12 12
+
+   * - LO and code
+     - Steps a period
+     - HD7 (dBc)
+     - HD9 (dBc)
+     - HD3 (dBc)
+     - Pout (dBm)
+     - LO leakage (dBc)
+     - Image (dBc)
+     - Whole CPU (s)
+     - CPU a clock cycle (s)
+   * - 400 MHz, 572
+     - 128
+     - -42.44
+     - -43.69
+     - -84.0
+     - 1.855
+     - -68.2
+     - -75.2
+     - 360
+     - 1.85
+   * - 400 MHz, 572
+     - 512
+     - -42.03
+     - -43.07
+     - -85.8
+     - 1.851
+     - -69.6
+     - -77.5
+     - 524
+     - 2.70
+   * - 800 MHz, 357
+     - 128
+     - -42.39
+     - -42.36
+     - -83.2
+     - 1.371
+     - -48.9
+     - -73.1
+     - 311
+     - 1.37
+   * - 800 MHz, 357
+     - 512
+     - -41.32
+     - -41.33
+     - -83.6
+     - 1.364
+     - -48.7
+     - -72.4
+     - 598
+     - 2.65
+   * - 800 MHz, 357
+     - 1024
+     - -41.28
+     - -41.29
+     - -83.6
+     - 1.364
+     - -48.7
+     - -72.4
+     - 997
+     - 4.41
+
+The 400 MHz and 800 MHz runs are ``signoff sim build/converge/aitlo8_converge.toml tx800_357_k512
+--corner tt --samples 0`` and so on, on commit 4208100, except the 1024-step run on commit 806d527 with
+the change below not yet committed and its step given explicitly. Their codes are the tt seeds of the
+search, and their duty read 43.648 % and 43.659 %. At 800 MHz HD7 and HD9 rose by 1.1 dB from 128 to 512
+steps and by 0.04 dB more at 1024. At 400 MHz they rose by 0.4 and 0.6 dB, and HD3, the image and the
+LO leakage fell by 1.4 to 2.3 dB, all far inside their rows.
+
+The whole-circuit decks now limit their step to 1/512 of the LO period at every LO
+(``TRANSMITTER_STEPS_PER_LO``), which holds HD7 and HD9 at 200 MHz within 0.2 dB of the 2048-step answer
+at slow and HD7 and HD9 at 800 MHz within 0.04 dB of the 1024-step answer at tt. At fast, 512 steps
+read HD7 and HD9 0.26 and 0.28 dB below the 1024-step answer, and no finer run has been made there. The
+band and two-tone runs outside CI use the same setting. Against tx200 at 512 steps, the model's HD7 in the CI run on commit a40790a (-49.5,
+-51.0 and -48.5 dBc at tt, slow and fast) is off by 0.2, 0.9 and about 0.7 dB, where the comparison with
+128 steps gave 0.19, 1.66 and 0.49 dB.
+
+The finer step costs CI about 75 CPU-minutes, counted from the whole-circuit CPU of that CI run at tt
+(469, 443 and 355 s at 200, 400 and 800 MHz, 244 s for tx800 at ss, 1.08 V, 85 C) and the ratios
+measured above (1.05, 1.12 and 1.06 at 200 MHz at tt, slow and fast, 1.46 at 400 MHz and 1.93 at
+800 MHz, both at tt).
+
+.. list-table:: Added CPU of CI's whole-circuit runs at 512 steps
+   :header-rows: 1
+   :widths: 40 12 16 16
+
+   * - Runs
+     - Count
+     - CPU at 128 steps (s)
+     - Added at 512 steps (s)
+   * - tx200 at tt, slow and fast
+     - 3
+     - 1407
+     - 107
+   * - tx400 at tt, slow and fast, and 8 mismatch samples at tt
+     - 11
+     - 4873
+     - 2227
+   * - tx800 at tt, slow and fast, and the planted fault's three corners
+     - 6
+     - 2130
+     - 1970
+   * - tx800 at ss, 1.08 V, 85 C
+     - 1
+     - 244
+     - 226
+   * - Total
+     - 21
+     - 8654
+     - 4530
+
+That is 24 % more than the 309 CPU-minutes of that CI run. Almost all of it comes from 400 and
+800 MHz, where no harmonic row is held and the rows that are (output power, HD3, HD5, image and LO
+leakage at 400 MHz) moved by less than their margins. If you need that time back, a step of 1/512 of
+the period at 200 MHz and 1/128 above would cost about 2 CPU-minutes, and would leave the datasheet's
+harmonics at 400 and 800 MHz 0.4 to 1.1 dB optimistic. The counts apply tt's CPU to every corner, and no CI run
+has yet timed the new step, so the wall time it adds is not known.
+
 Arm trough
 ----------
 The trough measure judged each sample against a tenth of the window's peak, so an arm swinging from

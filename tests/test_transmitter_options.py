@@ -54,13 +54,13 @@ def test_bad_input_fails_with_its_reason(argv, message, capsys):
 
 def test_the_bare_deck_keeps_its_step_and_reltol():
     text = deck()
-    assert tran_step(text) == pytest.approx(1 / (128 * 200e6), rel=1e-5)
+    assert tran_step(text) == pytest.approx(1 / (512 * 200e6), rel=1e-5)
     assert "reltol" not in text
 
 
 def test_the_options_set_the_step_and_reltol():
-    text = deck(steps_per_lo=512, reltol=1e-4)
-    assert tran_step(text) == pytest.approx(1 / (512 * 200e6), rel=1e-5)
+    text = deck(steps_per_lo=128, reltol=1e-4)
+    assert tran_step(text) == pytest.approx(1 / (128 * 200e6), rel=1e-5)
     assert ".options reltol=0.0001" in text.splitlines()
     assert text.index(".options reltol") < text.index(".control")
 

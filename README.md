@@ -133,7 +133,7 @@ The model's full sweeps and the two-tone run are make targets outside CI, whose 
 `make model-sweeps` writes `doc/model_sweeps.rst`, and `make twotone` runs two tones through the whole
 circuit at 100 MHz (its result is in the design notes). `make band` trims and runs the whole circuit at
 150, 300 and 600 MHz at tt and at ss, 1.08 V, 85 C (`doc/band.rst`), and `make filter-bank` measures the
-filter bank's capacitance for the filter rule (`doc/filter_rule.rst`). `make converge` writes the configuration of the fixed-code tx200 benches at each time step (design notes, Time step of the whole circuit). `make flow` takes the trim sequencer through the
+filter bank's capacitance for the filter rule (`doc/filter_rule.rst`). `make converge` writes the configuration of the fixed-code whole-circuit benches at each time step (design notes, Time step of the whole circuit). `make flow` takes the trim sequencer through the
 stock OpenROAD flow, and `make rtl-check` lints and synthesises it and checks its cut table against the
 model. `python3 -m aitlo8.datasheet --run build/signoff/aitlo8 --array build/signoff/delay_array --label
 "..."` draws the datasheet's curves and writes its results table from a sign-off run and the sweeps.
@@ -235,7 +235,10 @@ analysis and its gate-offset run of 8 LO periods.
 | whole circuit, 800 MHz LO | 1.57 s |
 
 The probe's time step is limited to 4.88 ps at 100 MHz and 2.44 ps above, which holds the duty within
-0.006 %, and the searches take three probes where the first circuit's took up to twenty. The transients
+0.006 %, and the searches take three probes where the first circuit's took up to twenty. The whole
+circuit's step was limited to 1/128 of the LO period in that run and is now limited to 1/512, which
+costs 5 % to 12 % more at 200 MHz, 46 % more at 400 MHz and 93 % more at 800 MHz (design notes, Time
+step of the whole circuit). The transients
 run on ngspice's default sparse solver, which costs 10 % to 20 % more a clock cycle than KLU did in the
 previous run (6.18 s and 1.78 s a cycle for the 100 MHz probe and the 200 MHz whole circuit), because KLU
 stopped the fast-corner probe at its first step (design notes). The merged extraction of the array
