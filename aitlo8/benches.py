@@ -188,7 +188,7 @@ def transmitter(f_lo, tag, start=None, trim_code=None, steps_per_lo=None, reltol
     return 0
 
 
-# Coarsest whole-circuit step that the fixed-code mode accepts
+# Fewest whole-circuit steps an LO period that the bench accepts
 LEAST_STEPS_PER_LO = 16
 
 
@@ -208,7 +208,7 @@ def given_code(text):
 
 
 def given_steps(text):
-    return whole_number(text, LEAST_STEPS_PER_LO, None, "the steps a LO period")
+    return whole_number(text, LEAST_STEPS_PER_LO, None, "the steps an LO period")
 
 
 def given_reltol(text):
@@ -222,7 +222,7 @@ def given_reltol(text):
 
 
 def transmitter_options(argv):
-    """Options of the whole-circuit bench; bare, it trims and runs as CI does."""
+    """Options of the whole-circuit bench. Without them it trims and runs as CI does."""
     parser = argparse.ArgumentParser(prog="python3 -m aitlo8 tx",
                                      description="Whole circuit at one LO, trimmed or at a given code.")
     parser.add_argument("lo_mhz", choices=["200", "400", "800"])
