@@ -113,7 +113,7 @@ def transmitter(f_lo, tag, start=None, trim_code=None, steps_per_lo=None, reltol
     else:
         result, probe = fixed_code(environment, f_lo, tag, trim_code)
     if steps_per_lo is not None or reltol is not None:
-        say(f"tx{tag}: step limit 1/{steps_per_lo or decks.TRANSMITTER_STEPS_PER_LO} of the LO period, "
+        say(f"tx{tag}: step limit 1/{steps_per_lo or decks.transmitter_steps_per_lo(f_lo)} of the LO period, "
             f"reltol {'default' if reltol is None else f'{reltol:g}'}")
     deck_options = {"steps_per_lo": steps_per_lo, "reltol": reltol}
     folder = Path(environment["SIGNOFF_DIR"]) / f"tx{tag}"
@@ -231,7 +231,7 @@ def transmitter_options(argv):
     parser.add_argument("--code", type=given_code, help="trim code to run, its duty probed once, no search")
     parser.add_argument("--steps-per-lo", type=given_steps,
                         help=f"largest whole-circuit step as a share of the LO period "
-                             f"(default {decks.TRANSMITTER_STEPS_PER_LO})")
+                             f"(default {decks.TRANSMITTER_STEPS_PER_LO} up to 200 MHz, {decks.COARSE_STEPS_PER_LO} above)")
     parser.add_argument("--reltol", type=given_reltol, help="reltol of the whole-circuit decks (default ngspice's)")
     return parser.parse_args(argv)
 

@@ -71,8 +71,16 @@ GATE_NETWORK_HZ = 300e3
 
 # Largest time step of the whole circuit, a share of the LO period. At 128 steps
 # HD7 at 200 MHz and ss read 0.95 dB below the 2048-step answer and 0.6 dB at
-# 256, while 512 steps hold it within 0.2 dB.
+# 256, while 512 steps hold it within 0.2 dB. Up to 200 MHz, where HD7 and HD9
+# are held to their limit and to the model, the step is 1/512 of the period;
+# above, where no row reads them, 1/128 keeps the cost of the 400 and 800 MHz runs.
 TRANSMITTER_STEPS_PER_LO = 512
+COARSE_STEPS_PER_LO = 128
+FINE_STEP_LO = 200e6
+
+
+def transmitter_steps_per_lo(f_lo):
+    return TRANSMITTER_STEPS_PER_LO if f_lo <= FINE_STEP_LO * (1 + 1e-9) else COARSE_STEPS_PER_LO
 
 
 def transmitter_clock_cycles(f_lo):
@@ -313,7 +321,7 @@ def transmitter_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_cod
     stop = window_start + 1 / f_bb + 0.25 / f_lo
     if probe_gates:
         stop = (gate_probe_periods(f_lo) + 0.25) / f_lo
-    step = 1 / ((steps_per_lo or TRANSMITTER_STEPS_PER_LO) * f_lo)
+    step = 1 / ((steps_per_lo or transmitter_steps_per_lo(f_lo)) * f_lo)
     lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta)
     if reltol is not None:
         lines.append(f".options reltol={reltol:g}")

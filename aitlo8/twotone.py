@@ -186,7 +186,7 @@ def two_tone_deck(environment, trim_code, volts, thetas, gate_start, out_path, p
     lines += decks.divider_start("xtop.xdivider", vdd)
     lines += [".ic " + " ".join(f"v({node})={start:.9g}" for node, start in gate_start.items())]
     probes = " ".join(f"v({node})" for node in decks.GATES) if probe_gates else "v(outp) v(outn)"
-    step = 1 / (decks.TRANSMITTER_STEPS_PER_LO * F_LO)
+    step = 1 / (decks.transmitter_steps_per_lo(F_LO) * F_LO)
     stop = (periods + 0.25) / F_LO
     lines += [".control", "set num_threads=1", f"save {probes}",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",

@@ -1423,6 +1423,7 @@ No saving was found that pays for it. Three were measured on the 800 MHz hand co
 
 The two-tone bench at 100 MHz, which runs outside CI, keeps its own gate run of 8 LO periods fitted
 against the tones' predicted shape.
+
 Gm device widened for output power
 ----------------------------------
 The 40 um by 0.2 um gm device gave -0.80 dBm at 800 MHz at ss, 1.08 V, 85 C (slow_hot), under the

@@ -58,6 +58,13 @@ def test_the_bare_deck_keeps_its_step_and_reltol():
     assert "reltol" not in text
 
 
+def test_the_step_is_fine_up_to_200_mhz_and_coarse_above():
+    assert decks.transmitter_steps_per_lo(100e6) == 512
+    assert decks.transmitter_steps_per_lo(200e6) == 512
+    assert decks.transmitter_steps_per_lo(400e6) == 128
+    assert decks.transmitter_steps_per_lo(800e6) == 128
+
+
 def test_the_options_set_the_step_and_reltol():
     text = deck(steps_per_lo=128, reltol=1e-4)
     assert tran_step(text) == pytest.approx(1 / (128 * 200e6), rel=1e-5)
