@@ -6,6 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .offline import make_target_environment
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/aitlo8.toml"
 FOLDER = Path("build/crossed")
@@ -82,7 +84,8 @@ def run(config, benches, condition, jobs):
     say(f"{condition} ({CONDITIONS[condition][0]}): {' '.join(words)}")
     log = ROOT / FOLDER / f"{condition}.log"
     with log.open("w") as stream:
-        process = subprocess.Popen(words, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        process = subprocess.Popen(words, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   env=make_target_environment())
         for line in process.stdout:
             print(f"{condition}: {line}", end="", flush=True)
             stream.write(line)

@@ -1,5 +1,6 @@
 """signoff sim runs outside CI."""
 
+import os
 import subprocess
 from pathlib import Path
 
@@ -41,12 +42,19 @@ def words(config, benches, corner, at, out, jobs=1):
     return found + ["--samples", "0", "-j", str(jobs), "--out", str(out)]
 
 
+def make_target_environment():
+    """The environment of a run outside CI, with the search cap of the make targets."""
+    from .probe import MAKE_TARGET_PROBE_CAP
+    return dict(os.environ, AITLO8_PROBE_CAP=os.environ.get("AITLO8_PROBE_CAP", str(MAKE_TARGET_PROBE_CAP)))
+
+
 def run(command, log, echo=None):
     """Run one signoff sim from the project root, its output kept in a log; returns its exit status."""
     log = ROOT / log
     log.parent.mkdir(parents=True, exist_ok=True)
     with log.open("w") as stream:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   env=make_target_environment())
         for line in process.stdout:
             stream.write(line)
             if echo:

@@ -1,5 +1,6 @@
 """Delay-stage probe and the trim search that drives it."""
 
+import os
 import threading
 from pathlib import Path
 
@@ -54,13 +55,27 @@ class DelayStageProbe:
 PROBE_CAPS = {100e6: 8, 200e6: 5, 400e6: 5, 800e6: 5}
 BAND_PROBE_CAP = 5
 
+# Runs outside CI seed their searches from fewer searches, so their cap holds two bank words.
+# They pass it to the bench in AITLO8_PROBE_CAP; CI leaves it unset.
+MAKE_TARGET_PROBE_CAP = 10
+
+
+def probe_cap(f_lo):
+    """Most codes of one search: AITLO8_PROBE_CAP where a run outside CI sets it, else the LO's own cap."""
+    text = os.environ.get("AITLO8_PROBE_CAP", "")
+    if not text:
+        return PROBE_CAPS.get(f_lo, BAND_PROBE_CAP)
+    if not text.isdigit() or int(text) < 3:
+        raise ValueError(f"AITLO8_PROBE_CAP must be a whole number of at least 3, not {text!r}")
+    return int(text)
+
 
 def search(environment, f_lo, label, start=None):
     """Trim search from the expected code of the corner and LO, or from the given seed."""
     probe = DelayStageProbe(environment, f_lo, label)
     if start is None:
         start = codes.seed(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"]), f_lo)
-    cap = PROBE_CAPS.get(f_lo, BAND_PROBE_CAP)
+    cap = probe_cap(f_lo)
     say(f"{label}: seed S {start.word}, D {start.dac}, {start.fall_pct:g} % a DAC step, "
         f"{start.word_steps:g} DAC steps a bank word, at most {cap} probes")
     result = trim.Search(probe, cap).run(start)

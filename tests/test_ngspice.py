@@ -66,3 +66,16 @@ def test_an_error_among_the_messages_fails(tmp_path, monkeypatch):
     (tmp_path / "deck.sp").write_text("title\n")
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(tmp_path / "deck.sp", tmp_path / "deck.log")
+
+
+def test_search_cap_of_the_make_targets(monkeypatch):
+    from aitlo8 import offline, probe
+    monkeypatch.delenv("AITLO8_PROBE_CAP", raising=False)
+    assert probe.probe_cap(400e6) == 5 and probe.probe_cap(100e6) == 8 and probe.probe_cap(300e6) == 5
+    assert offline.make_target_environment()["AITLO8_PROBE_CAP"] == str(probe.MAKE_TARGET_PROBE_CAP)
+    monkeypatch.setenv("AITLO8_PROBE_CAP", "12")
+    assert probe.probe_cap(400e6) == 12
+    for bad in ("2", "ten", "-4"):
+        monkeypatch.setenv("AITLO8_PROBE_CAP", bad)
+        with pytest.raises(ValueError):
+            probe.probe_cap(400e6)
