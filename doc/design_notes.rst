@@ -1760,9 +1760,90 @@ The model bench at slow (``signoff sim signoff/aitlo8.toml model --corner slow -
 --samples 0`` on commit b443084 with these seeds) reads HD7 -44.68 dBc at code 629 against -47.88 dBc
 from tx200 at the same code, 3.2 dB apart against the 2 dB goal (1.66 dB with the 40 um device). The
 model follows the direction of the change, 6.4 dB up from -51.04 dBc against 4.8 dB for the
-transistors. Its arm transconductance is 14.13 mS against 10.83 mS before. The model is not changed
-here, so the goal model_hd7_error_slow is missed with this device until the model follows it. The model
-bench at tt and fast was not run.
+transistors. Its arm transconductance is 14.13 mS against 10.83 mS before. The model was then mended
+(Model on the wider device).
+
+Model on the wider device
+-------------------------
+The model's trimmed HD7 at 200 MHz sat 1.66 dB from tx200 at slow with the 40 um device while tt and fast
+agreed within 0.5 dB, and 3.2 dB with the 100 um device. Most of the first gap was the reference. At
+code 628, tx200 at slow reads -52.70 dBc at 128 steps a period and -51.95 dBc at 512 (Time step of the
+whole circuit), so the model's -51.04 dBc was 0.91 dB off a converged reference, and 0.81 dB once the
+load was read at every tone (below). The rest was found term by term on the 100 um device at slow, by
+recomputing the model from the waveforms of the model bench's run on commit b443084 with each term
+changed in turn (hand runs of the pulse decks with the changed sources, not kept). Each figure is the
+model's HD7 at code 629 against tx200 at the same code at 512 steps, -47.37 dBc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Model
+     - HD7 at slow (dBc)
+   * - As built: gain pulse from gate offsets of 10 mV, drain term from a 20 mV DC drain step, load fitted as a capacitance at fLO
+     - -44.68
+   * - Load read at every tone instead of the fit at fLO
+     - -44.78
+   * - and the drain term read with a tone at fLO on the plus drains alone
+     - -43.34
+   * - and the drain term read with the tone on both drains in opposite phase
+     - -45.41
+   * - and the gain pulse from gate offsets of 206 mV, the describing function of the 0.238 V swing
+     - -47.12
+
+Three terms were wrong. The load fit at fLO leaves out the filter switches in series with the bank, which
+lower the impedance near 7 fLO by about 0.1 dB. The drain step at DC leaves out the drain capacitance
+that the LO switches and the gate that follows the drain through Cgd, which both grow with the gm
+device's width. Read with a tone on both drains, the conversion from the drain tone into 7 fLO is 1.5
+times what the DC step predicts. The tone must swing both drains of every cell in opposite phase,
+as the wanted tone does, because the plus gate of cell k and the minus gate of cell k + 4 share the
+baseband node bb_k, so with the plus drains alone their Cgd currents no longer cancel there and the
+conversion reads 1.4 times too large. The largest term was the gain pulse. It was taken from gate offsets
+of 10 mV, while the gates swing 0.238 V, and the wider device runs at a lower overdrive, so its arm
+compresses twice as hard (a3/a1 of -3.06 against -1.58 per V squared at slow). Offsets of sqrt(3)/2 of the
+swing give the describing function of the arm to third order, and its pulse is 11 % lower and 0.07 % of
+duty wider.
+
+The model bench now reads the gain pulse at that swing, reads the drains' conversion from a cosine and a
+sine run with both drains swinging, and reads the load at every tone it computes, and ``tests/test_model.py``
+holds one test a term. OIP3 takes the small-signal gain from the arm sweep's a1 against its describing
+gain. The bench runs five pulse runs at the code instead of four, about 95 s more at each corner. The
+model bench and tx200 at 512 steps at the codes of the seeds (runs on the merge of this work,
+``signoff sim signoff/aitlo8.toml model --corner tt`` and ``signoff sim
+build/validate/aitlo8_validate.toml tx200_c812 --corner tt --samples 0``, a configuration of fixed-code
+benches written by hand for this check, and the same at slow and fast) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Model HD7 (dBc)
+     - tx200 HD7 (dBc)
+     - Apart (dB)
+     - Model HD9 (dBc)
+     - tx200 HD9 (dBc)
+   * - tt, 812
+     - -44.30
+     - -44.08
+     - 0.22
+     - -43.61
+     - -46.01
+   * - slow, 629
+     - -47.11
+     - -47.37
+     - 0.26
+     - -44.58
+     - -46.25
+   * - fast, 877
+     - -43.04
+     - -42.93
+     - 0.11
+     - -42.83
+     - -45.76
+
+HD9, which has no goal, reads 1.7 to 2.9 dB high in the model. The model's output power at 200 MHz reads
+2.71, 1.81 and 2.44 dBm against 3.29, 2.30 and 3.09 dBm from tx200, 0.5 to 0.65 dB low, so the third-order
+describing function overstates the compression at 0.238 V a little. Neither was pursued here.
 
 Split lines in the ngspice logs
 -------------------------------

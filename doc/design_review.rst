@@ -6,7 +6,9 @@ only the specification, the locked limits, the plan and the tool notes. Each fin
 through by hand arithmetic on the plan, the plan was fixed, and no requirement was eased. A second
 reading of the plan added cases S1 and S2. A second review, after the first circuit, read its netlists,
 benches and results and added R10 to R17. A third review, after the specification was built, read and
-ran the built design and the plan for what follows it, and added R18 to R22. The last column names the
+ran the built design and the plan for what follows it, and added R18 to R22. A fourth review, after the
+work on the whole range, read its netlists, records and the plan, and added R23 to R29, of which R26,
+the trim's hold over temperature and supply, is not built yet and is not in the table. The last column names the
 bench, figure or test in this project that covers the finding, and says where that cover is still to
 come.
 
@@ -215,4 +217,51 @@ come.
        not counted in the slots.
      - The CPU and wall time that ``.ci/run`` prints and the README's cost table; ``make crossed`` and
        the band target with their records in ``doc/``; ``tests/test_ngspice.py`` for the slots.
-
+   * - R23
+     - A wider gm device that gave +0.30 dBm at 800 MHz at ss, 1.08 V, 85 C was withdrawn because the
+       model's trimmed HD7 at slow then sat 2.02 dB from the transistors, so the specification's output
+       power failed inside its range (-0.80 dBm there with the 40 um device).
+     - Serious
+     - The model follows the circuit. The gm device is 100 um by 0.2 um with a 2.4 pF coupling capacitor and
+       shielded replica mirrors centred at the mixer's drain level, and the model was mended term by term
+       against a converged reference (design notes, Model on the wider device).
+     - Rows ``upconvert_slow_hot`` and ``pout_400_slow_hot``; the model goals at tt, slow and fast.
+   * - R24
+     - Five of fifteen crossed whole-circuit runs stopped when their trim search ran out of probes, one
+       of them the specification's 400 MHz output power at ss, 1.08 V, 85 C, and were not repeated.
+     - Serious
+     - The 400 MHz output power there is a CI row, and the crossed and band cells are run again on the
+       final design with seeds from searches on it.
+     - Row ``pout_400_slow_hot``; the crossed corners document and the band record.
+   * - R25
+     - LO leakage with mismatch off, a figure a matched circuit cannot make because half a baseband
+       period swaps every arm pair and both outputs, read -49 dBc at 800 MHz and bounded the gm
+       device's width. The gate-offset fit took 7 LO-period means inside the start transient.
+     - Serious
+     - The offsets are fitted over half a baseband period after the 20 ns start, with their decay
+       through the gate network's time constant, and removed at t = 0 (design notes, Gate offsets over
+       half a baseband period).
+     - Rows ``lo_leak_clean`` and ``lo_leak_clean_800`` (at most -60 dBc, mismatch off);
+       ``tests/test_offsets.py``.
+   * - R27
+     - A met goal would have gone pending to make room for the better device, against the rule that a
+       row once met fails CI when missed.
+     - Serious
+     - The device and the mended model land together, and no met row or goal went to the pending list.
+     - The model goals at tt, slow and fast and ``upconvert_slow_hot`` in CI.
+   * - R28
+     - The whole-circuit reference of the model's comparison capped its step at a 128th of the LO period
+       and was never converged, while HD7 near 43.65 % moves about 1.1 dB per 0.1 % of duty.
+     - Serious
+     - Fixed-code runs of tx200 at finer steps and at reltol 1e-4 moved HD7 at slow by 0.95 dB and at tt
+       by nothing. The whole circuit runs at 1/512 of the LO period up to 200 MHz (design notes, Time step
+       of the whole circuit).
+     - The runs in that design note; ``tests/test_transmitter_options.py`` for the fixed-code mode and
+       the step.
+   * - R29
+     - Seeds derived from duty laws missed by up to two bank words, the laws were fitted on the old
+       device, and a device change moves every answer, so the new searches would run out of probes.
+     - Serious
+     - Every CI seed was found again by searches on the kept device, in the commit that changed it.
+       The duty laws and the cut table are not yet refitted on the kept device.
+     - CI's searches, which end within their caps; the refit of the duty laws is still to come.
