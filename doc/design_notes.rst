@@ -801,17 +801,17 @@ search, and their duty read 43.648 % and 43.659 %. At 800 MHz HD7 and HD9 rose b
 steps and by 0.04 dB more at 1024. At 400 MHz they rose by 0.4 and 0.6 dB, and HD3, the image and the
 LO leakage fell by 1.4 to 2.3 dB, all far inside their rows.
 
-The whole-circuit decks now limit their step to 1/512 of the LO period at every LO
-(``TRANSMITTER_STEPS_PER_LO``), which holds HD7 and HD9 at 200 MHz within 0.2 dB of the 2048-step answer
-at slow and HD7 and HD9 at 800 MHz within 0.04 dB of the 1024-step answer at tt. At fast, 512 steps
-read HD7 and HD9 0.26 and 0.28 dB below the 1024-step answer, and no finer run has been made there. The
-band and two-tone runs outside CI use the same setting. Against tx200 at 512 steps, the model's HD7 in the CI run on commit a40790a (-49.5,
--51.0 and -48.5 dBc at tt, slow and fast) is off by 0.2, 0.9 and about 0.7 dB, where the comparison with
-128 steps gave 0.19, 1.66 and 0.49 dB.
+The whole-circuit decks now limit their step to 1/512 of the LO period up to 200 MHz and 1/128 above
+(``decks.transmitter_steps_per_lo``). That holds HD7 and HD9 at 200 MHz within 0.2 dB of the 2048-step
+answer at slow, where HD7 and HD9 are held to the specification's limit and the model's HD7 is judged. At
+fast, 512 steps read HD7 and HD9 0.26 and 0.28 dB below the 1024-step answer, and no finer run has been
+made there. The two-tone run at 100 MHz and the band run at 150 MHz use 1/512 as well. Against tx200 at
+512 steps, the model's HD7 in the CI run on commit a40790a (-49.5, -51.0 and -48.5 dBc at tt, slow and
+fast) is off by 0.2, 0.9 and about 0.7 dB, where the comparison with 128 steps gave 0.19, 1.66 and 0.49 dB.
 
-The finer step costs CI about 75 CPU-minutes, counted from the whole-circuit CPU of that CI run at tt
-(469, 443 and 355 s at 200, 400 and 800 MHz, 244 s for tx800 at ss, 1.08 V, 85 C) and the ratios
-measured above (1.05, 1.12 and 1.06 at 200 MHz at tt, slow and fast, 1.46 at 400 MHz and 1.93 at
+A step of 1/512 at every LO would cost CI about 75 CPU-minutes, counted from the whole-circuit CPU of that
+CI run at tt (469, 443 and 355 s at 200, 400 and 800 MHz, 244 s for tx800 at ss, 1.08 V, 85 C) and the
+ratios measured above (1.05, 1.12 and 1.06 at 200 MHz at tt, slow and fast, 1.46 at 400 MHz and 1.93 at
 800 MHz, both at tt).
 
 .. list-table:: Added CPU of CI's whole-circuit runs at 512 steps
@@ -843,12 +843,10 @@ measured above (1.05, 1.12 and 1.06 at 200 MHz at tt, slow and fast, 1.46 at 400
      - 8654
      - 4530
 
-That is 24 % more than the 309 CPU-minutes of that CI run. Almost all of it comes from 400 and
-800 MHz, where no harmonic row is held and the rows that are (output power, HD3, HD5, image and LO
-leakage at 400 MHz) moved by less than their margins. If you need that time back, a step of 1/512 of
-the period at 200 MHz and 1/128 above would cost about 2 CPU-minutes, and would leave the datasheet's
-harmonics at 400 and 800 MHz 0.4 to 1.1 dB optimistic. The counts apply tt's CPU to every corner, and no CI run
-has yet timed the new step, so the wall time it adds is not known.
+Almost all of it comes from 400 and 800 MHz, where no harmonic row is held and the rows that are
+(output power, HD3, HD5, image and LO leakage at 400 MHz) moved by less than their margins, so the finer
+step is kept to 200 MHz and below, at about 2 CPU-minutes. Note that HD7 and HD9 at 300 to 800 MHz, which
+the datasheet and the band record print without a limit, read 0.4 to 1.1 dB low at 1/128 of the period.
 
 Arm trough
 ----------

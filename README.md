@@ -190,7 +190,7 @@ nearest a target ratio that runs through the bench codes. The datasheet's Filter
 | noise | deck | `.noise` of the output with the LO frozen, at fLO + 35 MHz for a 400 MHz LO, referred to a 0 dBm carrier |
 | divider | deck | clock sweep from 400 MHz and 3.2 to 4.8 GHz with the delay unit's input inverters as the load; highest clock that divides by four |
 | filter | deck | AC of the top cell with the clock held and the output load; pole and attenuation at 7 fLO for each band's code |
-| model | command | block runs at the corner (replica bias, one arm's gate sweep, the gate network's transfer and `.noise`, DAC taps and triode unit, output load of each band, three delay-stage codes at 200 MHz and gate-offset and drain-offset runs at the code the model's duty law picks), then the model: trimmed HD7 and HD9 at 200 MHz, OIP3 at 100 MHz, noise at 35 MHz offset and the arm's transconductance |
+| model | command | block runs at the corner (replica bias, one arm's gate sweep, the gate network's transfer and `.noise`, DAC taps and triode unit, output load of each band at every tone it computes, three delay-stage codes at 200 MHz, and at the code the model's duty law picks gate-offset runs at the describing-function swing of the baseband and a cosine and a sine run on both drains), then the model: trimmed HD7 and HD9 at 200 MHz, OIP3 at 100 MHz, noise at 35 MHz offset and the arm's transconductance under the baseband's swing |
 | servo_loop | deck | triode servo loop gain at code 0, with the switch tree, vdac and the drawn array as its load, phase margin |
 | vdac_settle | deck | DAC and extracted array at ss, 1.08 V, 85 C: vdac settling after full-scale code changes, against the sequencer's wait |
 | sequencer | command, no corners | the sequencer in Icarus, driven from the model's duty curves at every corner at 100 and 800 MHz with long asynchronous strobes, and the reset test |
@@ -201,7 +201,9 @@ The duty of a phase is the share of the LO period in which its mixer arm current
 on-value, and a code counts only if every phase shows exactly one rise and one fall in the measured LO
 period, which starts 2.5 ns after the clock. The search starts at the expected code, jumps along the
 measured duty law, and returns the code nearest 43.65 % among the probed codes whose step to both D
-neighbours meets 0.1 %. It takes at most 8 probes at 100 MHz and 5 elsewhere, and fails past that. The
+neighbours meets 0.1 %. It takes at most 8 probes at 100 MHz and 5 elsewhere, and fails past that.
+The make targets outside CI (`make crossed`, `make band`) allow 10 probes, enough for a seed two bank
+words away. The
 whole-circuit benches start every coupling capacitor with its steady-state charge, taken from an AC
 analysis of the gate networks, and turn the baseband phase so that the cells that conduct at t = 0 carry
 no differential current, so the chokes start with no differential current. A first run over 20 ns and
@@ -239,8 +241,8 @@ analysis and its gate-offset run of 8 LO periods.
 
 The probe's time step is limited to 4.88 ps at 100 MHz and 2.44 ps above, which holds the duty within
 0.006 %, and the searches take three probes where the first circuit's took up to twenty. The whole
-circuit's step was limited to 1/128 of the LO period in that run and is now limited to 1/512, which
-costs 5 % to 12 % more at 200 MHz, 46 % more at 400 MHz and 93 % more at 800 MHz (design notes, Time
+circuit's step is limited to 1/512 of the LO period up to 200 MHz, which holds HD7 at 200 MHz within
+0.2 dB of a 2048-step run and costs 5 % to 12 % more than 1/128, and to 1/128 above (design notes, Time
 step of the whole circuit). The transients
 run on ngspice's default sparse solver, which costs 10 % to 20 % more a clock cycle than KLU did in the
 previous run (6.18 s and 1.78 s a cycle for the 100 MHz probe and the 200 MHz whole circuit), because KLU
