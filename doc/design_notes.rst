@@ -1850,3 +1850,10 @@ report every gate". The coupling deck's AC run needed gmin stepping, and ngspice
 standard error while a printed gate line sat half flushed in the buffer of standard output, so the line
 read ``gate_dc xtop.xNote: Starting dynamic gmin stepping``. Both streams went to one log. The messages
 now go to a file of their own beside the log (``NAME.log.err``), and both are searched for errors.
+
+Make targets side by side
+-------------------------
+``make crossed`` and ``make band`` started together both redrew the array, and the band runs stopped at
+once because the other target had removed ``build/layout`` under Magic. Every target that simulates
+redraws the array before it runs, so the targets run one after the other, or the Python entry points
+run by hand after one ``make layout`` (README, Getting started).

@@ -143,7 +143,7 @@ the sequencer's lint and synthesis check from source, runs the tests, runs `sign
 `signoff/pending`, and ends with its CPU time and wall time. To run one bench at one corner, use
 `signoff sim signoff/aitlo8.toml BENCH --corner tt` after `make layout`. `make crossed` runs the block
 benches at the crossed corners of `doc/crossed_corners.rst`, and `CROSSED_BENCHES="tx200 tx400 tx800"`
-adds the whole circuit there. Every ngspice run of a command bench takes one of as many slots as the
+adds the whole circuit there. Each of these targets redraws the array first, so start them one after the other, or run `python -m aitlo8.crossed` and `python -m aitlo8.band run` by hand after one `make layout`. Every ngspice run of a command bench takes one of as many slots as the
 machine has cores (`AITLO8_NGSPICE_SLOTS` sets fewer), so parallel benches share the cores.
 
 ## Ports
