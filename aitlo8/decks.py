@@ -60,8 +60,9 @@ def settle_periods(f_lo):
 GATE_PROBE_PERIODS = 8
 
 # Largest time step of the whole circuit, a share of the LO period. At 128 steps
-# HD7 at 200 MHz and ss read 0.95 dB below the 2048-step answer and 0.6 dB at
-# 256, while 512 steps hold it within 0.2 dB.
+# HD7 at 200 MHz read 0.95 dB below the 2048-step answer at slow and 0.6 dB at
+# 256 steps, while 512 steps hold HD7 and HD9 within 0.2 dB at slow and 0.3 dB
+# at fast.
 TRANSMITTER_STEPS_PER_LO = 512
 
 

@@ -706,6 +706,26 @@ from runs sharing the machine with other work, so they scatter by about 10 %.
      - -67.1
      - 1162
      - 6.53
+   * - fast, 875
+     - 2048
+     - default
+     - -47.55
+     - -43.91
+     - 1.491
+     - -58.6
+     - -67.2
+     - 2060
+     - 11.57
+   * - fast, 875
+     - 512
+     - 1e-4
+     - -47.62
+     - -44.03
+     - 1.492
+     - -58.4
+     - -67.1
+     - 1674
+     - 9.41
 
 The duty read 43.660 % at slow, 43.650 % at tt and 43.634 % at fast. The runs at slow and tt at 128
 steps and at slow at 512 steps are commit e2ddad1, where 128 steps was the bare bench. The slow runs at
@@ -715,19 +735,22 @@ steps and at slow at 512 steps are commit e2ddad1, where 128 steps was the bare 
 commits differ only in the configuration's generator.
 
 At slow, HD7 rose by 0.95 dB from 128 to 2048 steps and stayed within 0.2 dB of the 2048-step answer
-from 512 steps on, and reltol = 1e-4 read within 0.15 dB of that answer at 128 and at 512 steps. At tt HD7 did not move. At fast HD7 rose by
-0.20 dB from 128 to 512 steps and by 0.26 dB more at 1024, and HD9 by 0.54 dB and 0.28 dB more, so
-the fast corner has not settled at 1024 steps. HD9 moved by at most 0.25 dB at slow. The change per halving did not
-shrink at first (0.34 dB from 128 to 256 steps at slow, 0.41 dB from 256 to 512), so 256 steps left HD7
-0.60 dB from the 2048-step answer. The ngspice step control already took a median step of 16 ps
-inside the window at 128 steps, well under the 39 ps limit, so the limit bound only between edges, and
-512 steps cost 5 % to 12 % more at 200 MHz. From 512 steps on the limit binds almost everywhere, and
-each halving nearly doubles the cost. Reltol = 1e-4 cost 2.3 times as much as 128 steps at the default reltol.
+from 512 steps on, and reltol = 1e-4 read within 0.15 dB of that answer at 128 and at 512 steps. HD9
+moved by at most 0.25 dB there. The change per halving did not shrink at first (0.34 dB from 128 to 256
+steps, 0.41 dB from 256 to 512), so 256 steps left HD7 0.60 dB from the 2048-step answer. At tt HD7 did
+not move between 128 and 512 steps. At fast HD7 rose by 0.49 dB and HD9 by 0.82 dB from 128 to 2048
+steps, and 512 steps left them 0.30 and 0.28 dB below the 2048-step answer, where 1024 steps and 512
+steps with reltol = 1e-4 left them within 0.12 dB.
+
+The ngspice step control already took a median step of 16 ps inside the window at 128 steps, well under
+the 39 ps limit, so the limit bound only between edges, and 512 steps cost 5 % to 12 % more at 200 MHz.
+From 512 steps on the limit binds almost everywhere, and each halving nearly doubles the cost. Reltol =
+1e-4 cost 2.2 to 2.8 times as much as 128 steps at the default reltol.
 
 The bench resamples the waveform to 128 points a period by linear interpolation before its FFT. A hand
-check on the kept waveforms at slow, not itself kept, found that this reads HD7 0.1 dB high at 1024 and
-2048 steps against 2048 points a period, by linear and cubic interpolation alike, and 0.01 dB at 128
-steps. The resampling is left as it is, because its error is a third of the 0.3 dB aim.
+check on the waveforms of the slow runs, not kept, found that this reads HD7 0.1 dB higher at 1024 and
+2048 steps than 2048 points a period do, by linear and cubic interpolation alike, and 0.01 dB higher at
+128 steps. The resampling is left as it is, because its error is a third of the 0.3 dB aim.
 
 .. list-table:: tx400 and tx800 at tt, seed codes
    :header-rows: 1
@@ -803,11 +826,14 @@ LO leakage fell by 1.4 to 2.3 dB, all far inside their rows.
 
 The whole-circuit decks now limit their step to 1/512 of the LO period at every LO
 (``TRANSMITTER_STEPS_PER_LO``), which holds HD7 and HD9 at 200 MHz within 0.2 dB of the 2048-step answer
-at slow and HD7 and HD9 at 800 MHz within 0.04 dB of the 1024-step answer at tt. At fast, 512 steps
-read HD7 and HD9 0.26 and 0.28 dB below the 1024-step answer, and no finer run has been made there. The
-band and two-tone runs outside CI use the same setting. Against tx200 at 512 steps, the model's HD7 in the CI run on commit a40790a (-49.5,
+at slow and HD7 and HD9 at 800 MHz within 0.04 dB of the 1024-step answer at tt. At fast it holds them
+within 0.30 dB, which is at the edge of the aim, and the error has the same sign at slow and fast, so
+512 steps read HD7 and HD9 at 200 MHz up to 0.3 dB low. 1024 steps would hold 0.04 dB at fast, at about
+twice the whole circuit's CPU at 200 MHz and 3.2 times at 800 MHz. The band and two-tone runs outside CI
+use the same setting. Against tx200 at 512 steps, the model's HD7 in the CI run on commit a40790a (-49.5,
 -51.0 and -48.5 dBc at tt, slow and fast) is off by 0.2, 0.9 and about 0.7 dB, where the comparison with
-128 steps gave 0.19, 1.66 and 0.49 dB.
+128 steps gave 0.19, 1.66 and 0.49 dB. Against the 2048-step answers it is off by 0.7 dB at slow and
+about 1.0 dB at fast.
 
 The finer step costs CI about 75 CPU-minutes, counted from the whole-circuit CPU of that CI run at tt
 (469, 443 and 355 s at 200, 400 and 800 MHz, 244 s for tx800 at ss, 1.08 V, 85 C) and the ratios
@@ -847,8 +873,8 @@ That is 24 % more than the 309 CPU-minutes of that CI run. Almost all of it come
 800 MHz, where no harmonic row is held and the rows that are (output power, HD3, HD5, image and LO
 leakage at 400 MHz) moved by less than their margins. If you need that time back, a step of 1/512 of
 the period at 200 MHz and 1/128 above would cost about 2 CPU-minutes, and would leave the datasheet's
-harmonics at 400 and 800 MHz 0.4 to 1.1 dB optimistic. The counts apply tt's CPU to every corner, and no CI run
-has yet timed the new step, so the wall time it adds is not known.
+harmonics at 400 and 800 MHz 0.4 to 1.1 dB optimistic. The counts apply tt's CPU to every corner, and
+no CI run has yet timed the new step, so the wall time it adds is not known.
 
 Arm trough
 ----------
