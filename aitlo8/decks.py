@@ -70,10 +70,11 @@ def gate_probe_periods(f_lo):
 GATE_NETWORK_HZ = 300e3
 
 # Largest time step of the whole circuit, a share of the LO period. At 128 steps
-# HD7 at 200 MHz and ss read 0.95 dB below the 2048-step answer and 0.6 dB at
-# 256, while 512 steps hold it within 0.2 dB. Up to 200 MHz, where HD7 and HD9
-# are held to their limit and to the model, the step is 1/512 of the period;
-# above, where no row reads them, 1/128 keeps the cost of the 400 and 800 MHz runs.
+# HD7 at 200 MHz read 0.95 dB below the 2048-step answer at slow and 0.6 dB at
+# 256 steps, while 512 steps hold HD7 and HD9 within 0.2 dB at slow and 0.3 dB
+# at fast. Up to 200 MHz, where HD7 and HD9 are held to their limit and to the
+# model, the step is 1/512 of the period; above, where no row reads them, 1/128
+# keeps the cost of the 400 and 800 MHz runs.
 TRANSMITTER_STEPS_PER_LO = 512
 COARSE_STEPS_PER_LO = 128
 FINE_STEP_LO = 200e6
