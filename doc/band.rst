@@ -24,7 +24,7 @@ The target calls ``python -m aitlo8.band run``. It writes ``build/band/aitlo8_ba
 
 Nothing is written under ``signoff/``, because CI runs every configuration there. Each band bench
 derives a seed for the trim search from the committed duty laws and seeds, runs the search on the
-delay-stage deck within its cap of five probes, and then runs the whole circuit at the code found, as
+delay-stage deck within its cap of ten probes (five before commit 0ffa520), and then runs the whole circuit at the code found, as
 tx400 does (``benches.transmitter``), with the filter code from the filter rule of the datasheet. The
 target writes ``doc/band_results.csv``, whose first lines name the runs. ``--condition`` and ``--lo``
 rerun a subset, and the rows of the other runs stay in the file with their run lines. The figures are
@@ -171,6 +171,55 @@ bab3fb6, after the fix under Findings. The fix changes only the fall per DAC ste
 on the duties that the four other searches probed, it finds the same codes, in four probes at slow_hot
 and 150 MHz rather than five, so their whole-circuit runs would be the same. The six runs took 66 CPU-minutes (28 in
 the searches, 38 in the whole circuit), two ngspice processes at a time.
+
+Results on the wider gm device
+------------------------------
+
+The band was run again on the design with the 100 um by 0.2 um gm device, the mended gate-offset start
+and the whole circuit's new time step (``python -m aitlo8.band run --jobs 3`` on commit 0ffa520 with
+``AITLO8_NGSPICE_SLOTS=5``, beside a CI check on the same machine). The run was stopped after 50 minutes
+to give the CI check the machine, so three of its six runs have figures and the other three have none:
+tt at 150 MHz was in its whole-circuit run, and slow_hot at 150 and 300 MHz were still in their searches.
+``doc/band_results.csv`` was not rewritten and still holds the runs of the table above. Every seed came
+within four codes of the answer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition, LO
+     - Code (seed), duty
+     - Pout (dBm)
+     - HD7, HD9 (dBc)
+     - HD3, HD5, image (dBc)
+     - LO leakage, mismatch off (dBc)
+     - Power (mW)
+   * - tt, 300 MHz
+     - 693 (692), 43.654 %
+     - 3.23
+     - -43.2, -45.4
+     - -84.6, -88.3, -73.4
+     - -68.0
+     - 27.7
+   * - tt, 600 MHz
+     - 465 (461), 43.639 %
+     - 3.02
+     - -43.2, -42.6
+     - -85.1, -88.6, -76.7
+     - -79.9
+     - 30.0
+   * - slow_hot, 600 MHz
+     - 238 (237), 43.644 %
+     - 0.86
+     - -42.2, -41.0
+     - -77.7, -87.3, -77.8
+     - -70.6
+     - 24.8
+
+Output power at slow_hot and 600 MHz is +0.86 dBm, against -0.54 dBm with the 40 um device, and every
+harmonic, the image and the LO leakage meet the project's aims there. HD7 and HD9 at 300 and 600 MHz are
+computed at 1/128 of the LO period and read 0.4 to 1.1 dB low (design notes, Time step of the whole
+circuit). Output power at slow_hot at 150 and 300 MHz, and the whole tt run at 150 MHz, are still to be
+run on this design.
 
 Findings
 --------

@@ -739,6 +739,49 @@ Output power misses 0 dBm at slow_hot at 200 MHz (-0.62 dBm) and 800 MHz (-0.80 
 upconvert_slow_hot, pending). Every harmonic, image and leakage figure that ran meets its limit, and
 HD9 at 200 MHz reads -43.5 dBc at fast_low, the closest. At fast_low the power at 800 MHz is +0.25 dBm.
 
+Whole circuit on the wider gm device
+------------------------------------
+
+The gm device is now 100 um by 0.2 um with a 2.4 pF coupling capacitor (design notes, Gm device widened
+for output power). ``make crossed CROSSED_BENCHES="tx200 tx400 tx800" JOBS=6`` ran on commit 0ffa520
+with ``AITLO8_NGSPICE_SLOTS=5`` and the search cap of ten probes, beside a CI check on the same machine,
+and was stopped after 50 minutes to give the CI check the machine. Only the two 800 MHz runs at slow_hot
+and fast_cold had finished. The trim searches at ss, 1.08 V, 85 C at 400 and 800 MHz and the whole
+circuit there are rows of CI (``pout_400_slow_hot`` and ``upconvert_slow_hot``), and the runs on the
+device's own branch (design notes, Gm device widened for output power, commits b443084 and a82f8b2,
+128 steps a period and the earlier gate-offset start) give the rest of the column below. Each cell gives
+the trim code and the figures in dBm, dBc and mW, transistors with the array extracted, mismatch off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - 200 MHz: code, Pout, HD7, HD9
+     - 400 MHz: code, Pout, HD3, HD5, image, LO leakage
+     - 800 MHz: code, Pout, power, LO leakage
+     - Arm trough (mA)
+   * - slow_hot
+     - not run on this device
+     - 461, +1.12, image -80.5 (branch run, 128 steps)
+     - 139, +0.57, 26.1, -68.8 (commit 0ffa520)
+     - 0.425 at 800 MHz
+   * - fast_cold
+     - not run on this device
+     - not run on this device
+     - 492, +3.94, 37.3, -82.5 (commit 0ffa520)
+     - 0.117 at 800 MHz
+   * - fast_low, slow_bcs, fast_wcs
+     - not run on this device
+     - not run on this device
+     - not run on this device
+     -
+
+At slow_hot and 800 MHz HD7 and HD9 read -40.8 and -41.0 dBc and the image -70.4 dBc, and at fast_cold
+-42.3, -41.7 and -81.0 dBc. Output power at 800 MHz is +0.57 dBm at slow_hot, against -0.80 dBm with the
+40 um device, and +3.94 dBm at fast_cold. The arm trough at fast_cold, 0.117 mA, is the lowest, and its
+bound is stated in the design notes (Arm trough at ff, 1.32 V, -20 C). The other eleven whole-circuit
+cells of this device are still to be run.
+
 What was not run
 ----------------
 
