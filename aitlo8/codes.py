@@ -9,7 +9,9 @@ SEEDS = [
     # Codes found by the searches of CI's conditions on the 100 um by 0.2 um gm device
     ("tt", None, 100, 2, 18, 0.054, 17),
     ("tt", None, 200, 6, 12, 0.055, 13),
-    ("tt", None, 400, 13, 25, 0.062, 8),
+    # tt at 400 MHz: the answer S 13, D 25 moved to the same duty in the next word, eight DAC steps a
+    # word, so the eight mismatch samples, which spread over about ten DAC steps either way, stay in one word
+    ("tt", None, 400, 12, 17, 0.062, 8),
     ("tt", None, 800, 20, 7, 0.071, 6),
     ("slow", None, 100, 4, 3, 0.057, 9),
     ("slow", None, 200, 12, 21, 0.054, 5),

@@ -1884,3 +1884,13 @@ Make targets side by side
 once because the other target had removed ``build/layout`` under Magic. Every target that simulates
 redraws the array before it runs, so the targets run one after the other, or the Python entry points
 run by hand after one ``make layout`` (README, Getting started).
+
+Mismatch samples at the end of a bank word
+------------------------------------------
+The first CI check on the wider gm device (``bash .ci/run`` on a clean clone of commit 0ffa520, stopped
+after this failure) lost mismatch sample 5 of tx400 at tt, whose search ran out of its five probes
+(probed 601, 606, 607 and 632, still needed 625 to 627). The tt seed at 400 MHz was the nominal answer
+S 13, D 25, six DAC steps from the end of its word, and the eight samples' answers spread from S 13, D 15
+to S 12, D 18, so a sample whose answer lay past D 31 had to cross into the next word. The seed now names
+the same duty in that word, S 12, D 17 (eight DAC steps a bank word at 400 MHz), so every sample's answer
+lies inside one word. The cap stays at five.
