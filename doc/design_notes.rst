@@ -1264,3 +1264,20 @@ report every gate". The coupling deck's AC run needed gmin stepping, and ngspice
 standard error while a printed gate line sat half flushed in the buffer of standard output, so the line
 read ``gate_dc xtop.xNote: Starting dynamic gmin stepping``. Both streams went to one log. The messages
 now go to a file of their own beside the log (``NAME.log.err``), and both are searched for errors.
+
+Planted gm fault on the wider device
+------------------------------------
+The planted fault ``tests/faults/mixer_arm_narrow.patch`` must take the model's arm transconductance
+(row model_gm, at least 8.3 mS) under its limit. The model bench reads that figure from the plus arm of
+each cell at the trimmed code, with the arm's switch in series, and on the 100 um device it reads
+14.13 mS at slow. The old fault, the plus gm device at half its width, left 10.26 mS there and was no
+longer caught. Both gm devices at ten fingers gave 10.25 mS, and both at the 2 um fingers of the 40 um
+device gave 8.29 mS, under the limit by too little to rely on (``signoff sim signoff/aitlo8.toml model
+--corner slow --at temp=-20 --samples 0`` with each patch applied to the design of commit fa699d1). Halving
+the width takes off less than half, because the switch and the arm's own source resistance degenerate
+the wider device more. The fault is now the plus gm device at five fingers of twenty. Its model run at
+slow stopped at signoff's 30-minute limit while the machine was shared, before the last of its four
+pulse runs, so model_gm was not printed. The pulse runs that finished (the gate raised by 10 mV, and at
+rest) give 6.61 mS by the same pulse measure, which reads 14.23 mS from those two runs on the unpatched
+design against the 14.13 mS that the bench prints. The fault therefore takes model_gm about 20 % under
+its limit at slow, but a full run of the fault was not made.
