@@ -1275,9 +1275,7 @@ longer caught. Both gm devices at ten fingers gave 10.25 mS, and both at the 2 u
 device gave 8.29 mS, under the limit by too little to rely on (``signoff sim signoff/aitlo8.toml model
 --corner slow --at temp=-20 --samples 0`` with each patch applied to the design of commit fa699d1). Halving
 the width takes off less than half, because the switch and the arm's own source resistance degenerate
-the wider device more. The fault is now the plus gm device at five fingers of twenty. Its model run at
-slow stopped at signoff's 30-minute limit while the machine was shared, before the last of its four
-pulse runs, so model_gm was not printed. The pulse runs that finished (the gate raised by 10 mV, and at
-rest) give 6.61 mS by the same pulse measure, which reads 14.23 mS from those two runs on the unpatched
-design against the 14.13 mS that the bench prints. The fault therefore takes model_gm about 20 % under
-its limit at slow, but a full run of the fault was not made.
+the wider device more. The fault is now the plus gm device at five fingers of twenty, and the model
+bench reads 6.51 mS at slow with it (the same command on commit c973486 with the patch applied). A
+first run of that fault stopped at signoff's 30-minute limit while the machine was shared, and the
+second ran to its end. The fault was run at slow only.
