@@ -1894,3 +1894,18 @@ S 13, D 25, six DAC steps from the end of its word, and the eight samples' answe
 to S 12, D 18, so a sample whose answer lay past D 31 had to cross into the next word. The seed now names
 the same duty in that word, S 12, D 17 (eight DAC steps a bank word at 400 MHz), so every sample's answer
 lies inside one word. The cap stays at five.
+
+Planted gm fault on the wider device
+------------------------------------
+The planted fault ``tests/faults/mixer_arm_narrow.patch`` must take the model's arm transconductance
+(row model_gm, at least 8.3 mS) under its limit. The model bench reads that figure from the plus arm of
+each cell at the trimmed code, with the arm's switch in series, and on the 100 um device it reads
+14.13 mS at slow. The old fault, the plus gm device at half its width, left 10.26 mS there and was no
+longer caught. Both gm devices at ten fingers gave 10.25 mS, and both at the 2 um fingers of the 40 um
+device gave 8.29 mS, under the limit by too little to rely on (``signoff sim signoff/aitlo8.toml model
+--corner slow --at temp=-20 --samples 0`` with each patch applied to the design of commit fa699d1). Halving
+the width takes off less than half, because the switch and the arm's own source resistance degenerate
+the wider device more. The fault is now the plus gm device at five fingers of twenty, and the model
+bench reads 6.51 mS at slow with it (the same command on commit c973486 with the patch applied). A
+first run of that fault stopped at signoff's 30-minute limit while the machine was shared, and the
+second ran to its end. The fault was run at slow only.
