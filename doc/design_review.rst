@@ -230,9 +230,10 @@ come.
      - Five of fifteen crossed whole-circuit runs stopped when their trim search ran out of probes, one
        of them the specification's 400 MHz output power at ss, 1.08 V, 85 C, and were not repeated.
      - Serious
-     - The 400 MHz output power there is a CI row, and the crossed and band cells are run again on the
-       final design with seeds from searches on it.
-     - Row ``pout_400_slow_hot``; the crossed corners document and the band record.
+     - The 400 MHz output power there is a CI row, the make targets cap their searches at ten probes,
+       two bank words, and the crossed and band cells are run again on the final design.
+     - Row ``pout_400_slow_hot``; the crossed corners document and the band record, where eleven crossed
+       cells and three band cells of the wider device are still to be run.
    * - R25
      - LO leakage with mismatch off, a figure a matched circuit cannot make because half a baseband
        period swaps every arm pair and both outputs, read -49 dBc at 800 MHz and bounded the gm
