@@ -21,7 +21,7 @@ Pins
 Pin                Direction  Function and range
 =================  =========  ==================================================================
 bb0 to bb7         input      Baseband phase k, Vbb cos(2 pi fbb t + k 45 deg) about vdd/2, from a
-                              1 kOhm source. AC-coupled inside, high-pass corner near 300 kHz.
+                              1 kOhm source. AC-coupled inside, high-pass corner near 250 kHz.
                               Vbb = 0.25 V gives the rated output.
 ckp, ckn           input      Differential clock at 4 fLO, 0 V to vdd, 50 Ohm source, 40 ps edges,
                               400 MHz to 3.2 GHz
@@ -141,10 +141,12 @@ Between the bench LOs
 ---------------------
 
 The whole circuit was also trimmed and run at 150, 300 and 600 MHz with the filter code of the rule
-above, outside CI (``make band``, ``doc/band.rst``; transistors, array extracted, mismatch off), on the
-delay array and DAC from before the triode servo. HD7 and
-HD9 stay at or below -41.3 dBc everywhere. Output power is 1.63 to 1.86 dBm at tt but -0.45 to -0.54 dBm
-at ss, 1.08 V, 85 C, below 0 dBm at all three LOs.
+above, outside CI (``make band``, ``doc/band.rst``; transistors, array extracted, mismatch off). On the
+present design, with the 100 um by 0.2 um gm device, three of the six runs have figures so far (commit
+0ffa520): at tt, +3.23 dBm at 300 MHz and +3.02 dBm at 600 MHz, and at ss, 1.08 V, 85 C, +0.86 dBm at
+600 MHz, with HD7 and HD9 at or below -41.0 dBc. The runs at 150 MHz and at ss, 1.08 V, 85 C and 300 MHz
+are still to be made. The table below comes from the first band run, on the delay array and DAC from
+before the triode servo and the 40 um gm device, where output power at ss, 1.08 V, 85 C missed 0 dBm.
 
 =================  ========  ===========  =========  =========
 Condition          LO (MHz)  Pout (dBm)   HD7 (dBc)  HD9 (dBc)
@@ -159,6 +161,11 @@ ss, 1.08 V, 85 C   600       -0.54        -41.9      -41.3
 
 Main curves
 -----------
+
+The curves below were drawn on the 40 um gm device. The duty laws have not yet been fitted again on the
+100 um device, which moves each trim code by up to a few DAC steps (design notes, Trim seeds on the
+wider device), so read the duty curve as the shape of the law, and the harmonics curve's transistor points
+as those of the 40 um device.
 
 .. image:: datasheet_duty.png
 
