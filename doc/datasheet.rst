@@ -49,8 +49,8 @@ wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs), with eight misma
 rows that depend on matching. The trim also holds at the two crossed conditions where the triode bank is
 slowest at 800 MHz (ss, 1.08 V, 85 C) and fastest at 100 MHz (ff, 1.32 V, -20 C), which the results
 table shows, and at three more crossed conditions outside CI (``doc/crossed_corners.rst``). Output power
-at ss, 1.08 V, 85 C and 800 MHz is -0.80 dBm, below 0 dBm (``signoff sim signoff/aitlo8.toml tx800
---corner slow --at temp=85`` on commit a40790a, transistors, array extracted, mismatch off).
+at ss, 1.08 V, 85 C, where the gm device gives the least transconductance, is +0.57 dBm at 800 MHz and
++1.12 dBm at 400 MHz (rows upconvert_slow_hot and pout_400_slow_hot of the CI run below).
 
 Filter code
 -----------
@@ -71,7 +71,7 @@ fast (bcs)     1.055      0.505   1.009   2.168   4.502   9.163
 The base holds the eight mixer drains, the output wiring and the bank's open branches, and each weight
 is the capacitor less its open branch. The weights come from the model bench's load deck at all 32
 codes (``make filter-bank``, written to ``aitlo8/filter_bank.csv``; transistors, delay array extracted,
-mismatch off), and they add up to every simulated code within 0.1 fF. The filter deck (``signoff sim
+mismatch off, on the 40 um gm device, whose smaller drains the base holds, and not measured again since), and they add up to every simulated code within 0.1 fF. The filter deck (``signoff sim
 signoff/aitlo8.toml filter --corner tt,slow,fast`` on commit 3a4bc89) reads 18.75, 10.23, 4.07 and
 2.21 pF at tt for the codes of 100, 200, 400 and 800 MHz, where the weights give 18.71, 10.23, 4.07 and
 2.21 pF.
@@ -126,7 +126,7 @@ full-scale code change at ss, 1.08 V, 85 C, which row ``vdac_settle`` holds.
 Results
 -------
 
-Every figure below comes from the CI run (``bash .ci/run``) on a clean clone of commit a40790a on
+Every figure below comes from the CI run (``bash .ci/run``) on a clean clone of commit 6c33a01 on
 2026-12-21, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and ``signoff/delay_array.toml``.
 "Transistors, array extracted" means the delay array simulated from its extracted layout (capacitance only) and every other
 block from its SPICE netlist. The model rows come from the Python model in ``aitlo8/model.py``, whose
@@ -180,7 +180,7 @@ Trimmed HD7 and HD9 against the LO frequency. The lines are the Fourier law of t
 ideal edges behind the output load of each band, from the duty laws and the load runs of
 ``make model-laws`` on the servo design and the load runs of the model sweeps on commit a40790a. At
 200 MHz the circles (HD7) and squares (HD9) are the transistors and the crosses the model bench's HD7,
-both from the CI run above. At 150, 300 and 600 MHz the circles and squares are the band runs of
+both from the CI run on commit a40790a, on the 40 um gm device. At 150, 300 and 600 MHz the circles and squares are the band runs of
 ``doc/band.rst`` (red for ss, 1.08 V, 85 C), made on the delay array from before the servo. The
 model bench uses the measured pulse shape and the drain feedback of the cells. The ideal-edge law puts
 HD7 about 5.5 to 9 dB above the transistors and HD9 up to about 1 dB below them, as read from the curves.

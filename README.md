@@ -33,7 +33,7 @@ current at M K ibias = 2.7 mA.
 ## Results
 
 The figures below come from the whole run `bash .ci/run` (which runs `signoff run` on
-`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit a40790a on 2026-12-21.
+`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit 6c33a01 on 2026-12-21.
 Every transistor bench simulates the delay array extracted from its layout (capacitance only, the merged
 netlist of `layout/extract.tcl`) and the other blocks from their SPICE netlists. The model rows come from
 the Python model, whose parameters come from block runs of the model bench at the same corner. Worst is
@@ -43,65 +43,73 @@ same run as a datasheet.
 
 | Row | Limit | tt | slow | fast | Worst | Status |
 |---|---|---|---|---|---|---|
-| duty100: delay stages at 100 MHz, duty of the code found | 43.60 to 43.70 % | 43.644 | 43.651 | 43.662 | 43.662 | met |
-| step100: DAC step there | at most 0.1 % | 0.054 | 0.055 | 0.060 | 0.060 | met |
-| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.659 | 43.664 | 43.646 | 43.664 | met |
-| step800: DAC step there | at most 0.1 % | 0.080 | 0.090 | 0.073 | 0.090 | met |
-| code0_800: duty of code 0 at 800 MHz | at least 44.3 % | 48.09 | 45.40 | 49.46 | 45.40 | met |
-| weakest_100: duty of code 1023 at 100 MHz | at most 43.0 % | 39.07 | 33.68 | 41.41 | 41.41 | met |
-| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -49.3 | -52.7 | -48.0 | -48.0 | met |
-| hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -44.8 | -45.0 | -44.7 | -44.7 | met |
-| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -50.3 worst sample | | | -50.3 | met |
-| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -56.5 worst sample | | | -56.5 | met |
-| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -48.9 worst sample | | | -48.9 | met |
-| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -43.9 worst sample | | | -43.9 | met |
-| pout_400: output power at 400 MHz | at least 0 dBm | 1.85 | 1.07 | 1.56 | 1.07 | met |
-| power_800: supply power at 800 MHz | at most 50 mW | 31.6 |  |  | 31.6 | met |
-| upconvert_tt: output power at 800 MHz, tt | at least 0 dBm | 1.37 |  |  | 1.37 | met |
-| upconvert: output power at 800 MHz | at least 0 dBm | 1.37 | 0.63 | 1.05 | 0.63 | met |
-| loop_pm: replica loop phase margin | at least 60 deg | 82.7 | 89.0 | 81.5 | 81.5 | met |
-| startup: replica bias settled after a 1 us ramp | at most 20 us | 8.7 | 13.0 | 5.4 | 13.0 | met |
+| duty100: delay stages at 100 MHz, duty of the code found | 43.60 to 43.70 % | 43.629 | 43.654 | 43.665 | 43.665 | met |
+| step100: DAC step there | at most 0.1 % | 0.054 | 0.057 | 0.059 | 0.059 | met |
+| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.644 | 43.681 | 43.682 | 43.682 | met |
+| step800: DAC step there | at most 0.1 % | 0.072 | 0.083 | 0.065 | 0.083 | met |
+| code0_800: duty of code 0 at 800 MHz | at least 44.3 % | 48.03 | 45.41 | 49.52 | 45.41 | met |
+| weakest_100: duty of code 1023 at 100 MHz | at most 43.0 % | 38.91 | 33.53 | 41.27 | 41.27 | met |
+| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -44.1 | -47.4 | -42.9 | -42.9 | met |
+| hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -46.0 | -46.3 | -45.8 | -45.8 | met |
+| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -50.4 worst sample |  |  | -50.4 | met |
+| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -55.9 worst sample |  |  | -55.9 | met |
+| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -48.9 worst sample |  |  | -48.9 | met |
+| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -49.8 worst sample |  |  | -49.8 | met |
+| pout_400: output power at 400 MHz | at least 0 dBm | 3.30 | 2.44 | 3.00 | 2.44 | met |
+| power_800: supply power at 800 MHz | at most 50 mW | 31.8 |  |  | 31.8 | met |
+| upconvert_tt: output power at 800 MHz, tt | at least 0 dBm | 2.74 |  |  | 2.74 | met |
+| upconvert: output power at 800 MHz | at least 0 dBm | 2.74 | 1.92 | 2.43 | 1.92 | met |
+| loop_pm: replica loop phase margin | at least 60 deg | 80.3 | 90.0 | 78.9 | 78.9 | met |
+| startup: replica bias settled after a 1 us ramp | at most 20 us | 10.4 | 15.6 | 6.3 | 15.6 | met |
 | servo_pm: triode servo loop phase margin at code 0 | at least 60 deg | 71.9 | 74.4 | 70.6 | 70.6 | met |
-| noise_35m: output noise at 35 MHz offset, `.noise` estimate (stretch) | at most -140 dBc/Hz | -155.1 | -156.4 | -154.6 | -154.6 | met |
-| model_hd7: HD7 at 200 MHz, model (stretch rows, no limit) |  | -49.5 | -51.0 | -48.5 |  | printed |
-| model_hd7_error: model against transistors, HD7 at 200 MHz (goals) | at most 2 dB | 0.19 | 1.66 | 0.49 | 1.66 | met |
-| oip3_100: OIP3 at 100 MHz, model (stretch) | at least +10 dBm | 15.4 | 13.1 | 16.5 | 13.1 | met |
-| model_gm: arm transconductance that the model reads | at least 8.3 mS | 11.47 | 10.83 | 10.78 | 10.78 | met |
+| noise_35m: output noise at 35 MHz offset, `.noise` estimate (stretch) | at most -140 dBc/Hz | -154.2 | -155.4 | -153.8 | -153.8 | met |
+| model_hd7: HD7 at 200 MHz, model (stretch rows, no limit) |  | -44.3 | -47.1 | -43.0 |  | printed |
+| model_hd7_error: model against transistors, HD7 at 200 MHz (goals) | at most 2 dB | 0.22 | 0.26 | 0.11 | 0.26 | met |
+| oip3_100: OIP3 at 100 MHz, model (stretch) | at least +10 dBm | 14.9 | 12.3 | 16.4 | 12.3 | met |
+| model_gm: arm transconductance that the model reads | at least 8.3 mS | 13.90 | 12.54 | 13.29 | 12.54 | met |
 | sequencer_bench: failed checks of the sequencer bench | 0 | 0 |  |  | 0 | met |
 | sequencer_reset: unknown outputs after reset, Icarus | 0 | 0 |  |  | 0 | met |
 | flow_violations: routing violations, stock flow | 0 | 0 |  |  | 0 | met |
 | flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.722 |  |  | 1.722 | met |
 | flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.120 |  |  | 0.120 | met |
 | vdac_settle: vdac settling after a full-scale code change, ss, 1.08 V, 85 C | at most 2250 ns |  | 1096 |  | 1096 | met |
-| duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % |  | 43.642 |  | 43.642 | met |
-| step800_slow_hot: its DAC step | at most 0.1 % |  | 0.071 |  | 0.071 | met |
-| code0_800_slow_hot: code 0 at 800 MHz there | at least 44.3 % |  | 45.78 |  | 45.78 | met |
-| upconvert_slow_hot: output power at 800 MHz there | at least 0 dBm |  | -0.80 |  | -0.80 | unmet, pending |
-| duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % |  |  | 43.657 | 43.657 | met |
+| duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % |  | 43.663 |  | 43.663 | met |
+| step800_slow_hot: its DAC step | at most 0.1 % |  | 0.056 |  | 0.056 | met |
+| code0_800_slow_hot: code 0 at 800 MHz there | at least 44.3 % |  | 45.74 |  | 45.74 | met |
+| upconvert_slow_hot: output power at 800 MHz there | at least 0 dBm |  | 0.57 |  | 0.57 | met |
+| pout_400_slow_hot: output power at 400 MHz there | at least 0 dBm |  | 1.12 |  | 1.12 | met |
+| duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % |  |  | 43.669 | 43.669 | met |
 | step100_fast_cold: its DAC step | at most 0.1 % |  |  | 0.055 | 0.055 | met |
-| weakest_100_fast_cold: code 1023 at 100 MHz there | at most 43.0 % |  |  | 40.28 | 40.28 | met |
-| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -68.2 |  |  | -68.2 | met |
+| weakest_100_fast_cold: code 1023 at 100 MHz there | at most 43.0 % |  |  | 40.08 | 40.08 | met |
+| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -73.1 |  |  | -73.1 | met |
+| lo_leak_clean_800: LO leakage at 800 MHz, mismatch off | at most -60 dBc | -70.5 |  |  | -70.5 | met |
 | divider_fmax: highest clock that divides by four | at least 4.0 GHz | 4.8 | 4.0 | 4.8 | 4.0 | met |
-| filter_200: attenuation at 7 fLO, 200 MHz code | at least 7.6 dB | 11.5 | 12.1 | 10.9 | 10.9 | met |
+| filter_200: attenuation at 7 fLO, 200 MHz code | at least 7.6 dB | 11.4 | 12.0 | 10.8 | 10.8 | met |
 | delay_spread: rising-edge delay spread of the eight extracted units (`signoff/delay_array.toml`) | at most 1 ps | 0.311 |  |  | 0.311 | met |
 
-The triode servo closes the trim at both binding crossed conditions, ss, 1.08 V, 85 C at 800 MHz and
-ff, 1.32 V, -20 C at 100 MHz, with the step and the end of the range held there too, and the trims at
-three more crossed conditions outside CI are in `doc/crossed_corners.rst`. Output power at ss, 1.08 V,
-85 C and 800 MHz is -0.80 dBm, under 0 dBm, and row upconvert_slow_hot stands in `signoff/pending` with
-its attempts (design notes, Output power over the range and Gm device withdrawn). The planted faults
-were caught: the reversed LO order fails upconvert_tt, the narrow plus gm device of the mixer moves the
-model's transconductance below model_gm, the sequencer that forgets its best reading at a bank change
-fails sequencer_bench, and the open vdac strap in the layout script fails LVS.
+The gm device of the mixer is now 100 um by 0.2 um with a 2.4 pF coupling capacitor, so output power
+holds 0 dBm at ss, 1.08 V, 85 C: +0.57 dBm at 800 MHz (row upconvert_slow_hot) and +1.12 dBm at 400 MHz (row
+pout_400_slow_hot). The triode servo closes the trim at both binding crossed conditions, ss, 1.08 V,
+85 C at 800 MHz and ff, 1.32 V, -20 C at 100 MHz, with the step and the end of the range held there too.
+The wider device raises HD7 at 200 MHz by about 5 dB and lowers HD9 by about 1.5 dB, which leaves HD7
+4.9 dB inside the specification's -38 dBc at its worst corner. LO leakage with mismatch off, which a
+matched circuit cannot make, reads -73.1 dBc at 400 MHz and -70.5 dBc at 800 MHz now that the bench fits each
+gate pair's offset over half a baseband period after the start (rows lo_leak_clean and
+lo_leak_clean_800). The model follows the wider device within 0.26 dB at every corner (design notes,
+Model on the wider device). Crossed conditions and band LOs outside CI are in `doc/crossed_corners.rst`
+and `doc/band.rst`, where the whole-circuit cells on the wider device are partly run. The planted faults
+were caught: the reversed LO order fails upconvert_tt, the plus gm device of the mixer at five fingers of
+twenty moves the model's transconductance below model_gm, the sequencer that forgets its best reading at a
+bank change fails sequencer_bench, and the open vdac strap in the layout script fails LVS.
 
-The model's other figures in the same run: HD9 at 200 MHz -43.2, -43.9 and -42.4 dBc at tt, slow and fast
-(the transistors give -44.7 to -45.0 dBc), output power at 200 MHz 1.73 dBm at tt (1.69 dBm from tx200 in the
-same run, transistors with the array extracted), and noise at fLO + 35 MHz for a 400 MHz LO of -157.7, -158.5 and
--156.7 dBc/Hz against its own carrier. That noise figure holds the arms' noise folded through the
-switching pulse from every multiple of fLO (the 1 kOhm sources, the bias resistors and the gm and switch
-devices) and the thermal noise of the load, and leaves out the divider and the LO chain. A two-tone run
-of the whole circuit at 100 MHz and tt (`make twotone` on commit cc8115a, outside CI, before the solver and
-wire-load changes of the design notes, transistors with the array extracted) gave OIP3 +15.4 dBm against the model's +15.4 dBm. The sequencer passes
+The model's other figures in the same run: HD9 at 200 MHz -43.6, -44.6 and -42.8 dBc at tt, slow and fast (the transistors
+give -45.8 to -46.3 dBc), output power at 200 MHz 2.71 dBm at tt (3.29 dBm from tx200 in the same run,
+transistors with the array extracted), and noise at fLO + 35 MHz for a 400 MHz LO of -157.4, -157.8 and -156.7 dBc/Hz
+against its own carrier. That noise figure holds the arms' noise folded through the switching pulse from
+every multiple of fLO (the 1 kOhm sources, the bias resistors and the gm and switch devices) and the
+thermal noise of the load, and leaves out the divider and the LO chain. A two-tone run of the whole circuit
+at 100 MHz and tt (`make twotone` on commit cc8115a, outside CI, on the 40 um gm device, transistors with
+the array extracted) gave OIP3 +15.4 dBm against the model's +15.4 dBm on that device. The sequencer passes
 its bench at every corner with walks of 29 to 443 codes, and the flow routes it (374 generic cells after
 synthesis) on a 150 um square die.
 
@@ -218,26 +226,27 @@ The figures below are CPU time on one thread at the typical corner, printed by t
 the CI run named in Results, with up to eight runs sharing the machine's eight cores. The clock cycle is
 one cycle of the 4 fLO input clock. A trim probe covers 2.5 ns of settling and one measured LO period
 (9 clock cycles at 100 to 400 MHz, 13 at 800 MHz). The whole-circuit cost includes its AC start-up
-analysis and its gate-offset run of 8 LO periods.
+analysis and its gate-offset run, which settles for 20 ns and then spans half a baseband period.
 
 | Bench | Trim search | Whole circuit | Total |
 |---|---|---|---|
-| dutytrim | 370 s at 100 MHz (3 probes and code 1023), 165 s at 800 MHz (3 probes and code 0) | none | 8.9 min |
-| tx200 | 284 s | 469 s | 12.6 min |
-| tx400 | 142 s | 443 s | 9.8 min |
-| tx800 | 131 s | 355 s | 8.1 min |
-| tx800 at ss, 1.08 V, 85 C (row upconvert_slow_hot) | 104 s | 244 s | 5.8 min |
-| model | three codes at 200 MHz and four pulse runs at the code found, with the block decks | none | 11.3 min |
+| dutytrim | 394 s at 100 MHz (3 probes and code 1023), 172 s at 800 MHz (3 probes and code 0) | none | 9.4 min |
+| tx200 | 299 s | 826 s | 18.8 min |
+| tx400 | 225 s | 578 s | 13.4 min |
+| tx800 | 124 s | 449 s | 9.5 min |
+| tx800 at ss, 1.08 V, 85 C (row upconvert_slow_hot) | 136 s | 423 s | 9.3 min |
+| tx400 at ss, 1.08 V, 85 C (row pout_400_slow_hot) | 167 s | 505 s | 11.2 min |
+| model | three codes at 200 MHz and five pulse runs at the code found, with the block decks | none | 15.6 min |
 
 | Deck | CPU per clock cycle |
 |---|---|
-| delay-stage probe, 100 MHz LO | 10.28 s |
-| delay-stage probe, 200 MHz LO | 10.50 s |
-| delay-stage probe, 400 MHz LO | 5.27 s |
-| delay-stage probe, 800 MHz LO | 3.17 s |
-| whole circuit, 200 MHz LO | 2.63 s |
-| whole circuit, 400 MHz LO | 2.28 s |
-| whole circuit, 800 MHz LO | 1.57 s |
+| delay-stage probe, 100 MHz LO | 10.95 s |
+| delay-stage probe, 200 MHz LO | 11.06 s |
+| delay-stage probe, 400 MHz LO | 6.26 s |
+| delay-stage probe, 800 MHz LO | 3.31 s |
+| whole circuit, 200 MHz LO, 1/512 of the period | 3.66 s |
+| whole circuit, 400 MHz LO | 2.24 s |
+| whole circuit, 800 MHz LO | 1.39 s |
 
 The probe's time step is limited to 4.88 ps at 100 MHz and 2.44 ps above, which holds the duty within
 0.006 %, and the searches take three probes where the first circuit's took up to twenty. The whole
