@@ -129,7 +129,7 @@ Results
 The table below comes from the CI run (``bash .ci/run``) on a clean clone of commit a40790a on 2026-12-21,
 on the 40 um gm device, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and ``signoff/delay_array.toml``.
 It has not yet been drawn again on the 100 um device. The README's results table holds the spec check of
-the CI run on commit 6c33a01, on the present design.
+the CI run on commit 6c33a01, on the present design, which ended SIGNOFF PASS.
 "Transistors, array extracted" means the delay array simulated from its extracted layout (capacitance only) and every other
 block from its SPICE netlist. The model rows come from the Python model in ``aitlo8/model.py``, whose
 parameters come from block simulations at the same corner. Samples are eight fixed-seed mismatch

@@ -33,10 +33,8 @@ current at M K ibias = 2.7 mA.
 ## Results
 
 The figures below come from the whole run `bash .ci/run` (which runs `signoff run` on
-`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit 6c33a01 on 2026-12-21:
-its spec check (38 of 38 rows met) and goals (3 of 3). The delay_spread row is that of the run on commit
-a40790a, because that run's planted faults and the array's own configuration had not finished when these
-figures were written, and the array has not changed since.
+`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit 6c33a01 on 2026-12-21,
+which ended SIGNOFF PASS for both configurations.
 Every transistor bench simulates the delay array extracted from its layout (capacitance only, the merged
 netlist of `layout/extract.tcl`) and the other blocks from their SPICE netlists. The model rows come from
 the Python model, whose parameters come from block runs of the model bench at the same corner. Worst is
@@ -264,17 +262,18 @@ much. The loop, startup, divider, filter and vdac_settle decks take seconds to a
 deck about 75 s, the sequencer bench 5.4 s of simulation, and the flow 213 s of CPU and 288 s of wall
 time on two cores.
 
-The spec check of the run named in Results took 3145 s of wall time by signoff's count, against 2168 s
-in the run on commit a40790a (309 CPU-minutes and 45 minutes in all). Its CPU time was not recorded, because
-the figures here were written before the run finished, and it shared the machine with other runs for its
-first minutes. Against the run on commit a40790a it adds the longer gate-offset run of every whole-circuit
-run (48, 64 and 96 clock cycles at 200, 400 and 800 MHz, about 51 CPU-minutes), the step of 1/512 of the
-period at 200 MHz (about 2 CPU-minutes), the model bench's fifth pulse run (about 95 s a run, six runs
-with the planted fault) and the row pout_400_slow_hot (one tx400 run, 11 CPU-minutes), about 74
-CPU-minutes, so the run is over its CPU aim of 200 CPU-minutes. No saving that pays for them was found
-(design notes, Gate offsets over half a baseband period). Every ngspice run of a command bench holds one of
-eight slots, so the model bench's own pool never runs beside sign-off's eight jobs with more processes than
-cores.
+The run named in Results took 25267 s (421 CPU-minutes) of CPU and 3905 s (65 minutes) of wall time on
+this machine's eight cores, and shared the machine with another worker's runs for its first minutes. That
+is over the aim of 200 CPU-minutes and 30 minutes and over the bound of 60 minutes. Its spec check took
+3145 s, its three planted faults 686 s and the array's own configuration under a minute. Against the run
+on commit a40790a (309 CPU-minutes and 45 minutes) it adds the longer gate-offset run of every
+whole-circuit run (48, 64 and 96 clock cycles at 200, 400 and 800 MHz, about 51 CPU-minutes), the step of
+1/512 of the period at 200 MHz (about 2 CPU-minutes), the model bench's fifth pulse run (about 95 s a run,
+six runs with the planted fault) and the row pout_400_slow_hot (one tx400 run, 11 CPU-minutes), about 74
+CPU-minutes, and the wider gm device raised the whole circuit's cost a clock cycle by the rest. No saving
+that pays for them was found (design notes, Gate offsets over half a baseband period). Every ngspice run of
+a command bench holds one of eight slots, so the model bench's own pool never runs beside sign-off's eight
+jobs with more processes than cores.
 
 ## Layout of the repository
 
