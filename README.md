@@ -270,7 +270,7 @@ on commit a40790a (309 CPU-minutes and 45 minutes) it adds the longer gate-offse
 whole-circuit run (48, 64 and 96 clock cycles at 200, 400 and 800 MHz, about 51 CPU-minutes), the step of
 1/512 of the period at 200 MHz (about 2 CPU-minutes), the model bench's fifth pulse run (about 95 s a run,
 six runs with the planted fault) and the row pout_400_slow_hot (one tx400 run, 11 CPU-minutes), about 74
-CPU-minutes, and the wider gm device raised the whole circuit's cost a clock cycle by the rest. No saving
+CPU-minutes. The other 38 CPU-minutes were not timed apart. No saving
 that pays for them was found (design notes, Gate offsets over half a baseband period). Every ngspice run of
 a command bench holds one of eight slots, so the model bench's own pool never runs beside sign-off's eight
 jobs with more processes than cores.
