@@ -70,25 +70,27 @@ fast (bcs)     1.055      0.505   1.009   2.168   4.502   9.163
 
 The base holds the eight mixer drains, the output wiring and the bank's open branches, and each weight
 is the capacitor less its open branch. The weights come from the model bench's load deck at all 32
-codes (``make filter-bank``, written to ``aitlo8/filter_bank.csv``; transistors, delay array extracted,
-mismatch off, on the 40 um gm device, whose smaller drains the base holds, and not measured again since), and they add up to every simulated code within 0.1 fF. The filter deck (``signoff sim
-signoff/aitlo8.toml filter --corner tt,slow,fast`` on commit 3a4bc89) reads 18.75, 10.23, 4.07 and
-2.21 pF at tt for the codes of 100, 200, 400 and 800 MHz, where the weights give 18.71, 10.23, 4.07 and
-2.21 pF.
+codes (``make filter-bank`` on commit cc55d39, written to ``aitlo8/filter_bank.csv``; transistors, delay
+array extracted, mismatch off, 100 um gm device), and they add up to every simulated code within 0.1 fF.
+The base grew from 1.08 pF to 1.33 pF at tt with the wider gm device's drains. The filter deck of the CI
+run on commit 6c33a01 reads 19.00, 10.48, 4.32 and 2.46 pF at tt for the codes of 100, 200, 400 and
+800 MHz, where the weights give 18.96, 10.48, 4.32 and 2.46 pF.
 
 The rule takes the pole with 50 Ohm, 1/(2 pi 50 Ohm C), at typical capacitance. It keeps only the codes
 whose pole lies between 1.5 and 2 times fLO, and of those it takes the one nearest a target ratio. The
-target runs linear in log fLO through the typical poles of the bench codes: 1.70 fLO at 100 MHz (code
-28), 1.56 at 200 MHz (15), 1.95 at 400 MHz (5) and 1.80 at 800 MHz (2), so the bench codes hold at their
-own LOs. The table gives the rule over the band, with the pole's ratio to fLO at each end of every range.
+target runs linear in log fLO through the typical poles of the bench codes: 1.68 fLO at 100 MHz (code
+28), 1.52 at 200 MHz (15), 1.84 at 400 MHz (5) and 1.62 at 800 MHz (2), so the bench codes hold at their
+own LOs, and so do the band runs' codes (19 at 150 MHz, 8 at 300 MHz, 3 at 600 MHz), which the larger
+base left unchanged. The table gives the rule over the band, with the pole's ratio to fLO at each end of
+every range.
 
 .. include:: filter_rule.rst
 
-At typical capacitance the pole stays between 1.50 and 2.00 fLO over the whole band. Over the capacitor
-corners it spans 1.37 to 2.18 fLO, because cap_cmim moves by 10 % either way and a code step is up to
+At typical capacitance the pole stays between 1.50 and 1.95 fLO over the whole band. Over the capacitor
+corners it spans 1.37 to 2.11 fLO, because cap_cmim moves by 10 % either way and a code step is up to
 26 % of the capacitance above 300 MHz. Holding 1.5 to 2 fLO at both corners needs a typical pole within
 1.65 to 1.81 fLO, which the bank reaches only over part of the band, and the bench codes of 200 and 400 MHz
-leave that window too (1.42 fLO at slow and 2.13 fLO at fast). Below the window the filter costs output
+leave that window too (1.39 fLO at slow and 2.01 fLO at fast). Below the window the filter costs output
 power, about 0.2 dB at 1.4 fLO against 1.5 fLO, and above it HD7 and HD9 lose attenuation, about 0.6 dB at
 2.2 fLO against 2 fLO.
 
