@@ -63,9 +63,9 @@ each enabled bit:
 =============  =========  ======  ======  ======  ======  ======
 Corner         Base (pF)  f0      f1      f2      f3      f4
 =============  =========  ======  ======  ======  ======  ======
-tt             1.076      0.568   1.137   2.426   5.019   10.192
-slow (wcs)     1.100      0.632   1.264   2.683   5.533   11.201
-fast (bcs)     1.055      0.505   1.009   2.168   4.502   9.163
+tt             1.326      0.568   1.137   2.426   5.019   10.192
+slow (wcs)     1.361      0.632   1.264   2.683   5.533   11.201
+fast (bcs)     1.294      0.505   1.009   2.168   4.502   9.163
 =============  =========  ======  ======  ======  ======  ======
 
 The base holds the eight mixer drains, the output wiring and the bank's open branches, and each weight
