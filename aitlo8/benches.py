@@ -140,7 +140,7 @@ def transmitter(f_lo, tag, start=None, trim_code=None, steps_per_lo=None, reltol
     say(f"tx{tag}: gate offsets after the LO starts")
     _, probe_cpu_s = ngspice.run(folder / "gates.sp", folder / "gates.log")
     start_cpu_s += probe_cpu_s
-    time_axis, gates = read_wrdata(probe_path, decks.GATES)
+    time_axis, gates = read_wrdata(probe_path, decks.GATES + decks.CHOKE_PROBES)
     for k in range(8):
         plus, minus = f"xtop.xmixer{k}.gp", f"xtop.xmixer{k}.gn"
         offset = offsets.gate_offset(time_axis, gates[plus] - gates[minus], f_lo, f_lo / decks.BASEBAND_RATIO,
@@ -149,12 +149,15 @@ def transmitter(f_lo, tag, start=None, trim_code=None, steps_per_lo=None, reltol
             f"time constant {time_constants[k] * 1e9:.0f} ns")
         gate_start[plus] -= offset / 2
         gate_start[minus] += offset / 2
+    choke_start_a = offsets.choke_excess(time_axis, *(gates[name] for name in decks.CHOKE_PROBES), f_lo,
+                                         decks.gate_probe_periods(f_lo), decks.CHOKE_MEAN_PERIODS)
+    say(f"tx{tag}: chokes start {choke_start_a * 1e3:.3f} mA above their running mean")
 
     # Whole circuit
     waveform = folder / "out.txt"
     deck, start, window = decks.transmitter_deck(
         header, netlist, vdd, f_lo, result.code, filter_code, decks.BASEBAND_VOLTS, theta, gate_start, waveform,
-        **deck_options)
+        choke_start_a=choke_start_a, **deck_options)
     deck_path = folder / "tx.sp"
     deck_path.write_text(deck)
     say(f"tx{tag}: whole circuit at code {result.code}, filter code {filter_code}")

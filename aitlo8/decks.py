@@ -14,6 +14,12 @@ SOURCE_OHM = 50.0
 BASEBAND_OHM = 1e3
 BIAS_CURRENT_A = 100e-6
 CHOKE_H = 470e-9
+# The start source across each choke stops within this time after t = 0
+CHOKE_START_STEP_S = 1e-12
+# Choke currents, which the gate probe run also records for the chokes' start
+CHOKE_PROBES = ["i(lchokep)", "i(lchoken)"]
+# LO periods at the end of the gate probe run over which the chokes' running mean is read
+CHOKE_MEAN_PERIODS = 4
 CHOKE_Q = 20.0
 LOAD_OHM = 50.0
 BASEBAND_RATIO = 32
@@ -214,11 +220,14 @@ def delay_stage_deck(header_path, netlist_path, vdd, f_lo, codes, out_dir, gate_
 GATES = [f"xtop.xmixer{k}.g{arm}" for k in range(8) for arm in ("p", "n")]
 
 
-def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta):
+def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta, choke_start_a=0.0):
     """The whole circuit with its sources and load, the LO running from t = 0.
 
     Baseband k is vbb * cos(2 pi fbb t + k pi / 4 + theta), continuous from
-    t = 0, with the same phasor for the AC analysis.
+    t = 0, with the same phasor for the AC analysis. choke_start_a is the
+    current by which each choke's operating point exceeds its mean while the
+    LO runs; a source across the choke carries it until t = 0 and then stops,
+    so the chokes start at their running mean.
     """
     f_bb = f_lo / BASEBAND_RATIO
     word, dac = trim.split(trim_code)
@@ -236,6 +245,8 @@ def transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code,
         lines += [f"Rload{side} vdd out{side} {LOAD_OHM:g}",
                   f"Lchoke{side} vdd out{side} {CHOKE_H:g}",
                   f"Rchoke{side} vdd out{side} {choke_loss:.6g}"]
+        if choke_start_a:
+            lines.append(f"Ichoke{side} vdd out{side} pwl(0 {choke_start_a:.9g} {CHOKE_START_STEP_S:g} 0)")
     lines += ["Xtop bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 ckp ckn ibias s0 s1 s2 s3 s4 d0 d1 d2 d3 d4 "
               "f0 f1 f2 f3 f4 outp outn vdd 0 aitlo8"]
     return lines
@@ -310,12 +321,13 @@ def start_state(log_text, conducting):
 
 
 def transmitter_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_code, vbb, theta, gate_start,
-                     out_path, settle=None, probe_gates=False, steps_per_lo=None, reltol=None):
+                     out_path, settle=None, probe_gates=False, steps_per_lo=None, reltol=None, choke_start_a=0.0):
     """The whole circuit over one baseband period after the LO has settled.
 
     With probe_gates, the run stops half a baseband period after the settling
-    and records the sixteen mixer gates instead of the output. steps_per_lo and
-    reltol override the step limit and ngspice's default reltol.
+    and records the sixteen mixer gates and the two choke currents instead of
+    the output. steps_per_lo and reltol override the step limit and ngspice's
+    default reltol; choke_start_a starts the chokes at their running mean.
     """
     f_bb = f_lo / BASEBAND_RATIO
     window_start = (settle_periods(f_lo) if settle is None else settle) / f_lo
@@ -323,14 +335,14 @@ def transmitter_deck(header_path, netlist_path, vdd, f_lo, trim_code, filter_cod
     if probe_gates:
         stop = (gate_probe_periods(f_lo) + 0.25) / f_lo
     step = 1 / ((steps_per_lo or transmitter_steps_per_lo(f_lo)) * f_lo)
-    lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta)
+    lines = transmitter_netlist(header_path, netlist_path, f_lo, trim_code, filter_code, vbb, theta, choke_start_a)
     if reltol is not None:
         lines.append(f".options reltol={reltol:g}")
     lines += divider_start("xtop.xdivider", vdd)
     lines += [".ic " + " ".join(f"v({node})={volts:.9g}" for node, volts in gate_start.items())]
     probes = "v(outp) v(outn) i(vdd) " + " ".join(ARM_PROBES)
     if probe_gates:
-        probes = " ".join(f"v({node})" for node in GATES)
+        probes = " ".join([f"v({node})" for node in GATES] + CHOKE_PROBES)
     lines += [".control", "set num_threads=1", f"save {probes}",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
               f"wrdata {out_path} {probes}",

@@ -56,3 +56,19 @@ def gate_offset(time, differential, f_lo, f_bb, first, count, time_constant):
     basis = np.column_stack([np.exp(-centres / time_constant), np.cos(phase), np.sin(phase)])
     solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
     return float(solution[0])
+
+
+def choke_excess(time, plus, minus, f_lo, last, count):
+    """Common current by which the chokes start above their running mean, in A.
+
+    The operating point holds the LO still, with the cells of t = 0 on for
+    good, so each choke starts with their current, while the LO running
+    gives the chokes the mean over the period. That difference decays with
+    the chokes' L/R. It is read from a run of the same start: the two choke
+    currents at t = 0 against their means over count LO periods ending at
+    period last, where the start has died away. Only the common part is
+    taken, because the difference of the two sides follows the baseband.
+    """
+    time = np.asarray(time, dtype=float)
+    means = [float(np.mean(period_means(time, side, 1 / f_lo, count, last - count))) for side in (plus, minus)]
+    return float((plus[0] + minus[0]) / 2 - (means[0] + means[1]) / 2)

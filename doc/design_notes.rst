@@ -1909,3 +1909,68 @@ the wider device more. The fault is now the plus gm device at five fingers of tw
 bench reads 6.51 mS at slow with it (the same command on commit c973486 with the patch applied). A
 first run of that fault stopped at signoff's 30-minute limit while the machine was shared, and the
 second ran to its end. The fault was run at slow only.
+
+Chokes started at their running mean
+------------------------------------
+The CI run on commit 6c33a01 read -59.37 dBc of LO leakage with mismatch off at the locked fast corner
+and 400 MHz, over the project's aim of -60 dBc, and the crossed run at ff, 1.32 V, 85 C, res and cap wcs
+(``python -m aitlo8.crossed --bench tx200 tx400 tx800 --condition fast_low slow_bcs fast_wcs`` on commit
+cc55d39) read -57.33 dBc there, with the image at -63.65 and -62.57 dBc. A matched circuit makes neither
+tone, so both are the bench's start. The output common mode of the fast_wcs run rose 80 mV above vdd in
+the first LO periods and was still 17 mV above it at the window's start, settling with the chokes' L/R,
+as under "What is left at 800 MHz" above: the operating point gives each choke the current of the four
+cells that conduct at t = 0, about 2.7 mA more than the mean while the LO runs.
+
+The gate run now also records both choke currents, and the common excess at t = 0 over their mean in its
+last four LO periods (``offsets.choke_excess``) feeds a current source beside each choke in the measured
+run. The source carries that excess at the operating point and stops within 1 ps of t = 0, so each choke
+starts at its running mean, and the circuit after t = 0 is the same. At 800 MHz the gate run ends 40 ns
+after the start, where under 2 % of the excess is left in the mean. The fast_wcs run read a common excess
+of 2.716 mA, and the fast run 2.745 mA. Both were run again at the codes that their searches had found
+(601 and 724, fixed-code mode, ``signoff sim`` of a configuration under build/ that includes the crossed
+one, on the working tree of commit 87a6e37 with this change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, 400 MHz
+     - Pout (dBm)
+     - HD3 (dBc)
+     - HD7, HD9 (dBc)
+     - Image (dBc)
+     - LO leakage (dBc)
+   * - fast, old start (CI run on 6c33a01)
+     - 3.002
+     - -76.20
+     - -41.75, -44.56
+     - -63.65
+     - -59.37
+   * - fast, chokes at their mean
+     - 3.010
+     - -83.30
+     - -41.81, -44.52
+     - -65.29
+     - -61.30
+   * - fast_wcs, old start (crossed run on cc55d39)
+     - 2.924
+     - -73.27
+     - -43.13, -44.89
+     - -62.57
+     - -57.33
+   * - fast_wcs, chokes at their mean
+     - 2.933
+     - -79.70
+     - -43.19, -44.87
+     - -64.20
+     - -59.12
+
+The output common mode now sits within 2 mV of vdd from 10 ns on, output power moves by 0.01 dB and HD7
+and HD9 by under 0.1 dB, and the LO leakage falls by about 2 dB. At fast_wcs it still reads -59.12 dBc,
+0.9 dB over the aim. What remains decays through the window: the part of the output at fLO that the half
+baseband period does not cancel falls from 4.0 mV to 0.6 mV over the first 35 ns of the window, and the
+differential gates still settle by 0.3 to 0.9 mV between 20 and 35 ns after the start, after the slow
+offset that the fit removes. vdac, which drops by 2 mV at the first LO edges and recovers slowly
+(above), also modulates the duty there. Which of the two sets the residue was not separated here; the
+floor of the leakage with mismatch off is part 2 of "Mismatch yield across the band", and fast_wcs at
+400 MHz stays listed as a miss of the aim with -59.12 dBc. The change adds no clock cycle, and the
+settle stays at 20 ns, because the gate pairs are still moving at 20 ns at the hot fast corners.

@@ -113,3 +113,38 @@ def test_the_gate_deck_runs_through_the_fit_span(f_lo):
 def test_the_cycle_count_holds_both_runs():
     assert decks.transmitter_clock_cycles(800e6) == 4 * ((16 + 16 + 0.25) + (16 + 32 + 0.25))
     assert decks.transmitter_clock_cycles(200e6) == 4 * ((4 + 16 + 0.25) + (4 + 32 + 0.25))
+
+
+def chokes(excess, mean=2.9e-3, baseband=0.2e-3, periods=None, per_period=64):
+    """Two choke currents: a common mean, a start excess decaying with L/R, a baseband difference and LO ripple."""
+    periods = decks.gate_probe_periods(F_LO) + 0.25 if periods is None else periods
+    points = int(periods * per_period)
+    spread = np.random.default_rng(3).uniform(0.2, 1.8, points)
+    time = np.concatenate([[0.0], np.cumsum(spread)]) * periods / F_LO / spread.sum()
+    common = mean + excess * np.exp(-time * decks.LOAD_OHM / decks.CHOKE_H)
+    swing = baseband * np.sin(2 * np.pi * F_BB * time + 0.4)
+    ripple = 20e-6 * np.sin(2 * np.pi * F_LO * time)
+    return time, common + swing + ripple, common - swing - ripple
+
+
+@pytest.mark.parametrize("excess", [0.0, 1.4e-3, -0.6e-3])
+def test_the_chokes_start_excess_is_read_against_the_running_mean(excess):
+    time, plus, minus = chokes(excess)
+    found = offsets.choke_excess(time, plus, minus, F_LO, decks.gate_probe_periods(F_LO), decks.CHOKE_MEAN_PERIODS)
+    # At 800 MHz the run ends 40 ns after the start, where e^(-37.5 ns / 9.4 ns), under 2 %, of the excess
+    # is left in the means, so the start removes all but that share
+    assert found == pytest.approx(excess, abs=0.02 * abs(excess) + 1e-6)
+
+
+def test_the_choke_start_source_stops_after_t_zero():
+    lines = decks.transmitter_netlist("header.spice", "cells.spice", 400e6, 500, 5, 0.25, 0.0, choke_start_a=1.25e-3)
+    sources = [line for line in lines if line.startswith("Ichoke")]
+    assert sources == [f"Ichoke{side} vdd out{side} pwl(0 0.00125 1e-12 0)" for side in ("p", "n")]
+    plain = decks.transmitter_netlist("header.spice", "cells.spice", 400e6, 500, 5, 0.25, 0.0)
+    assert not [line for line in plain if line.startswith("Ichoke")]
+
+
+def test_a_choke_run_that_ends_early_fails():
+    time, plus, minus = chokes(1e-3, periods=decks.gate_probe_periods(F_LO) - 2)
+    with pytest.raises(WaveformError):
+        offsets.choke_excess(time, plus, minus, F_LO, decks.gate_probe_periods(F_LO), decks.CHOKE_MEAN_PERIODS)

@@ -217,7 +217,9 @@ whole-circuit benches start every coupling capacitor with its steady-state charg
 analysis of the gate networks, and turn the baseband phase so that the cells that conduct at t = 0 carry
 no differential current, so the chokes start with no differential current. A first run over 20 ns and
 half a baseband period fits the offset that the first LO edges leave on each gate pair, carried back to
-t = 0 with the gate network's time constant, and the measured run starts with those offsets removed. The
+t = 0 with the gate network's time constant, and reads how far the chokes' current at t = 0 exceeds
+their mean while the LO runs. The measured run starts with those offsets removed and with each choke at
+its running mean, through a source beside the choke that stops just after t = 0. The
 window starts 20 ns after the clock. Noise in ngspice's transient analysis is absent, so the noise figure is an estimate from `.noise`
 and says so.
 
