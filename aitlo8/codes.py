@@ -26,28 +26,24 @@ SEEDS = [
     ("fast", None, 800, 15, 11, 0.063, 10),
     ("fast", -20, 800, 16, 12, 0.08, 8),
 
-    # Crossed conditions outside CI, found on the 40 um device and not searched again since
-    ("slow", 85, 100, 3, 23, 0.044, 26),
-    ("slow_bcs", None, 100, 2, 5, 0.048, 20),
-    ("slow_bcs", None, 800, 22, 1, 0.076, 5),
-    ("fast_wcs", None, 100, 2, 8, 0.057, 25),
-    ("fast_wcs", None, 800, 19, 5, 0.08, 7),
-    ("fast_low", None, 100, 1, 31, 0.055, 30),
-    ("fast_low", None, 800, 19, 25, 0.056, 7),
-
-    # 200 and 400 MHz at the crossed conditions outside CI, from the corner's duty laws scaled to the
-    # crossed trims at 100 and 800 MHz (aitlo8.band's calibrated law), with the fall of the locked
-    # rows, and moved to the codes that the searches of the crossed record asked for where they ran
-    # out, on the 40 um device
-    ("slow", 85, 200, 8, 11, 0.051, 9),
-    ("fast", -20, 200, 5, 18, 0.054, 16),
-    ("fast", -20, 400, 10, 17, 0.061, 12),
-    ("fast_low", None, 200, 5, 24, 0.055, 15),
-    ("fast_low", None, 400, 10, 9, 0.056, 12),
-    ("slow_bcs", None, 200, 9, 30, 0.057, 8),
-    ("slow_bcs", None, 400, 17, 26, 0.067, 5),
-    ("fast_wcs", None, 200, 7, 24, 0.065, 13),
-    ("fast_wcs", None, 400, 13, 13, 0.072, 10),
+    # Crossed conditions outside CI: the codes that the searches of make crossed found on the 100 um by
+    # 0.2 um gm device (crossed record, Whole circuit on the final design), with the step they read
+    ("slow", 85, 100, 3, 21, 0.044, 26),
+    ("slow_bcs", None, 100, 2, 3, 0.05, 20),
+    ("slow_bcs", None, 800, 22, 2, 0.073, 5),
+    ("fast_wcs", None, 100, 2, 6, 0.06, 25),
+    ("fast_wcs", None, 800, 19, 7, 0.08, 7),
+    ("fast_low", None, 100, 1, 29, 0.054, 30),
+    ("fast_low", None, 800, 19, 26, 0.06, 7),
+    ("slow", 85, 200, 8, 4, 0.047, 9),
+    ("fast", -20, 200, 5, 22, 0.063, 16),
+    ("fast", -20, 400, 10, 20, 0.07, 12),
+    ("fast_low", None, 200, 4, 8, 0.048, 15),
+    ("fast_low", None, 400, 10, 17, 0.05, 12),
+    ("slow_bcs", None, 200, 9, 31, 0.058, 8),
+    ("slow_bcs", None, 400, 17, 30, 0.061, 5),
+    ("fast_wcs", None, 200, 7, 26, 0.063, 13),
+    ("fast_wcs", None, 400, 13, 25, 0.068, 10),
 ]
 
 
