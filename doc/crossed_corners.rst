@@ -85,19 +85,18 @@ whole circuit        tx200, tx400, tx800  The trim search at the bench's LO, the
 Results
 -------
 
-The divider and filter rows of the table below come from ``make crossed CROSSED_BENCHES="divider loop
-startup noise filter"``, which took 371 CPU-seconds and 265 s of wall time on two cores, with every block
-from its schematic, before the replica and mixer change of the design notes (Output power over the
-range). The loop, startup and servo_pm rows come from ``python -m aitlo8.crossed --bench loop startup
-servo_loop`` on the present design (the triode servo, and the replica and mixer kept after the gm device
-was withdrawn), with the locked column of loop and startup from the CI run named in the README and that
-of servo_pm from ``signoff sim signoff/aitlo8.toml servo_loop --corner tt,slow,fast``. The noise row comes from ``make crossed
-CROSSED_BENCHES="noise" JOBS=3`` (296 CPU-seconds, 118 s of wall time on three cores) after the noise
-deck was changed to start the divider on its cycle (see Findings). The trim rows come from the searches
-listed under Trim searches. The noise and trim runs simulate the delay array from its extracted layout
-and every other block from its schematic. The locked column of the other rows gives the range over tt,
-slow and fast from ``signoff sim signoff/aitlo8.toml divider filter noise --corner tt,slow,fast`` before
-that change.
+Every block bench ran again at the five conditions on the final design (100 um by 0.2 um gm device,
+triode servo), with the array extracted and every other block from its schematic, mismatch off, on
+commit cc55d39, one ``signoff sim`` a condition with the search cap of the make targets, for example::
+
+    AITLO8_PROBE_CAP=10 signoff sim build/crossed/aitlo8_crossed.toml divider loop startup noise \
+        arm_op filter servo_loop vdac_settle trim100 trim800 --corner fast --at temp=-20 --at vdd=1.32 \
+        --samples 0 -j 2 --out build/crossed_blocks/fast_cold
+
+These are the benches of ``make crossed`` without the whole circuit, run by hand into a folder of their
+own because the whole-circuit runs of ``make crossed`` were using ``build/crossed`` at the same time. The
+locked column gives the range over tt, slow and fast from the CI run on commit 6c33a01, which simulated
+the same netlists (vdac_settle is a row at ss, 1.08 V, 85 C only). Every row holds at every condition.
 
 .. list-table::
    :header-rows: 1
@@ -122,21 +121,21 @@ that change.
      - held
    * - loop_pm (deg)
      - at least 60
-     - 81.5 to 89.0
-     - 83.9
-     - 83.9
-     - 82.5
-     - 83.6
-     - 81.3
+     - 78.9 to 90.0
+     - 83.0
+     - 81.7
+     - 80.2
+     - 81.8
+     - 78.6
      - held
    * - startup (us)
      - at most 20
-     - 5.4 to 13.0
-     - 10.4
-     - 6.6
-     - 5.5
-     - 6.8
-     - 10.3
+     - 6.3 to 15.6
+     - 12.4
+     - 7.9
+     - 6.4
+     - 8.0
+     - 12.2
      - held
    * - servo_pm (deg)
      - at least 60
@@ -147,77 +146,86 @@ that change.
      - 71.6
      - 72.9
      - held
+   * - vdac_settle (ns)
+     - at most 2250
+     - 1096 (slow at 85 C)
+     - 1096
+     - 915
+     - 776
+     - 892
+     - 1201
+     - held
    * - noise_35m (dBc/Hz), stretch
      - at most -140
-     - -156.4 to -154.6
-     - -156.3
-     - -154.5
+     - -155.4 to -153.8
      - -155.3
-     - -156.2
-     - -154.8
+     - -153.8
+     - -154.6
+     - -155.3
+     - -153.9
      - held
    * - filter_200 (dB)
      - at least 7.6
-     - 10.9 to 12.1
-     - 12.1
-     - 10.9
-     - 10.9
-     - 10.9
-     - 12.1
+     - 10.8 to 12.0
+     - 12.0
+     - 10.7
+     - 10.8
+     - 10.8
+     - 12.0
      - held
    * - duty100 of trim100 (%)
      - 43.60 to 43.70
-     - 43.644 to 43.662
-     - 43.661
-     - 43.657
-     - 43.659
-     - 43.658
-     - 43.645
+     - 43.629 to 43.665
+     - 43.652
+     - 43.669
+     - 43.674
+     - 43.654
+     - 43.638
      - held
    * - step100 of trim100 (%)
      - at most 0.1
-     - 0.054 to 0.060
+     - 0.054 to 0.059
      - 0.044
      - 0.055
-     - 0.055
-     - 0.049
-     - 0.057
+     - 0.054
+     - 0.050
+     - 0.060
      - held
    * - weakest_duty100 of trim100 (%)
      - at most 43.0
-     - 33.68 to 41.41
-     - 37.56
-     - 40.28
-     - 41.69
-     - 38.29
-     - 37.46
+     - 33.53 to 41.27
+     - 37.43
+     - 40.08
+     - 41.57
+     - 38.16
+     - 37.28
      - held
    * - duty800 of trim800 (%)
      - 43.60 to 43.70
-     - 43.646 to 43.664
-     - 43.642
-     - 43.610
-     - 43.643
-     - 43.627
-     - 43.660
+     - 43.644 to 43.682
+     - 43.663
+     - 43.661
+     - 43.678
+     - 43.662
+     - 43.652
      - held
    * - step800 of trim800 (%)
      - at most 0.1
-     - 0.073 to 0.090
-     - 0.071
-     - 0.092
-     - 0.065
-     - 0.076
+     - 0.065 to 0.083
+     - 0.056
+     - 0.078
+     - 0.060
+     - 0.073
      - 0.080
      - held
    * - code0_duty800 of trim800 (%)
      - at least 44.3
-     - 45.40 to 49.46
-     - 45.78
-     - 49.58
-     - 48.64
-     - 47.41
-     - 48.51
+     - 45.41 to 49.52
+     - 45.74
+     - 49.64
+     - 48.63
+     - 47.36
+     - 48.47
      - held
 
 A divider figure of 4.8 GHz is the top of its sweep, so the ring may divide faster still. The trim rows
@@ -230,17 +238,11 @@ notes, Trim over the whole range).
 Trim searches
 -------------
 
-The ten searches ran through ``make crossed CROSSED_BENCHES="trim100 trim800" JOBS=4``, two conditions
-at a time with both searches of a condition in parallel, for example::
-
-    signoff sim build/crossed/aitlo8_crossed.toml trim100 trim800 --corner fast --at temp=-20 \
-        --at vdd=1.32 --samples 0 -j 2 --out build/crossed/fast_cold
-
-The runs used the netlists of commit 0ce18c9 and the seeds of commit 55b0200, with the delay array
-extracted and every other block from its schematic. The code is c = 32 (31 - S) + D. The step is the
-larger duty change to the two D neighbours in the same bank word. Each search also probes its end of the range once (code 0 at 800 MHz, code 1023 at
-100 MHz), which the probe count leaves out. CPU time is the search's own ngspice time, range end
-included, as the bench prints it.
+The ten searches are the trim100 and trim800 benches of the runs above. The code is c = 32 (31 - S) + D.
+The step is the larger duty change to the two D neighbours in the same bank word. Each search also
+probes its end of the range once (code 0 at 800 MHz, code 1023 at 100 MHz), which the probe count leaves
+out. CPU time is the search's own ngspice time, range end included, as the bench prints it, with up to
+eight runs sharing the machine's cores.
 
 .. list-table::
    :header-rows: 1
@@ -254,110 +256,112 @@ included, as the bench prints it.
      - CPU
    * - slow_hot
      - 100 MHz
-     - 919 (3, 23)
-     - 43.661 %
+     - 917 (3, 21)
+     - 43.652 %
      - 0.044 %
      - 4
-     - 466 s
+     - 522 s
    * - slow_hot
      - 800 MHz
-     - 161 (26, 1)
-     - 43.642 %
-     - 0.071 %
+     - 139 (27, 11)
+     - 43.663 %
+     - 0.056 %
      - 3
-     - 181 s
+     - 186 s
    * - fast_cold
      - 100 MHz
-     - 976 (1, 16)
-     - 43.657 %
+     - 973 (1, 13)
+     - 43.669 %
      - 0.055 %
      - 3
-     - 396 s
+     - 422 s
    * - fast_cold
      - 800 MHz
-     - 490 (16, 10)
-     - 43.610 %
-     - 0.092 %
-     - 5
-     - 294 s
+     - 492 (16, 12)
+     - 43.661 %
+     - 0.078 %
+     - 3
+     - 191 s
    * - fast_low
      - 100 MHz
-     - 991 (1, 31)
-     - 43.659 %
-     - 0.055 %
-     - 5
-     - 540 s
-   * - fast_low
-     - 800 MHz
-     - 409 (19, 25)
-     - 43.643 %
-     - 0.065 %
-     - 3
-     - 174 s
-   * - slow_bcs
-     - 100 MHz
-     - 933 (2, 5)
-     - 43.658 %
-     - 0.049 %
-     - 3
-     - 298 s
-   * - slow_bcs
-     - 800 MHz
-     - 289 (22, 1)
-     - 43.627 %
-     - 0.076 %
-     - 3
-     - 140 s
-   * - fast_wcs
-     - 100 MHz
-     - 936 (2, 8)
-     - 43.645 %
-     - 0.057 %
+     - 989 (1, 29)
+     - 43.674 %
+     - 0.054 %
      - 4
-     - 451 s
+     - 549 s
+   * - fast_low
+     - 800 MHz
+     - 410 (19, 26)
+     - 43.678 %
+     - 0.060 %
+     - 4
+     - 237 s
+   * - slow_bcs
+     - 100 MHz
+     - 931 (2, 3)
+     - 43.654 %
+     - 0.050 %
+     - 4
+     - 522 s
+   * - slow_bcs
+     - 800 MHz
+     - 290 (22, 2)
+     - 43.662 %
+     - 0.073 %
+     - 3
+     - 188 s
+   * - fast_wcs
+     - 100 MHz
+     - 934 (2, 6)
+     - 43.638 %
+     - 0.059 %
+     - 4
+     - 518 s
    * - fast_wcs
      - 800 MHz
-     - 389 (19, 5)
-     - 43.660 %
+     - 391 (19, 7)
+     - 43.652 %
      - 0.080 %
-     - 3
-     - 125 s
+     - 4
+     - 230 s
 
-The seeds of the servo design first came from a sweep of the bank words at the servo's gate voltage on
-the sweep deck, and two searches stopped on their cap of five probes. At fast_low and 800 MHz codes 388
-and 403 to 405 read 44.742 %, 43.982 %, 43.929 % and 43.870 %, and the search needed codes 408 to 410.
-At fast_cold and 800 MHz the search found code 490 after five probes, with code 489 at 43.701 %, so the
-nearest code lies 0.040 % from the target there. The seed rows in ``aitlo8/codes.py`` now hold the codes
-found, and the table gives the fast_low search at 800 MHz from its new seed.
+Every search found its code within four probes from the seeds of the earlier crossed searches on the
+40 um device, and the seed rows in ``aitlo8/codes.py`` now hold the codes found here. Against those
+searches the wider gm device moved the answers by one to three DAC steps inside the same bank word, and
+at slow_hot and 800 MHz into the next word (161 to 139, the code that CI's row duty800_slow_hot finds),
+because the duty is read from the arm current of the cell that loads the stage.
 
 Findings
 --------
 
-With the triode servo (design notes, Trim over the whole range) every trim meets its duty and step
-limits at the five conditions, and the range ends keep their margins: code 0 gives 45.78 % or more at
-800 MHz, and the weakest code 41.69 % or less at 100 MHz. The tightest figures are the 800 MHz
-step at fast_cold, 0.092 %, and the code found there, 0.040 % from 43.65 %.
+With the triode servo (design notes, Trim over the whole range) and the 100 um gm device every trim
+meets its duty and step limits at the five conditions, and the range ends keep their margins: code 0
+gives 45.74 % or more at 800 MHz (slow_hot), and the weakest code 41.57 % or less at 100 MHz (fast_low).
+The tightest figures are the 800 MHz step at fast_wcs, 0.080 %, and the code found at fast_low and
+800 MHz, 0.028 % from 43.65 %.
 
-At fast_low and 100 MHz the bank words 0 and 1 do not overlap. Word 1 reaches 43.659 % at D = 31, and
-word 0 reads 43.420 % at D = 1, so about 0.19 % (three to four DAC steps) of duty has no code. The trim
-still lands at 43.659 % there, on word 1's last code, whose one neighbour steps by 0.055 %. The servo
-holds the triode resistance at a small drain voltage, and at 1.08 V with ff devices the delay follows
-the DAC more weakly than at the corners where the ladder was graded. No row covers the overlap at a
-crossed condition, so this is recorded and not fixed.
+An earlier run of these searches, on the 40 um device (commit 0ce18c9), found that at fast_low and
+100 MHz the bank words 0 and 1 do not overlap: word 1 reached 43.659 % at D = 31 and word 0 read
+43.420 % at D = 1, so about 0.19 % of duty had no code. The search there now lands inside word 1
+(S 1, D 29, 43.674 %) with both neighbours, and the overlap was not probed again. The servo holds the
+triode resistance at a small drain voltage, and at 1.08 V with ff devices the delay follows the DAC more
+weakly than at the corners where the ladder was graded. No row covers the overlap at a crossed
+condition, so this is recorded and not fixed.
 
 The divider's toggle limit follows the process and the supply, not the temperature or the passives. At
 ss and 1.08 V it divides at 4.0 GHz and not at 4.4 GHz, at -20 C and at 85 C and with either passive
-corner, and its latch delay at 3.2 GHz is 54.7 ps cold and 55.8 ps hot. Every other condition divides
-at 4.8 GHz.
+corner. Every other condition divides at 4.8 GHz.
 
-The replica's phase margin stays within 81 to 84 degrees. Its settling time is longest where the
-passives are wcs (10.3 us to 13.0 us), because the resistor and capacitor of the vbias filter are then
-largest.
+The replica's phase margin stays within 78.6 to 83.0 degrees. Its settling time is longest where the
+passives are wcs (12.2 us and 12.4 us), because the resistor and capacitor of the vbias filter are then
+largest. The arm current on the operating-point deck (arm_op) lies within -0.72 % (slow_bcs) and
++0.74 % (fast_wcs) of its 2.7 mA target, inside the 1 % budget, and its trough with the baseband at its
+swing is least at fast_cold, 0.108 mA (design notes, Arm trough at ff, 1.32 V, -20 C).
 
-The filter follows the capacitor corner alone. With bcs capacitors the 200 MHz pole sits at 1.72 fLO and
-the 400 MHz pole at 2.13 fLO, so the 400 MHz band leaves the planned range of 1.5 to 2 fLO at the fast
-corner and at every bcs crossing. With wcs capacitors the 200 MHz pole falls to 1.42 fLO. The
-attenuation at 7 fLO with the 200 MHz code is at least 10.9 dB everywhere, against the 7.6 dB of the
+The filter follows the capacitor corner alone. With bcs capacitors the 200 MHz pole sits at 1.68 fLO and
+the 400 MHz pole at 2.01 fLO, so the 400 MHz band leaves the planned range of 1.5 to 2 fLO at the fast
+corner and at every bcs crossing, by little. With wcs capacitors the 200 MHz pole falls to 1.39 fLO. The
+attenuation at 7 fLO with the 200 MHz code is at least 10.7 dB everywhere, against the 7.6 dB of the
 filter_200 row.
 
 The noise deck's plain operating point left the divider on its metastable point, with true and
@@ -371,8 +375,9 @@ The deck now takes its operating point from a 20 us transient (ngspice's ``optra
 the divider's cycle state as an ``.ic``, with cells 4 to 7 conducting as in the whole-circuit benches.
 It stops with an error unless exactly cells 4 to 7 conduct and every mixer gate sits within 0.5 mV of
 vbias. Its trim pins carry the tt code of the 400 MHz band (bank word 12, DAC word 10). The figure now
-reads -155.1 dBc/Hz at tt, -156.4 dBc/Hz at slow and -154.6 dBc/Hz at fast, and -156.3 to
--154.5 dBc/Hz at the crossed conditions. That is still 14 dB inside the stretch limit. A 40 us transient
+read -155.1 dBc/Hz at tt, -156.4 dBc/Hz at slow and -154.6 dBc/Hz at fast when it was made; on the
+final design the CI run on commit 6c33a01 reads -154.2, -155.4 and -153.8 dBc/Hz, and the crossed runs
+above -155.3 to -153.8 dBc/Hz, still 13.8 dB inside the stretch limit. A 40 us transient
 at slow moves the figure by 0.01 dB. The deck costs about 75 CPU-seconds at each corner, against about
 12 s with the plain operating point.
 

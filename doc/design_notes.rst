@@ -1974,3 +1974,24 @@ offset that the fit removes. vdac, which drops by 2 mV at the first LO edges and
 floor of the leakage with mismatch off is part 2 of "Mismatch yield across the band", and fast_wcs at
 400 MHz stays listed as a miss of the aim with -59.12 dBc. The change adds no clock cycle, and the
 settle stays at 20 ns, because the gate pairs are still moving at 20 ns at the hot fast corners.
+
+Duty laws and cut table on the wider gm device
+----------------------------------------------
+The duty at a code is read from the arm current of the mixer cell that loads the delay stage, so the
+wider gm device moves it a little, and the searches of CI found codes up to five DAC steps from those of
+the 40 um device (Trim seeds on the wider device). ``python -m aitlo8.sweeps laws --jobs 1`` (the step of
+``make model-laws``, run by hand beside the crossed runs, commit cc55d39) fitted the laws again. The rms
+error at the probed codes is 0.057 %, 0.072 % and 0.055 % at 100 MHz and 0.040 %, 0.100 % and 0.027 % at
+800 MHz at tt, slow and fast, against 0.061 %, 0.071 %, 0.075 %, 0.030 %, 0.119 % and 0.041 % before. No
+probed code lost its pulse. The laws' code 0 reads 49.76 %, 49.27 % and 49.90 % at 100 MHz and 48.08 %,
+45.53 % and 49.55 % at 800 MHz, and code 1023 at 100 MHz 38.90 %, 33.53 % and 41.31 %. At tt the laws'
+nearest code is the code that CI's search finds at both LOs (946 and 359). At slow and fast they miss it
+by a bank word or less (849 against 867 and 72 against 100 at slow, 986 against 987 and 545 against 523
+at fast), where the law's duty at the search's code is within 0.06 % of the target; the searches start
+from the seed rows, not from the laws.
+
+``python3 -m tb.cut_points`` wrote ``rtl/cut_points.svh`` again from the new laws: ten bank words take
+a cut one DAC step higher (words 1, 3, 6, 7, 9, 13, 14, 16, 18 and 28) and none lower.
+``signoff sim signoff/aitlo8.toml sequencer`` passes with no failure and no unknown output, ``make
+rtl-check`` lints and synthesises the sequencer (363 cells) and finds the table equal to the model's, and
+the flow bench ran on the new table (README, Results).
