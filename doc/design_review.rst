@@ -241,9 +241,11 @@ come.
      - Serious
      - The offsets are fitted over half a baseband period after the 20 ns start, with their decay
        through the gate network's time constant, and removed at t = 0 (design notes, Gate offsets over
-       half a baseband period).
+       half a baseband period). The chokes start at their running mean, read from the same run (design
+       notes, Chokes started at their running mean). At ff, 1.32 V, 85 C with wcs passives 400 MHz still
+       reads -59.12 dBc, listed in ``signoff/pending``.
      - Rows ``lo_leak_clean`` and ``lo_leak_clean_800`` (at most -60 dBc, mismatch off);
-       ``tests/test_offsets.py``.
+       ``tests/test_offsets.py``; the crossed record (Whole circuit on the final design).
    * - R27
      - A met goal would have gone pending to make room for the better device, against the rule that a
        row once met fails CI when missed.
