@@ -40,8 +40,8 @@ temperatures. The seed at another LO is derived in four steps:
 1. The corner's laws at 100 and 800 MHz are joined as the model's band sweep joins them, with the rising
    delay of each code taken as a time that moves in proportion to log fLO.
 2. At a condition without a law of its own, each end law's resistance term is scaled so that the law
-   gives the trim found there by the crossed-corner searches. At slow_hot these are code 903 at
-   43.646 % at 100 MHz and code 0 at 43.010 % at 800 MHz (crossed-corner record, Trim searches).
+   gives the trim found there by the crossed-corner searches. At slow_hot these are code 917 at
+   43.652 % at 100 MHz and code 139 at 43.663 % at 800 MHz (crossed-corner record, Trim searches).
 3. At each bench LO the law misses the committed seed code of the corner (``aitlo8/codes.py``) by a
    duty, and that miss, joined in log fLO, is added back. At a scaled condition only the part that the
    scaling at the ends does not take up is added.
@@ -60,13 +60,131 @@ LO period (3.25 ps at 150 MHz). At tt, code 911 at 150 MHz read 43.65078 % at th
 probe must hold. These two runs were made by hand on the delay-stage deck of the band150 run on commit
 af9666e.
 
-Results
--------
+Results on the final design
+---------------------------
 
-The table gives each run. Note that the runs were made on the delay array and DAC from before the
-triode servo (design notes, Trim over the whole range), so their codes are not those of the present
-design, and they have not been repeated on it. The trimmed duty, the mixer and the replica are those of
-the present design. The pole is that of the filter code at the run's capacitance corner, in units of
+The six runs were made again on the final design: the 100 um by 0.2 um gm device, the triode servo, the
+duty laws refitted on that device and the chokes started at their running mean (design notes), with
+``python -m aitlo8.band run --jobs 3`` on commit 998c01a (the step of ``make band``, run by hand beside
+the crossed runs after one ``make layout``), transistors with the array extracted, mismatch off. The
+seeds at slow_hot took the crossed calibration of the earlier searches on the 40 um device (codes 919
+and 161); ``aitlo8/band.py`` now holds the codes that the final design's searches found there (917 and
+139, crossed record, Trim searches). From those the seeds at 150 and 300 MHz lie 11 and 6 codes from
+the answers, and the one at 600 MHz, 272, lies a bank word from 238, within the search's cap. The pole
+is that of the filter code at the run's capacitance corner, in units of fLO. CPU time is the trim search
+and the whole circuit (its start runs included), as the bench prints them; the six runs took
+101 CPU-minutes (34 in the searches, 67 in the whole circuit) with up to eight ngspice runs at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - LO
+     - Filter code (pole)
+     - Seed, code found (S, D)
+     - Duty, step
+     - Probes
+     - Output power
+     - HD7, HD9
+     - HD3, HD5
+     - Image, LO leakage
+     - Supply power
+     - CPU
+     - Result
+   * - tt
+     - 150 MHz
+     - 19 (1.60 fLO)
+     - 875, 874 (4, 10)
+     - 43.629 %, 0.054 %
+     - 3
+     - +3.50 dBm
+     - -45.3, -45.9 dBc
+     - -84.5, -85.9 dBc
+     - -67.9, -63.7 dBc
+     - 26.8 mW
+     - 321 s, 957 s
+     - met
+   * - tt
+     - 300 MHz
+     - 8 (1.67 fLO)
+     - 716, 715 (9, 11)
+     - 43.646 %, 0.056 %
+     - 3
+     - +3.23 dBm
+     - -43.1, -45.3 dBc
+     - -82.9, -91.6 dBc
+     - -69.1, -64.5 dBc
+     - 27.7 mW
+     - 213 s, 672 s
+     - met
+   * - tt
+     - 600 MHz
+     - 3 (1.75 fLO)
+     - 462, 465 (17, 17)
+     - 43.639 %, 0.064 %
+     - 4
+     - +3.02 dBm
+     - -43.2, -42.6 dBc
+     - -87.3, -89.5 dBc
+     - -72.9, -70.5 dBc
+     - 30.0 mW
+     - 226 s, 553 s
+     - met
+   * - slow_hot
+     - 150 MHz
+     - 19 (1.47 fLO)
+     - 847, 834 (5, 2)
+     - 43.627 %, 0.048 %
+     - 7
+     - +1.19 dBm
+     - -49.1, -45.2 dBc
+     - -81.7, -87.6 dBc
+     - -70.7, -67.6 dBc
+     - 22.1 mW
+     - 726 s, 835 s
+     - met
+   * - slow_hot
+     - 300 MHz
+     - 8 (1.54 fLO)
+     - 593, 589 (13, 13)
+     - 43.662 %, 0.042 %
+     - 5
+     - +0.99 dBm
+     - -46.6, -44.6 dBc
+     - -85.4, -87.3 dBc
+     - -75.2, -75.6 dBc
+     - 23.0 mW
+     - 374 s, 595 s
+     - met
+   * - slow_hot
+     - 600 MHz
+     - 3 (1.63 fLO)
+     - 239, 238 (24, 14)
+     - 43.644 %, 0.049 %
+     - 3
+     - +0.86 dBm
+     - -42.2, -41.0 dBc
+     - -78.5, -87.8 dBc
+     - -87.7, -86.2 dBc
+     - 24.8 mW
+     - 168 s, 435 s
+     - met
+
+Every run meets the band's aims. Output power is at least +0.86 dBm at slow_hot (600 MHz) and +3.02 dBm
+at tt, HD7 and HD9 read -41.0 dBc or less (HD9 at slow_hot and 600 MHz), and HD3, HD5 and the image lie
+at -67.9 dBc or less with mismatch off. LO leakage with mismatch off reads -63.7 dBc or less, and at
+slow_hot and 600 MHz -86.2 dBc against -47.5 dBc on the first design, because the gate offsets are now
+fitted over half a baseband period and the chokes start at their mean. HD7 and HD9 at 300 and 600 MHz
+are computed at 1/128 of the LO period and may read 0.4 to 1.1 dB low (design notes, Time step of the
+whole circuit). The transistor points are on the datasheet's harmonics curve.
+
+First results
+-------------
+
+The table gives each run of the first band record. These runs were made on the delay array and DAC
+from before the triode servo (design notes, Trim over the whole range) and on the 40 um gm device, so
+neither their codes nor their output power are those of the final design, which is under Results on the
+final design. The pole is that of the filter code at the run's capacitance corner, in units of
 fLO. CPU time is the trim search and the whole circuit (its start runs included), as the bench prints
 them.
 
@@ -218,25 +336,29 @@ within four codes of the answer.
 Output power at slow_hot and 600 MHz is +0.86 dBm, against -0.54 dBm with the 40 um device, and every
 harmonic, the image and the LO leakage meet the project's aims there. HD7 and HD9 at 300 and 600 MHz are
 computed at 1/128 of the LO period and read 0.4 to 1.1 dB low (design notes, Time step of the whole
-circuit). Output power at slow_hot at 150 and 300 MHz, and the whole tt run at 150 MHz, are still to be
-run on this design.
+circuit). The other three runs, and these three again, are under Results on the final design.
 
 Findings
 --------
 
+On the final design every run meets the band's aims (Results on the final design). The findings below
+were made on the first results, whose design is named there.
+
 HD7 and HD9 meet -38 dBc at every LO and condition run, and HD3, HD5 and the image lie below -70 dBc with
 mismatch off. The margin is smallest at 600 MHz, where HD9 reads -41.3 dBc at slow_hot and HD7
--41.6 dBc at tt, because the pole sits near 1.9 fLO at tt there.
+-41.6 dBc at tt, because the pole sits near 1.9 fLO at tt there. On the final design the least margin is
+again at 600 MHz, HD9 at -41.0 dBc at slow_hot.
 
-Output power misses 0 dBm at slow_hot at all three LOs, by 0.45 to 0.54 dB. From tt to slow_hot it falls
+On the first design output power missed 0 dBm at slow_hot at all three LOs, by 0.45 to 0.54 dB. From tt to slow_hot it falls
 by 2.2 to 2.3 dB. The filter's pole at the wcs capacitance takes about 0.2 dB of that (1.69 against
 1.45 dB of loss at 150 MHz), the mean arm current falls from 2.90 to 2.72 mA at 300 MHz and from 2.84 to
 2.61 mA at 600 MHz (0.6 to 0.7 dB), and the rest is the transconductance at that current at 85 C and
 1.08 V. This is the shortfall that the plan names under "Output power over the range", and the design
 notes give its cause and the cures.
 
-LO leakage reads -47.5 dBc at slow_hot and 600 MHz with mismatch off, against -53.2 dBc at tt, which
-leaves little room for mismatch at the top of the band (the CI rows hold it at 400 MHz only).
+LO leakage read -47.5 dBc at slow_hot and 600 MHz with mismatch off, against -53.2 dBc at tt, which
+left little room for mismatch at the top of the band. That was the bench's start: on the final design
+the same runs read -86.2 and -70.5 dBc.
 
 The first slow_hot searches at 300 and 600 MHz ran out of their five probes (commit af9666e, no figures).
 Their seeds took the fall per DAC step from the slow law, 0.066 % and 0.099 %, where the probes measured
