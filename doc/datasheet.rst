@@ -128,10 +128,11 @@ full-scale code change at ss, 1.08 V, 85 C, which row ``vdac_settle`` holds.
 Results
 -------
 
-The table below comes from the CI run (``bash .ci/run``) on a clean clone of commit a40790a on 2026-12-21,
-on the 40 um gm device, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and ``signoff/delay_array.toml``.
-It has not yet been drawn again on the 100 um device. The README's results table holds the spec check of
-the CI run on commit 6c33a01, on the present design, which ended SIGNOFF PASS.
+The table below comes from the CI run (``bash .ci/run``) on a clean clone of commit 6c33a01 on
+2026-12-21, on the final circuit, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and
+``signoff/delay_array.toml`` and ended SIGNOFF PASS for both. The whole-circuit bench of that run started
+the chokes at the current of the operating point; the chokes' start of the design notes lowers LO
+leakage, image and HD3 at the fast corner and moves output power, HD7 and HD9 by under 0.1 dB.
 "Transistors, array extracted" means the delay array simulated from its extracted layout (capacitance only) and every other
 block from its SPICE netlist. The model rows come from the Python model in ``aitlo8/model.py``, whose
 parameters come from block simulations at the same corner. Samples are eight fixed-seed mismatch
@@ -146,48 +147,55 @@ Between the bench LOs
 
 The whole circuit was also trimmed and run at 150, 300 and 600 MHz with the filter code of the rule
 above, outside CI (``make band``, ``doc/band.rst``; transistors, array extracted, mismatch off). On the
-present design, with the 100 um by 0.2 um gm device, three of the six runs have figures so far (commit
-0ffa520): at tt, +3.23 dBm at 300 MHz and +3.02 dBm at 600 MHz, and at ss, 1.08 V, 85 C, +0.86 dBm at
-600 MHz, with HD7 and HD9 at or below -41.0 dBc. The runs at 150 MHz and at ss, 1.08 V, 85 C and 300 MHz
-are still to be made. The table below comes from the first band run, on the delay array and DAC from
-before the triode servo and the 40 um gm device, where output power at ss, 1.08 V, 85 C missed 0 dBm.
+final design (commit 998c01a) every run meets 0 dBm and -38 dBc:
 
-=================  ========  ===========  =========  =========
-Condition          LO (MHz)  Pout (dBm)   HD7 (dBc)  HD9 (dBc)
-=================  ========  ===========  =========  =========
-tt                 150       1.86         -53.9      -44.6
-tt                 300       1.73         -44.8      -44.0
-tt                 600       1.63         -41.6      -42.6
-ss, 1.08 V, 85 C   150       -0.45        -57.7      -43.8
-ss, 1.08 V, 85 C   300       -0.53        -47.5      -43.4
-ss, 1.08 V, 85 C   600       -0.54        -41.9      -41.3
-=================  ========  ===========  =========  =========
+=================  ========  ===========  =========  =========  ===============
+Condition          LO (MHz)  Pout (dBm)   HD7 (dBc)  HD9 (dBc)  LO leakage (dBc)
+=================  ========  ===========  =========  =========  ===============
+tt                 150       +3.50        -45.3      -45.9      -63.7
+tt                 300       +3.23        -43.1      -45.3      -64.5
+tt                 600       +3.02        -43.2      -42.6      -70.5
+ss, 1.08 V, 85 C   150       +1.19        -49.1      -45.2      -67.6
+ss, 1.08 V, 85 C   300       +0.99        -46.6      -44.6      -75.6
+ss, 1.08 V, 85 C   600       +0.86        -42.2      -41.0      -86.2
+=================  ========  ===========  =========  =========  ===============
+
+LO leakage here is with mismatch off, so it shows what the bench's start leaves, not the yield.
+
+Over the range
+--------------
+
+The whole circuit was run at 200, 400 and 800 MHz at five crossed conditions of process, supply,
+temperature and passives (``doc/crossed_corners.rst``, Whole circuit on the final design; outside CI,
+mismatch off). Output power is at least +0.57 dBm (ss, 1.08 V, 85 C, 800 MHz), HD7 and HD9 at 200 MHz
+at most -42.2 dBc, and HD3, HD5 and the image at 400 MHz at most -64.2 dBc at every condition. The
+block benches hold every row at the same conditions, and the trim reaches 43.65 % within 0.03 % with a
+step of at most 0.080 % at 100 and 800 MHz.
 
 Main curves
 -----------
 
-The curves below were drawn on the 40 um gm device. The duty laws have not yet been fitted again on the
-100 um device, which moves each trim code by up to a few DAC steps (design notes, Trim seeds on the
-wider device), so read the duty curve as the shape of the law, and the harmonics curve's transistor points
-as those of the 40 um device.
+The curves below were drawn on the final design, the 100 um by 0.2 um gm device, with
+``python3 -m aitlo8.datasheet`` from the CI run named under Results, the duty laws and the model sweeps.
 
 .. image:: datasheet_duty.png
 
 Duty against trim code at 100 and 800 MHz at each corner. The dots are the model's duty law, fitted to
-the circles, which are the delay-stage runs of the transistors in the run of ``make model-laws`` that
-wrote ``aitlo8/duty_laws.csv`` on the design with the triode servo (design notes, Duty laws and the
-sequencer with the servo).
+the circles, which are the delay-stage runs of the transistors in the run of the laws bench that wrote
+``aitlo8/duty_laws.csv`` on the 100 um device (design notes, Duty laws and cut table on the wider gm
+device).
 
 .. image:: datasheet_harmonics.png
 
 Trimmed HD7 and HD9 against the LO frequency. The lines are the Fourier law of the trimmed duty with
-ideal edges behind the output load of each band, from the duty laws and the load runs of
-``make model-laws`` on the servo design and the load runs of the model sweeps on commit a40790a. At
-200 MHz the circles (HD7) and squares (HD9) are the transistors and the crosses the model bench's HD7,
-both from the CI run on commit a40790a, on the 40 um gm device. At 150, 300 and 600 MHz the circles and squares are the band runs of
-``doc/band.rst`` (red for ss, 1.08 V, 85 C), made on the delay array from before the servo. The
-model bench uses the measured pulse shape and the drain feedback of the cells. The ideal-edge law puts
-HD7 about 5.5 to 9 dB above the transistors and HD9 up to about 1 dB below them, as read from the curves.
+ideal edges behind the output load of each band, from the duty laws and the load runs of the model
+sweeps (``make model-sweeps``, ``doc/model_sweeps.rst``). At 200 MHz the circles (HD7) and squares
+(HD9) are the transistors and the crosses the model bench's HD7, from the CI run named under Results.
+At 150, 300 and 600 MHz the circles and squares are the band runs of ``doc/band.rst`` on the final
+design (blue for tt, red for ss, 1.08 V, 85 C). The model bench uses the measured pulse shape and the
+drain feedback of the cells, and follows the transistors at 200 MHz within a few tenths of a dB. The
+ideal-edge law puts HD7 up to about 4 dB above the transistors (most at slow) and HD9 within about
+1 dB of them, as read from the curves.
 
 .. image:: datasheet_spectrum.png
 
