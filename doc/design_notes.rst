@@ -1764,7 +1764,9 @@ The trim rows on the same runs: step800 0.072, 0.083 and 0.065 % and code0_800 4
 49.52 % at tt, slow and fast, step100 0.054, 0.057 and 0.059 % and weakest_100 38.91, 33.53 and
 41.27 %, and at slow_hot step800 0.056 % and code 0 at 45.74 %. The seeds of the crossed conditions
 outside CI (fast_low, slow_bcs, fast_wcs, and slow_hot at 100 and 200 MHz, fast_cold at 200 and
-400 MHz) were not searched again, and the duty laws and the sequencer's cut table were not refitted.
+400 MHz) were not searched again here, and the duty laws and the sequencer's cut table were not
+refitted; both came afterwards (crossed record, Trim searches and Whole circuit on the final design;
+Duty laws and cut table on the wider gm device below).
 
 Harmonics and the model on the wider device
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

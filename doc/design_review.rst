@@ -232,8 +232,8 @@ come.
      - Serious
      - The 400 MHz output power there is a CI row, the make targets cap their searches at ten probes,
        two bank words, and the crossed and band cells are run again on the final design.
-     - Row ``pout_400_slow_hot``; the crossed corners document and the band record, where eleven crossed
-       cells and three band cells of the wider device are still to be run.
+     - Row ``pout_400_slow_hot``; the crossed corners document (Whole circuit on the final design) and
+       the band record (Results on the final design), where every cell holds figures.
    * - R25
      - LO leakage with mismatch off, a figure a matched circuit cannot make because half a baseband
        period swaps every arm pair and both outputs, read -49 dBc at 800 MHz and bounded the gm
@@ -265,6 +265,8 @@ come.
      - Seeds derived from duty laws missed by up to two bank words, the laws were fitted on the old
        device, and a device change moves every answer, so the new searches would run out of probes.
      - Serious
-     - Every CI seed was found again by searches on the kept device, in the commit that changed it.
-       The duty laws and the cut table are not yet refitted on the kept device.
-     - CI's searches, which end within their caps; the refit of the duty laws is still to come.
+     - Every CI seed was found again by searches on the kept device, in the commit that changed it, and
+       the crossed seeds by the crossed searches on it. The duty laws and the cut table are refitted on
+       the kept device (design notes, Duty laws and cut table on the wider gm device).
+     - CI's searches, which end within their caps; the crossed searches, each within three or four
+       probes; the sequencer bench and ``make rtl-check`` on the new cut table.

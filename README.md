@@ -97,8 +97,12 @@ The wider device raises HD7 at 200 MHz by about 5 dB and lowers HD9 by about 1.5
 matched circuit cannot make, reads -73.1 dBc at 400 MHz and -70.5 dBc at 800 MHz now that the bench fits each
 gate pair's offset over half a baseband period after the start (rows lo_leak_clean and
 lo_leak_clean_800). The model follows the wider device within 0.26 dB at every corner (design notes,
-Model on the wider device). Crossed conditions and band LOs outside CI are in `doc/crossed_corners.rst`
-and `doc/band.rst`, where the whole-circuit cells on the wider device are partly run. The planted faults
+Model on the wider device). Outside CI, the whole circuit holds at least +0.57 dBm at 200, 400 and
+800 MHz at five crossed conditions of process, supply, temperature and passives, and at least +0.86 dBm
+at 150, 300 and 600 MHz at tt and at ss, 1.08 V, 85 C, with HD7 and HD9 at most -41.0 dBc
+(`doc/crossed_corners.rst`, `doc/band.rst`; mismatch off). LO leakage with mismatch off misses the
+project's aim of -60 dBc in one crossed cell, -59.1 dBc at 400 MHz at ff, 1.32 V, 85 C with wcs passives
+(`signoff/pending`). The planted faults
 were caught: the reversed LO order fails upconvert_tt, the plus gm device of the mixer at five fingers of
 twenty moves the model's transconductance below model_gm, the sequencer that forgets its best reading at a
 bank change fails sequencer_bench, and the open vdac strap in the layout script fails LVS.
