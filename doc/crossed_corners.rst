@@ -821,10 +821,13 @@ band's aim of -38 dBc.
 
 LO leakage with mismatch off reads -62.2 dBc or less in every cell but one: fast_wcs at 400 MHz reads
 -59.1 dBc, over the project's aim of -60 dBc and listed in ``signoff/pending`` (design notes, Chokes
-started at their running mean). The same circuit at the same codes with the earlier start, the run
-before this one (commit cc55d39, one condition at a time as above, kept out of this table), read 1 to
-3 dB more LO leakage and image and up to 6 dB more HD3 at the fast conditions, and the same output
-power, HD7 and HD9 within 0.1 dB.
+started at their running mean). The same circuit with the earlier start, the run before this one
+(commit cc55d39, kept out of this table), read 0.3 to 1.8 dB more LO leakage and 4 to 6 dB more HD3 at
+400 MHz at the three fast conditions, but 2.5 dB less LO leakage and 4.5 dB less image at slow_bcs and
+200 MHz and 13.9 dB less image at slow_bcs and 400 MHz (-92.9 against -79.0 dBc), and 9.6 dB more LO
+leakage at slow_bcs and 800 MHz; output power, HD7 and HD9 moved by under
+0.1 dB. The chokes' start removes one start error of several (design notes, Chokes started at their
+running mean).
 
 The arm's mean on-current over the run lies from 2.594 mA (slow_hot, 800 MHz) to 3.075 mA (fast_cold,
 200 MHz), because the baseband swing shifts the mean of a square-law arm; the operating-point deck,

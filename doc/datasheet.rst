@@ -128,11 +128,9 @@ full-scale code change at ss, 1.08 V, 85 C, which row ``vdac_settle`` holds.
 Results
 -------
 
-The table below comes from the CI run (``bash .ci/run``) on a clean clone of commit 6c33a01 on
-2026-12-21, on the final circuit, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and
-``signoff/delay_array.toml`` and ended SIGNOFF PASS for both. The whole-circuit bench of that run started
-the chokes at the current of the operating point; the chokes' start of the design notes lowers LO
-leakage, image and HD3 at the fast corner and moves output power, HD7 and HD9 by under 0.1 dB.
+The table below comes from the CI run (``bash .ci/run``) on a clean clone of commit 9a9f9ab on
+2026-12-21, on the final design, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and
+``signoff/delay_array.toml`` and ended SIGNOFF PASS for both.
 "Transistors, array extracted" means the delay array simulated from its extracted layout (capacitance only) and every other
 block from its SPICE netlist. The model rows come from the Python model in ``aitlo8/model.py``, whose
 parameters come from block simulations at the same corner. Samples are eight fixed-seed mismatch
