@@ -2041,3 +2041,17 @@ a cut one DAC step higher (words 1, 3, 6, 7, 9, 13, 14, 16, 18 and 28) and none 
 ``signoff sim signoff/aitlo8.toml sequencer`` passes with no failure and no unknown output, ``make
 rtl-check`` lints and synthesises the sequencer (363 cells) and finds the table equal to the model's, and
 the flow bench ran on the new table (README, Results).
+
+The tail of the CI run
+----------------------
+The CI check on commit 9a9f9ab took 4016 s of wall time, 3280 s of it in the spec check, whose runs
+share eight slots. signoff queues the runs of the locked rows first and then the runs that the
+project's own rows add, in the order of those rows in ``signoff/aitlo8.toml``. Read from the start and
+end times of each run folder, the whole circuit at ss, 1.08 V, 85 C at 800 and 400 MHz (804 s and
+679 s) started at 2255 s and 2596 s, behind the trims of the crossed rows, the servo loop and the short
+decks, and the check ended on the 400 MHz run at 3275 s with one or two runs going for its last seven
+minutes. A list schedule of the measured run times on eight slots gives 3275 s in that order and
+3077 s with the two whole-circuit rows first and the 100 MHz trim at ff, 1.32 V, -20 C next, so those
+rows now come first among the project's rows, with a comment that says why. The order changes no run
+and no figure. It saves about 200 s of the 416 s by which the check missed the 60-minute bound; the rest
+needs fewer CPU-seconds.
