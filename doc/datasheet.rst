@@ -128,7 +128,7 @@ full-scale code change at ss, 1.08 V, 85 C, which row ``vdac_settle`` holds.
 Results
 -------
 
-The table below comes from the CI run (``bash .ci/run``) on a clean clone of commit 9a9f9ab on
+The table below comes from the CI run (``bash .ci/run``) on a clean clone of commit f3e45d4 on
 2026-12-21, on the final design, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and
 ``signoff/delay_array.toml`` and ended SIGNOFF PASS for both.
 "Transistors, array extracted" means the delay array simulated from its extracted layout (capacitance only) and every other

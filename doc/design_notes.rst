@@ -2053,5 +2053,7 @@ decks, and the check ended on the 400 MHz run at 3275 s with one or two runs goi
 minutes. A list schedule of the measured run times on eight slots gives 3275 s in that order and
 3077 s with the two whole-circuit rows first and the 100 MHz trim at ff, 1.32 V, -20 C next, so those
 rows now come first among the project's rows, with a comment that says why. The order changes no run
-and no figure. It saves about 200 s of the 416 s by which the check missed the 60-minute bound; the rest
-needs fewer CPU-seconds.
+and no figure. The CI check on commit f3e45d4, with the new order, ran every figure the same, its spec
+check took 3183 s against 3280 s and the whole run 3906 s (65 minutes) against 4016 s; the schedule's
+200 s were not all won, because the run times themselves move by a few per cent from run to run. The
+rest of the way to 60 minutes needs fewer CPU-seconds.

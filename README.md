@@ -33,8 +33,9 @@ current at M K ibias = 2.7 mA.
 ## Results
 
 The figures below come from the whole run `bash .ci/run` (which runs `signoff run` on
-`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit 9a9f9ab on 2026-12-21,
-which ended SIGNOFF PASS for both configurations.
+`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit f3e45d4 on 2026-12-21,
+which ended SIGNOFF PASS for both configurations. The check on commit 9a9f9ab, before the project's
+rows were reordered, gave every figure the same.
 Every transistor bench simulates the delay array extracted from its layout (capacitance only, the merged
 netlist of `layout/extract.tcl`) and the other blocks from their SPICE netlists. The model rows come from
 the Python model, whose parameters come from block runs of the model bench at the same corner. Worst is
@@ -230,7 +231,7 @@ and says so.
 ## Simulation cost
 
 The figures below are CPU time on one thread at the typical corner, printed by the command benches in
-the CI run named in Results, with up to eight runs sharing the machine's eight cores. The clock cycle is
+the CI check on commit 9a9f9ab, with up to eight runs sharing the machine's eight cores. The clock cycle is
 one cycle of the 4 fLO input clock. A trim probe covers 2.5 ns of settling and one measured LO period
 (9 clock cycles at 100 to 400 MHz, 13 at 800 MHz). The whole-circuit cost includes its AC start-up
 analysis and its gate-offset run, which settles for 20 ns and then spans half a baseband period.
@@ -268,14 +269,16 @@ much. The loop, startup, divider, filter and vdac_settle decks take seconds to a
 deck about 75 s, the sequencer bench 5.4 s of simulation, and the flow 213 s of CPU and 288 s of wall
 time on two cores.
 
-The run named in Results took 26526 s (442 CPU-minutes) of CPU and 4016 s (67 minutes) of wall time on
+The run named in Results took 25579 s (426 CPU-minutes) of CPU and 3906 s (65 minutes) of wall time on
 this machine's eight cores, with nothing else running. That is over the aim of 200 CPU-minutes and
-30 minutes and over the bound of 60 minutes. Its spec check took 3280 s, its three planted faults 638 s
-and the array's own configuration under a minute. It runs the same benches as the CI check on commit
-6c33a01 (421 CPU-minutes, 65 minutes), and the chokes' start adds no clock cycle (two choke currents
-more in the gate run's record). The delay-stage probe, which this change did not touch, cost 8 % more a
-clock cycle than in that check (11.82 s against 10.95 s at 100 MHz), and the whole circuit 1 % to 6 %
-more, so the 21 CPU-minutes between the two runs are the machine's, not the design's. Against the run on
+30 minutes and over the bound of 60 minutes. Its spec check took 3183 s, its three planted faults 635 s
+and the array's own configuration under a minute. The check on commit 9a9f9ab took 442 CPU-minutes and
+67 minutes (spec check 3280 s) with the project's rows in their earlier order, which left the whole
+circuit at ss, 1.08 V, 85 C for the end (design notes, The tail of the CI run). Both run the same benches
+as the CI check on commit 6c33a01 (421 CPU-minutes, 65 minutes), and the chokes' start adds no clock
+cycle (two choke currents more in the gate run's record). In the check on 9a9f9ab the delay-stage probe,
+which the change did not touch, cost 8 % more a clock cycle than on 6c33a01 (11.82 s against 10.95 s at
+100 MHz), so the CPU time of a run moves by a few per cent with the machine. Against the run on
 commit a40790a (309 CPU-minutes and 45 minutes) the last two changes added the longer gate-offset run of
 every whole-circuit run (48, 64 and 96 clock cycles at 200, 400 and 800 MHz, about 51 CPU-minutes), the
 step of 1/512 of the period at 200 MHz (about 2 CPU-minutes), the model bench's fifth pulse run (about
