@@ -66,7 +66,8 @@ def choke_excess(time, plus, minus, f_lo, last, count):
     gives the chokes the mean over the period. That difference decays with
     the chokes' L/R. It is read from a run of the same start: the two choke
     currents at t = 0 against their means over count LO periods ending at
-    period last, where the start has died away. Only the common part is
+    period last, where under 2 % of the start is left at 800 MHz and less
+    at lower LOs. Only the common part is
     taken, because the difference of the two sides follows the baseband.
     """
     time = np.asarray(time, dtype=float)

@@ -170,6 +170,12 @@ and the whole circuit (its start runs included), as the bench prints them; the s
      - 168 s, 435 s
      - met
 
+A run of tt at 150 MHz and of slow_hot at 150 and 300 MHz on commit cc55d39, with the chokes started at
+the operating point (``python -m aitlo8.band run --condition tt --lo 150 --jobs 1`` and ``--condition
+slow_hot --lo 150 300 --jobs 2``), came before it and met the same aims: +3.50, +1.19 and +0.99 dBm,
+HD7 -45.2, -49.1 and -46.5 dBc, HD9 -45.9, -45.2 and -44.6 dBc, LO leakage -63.9, -68.6 and -87.0 dBc.
+Its rows in ``doc/band_results.csv`` were replaced by the run above.
+
 Every run meets the band's aims. Output power is at least +0.86 dBm at slow_hot (600 MHz) and +3.02 dBm
 at tt, HD7 and HD9 read -41.0 dBc or less (HD9 at slow_hot and 600 MHz), and HD3, HD5 and the image lie
 at -67.9 dBc or less with mismatch off. LO leakage with mismatch off reads -63.7 dBc or less, and at

@@ -822,7 +822,10 @@ band's aim of -38 dBc.
 LO leakage with mismatch off reads -62.2 dBc or less in every cell but one: fast_wcs at 400 MHz reads
 -59.1 dBc, over the project's aim of -60 dBc and listed in ``signoff/pending`` (design notes, Chokes
 started at their running mean). The same circuit with the earlier start, the run before this one
-(commit cc55d39, kept out of this table), read 0.3 to 1.8 dB more LO leakage and 4 to 6 dB more HD3 at
+(commit cc55d39, ``python -m aitlo8.crossed --bench tx200 tx400 tx800 --condition fast_low slow_bcs
+fast_wcs --jobs 9``, the same with ``--bench tx200 tx400 --condition fast_cold --jobs 2`` and with
+``--bench tx200 --condition slow_hot --jobs 1``; every cell met its rows but lo_leak_clean at fast_wcs,
+-57.3 dBc; kept out of this table), read 0.3 to 1.8 dB more LO leakage and 4 to 6 dB more HD3 at
 400 MHz at the three fast conditions, but 2.5 dB less LO leakage and 4.5 dB less image at slow_bcs and
 200 MHz and 13.9 dB less image at slow_bcs and 400 MHz (-92.9 against -79.0 dBc), and 9.6 dB more LO
 leakage at slow_bcs and 800 MHz; output power, HD7 and HD9 moved by under

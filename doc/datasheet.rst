@@ -164,10 +164,10 @@ Over the range
 --------------
 
 The whole circuit was run at 200, 400 and 800 MHz at five crossed conditions of process, supply,
-temperature and passives (``doc/crossed_corners.rst``, Whole circuit on the final design; outside CI,
-mismatch off). Output power is at least +0.57 dBm (ss, 1.08 V, 85 C, 800 MHz), HD7 and HD9 at 200 MHz
+temperature and passives (``doc/crossed_corners.rst``, Whole circuit on the final design, commit 5563113;
+outside CI, transistors with the array extracted, mismatch off). Output power is at least +0.57 dBm (ss, 1.08 V, 85 C, 800 MHz), HD7 and HD9 at 200 MHz
 at most -42.2 dBc, and HD3, HD5 and the image at 400 MHz at most -64.2 dBc at every condition. The
-block benches hold every row at the same conditions, and the trim reaches 43.65 % within 0.03 % with a
+block benches (same record, Results, commit cc55d39) hold every row at the same conditions, and the trim reaches 43.65 % within 0.03 % with a
 step of at most 0.080 % at 100 and 800 MHz.
 
 Main curves

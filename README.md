@@ -101,7 +101,8 @@ mean (rows lo_leak_clean and lo_leak_clean_800; design notes, Chokes started at 
 Model on the wider device). Outside CI, the whole circuit holds at least +0.57 dBm at 200, 400 and
 800 MHz at five crossed conditions of process, supply, temperature and passives, and at least +0.86 dBm
 at 150, 300 and 600 MHz at tt and at ss, 1.08 V, 85 C, with HD7 and HD9 at most -41.0 dBc
-(`doc/crossed_corners.rst`, `doc/band.rst`; mismatch off). LO leakage with mismatch off misses the
+(`doc/crossed_corners.rst`, crossed runs on commit 5563113; `doc/band.rst`, band runs on commit 998c01a;
+transistors with the array extracted, mismatch off). LO leakage with mismatch off misses the
 project's aim of -60 dBc in one crossed cell, -59.1 dBc at 400 MHz at ff, 1.32 V, 85 C with wcs passives
 (`signoff/pending`). The planted faults
 were caught: the reversed LO order fails upconvert_tt, the plus gm device of the mixer at five fingers of
