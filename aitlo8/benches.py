@@ -87,6 +87,89 @@ def dutytrim(tags=("100", "800"), range_end=True):
     return 0
 
 
+# Bank words whose overlap with the next weaker word the overlap bench reads by default. Word 1 to
+# word 0 drops one unit of five, the largest ratio in the bank.
+OVERLAP_WORDS = (1,)
+
+
+def pair_overlap(duty_pct, word):
+    """Overlap of bank word S with S - 1 from D = 30 and 31 of S and D = 0 of S - 1.
+
+    The overlap is how far the strongest code of the weaker word lies above
+    the weakest code of the stronger one, and the step is the last DAC step of
+    the stronger word. Both are in percent of duty.
+    """
+    needed = [trim.code(word, trim.LAST - 1), trim.code(word, trim.LAST), trim.code(word - 1, 0)]
+    missing = [trim_code for trim_code in needed if duty_pct.get(trim_code) is None]
+    if missing:
+        raise BenchError(f"codes {missing} have no valid duty for the overlap of bank word {word}")
+    next_weakest, weakest, strongest_below = (duty_pct[trim_code] for trim_code in needed)
+    step = next_weakest - weakest
+    if step <= 0:
+        raise BenchError(f"bank word {word} does not fall from D = {trim.LAST - 1} to D = {trim.LAST}")
+    return strongest_below - weakest, step
+
+
+def least_overlap(duty_pct, words):
+    """The pair of the given words with the least overlap in steps: steps, overlap, step and word."""
+    if not words:
+        raise BenchError("no bank word to read the overlap of")
+    pairs = [(overlap / step, overlap, step, word) for word in words for overlap, step in [pair_overlap(duty_pct, word)]]
+    return min(pairs)
+
+
+def overlap_codes(words):
+    """Codes that the overlap of the given words needs, in code order."""
+    return sorted({trim.code(word, dac) for word in words for dac in (trim.LAST - 1, trim.LAST)}
+                  | {trim.code(word - 1, 0) for word in words})
+
+
+def word_overlap(environment, f_lo, tag, words):
+    """Overlap of each given bank word with the next weaker one, each code in its own run."""
+    probe = DelayStageProbe(environment, f_lo, f"overlap{tag}")
+    batch = overlap_codes(words)
+    with ThreadPoolExecutor(len(batch)) as pool:
+        runs = list(pool.map(lambda trim_code: probe([trim_code]), batch))
+    duty_pct = {trim_code: value for run in runs for trim_code, value in run.items()}
+    found = {}
+    for word in words:
+        overlap, step = pair_overlap(duty_pct, word)
+        say(f"overlap{tag}: word {word} ends at {duty_pct[trim.code(word, trim.LAST)]:.3f} %, word {word - 1} "
+            f"starts at {duty_pct[trim.code(word - 1, 0)]:.3f} %, overlap {overlap:.3f} % in steps of {step:.3f} %")
+        found[f"overlap{tag}_word{word}_steps"] = overlap / step
+    steps, overlap, step, word = least_overlap(duty_pct, words)
+    cycles = len(batch) * decks.probe_clock_cycles(f_lo)
+    return found | {f"overlap{tag}_steps": steps, f"overlap{tag}_pct": overlap, f"overlap{tag}_step_pct": step,
+                    f"overlap{tag}_word": word, f"overlap{tag}_cpu_s": probe.cpu_s,
+                    f"overlap{tag}_cpu_per_cycle_ms": 1e3 * probe.cpu_s / cycles}
+
+
+def overlap_words(text):
+    words = [whole_number(part, 1, trim.WORDS - 1, "a bank word") for part in text.split(",")]
+    if len(set(words)) != len(words):
+        raise argparse.ArgumentTypeError(f"a bank word is given twice in {text!r}")
+    return tuple(words)
+
+
+def overlap_options(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m aitlo8 overlap",
+                                     description="Overlap of adjacent bank words on the delay-stage deck.")
+    parser.add_argument("lo_mhz", choices=["100", "200", "400", "800"])
+    parser.add_argument("--words", type=overlap_words, default=OVERLAP_WORDS,
+                        help="bank words S, comma-separated, each read against S - 1 (default "
+                             f"{','.join(map(str, OVERLAP_WORDS))})")
+    return parser.parse_args(argv)
+
+
+def overlap(argv):
+    options = overlap_options(argv)
+    environment = signoff_environment()
+    found = word_overlap(environment, float(options.lo_mhz) * 1e6, options.lo_mhz, options.words)
+    for name, value in found.items():
+        figure(name, value)
+    return 0
+
+
 # Replica scaling: arm on-current is M * K * ibias
 REPLICA_M = 20
 REPLICA_K = 1.35
@@ -249,8 +332,10 @@ def main(argv=None):
         options = transmitter_options(argv[1:])
         return transmitter(float(options.lo_mhz) * 1e6, options.lo_mhz, trim_code=options.code,
                            steps_per_lo=options.steps_per_lo, reltol=options.reltol)
+    if argv[:1] == ["overlap"]:
+        return overlap(argv[1:])
     if argv in (["model"], ["laws"], ["loads"], ["spreads"]):
         return {"model": modelbench.main, "laws": modelbench.laws, "loads": modelbench.loads,
                 "spreads": modelbench.spreads}[argv[0]]()
     raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800 [--code N] "
-                     "[--steps-per-lo K] [--reltol X] | model | laws | loads | spreads")
+                     "[--steps-per-lo K] [--reltol X] | overlap 100|200|400|800 [--words S,...] | model | laws | loads | spreads")
