@@ -8,39 +8,39 @@ XMreplica replica replica vdd vdd sg13_lv_pmos w=28.16u l=0.7u ng=32 ; 32 triode
 
 * The ladder hangs from the servo output, so every tap divides the overdrive left above it.
 
-* Ladder graded at fast on bank word 1, 0.8 % of the resistance-dependent rise a step
-XRstep0 vservo tap1 vss rppd w=1u l=1.15u ; 364 Ohm, one delay step
-XRstep1 tap1 tap2 vss rppd w=1u l=1.22u ; 384 Ohm, one delay step
-XRstep2 tap2 tap3 vss rppd w=1u l=1.16u ; 369 Ohm, one delay step
-XRstep3 tap3 tap4 vss rppd w=1u l=1.12u ; 357 Ohm, one delay step
-XRstep4 tap4 tap5 vss rppd w=1u l=1.08u ; 346 Ohm, one delay step
-XRstep5 tap5 tap6 vss rppd w=1u l=1.04u ; 337 Ohm, one delay step
-XRstep6 tap6 tap7 vss rppd w=1u l=1.01u ; 329 Ohm, one delay step
-XRstep7 tap7 tap8 vss rppd w=1u l=0.98u ; 323 Ohm, one delay step
-XRstep8 tap8 tap9 vss rppd w=1u l=0.96u ; 317 Ohm, one delay step
-XRstep9 tap9 tap10 vss rppd w=1u l=0.94u ; 312 Ohm, one delay step
-XRstep10 tap10 tap11 vss rppd w=1u l=0.93u ; 308 Ohm, one delay step
-XRstep11 tap11 tap12 vss rppd w=1u l=0.91u ; 304 Ohm, one delay step
-XRstep12 tap12 tap13 vss rppd w=1u l=0.90u ; 301 Ohm, one delay step
-XRstep13 tap13 tap14 vss rppd w=1u l=0.89u ; 298 Ohm, one delay step
-XRstep14 tap14 tap15 vss rppd w=1u l=0.88u ; 296 Ohm, one delay step
-XRstep15 tap15 tap16 vss rppd w=1u l=0.87u ; 294 Ohm, one delay step
-XRstep16 tap16 tap17 vss rppd w=1u l=0.87u ; 292 Ohm, one delay step
-XRstep17 tap17 tap18 vss rppd w=1u l=0.86u ; 291 Ohm, one delay step
-XRstep18 tap18 tap19 vss rppd w=1u l=0.86u ; 291 Ohm, one delay step
-XRstep19 tap19 tap20 vss rppd w=1u l=0.86u ; 290 Ohm, one delay step
-XRstep20 tap20 tap21 vss rppd w=1u l=0.86u ; 290 Ohm, one delay step
-XRstep21 tap21 tap22 vss rppd w=1u l=0.86u ; 290 Ohm, one delay step
-XRstep22 tap22 tap23 vss rppd w=1u l=0.86u ; 291 Ohm, one delay step
-XRstep23 tap23 tap24 vss rppd w=1u l=0.86u ; 292 Ohm, one delay step
-XRstep24 tap24 tap25 vss rppd w=1u l=0.87u ; 294 Ohm, one delay step
-XRstep25 tap25 tap26 vss rppd w=1u l=0.88u ; 295 Ohm, one delay step
-XRstep26 tap26 tap27 vss rppd w=1u l=0.89u ; 298 Ohm, one delay step
-XRstep27 tap27 tap28 vss rppd w=1u l=0.90u ; 300 Ohm, one delay step
-XRstep28 tap28 tap29 vss rppd w=1u l=0.91u ; 303 Ohm, one delay step
-XRstep29 tap29 tap30 vss rppd w=1u l=0.92u ; 307 Ohm, one delay step
-XRstep30 tap30 tap31 vss rppd w=1u l=0.94u ; 311 Ohm, one delay step
-XRtop tap31 replica vss rppd w=0.5u l=97.67u ; 50325 Ohm above the last tap
+* Ladder graded at fast on bank word 1: 0.8 % of the resistance-dependent rise a step up to tap 16, 1.1 % above
+XRstep0 vservo tap1 vss rppd w=1u l=1.14u ; 362 Ohm, one delay step
+XRstep1 tap1 tap2 vss rppd w=1u l=1.22u ; 385 Ohm, one delay step
+XRstep2 tap2 tap3 vss rppd w=1u l=1.19u ; 376 Ohm, one delay step
+XRstep3 tap3 tap4 vss rppd w=1u l=1.16u ; 368 Ohm, one delay step
+XRstep4 tap4 tap5 vss rppd w=1u l=1.13u ; 360 Ohm, one delay step
+XRstep5 tap5 tap6 vss rppd w=1u l=1.10u ; 354 Ohm, one delay step
+XRstep6 tap6 tap7 vss rppd w=1u l=1.08u ; 348 Ohm, one delay step
+XRstep7 tap7 tap8 vss rppd w=1u l=1.06u ; 342 Ohm, one delay step
+XRstep8 tap8 tap9 vss rppd w=1u l=1.04u ; 337 Ohm, one delay step
+XRstep9 tap9 tap10 vss rppd w=1u l=1.02u ; 332 Ohm, one delay step
+XRstep10 tap10 tap11 vss rppd w=1u l=1.00u ; 328 Ohm, one delay step
+XRstep11 tap11 tap12 vss rppd w=1u l=0.99u ; 324 Ohm, one delay step
+XRstep12 tap12 tap13 vss rppd w=1u l=0.97u ; 320 Ohm, one delay step
+XRstep13 tap13 tap14 vss rppd w=1u l=0.96u ; 316 Ohm, one delay step
+XRstep14 tap14 tap15 vss rppd w=1u l=0.95u ; 313 Ohm, one delay step
+XRstep15 tap15 tap16 vss rppd w=1u l=0.93u ; 310 Ohm, one delay step
+XRstep16 tap16 tap17 vss rppd w=1u l=1.36u ; 421 Ohm, one delay step
+XRstep17 tap17 tap18 vss rppd w=1u l=1.35u ; 416 Ohm, one delay step
+XRstep18 tap18 tap19 vss rppd w=1u l=1.33u ; 411 Ohm, one delay step
+XRstep19 tap19 tap20 vss rppd w=1u l=1.31u ; 407 Ohm, one delay step
+XRstep20 tap20 tap21 vss rppd w=1u l=1.30u ; 403 Ohm, one delay step
+XRstep21 tap21 tap22 vss rppd w=1u l=1.28u ; 400 Ohm, one delay step
+XRstep22 tap22 tap23 vss rppd w=1u l=1.27u ; 397 Ohm, one delay step
+XRstep23 tap23 tap24 vss rppd w=1u l=1.26u ; 394 Ohm, one delay step
+XRstep24 tap24 tap25 vss rppd w=1u l=1.25u ; 392 Ohm, one delay step
+XRstep25 tap25 tap26 vss rppd w=1u l=1.24u ; 390 Ohm, one delay step
+XRstep26 tap26 tap27 vss rppd w=1u l=1.24u ; 388 Ohm, one delay step
+XRstep27 tap27 tap28 vss rppd w=1u l=1.23u ; 386 Ohm, one delay step
+XRstep28 tap28 tap29 vss rppd w=1u l=1.22u ; 384 Ohm, one delay step
+XRstep29 tap29 tap30 vss rppd w=1u l=1.22u ; 383 Ohm, one delay step
+XRstep30 tap30 tap31 vss rppd w=1u l=1.22u ; 382 Ohm, one delay step
+XRtop tap31 replica vss rppd w=0.5u l=94.27u ; 48574 Ohm above the last tap
 
 * Bit complements
 XMPinv0 d0_n d0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; static, minimum size

@@ -20,14 +20,19 @@ GRADING = HERE / "dac_grading.csv"
 
 REPLICA = "w=28.16u l=0.7u ng=32"
 UNIT = "w=0.88u l=0.7u"
-PERMANENT_UNITS = 4
+PERMANENT_UNITS = 4.5
 LADDER_OHM = 60e3
 TAPS = 32
 OHM_PER_UM = 256.9
 CONTACT_OHM = 70.0
 
 # Delay budget of one DAC step on the 100 MHz bank word
+# Every band uses the lower taps, but only the weak words at the bottom of the band reach the upper
+# ones, where a step moves the duty least. The upper steps are therefore larger, so that the span of
+# D covers the step from bank word 1 to word 0.
 STEP_RATIO = 1.008
+FINE_STEPS = 16
+UPPER_STEP_RATIO = 1.011
 GRADING_WORD = 1
 SWEEP_FRACTIONS = np.linspace(0.0, 0.28, 15)
 CALIBRATION_WORDS = (0, 1, 2)
@@ -212,6 +217,12 @@ def read_grading():
     return table
 
 
+def delay_targets(first):
+    """Resistance-dependent delay of every tap, from the delay at the servo output."""
+    ratios = [STEP_RATIO if step <= FINE_STEPS else UPPER_STEP_RATIO for step in range(1, TAPS)]
+    return first * np.cumprod([1.0] + ratios)
+
+
 def grade(rows):
     """Fixed skew, the resistance-dependent delay against the vdac fraction, and its slope against resistance."""
     calibration = {int(row["word"]): float(row["skew_ps"]) for row in rows if row["unit_ohm"] == ""}
@@ -229,7 +240,7 @@ def grade(rows):
     unit = np.array([float(row["unit_ohm"]) for row in sweep_rows])
     if np.any(np.diff(delay) <= 0):
         raise SystemExit(f"{GRADING}: the delay does not rise with vdac")
-    span = delay <= delay[0] * STEP_RATIO ** (TAPS - 1) * 1.05
+    span = delay <= delay_targets(delay[0])[-1] * 1.05
     sensitivity = np.polyfit(np.log(unit[span]), np.log(delay[span]), 1)[0]
     return fixed, fraction, delay, sensitivity
 
@@ -248,7 +259,7 @@ def main():
     # Grade at the corner whose delay is steepest against resistance
     corner = max(graded, key=lambda name: graded[name][3])
     fixed, fraction, delay, sensitivity = graded[corner]
-    targets = delay[0] * STEP_RATIO ** np.arange(TAPS)
+    targets = delay_targets(delay[0])
     if targets[-1] > delay[-1]:
         raise SystemExit(f"the sweep at {corner} ends below the top tap's delay")
 
@@ -274,8 +285,8 @@ def main():
         "",
         "* The ladder hangs from the servo output, so every tap divides the overdrive left above it.",
         "",
-        f"* Ladder graded at {corner} on bank word {GRADING_WORD}, {100 * (STEP_RATIO - 1):.1f} % of the "
-        f"resistance-dependent rise a step",
+        f"* Ladder graded at {corner} on bank word {GRADING_WORD}: {100 * (STEP_RATIO - 1):.1f} % of the "
+        f"resistance-dependent rise a step up to tap {FINE_STEPS}, {100 * (UPPER_STEP_RATIO - 1):.1f} % above",
     ]
     for index, ohms in enumerate(segments):
         lower = "vservo" if index == 0 else f"tap{index}"

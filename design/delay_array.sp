@@ -14,8 +14,8 @@ XMP2 delayed ph_n bank vdd sg13_lv_pmos w=20u l=0.18u ng=10 ; about 130 Ohm agai
 XMN2 delayed ph_n vss vss sg13_lv_nmos w=5u l=0.18u ng=2 ; slow fall, a fixed skew of -53 to -78 ps from tt to fast that lifts every code's duty at 800 MHz
 
 * permanent leg
-XMTP legp vdac vdd vdd sg13_lv_pmos w=3.52u l=0.7u ng=4 ; four units, so adjacent bank words differ by 5/4 at most
-XMSP bank vss legp vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 ; always on, same series resistance per unit as the switched legs
+XMTP legp vdac vdd vdd sg13_lv_pmos w=3.96u l=0.7u ng=4 ; four and a half units, so words 1 and 0 differ by 11/9, which the DAC's span covers
+XMSP bank vss legp vdd sg13_lv_pmos w=5.4u l=0.13u ng=4 ; always on, same series resistance per unit as the switched legs
 
 * switched legs
 XMT1 leg1 vdac vdd vdd sg13_lv_pmos w=0.88u l=0.7u ng=1 ; triode unit, 14 kOhm at ss, 85 C and vdac = 0, so the servo keeps 0.1 V of gate above vss there
