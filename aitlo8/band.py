@@ -25,7 +25,7 @@ CONDITIONS = {
 # LO with the code found and its duty. These are the slow_hot searches of the crossed-corner record
 # (Trim searches).
 CALIBRATION = {
-    ("slow", 85): {100: (917, 43.652), 800: (139, 43.663)},
+    ("slow", 85): {100: (921, 43.664), 800: (142, 43.641)},
 }
 
 RESULTS = offline.ROOT / "doc" / "band_results.csv"
