@@ -63,17 +63,18 @@ af9666e.
 Results on the final design
 ---------------------------
 
-The six runs were made again on the final design: the 100 um by 0.2 um gm device, the triode servo, the
-duty laws refitted on that device and the chokes started at their running mean (design notes), with
-``python -m aitlo8.band run --jobs 3`` on commit 998c01a (the step of ``make band``, run by hand beside
-the crossed runs after one ``make layout``), transistors with the array extracted, mismatch off. The
-seeds at slow_hot took the crossed calibration of the earlier searches on the 40 um device (codes 919
-and 161); ``aitlo8/band.py`` now holds the codes that the final design's searches found there (917 and
-139, crossed record, Trim searches). From those the seeds at 150 and 300 MHz lie 11 and 6 codes from
-the answers, and the one at 600 MHz, 272, lies a bank word from 238, within the search's cap. The pole
-is that of the filter code at the run's capacitance corner, in units of fLO. CPU time is the trim search
-and the whole circuit (its start runs included), as the bench prints them; the six runs took
-101 CPU-minutes (34 in the searches, 67 in the whole circuit) with up to eight ngspice runs at once.
+The six runs were made again on the final design: the 100 um by 0.2 um gm device, the triode servo with
+a permanent leg of four and a half units and the DAC with larger upper steps (design notes, Bank words 1
+and 0 at 100 MHz), the duty laws refitted on that array and the chokes started at their running mean,
+with ``AITLO8_PROBE_CAP=10 python -m aitlo8.band run --jobs 6`` on commit a0156c7 (the step of ``make
+band``, run by hand beside the crossed runs after one ``make layout``; the uncommitted changes of that
+run were documents only), transistors with the array extracted, mismatch off. The seeds at slow_hot
+took the crossed calibration of the searches on the same array (codes 921 and 142, crossed record, Trim
+searches). From those the seeds at 150, 300 and 600 MHz lie 2 to 9 codes from the answers at slow_hot,
+and up to 4 at tt. The pole is that of the filter code at the run's capacitance corner, in units of
+fLO. CPU time is the trim search and the whole circuit (its start runs included), as the bench prints
+them; the six runs took 44 CPU-minutes (15 in the searches, 29 in the whole circuit) with up to eight
+ngspice runs at once.
 
 .. list-table::
    :header-rows: 1
@@ -94,92 +95,90 @@ and the whole circuit (its start runs included), as the bench prints them; the s
    * - tt
      - 150 MHz
      - 19 (1.60 fLO)
-     - 875, 874 (4, 10)
-     - 43.629 %, 0.054 %
+     - 882, 881 (4, 17)
+     - 43.659 %, 0.078 %
      - 3
-     - +3.50 dBm
-     - -45.3, -45.9 dBc
-     - -84.5, -85.9 dBc
-     - -67.9, -63.7 dBc
+     - +3.51 dBm
+     - -45.4, -46.1 dBc
+     - -84.4, -86.0 dBc
+     - -67.9, -63.6 dBc
      - 26.8 mW
-     - 321 s, 957 s
+     - 144 s, 400 s
      - met
    * - tt
      - 300 MHz
      - 8 (1.67 fLO)
-     - 716, 715 (9, 11)
-     - 43.646 %, 0.056 %
-     - 3
-     - +3.23 dBm
-     - -43.1, -45.3 dBc
-     - -82.9, -91.6 dBc
-     - -69.1, -64.5 dBc
+     - 717, 721 (9, 17)
+     - 43.659 %, 0.080 %
+     - 4
+     - +3.24 dBm
+     - -43.2, -45.4 dBc
+     - -84.3, -91.9 dBc
+     - -69.7, -64.9 dBc
      - 27.7 mW
-     - 213 s, 672 s
+     - 126 s, 280 s
      - met
    * - tt
      - 600 MHz
      - 3 (1.75 fLO)
-     - 462, 465 (17, 17)
-     - 43.639 %, 0.064 %
-     - 4
+     - 464, 468 (17, 20)
+     - 43.626 %, 0.093 %
+     - 5
      - +3.02 dBm
-     - -43.2, -42.6 dBc
-     - -87.3, -89.5 dBc
-     - -72.9, -70.5 dBc
+     - -43.1, -42.5 dBc
+     - -86.6, -87.5 dBc
+     - -73.5, -70.6 dBc
      - 30.0 mW
-     - 226 s, 553 s
+     - 120 s, 231 s
      - met
    * - slow_hot
      - 150 MHz
      - 19 (1.47 fLO)
-     - 847, 834 (5, 2)
-     - 43.627 %, 0.048 %
-     - 7
+     - 845, 843 (5, 11)
+     - 43.628 %, 0.045 %
+     - 4
      - +1.19 dBm
      - -49.1, -45.2 dBc
      - -81.7, -87.6 dBc
-     - -70.7, -67.6 dBc
+     - -70.7, -67.5 dBc
      - 22.1 mW
-     - 726 s, 835 s
+     - 175 s, 352 s
      - met
    * - slow_hot
      - 300 MHz
      - 8 (1.54 fLO)
-     - 593, 589 (13, 13)
-     - 43.662 %, 0.042 %
-     - 5
+     - 621, 612 (12, 4)
+     - 43.661 %, 0.048 %
+     - 7
      - +0.99 dBm
      - -46.6, -44.6 dBc
-     - -85.4, -87.3 dBc
-     - -75.2, -75.6 dBc
+     - -84.7, -86.8 dBc
+     - -74.4, -75.0 dBc
      - 23.0 mW
-     - 374 s, 595 s
+     - 198 s, 268 s
      - met
    * - slow_hot
      - 600 MHz
      - 3 (1.63 fLO)
-     - 239, 238 (24, 14)
-     - 43.644 %, 0.049 %
-     - 3
+     - 300, 291 (22, 3)
+     - 43.655 %, 0.054 %
+     - 7
      - +0.86 dBm
-     - -42.2, -41.0 dBc
+     - -42.3, -41.0 dBc
      - -78.5, -87.8 dBc
-     - -87.7, -86.2 dBc
+     - -86.3, -86.4 dBc
      - 24.8 mW
-     - 168 s, 435 s
+     - 164 s, 182 s
      - met
 
-A run of tt at 150 MHz and of slow_hot at 150 and 300 MHz on commit cc55d39, with the chokes started at
-the operating point (``python -m aitlo8.band run --condition tt --lo 150 --jobs 1`` and ``--condition
-slow_hot --lo 150 300 --jobs 2``), came before it and met the same aims: +3.50, +1.19 and +0.99 dBm,
-HD7 -45.2, -49.1 and -46.5 dBc, HD9 -45.9, -45.2 and -44.6 dBc, LO leakage -63.9, -68.6 and -87.0 dBc.
-Its rows in ``doc/band_results.csv`` were replaced by the run above.
+The same six runs on commit 998c01a, on the array with four permanent units, gave the same output power
+within 0.01 dB and HD7 and HD9 within 0.3 dB, and their rows in ``doc/band_results.csv`` were replaced by
+the run above.
 
 Every run meets the band's aims. Output power is at least +0.86 dBm at slow_hot (600 MHz) and +3.02 dBm
 at tt, HD7 and HD9 read -41.0 dBc or less (HD9 at slow_hot and 600 MHz), and HD3, HD5 and the image lie
-at -67.9 dBc or less with mismatch off. LO leakage with mismatch off reads -63.7 dBc or less, and at
-slow_hot and 600 MHz -86.2 dBc against -47.5 dBc on the first design, because the gate offsets are now
+at -67.9 dBc or less with mismatch off. LO leakage with mismatch off reads -63.6 dBc or less, and at
+slow_hot and 600 MHz -86.4 dBc against -47.5 dBc on the first design, because the gate offsets are now
 fitted over half a baseband period and the chokes start at their mean. HD7 and HD9 at 300 and 600 MHz
 are computed at 1/128 of the LO period and may read 0.4 to 1.1 dB low (design notes, Time step of the
 whole circuit). The transistor points are on the datasheet's harmonics curve.

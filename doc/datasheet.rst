@@ -36,7 +36,8 @@ vdd, vss           supply     1.2 V (1.08 V to 1.32 V), ground
 
 The trim code is c = 32 (31 - S) + D. Code 0 (S = 31, D = 0) enables every triode device with its gate at
 the output of the triode servo, the strongest setting, and gives the highest duty. Within a bank word the
-duty falls monotonically as D rises. The servo holds one triode unit at the resistance of an rppd
+duty falls monotonically as D rises, and each bank word overlaps the next weaker one by at least one DAC
+step. The servo holds one triode unit at the resistance of an rppd
 reference, so the duty of a code moves little with supply and temperature, and the trim codes differ
 between conditions mostly with the process and the resistor corner.
 
@@ -145,17 +146,17 @@ Between the bench LOs
 
 The whole circuit was also trimmed and run at 150, 300 and 600 MHz with the filter code of the rule
 above, outside CI (``make band``, ``doc/band.rst``; transistors, array extracted, mismatch off). On the
-final design (commit 998c01a) every run meets 0 dBm and -38 dBc:
+final design (commit a0156c7) every run meets 0 dBm and -38 dBc:
 
 =================  ========  ===========  =========  =========  ===============
 Condition          LO (MHz)  Pout (dBm)   HD7 (dBc)  HD9 (dBc)  LO leakage (dBc)
 =================  ========  ===========  =========  =========  ===============
-tt                 150       +3.50        -45.3      -45.9      -63.7
-tt                 300       +3.23        -43.1      -45.3      -64.5
-tt                 600       +3.02        -43.2      -42.6      -70.5
-ss, 1.08 V, 85 C   150       +1.19        -49.1      -45.2      -67.6
-ss, 1.08 V, 85 C   300       +0.99        -46.6      -44.6      -75.6
-ss, 1.08 V, 85 C   600       +0.86        -42.2      -41.0      -86.2
+tt                 150       +3.51        -45.4      -46.1      -63.6
+tt                 300       +3.24        -43.2      -45.4      -64.9
+tt                 600       +3.02        -43.1      -42.5      -70.6
+ss, 1.08 V, 85 C   150       +1.19        -49.1      -45.2      -67.5
+ss, 1.08 V, 85 C   300       +0.99        -46.6      -44.6      -75.0
+ss, 1.08 V, 85 C   600       +0.86        -42.3      -41.0      -86.4
 =================  ========  ===========  =========  =========  ===============
 
 LO leakage here is with mismatch off, so it shows what the bench's start leaves, not the yield.
