@@ -98,6 +98,17 @@ own because the whole-circuit runs of ``make crossed`` were using ``build/crosse
 locked column gives the range over tt, slow and fast from the CI run on commit 6c33a01, which simulated
 the same netlists (vdac_settle is a row at ss, 1.08 V, 85 C only). Every row holds at every condition.
 
+The permanent leg of four and a half units and the DAC with larger upper steps (design notes, Bank words
+1 and 0 at 100 MHz) moved the trims and the servo's load, so the servo loop and the trims ran again at
+the five conditions on commit 98f0408 with::
+
+    make crossed CROSSED_BENCHES="servo_loop trim100 trim800" JOBS=8
+
+Their rows below come from that run. The other benches hold neither the bank nor the ladder in a way
+that moves with the trim code (the filter and noise decks see the array with the clock held), and they
+were not run again. vdac_settle was not run again at the crossed conditions either, and CI runs it on the
+new ladder at ss, 1.08 V, 85 C.
+
 .. list-table::
    :header-rows: 1
 
@@ -176,56 +187,56 @@ the same netlists (vdac_settle is a row at ss, 1.08 V, 85 C only). Every row hol
    * - duty100 of trim100 (%)
      - 43.60 to 43.70
      - 43.629 to 43.665
-     - 43.652
-     - 43.669
-     - 43.674
+     - 43.664
+     - 43.624
      - 43.654
-     - 43.638
+     - 43.659
+     - 43.662
      - held
    * - step100 of trim100 (%)
      - at most 0.1
      - 0.054 to 0.059
-     - 0.044
-     - 0.055
-     - 0.054
+     - 0.063
+     - 0.078
      - 0.050
-     - 0.060
+     - 0.049
+     - 0.058
      - held
    * - weakest_duty100 of trim100 (%)
      - at most 43.0
      - 33.53 to 41.27
-     - 37.43
-     - 40.08
-     - 41.57
-     - 38.16
-     - 37.28
+     - 38.21
+     - 40.68
+     - 42.10
+     - 38.86
+     - 38.06
      - held
    * - duty800 of trim800 (%)
      - 43.60 to 43.70
      - 43.644 to 43.682
-     - 43.663
-     - 43.661
-     - 43.678
-     - 43.662
-     - 43.652
+     - 43.641
+     - 43.644
+     - 43.636
+     - 43.643
+     - 43.631
      - held
    * - step800 of trim800 (%)
      - at most 0.1
      - 0.065 to 0.083
-     - 0.056
-     - 0.078
      - 0.060
-     - 0.073
-     - 0.080
+     - 0.084
+     - 0.082
+     - 0.071
+     - 0.084
      - held
    * - code0_duty800 of trim800 (%)
      - at least 44.3
      - 45.41 to 49.52
-     - 45.74
-     - 49.64
-     - 48.63
-     - 47.36
-     - 48.47
+     - 45.87
+     - 49.65
+     - 48.72
+     - 47.48
+     - 48.58
      - held
 
 A divider figure of 4.8 GHz is the top of its sweep, so the ring may divide faster still. The trim rows
@@ -256,97 +267,127 @@ eight runs sharing the machine's cores.
      - CPU
    * - slow_hot
      - 100 MHz
-     - 917 (3, 21)
-     - 43.652 %
-     - 0.044 %
-     - 4
-     - 522 s
+     - 921 (3, 25)
+     - 43.664 %
+     - 0.063 %
+     - 3
+     - 164 s
    * - slow_hot
      - 800 MHz
-     - 139 (27, 11)
-     - 43.663 %
-     - 0.056 %
+     - 142 (27, 14)
+     - 43.641 %
+     - 0.060 %
      - 3
-     - 186 s
+     - 72 s
    * - fast_cold
      - 100 MHz
-     - 973 (1, 13)
-     - 43.669 %
-     - 0.055 %
-     - 3
-     - 422 s
-   * - fast_cold
-     - 800 MHz
-     - 492 (16, 12)
-     - 43.661 %
+     - 983 (1, 23)
+     - 43.624 %
      - 0.078 %
      - 3
-     - 191 s
+     - 173 s
+   * - fast_cold
+     - 800 MHz
+     - 523 (15, 11)
+     - 43.644 %
+     - 0.084 %
+     - 3
+     - 74 s
    * - fast_low
      - 100 MHz
-     - 989 (1, 29)
-     - 43.674 %
-     - 0.054 %
-     - 4
-     - 549 s
+     - 1001 (0, 9)
+     - 43.654 %
+     - 0.050 %
+     - 3
+     - 202 s
    * - fast_low
      - 800 MHz
      - 410 (19, 26)
-     - 43.678 %
-     - 0.060 %
-     - 4
-     - 237 s
+     - 43.636 %
+     - 0.082 %
+     - 3
+     - 80 s
    * - slow_bcs
      - 100 MHz
-     - 931 (2, 3)
-     - 43.654 %
-     - 0.050 %
-     - 4
-     - 522 s
-   * - slow_bcs
-     - 800 MHz
-     - 290 (22, 2)
-     - 43.662 %
-     - 0.073 %
+     - 941 (2, 13)
+     - 43.659 %
+     - 0.049 %
      - 3
      - 188 s
+   * - slow_bcs
+     - 800 MHz
+     - 294 (22, 6)
+     - 43.643 %
+     - 0.071 %
+     - 3
+     - 82 s
    * - fast_wcs
      - 100 MHz
-     - 934 (2, 6)
-     - 43.638 %
-     - 0.059 %
-     - 4
-     - 518 s
+     - 943 (2, 15)
+     - 43.662 %
+     - 0.058 %
+     - 3
+     - 179 s
    * - fast_wcs
      - 800 MHz
-     - 391 (19, 7)
-     - 43.652 %
-     - 0.080 %
-     - 4
-     - 230 s
+     - 394 (19, 10)
+     - 43.631 %
+     - 0.084 %
+     - 3
+     - 84 s
 
-Every search found its code within four probes from the seeds of the earlier crossed searches on the
-40 um device, and the seed rows in ``aitlo8/codes.py`` now hold the codes found here. Against those
-searches the wider gm device moved the answers by one to three DAC steps inside the same bank word, and
-at slow_hot and 800 MHz into the next word (161 to 139, the code that CI's row duty800_slow_hot finds),
-because the duty is read from the arm current of the cell that loads the stage.
+The seed rows in ``aitlo8/codes.py`` hold the codes that searches with a cap of ten probes found on the
+same array, so every search here ended in three probes. At fast_cold and 800 MHz the upper taps of the
+ladder step by 0.11 %, and the search from the seed of the earlier array (word 16) ran out of ten probes
+between upper taps of words 16 and 17. From word 14 it found the code above, on the lower taps of word
+15.
 
 Findings
 --------
 
 With the triode servo (design notes, Trim over the whole range) and the 100 um gm device every trim
 meets its duty and step limits at the five conditions, and the range ends keep their margins: code 0
-gives 45.74 % or more at 800 MHz (slow_hot), and the weakest code 41.57 % or less at 100 MHz (fast_low).
-The tightest figures are the 800 MHz step at fast_wcs, 0.080 %, and the code found at fast_low and
-800 MHz, 0.028 % from 43.65 %.
+gives 45.87 % or more at 800 MHz (slow_hot), and the weakest code 42.10 % or less at 100 MHz (fast_low).
+The tightest figures are the 800 MHz steps at fast_cold and fast_wcs, 0.084 %, and the code found at
+fast_cold and 100 MHz, 0.026 % from 43.65 %.
 
-An earlier run of these searches, on the 40 um device (commit 0ce18c9), found that at fast_low and
-100 MHz the bank words 0 and 1 do not overlap: word 1 reached 43.659 % at D = 31 and word 0 read
-43.420 % at D = 1, so about 0.19 % of duty had no code. The search there now lands inside word 1
-(S 1, D 29, 43.674 %) with both neighbours, and the overlap was not probed again. The servo holds the
-triode resistance at a small drain voltage, and at 1.08 V with ff devices the delay follows the DAC more
-weakly than at the corners where the ladder was graded. No row covers the overlap at a crossed
-condition, so this is recorded and not fixed.
+Bank words 1 and 0 overlap at 100 MHz at every condition run. The overlap bench read words 1 to 4
+against the next weaker word at fast_low, slow_hot and fast on commit d211999, from a configuration
+under ``build/`` that includes ``signoff/aitlo8.toml``, adds the crossed corners as
+``aitlo8/crossed.py`` writes them and runs ``python3 -m aitlo8 overlap 100 --words 1,2,3,4``, for
+example::
+
+    signoff sim build/overlap_words.toml overlap_words --corner fast_low --at temp=85 --at vdd=1.08 \
+        --samples 0 --out build/overlap/fast_low
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Words 1 and 0
+     - Words 2 and 1
+     - Words 3 and 2
+     - Words 4 and 3
+   * - fast_low
+     - 2.64 steps (0.182 %)
+     - 10.55 steps
+     - 8.32 steps
+     - 12.69 steps
+   * - slow_hot
+     - 3.47 steps (0.333 %)
+     - 11.13 steps
+     - 9.16 steps
+     - 13.50 steps
+   * - fast
+     - 4.10 steps (0.317 %)
+     - 12.10 steps
+     - 9.71 steps
+     - 14.18 steps
+
+Each step is the last DAC step of the stronger word. fast_low, ff at 1.08 V and 85 C, gives the least
+overlap, because the servo holds the triode resistance at a small drain voltage and at low supply with
+ff devices the delay follows the DAC more weakly than at the corner where the ladder was graded. The
+pairs of higher words step from more units, so their ratio is smaller still.
 
 The divider's toggle limit follows the process and the supply, not the temperature or the passives. At
 ss and 1.08 V it divides at 4.0 GHz and not at 4.4 GHz, at -20 C and at 85 C and with either passive
@@ -791,48 +832,71 @@ Whole circuit on the final design
 ---------------------------------
 
 The whole-circuit benches ran at every condition on the final design: the 100 um by 0.2 um gm device,
-the triode servo, the chokes started at their running mean (design notes, Chokes started at their
-running mean), and the seeds of the searches under Trim searches and of the first whole-circuit runs
-on this device. Transistors with the array extracted, mismatch off, on commit 5563113::
+the triode servo, the permanent leg of four and a half units with the DAC of larger upper steps (design
+notes, Bank words 1 and 0 at 100 MHz), the chokes started at their running mean (design notes, Chokes
+started at their running mean), and the seeds that the searches on that array found. Transistors with
+the array extracted, mismatch off, on commit 26a478a with the documents of this record uncommitted, one
+condition a process side by side::
 
-    python -m aitlo8.crossed --bench tx200 tx400 tx800 --condition fast_low slow_bcs fast_wcs fast_cold --jobs 12
-    python -m aitlo8.crossed --bench tx200 --condition slow_hot --jobs 1
-    AITLO8_PROBE_CAP=10 signoff sim build/crossed/aitlo8_crossed.toml tx400 tx800 --corner slow \
-        --at temp=85 --at vdd=1.08 --samples 0 -j 2 --out build/crossed_sh/slow_hot
+    AITLO8_PROBE_CAP=10 python -m aitlo8.crossed --bench tx200 tx400 tx800 --condition fast_cold --jobs 3
 
-The last command is the slow_hot column of ``make crossed`` at 400 and 800 MHz, run into a folder of
-its own while the slow_hot run at 200 MHz used ``build/crossed/slow_hot``, on commit fb6ed9d, which
-adds to commit 5563113 the refitted duty laws, the cut table and documents, none of which the
-whole-circuit benches read. Every search ended within
-three probes. The fifteen runs took 13017 CPU-seconds (217 CPU-minutes) and about 50 minutes of wall
-time on eight cores, beside the band runs. Each cell gives the trim code and the figures in dBm, dBc and
-mW; the arm figures belong to cell 0, against M K ibias = 2.7 mA.
+and the same for slow_hot, fast_low, slow_bcs and fast_wcs. Every search ended in three probes. The
+fifteen runs took 5563 CPU-seconds (93 CPU-minutes) and about 20 minutes of wall time on eight cores.
+Each cell gives the trim code and the figures in dBm, dBc and mW, and the arm trough belongs to cell 0.
 
 .. list-table::
    :header-rows: 1
 
+   * - Condition
+     - 200 MHz: code, Pout, HD7, HD9
+     - 400 MHz: code, Pout, HD3, HD5, image, LO leakage
+     - 800 MHz: code, Pout, power, LO leakage
+     - Least arm trough (mA)
+   * - slow_hot
+     - 747, +0.98, -47.7, -45.5
+     - 465, +1.12, -80.8, -88.2, -72.6, -84.0
+     - 142, +0.57, 26.1, -74.4
+     - 0.424 at 800 MHz
+   * - fast_cold
+     - 858, +4.62, -42.2, -46.4
+     - 694, +4.52, -81.3, -84.8, -66.8, -63.5
+     - 523, +3.95, 37.3, -69.7
+     - 0.117 at 800 MHz
+   * - fast_low
+     - 881, +2.14, -44.0, -45.3
+     - 693, +2.10, -81.0, -87.9, -66.3, -62.3
+     - 410, +1.54, 27.3, -66.9
+     - 0.380 at 800 MHz
+   * - slow_bcs
+     - 756, +2.58, -45.8, -45.3
+     - 477, +2.57, -80.8, -87.7, -79.0, -71.8
+     - 294, +2.03, 26.2, -78.0
+     - 0.197 at 400 MHz
+   * - fast_wcs
+     - 794, +2.87, -44.4, -46.7
+     - 602, +2.93, -80.4, -84.5, -64.6, -60.3
+     - 394, +2.37, 36.7, -62.1
+     - 0.306 at 800 MHz
+
 Output power holds at least 0 dBm at every condition and LO, and the least, +0.57 dBm at slow_hot and
-800 MHz, is row upconvert_slow_hot of CI, which this run reproduces; +0.98 dBm at 200 MHz and +1.12 dBm
-at 400 MHz there follow. That is above the project's aim of +0.5 dBm at the worst condition. HD7 and HD9
-at 200 MHz read -42.2 dBc or less, 4.2 dB inside the specification's -38 dBc, at fast_cold (HD7). HD3,
-HD5 and the image at 400 MHz lie at -64.2 dBc or less with mismatch off. At 800 MHz, where the
-specification gives no harmonic limit, HD7 and HD9 read -39.9 and -40.1 dBc at slow_bcs, inside the
-band's aim of -38 dBc.
+800 MHz, is row upconvert_slow_hot of CI; +0.98 dBm at 200 MHz and +1.12 dBm at 400 MHz there follow.
+That is above the project's aim of +0.5 dBm at the worst condition. HD7 and HD9 at 200 MHz read
+-42.2 dBc or less, 4.2 dB inside the specification's -38 dBc, at fast_cold (HD7). HD3, HD5 and the image
+at 400 MHz lie at -64.6 dBc or less with mismatch off. At 800 MHz, where the specification gives no
+harmonic limit, HD7 and HD9 read -39.8 and -40.1 dBc at slow_bcs, inside the band's aim of -38 dBc.
 
-LO leakage with mismatch off reads -62.2 dBc or less in every cell but one: fast_wcs at 400 MHz reads
--59.1 dBc, over the project's aim of -60 dBc and listed in ``signoff/pending`` (design notes, Chokes
-started at their running mean). The same circuit with the earlier start, the run before this one
-(commit cc55d39, ``python -m aitlo8.crossed --bench tx200 tx400 tx800 --condition fast_low slow_bcs
-fast_wcs --jobs 9``, the same with ``--bench tx200 tx400 --condition fast_cold --jobs 2`` and with
-``--bench tx200 --condition slow_hot --jobs 1``; every cell met its rows but lo_leak_clean at fast_wcs,
--57.3 dBc; kept out of this table), read 0.3 to 1.8 dB more LO leakage and 4 to 6 dB more HD3 at
-400 MHz at the three fast conditions, but 2.5 dB less LO leakage and 4.5 dB less image at slow_bcs and
-200 MHz and 13.9 dB less image at slow_bcs and 400 MHz (-92.9 against -79.0 dBc), and 9.6 dB more LO
-leakage at slow_bcs and 800 MHz; output power, HD7 and HD9 moved by under
-0.1 dB. The chokes' start removes one start error of several (design notes, Chokes started at their
-running mean).
+LO leakage with mismatch off reads -62.0 dBc or less in every cell but one, fast_wcs at 400 MHz, which
+reads -60.3 dBc, 0.3 dB inside the project's aim of -60 dBc. On the array with four permanent units
+(commit 5563113, the same commands with ``--condition fast_low slow_bcs fast_wcs fast_cold --jobs 12``,
+``--condition slow_hot`` at 200 MHz and a ``signoff sim`` of tx400 and tx800 at slow_hot) that cell read
+-59.1 dBc at code 601. The table of that run was not written into this record; the figures that its
+text gave (output power at slow_hot +0.98, +1.12 and +0.57 dBm, HD7 at fast_cold and 200 MHz -42.2 dBc,
+HD7 and HD9 at slow_bcs and 800 MHz -39.9 and -40.1 dBc) agree with the run above within 0.2 dB. The
+start errors that set this figure are unchanged (design notes, Chokes started at
+their running mean), and the 1.2 dB that the cell moved came with the new array and its code, not with a
+repair of the start.
 
-The arm's mean on-current over the run lies from 2.594 mA (slow_hot, 800 MHz) to 3.075 mA (fast_cold,
+The arm's mean on-current over the run lies from 2.594 mA (slow_hot, 800 MHz) to 3.076 mA (fast_cold,
 200 MHz), because the baseband swing shifts the mean of a square-law arm; the operating-point deck,
 which holds the arm current at its bias, reads -0.72 % to +0.74 % of the target at the five conditions
 (Results above). The least trough, 0.117 mA at fast_cold, is above the bound of 0.1 mA that the design

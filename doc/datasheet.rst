@@ -165,11 +165,11 @@ Over the range
 --------------
 
 The whole circuit was run at 200, 400 and 800 MHz at five crossed conditions of process, supply,
-temperature and passives (``doc/crossed_corners.rst``, Whole circuit on the final design, commit 5563113;
+temperature and passives (``doc/crossed_corners.rst``, Whole circuit on the final design, commit 26a478a;
 outside CI, transistors with the array extracted, mismatch off). Output power is at least +0.57 dBm (ss, 1.08 V, 85 C, 800 MHz), HD7 and HD9 at 200 MHz
-at most -42.2 dBc, and HD3, HD5 and the image at 400 MHz at most -64.2 dBc at every condition. The
-block benches (same record, Results, commit cc55d39) hold every row at the same conditions, and the trim reaches 43.65 % within 0.03 % with a
-step of at most 0.080 % at 100 and 800 MHz.
+at most -42.2 dBc, and HD3, HD5 and the image at 400 MHz at most -64.6 dBc at every condition. The
+block benches (same record, Results, commits cc55d39 and 98f0408) hold every row at the same conditions, and the trim reaches 43.65 % within 0.03 % with a
+step of at most 0.084 % at 100 and 800 MHz.
 
 Main curves
 -----------

@@ -1974,7 +1974,8 @@ differential gates still settle by 0.3 to 0.9 mV between 20 and 35 ns after the 
 offset that the fit removes. vdac, which drops by 2 mV at the first LO edges and recovers slowly
 (above), also modulates the duty there. Which of the two sets the residue was not separated here; the
 floor of the leakage with mismatch off is part 2 of "Mismatch yield across the band", and fast_wcs at
-400 MHz stays listed as a miss of the aim with -59.12 dBc. The change adds no clock cycle, and the
+400 MHz was listed as a miss of the aim with -59.12 dBc until the array changed (Bank words 1 and 0 at
+100 MHz). The change adds no clock cycle, and the
 settle stays at 20 ns, because the gate pairs are still moving at 20 ns at the hot fast corners.
 
 The CI check on commit 9a9f9ab, the first with this start at every corner, moved the image and the LO
@@ -2057,3 +2058,89 @@ and no figure. The CI check on commit f3e45d4, with the new order, ran every fig
 check took 3183 s against 3280 s and the whole run 3906 s (65 minutes) against 4016 s; the schedule's
 200 s were not all won, because the run times themselves move by a few per cent from run to run. The
 rest of the way to 60 minutes needs fewer CPU-seconds.
+
+Bank words 1 and 0 at 100 MHz
+-----------------------------
+Going from bank word 1 to word 0 took away one of five triode units, the largest ratio in the bank
+(5/4), and at 100 MHz the span of vdac from D = 0 to D = 31 did not cover it. Word 0 at D = 0 lay below
+word 1 at D = 31 at tt and fast, and at ff, 1.08 V, 85 C and ss, 1.08 V, 85 C about 0.19 % of duty had
+no code. The searches still landed inside word 1, so no row failed, and no bench read the overlap.
+
+The row ``overlap100`` now reads it. Its bench (``python3 -m aitlo8 overlap 100``) runs S 1 at D = 30
+and 31 and S 0 at D = 0 on the delay-stage probe with the real DAC and servo, each code in its own
+run, and gives how far the strongest code of word 0 lies above the weakest code of word 1, in DAC
+steps of word 1 (D = 30 to 31). On commit 97d08ce, before the repair, ``signoff sim
+signoff/aitlo8.toml overlap --corner tt`` gave -0.88 steps (-0.068 % in steps of 0.077 %).
+
+The attempts were read on copies of the tree of commit 97d08ce with each attempt's edits, by a script
+kept outside the project that runs the probe of ``aitlo8/probe.py`` on given codes, each code in its
+own run: S 1 at D = 30 and 31, S 0 at D = 0 and 31 (code 1023) at 100 MHz, and code 0 at 800 MHz. The
+overlap is given in DAC steps of word 1, code 1023 must stay at most 43.0 % and code 0 at least
+44.3 %. fast_low is ff, 1.08 V, 85 C with bcs passives and slow_hot ss, 1.08 V, 85 C with wcs
+passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array and ladder
+     - Overlap at fast_low, slow_hot, fast
+     - Code 1023 at fast_low, fast
+     - Code 0 at slow_hot
+   * - Four permanent units, 0.8 % a step (before)
+     - -3.4, -2.5, -1.2
+     - 41.57 %, 41.27 %
+     - 45.74 %
+   * - Five permanent units
+     - +0.5, +1.4, +2.5
+     - 43.42 %, 43.24 %
+     - 46.07 %
+   * - Four units, taps 17 to 31 at 1.1 % a step
+     - +1.1, +2.0, +3.0
+     - 41.21 %, 40.86 %
+     - 45.74 % (D = 0 unchanged)
+   * - Four units, taps 17 to 31 at 1.2 % a step
+     - +2.3, +3.1, not run
+     - 41.08 %, not run
+     - 45.74 % (D = 0 unchanged)
+   * - 4.5 units, taps 17 to 31 at 1.2 % a step, old grading
+     - +5.1, +5.8, not run
+     - 41.85 %, not run
+     - 45.87 %
+   * - 4.5 units, taps 17 to 31 at 1.1 % a step, old grading
+     - +4.2, +5.0, not run
+     - 41.97 %, not run
+     - 45.87 %
+   * - 4.5 units, taps 17 to 31 at 1.1 % a step, grading swept again (kept)
+     - +2.6, +3.5, +4.1
+     - 42.10 %, 41.81 %
+     - 45.87 %
+
+A fifth permanent unit cuts the ratio to 6/5, but it shortens the bank's range by about the same
+factor, and code 1023 passes 43.0 % at fast. Larger steps on the upper taps widen the span where the
+weak words at the bottom of the band need it, but they coarsen those codes, and 1.2 % a step is 1.5
+times the steps that the searches then found at 100 MHz (up to 0.060 %), about 0.09 %. The kept design
+does both by half: the
+permanent leg is 4.5 units (3.96 um in four fingers), so words 1 and 0 differ by 11/9, and the ladder
+steps by 1.1 % of the resistance-dependent delay above tap 16 instead of 0.8 %. ``design/dac_ladder.py
+--sweep`` graded the ladder again on the new array, which put its top tap at 0.190 of the ladder
+against 0.161 before and gave 0.6 steps less overlap at fast_low than the old grading. The lower
+sixteen steps, which every band uses, are unchanged in their share of the delay. The layout follows
+the new permanent leg, and ``signoff run signoff/delay_array.toml`` passes DRC, LVS and delay_spread
+(0.278 ps).
+
+Every seed was renewed from searches on the new array with a cap of ten probes (dutytrim at tt, slow
+and fast, ``make crossed`` with trim100 and trim800 at the five crossed conditions, and searches at 200
+and 400 MHz at all eight conditions by a script outside the project that calls ``aitlo8.probe.search``).
+The upper taps step by up to 0.11 % at 800 MHz at ff, 1.32 V, -20 C, where the search from the old seed
+(word 16) ran out of its ten probes between upper taps of words 16 and 17. From word 14 it found S 15,
+D 11 on the lower taps (43.644 %, step 0.084 %), which is the seed now. No search of CI lands on the upper
+taps at 800 MHz, and the crossed trims, the laws, the cut table and the model sweeps follow the new
+array (crossed corners document, Trim searches; Model sweeps, where no pair of words leaves a gap any
+more). The words 1 and 0 overlap by 2.6 steps or more at every condition run, and words 2 to 4 by 8.3
+steps or more (crossed corners document, Findings).
+
+The band runs and every crossed whole-circuit cell ran again on the new array (band record; crossed
+corners document, Whole circuit on the final design). Output power moved by 0.02 dB or less and HD7 and
+HD9 by 0.3 dB or less where the earlier figures are on record. LO leakage with mismatch off at 400 MHz at
+ff, 1.32 V, 85 C with wcs passives now reads -60.3 dBc at code 602 against -59.1 dBc at code 601, so it
+left the pending list, although the start errors behind it are the same.

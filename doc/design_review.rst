@@ -242,8 +242,8 @@ come.
      - The offsets are fitted over half a baseband period after the 20 ns start, with their decay
        through the gate network's time constant, and removed at t = 0 (design notes, Gate offsets over
        half a baseband period). The chokes start at their running mean, read from the same run (design
-       notes, Chokes started at their running mean). At ff, 1.32 V, 85 C with wcs passives 400 MHz still
-       reads -59.12 dBc, listed in ``signoff/pending``.
+       notes, Chokes started at their running mean). At ff, 1.32 V, 85 C with wcs passives 400 MHz
+       reads -60.3 dBc, 0.3 dB inside the aim.
      - Rows ``lo_leak_clean`` and ``lo_leak_clean_800`` (at most -60 dBc, mismatch off);
        ``tests/test_offsets.py``; the crossed record (Whole circuit on the final design).
    * - R27
@@ -270,3 +270,9 @@ come.
        the kept device (design notes, Duty laws and cut table on the wider gm device).
      - CI's searches, which end within their caps; the crossed searches, each within three or four
        probes; the sequencer bench and ``make rtl-check`` on the new cut table.
+   * - R30
+     - At 100 MHz word 0 at D = 0 lay below word 1 at D = 31, leaving 0.19 % of duty without a code at
+       1.08 V and 85 C.
+     - Serious
+     - Permanent leg of 4.5 units, larger upper DAC steps.
+     - Row ``overlap100``.

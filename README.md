@@ -22,11 +22,12 @@ the kit's sg13_lv devices, resistors and capacitors, and the delay array is draw
 ```
 
 A static latch ring divides the clock at 4 fLO into eight 50 % phases 45 degrees apart. Each phase
-passes a delay stage whose rising edge is slowed by a bank of triode PMOS devices on vdac: four
-permanent units and five binary-weighted switched legs. A servo holds one triode unit at the resistance
+passes a delay stage whose rising edge is slowed by a bank of triode PMOS devices on vdac: a permanent
+leg of four and a half units and five binary-weighted switched legs. A servo holds one triode unit at the resistance
 of an rppd reference, so the bank follows neither temperature nor supply, and its output is the foot of
 the ladder DAC. The DAC sets vdac between the servo output and a diode-connected replica of the bank,
-with its taps graded for equal steps of the delay. The eight LO phases switch eight
+with its taps graded for equal steps of the delay up to tap 16 and steps 1.4 times as large above, so
+that the span of D covers the step of 11/9 from bank word 1 to word 0. The eight LO phases switch eight
 split-switch mixer cells whose gm devices carry the baseband phases, and a replica loop holds the arm
 current at M K ibias = 2.7 mA.
 
@@ -101,10 +102,10 @@ mean (rows lo_leak_clean and lo_leak_clean_800; design notes, Chokes started at 
 Model on the wider device). Outside CI, the whole circuit holds at least +0.57 dBm at 200, 400 and
 800 MHz at five crossed conditions of process, supply, temperature and passives, and at least +0.86 dBm
 at 150, 300 and 600 MHz at tt and at ss, 1.08 V, 85 C, with HD7 and HD9 at most -41.0 dBc
-(`doc/crossed_corners.rst`, crossed runs on commit 5563113; `doc/band.rst`, band runs on commit 998c01a;
-transistors with the array extracted, mismatch off). LO leakage with mismatch off misses the
-project's aim of -60 dBc in one crossed cell, -59.1 dBc at 400 MHz at ff, 1.32 V, 85 C with wcs passives
-(`signoff/pending`). The planted faults
+(`doc/crossed_corners.rst`, crossed runs on commit 26a478a; `doc/band.rst`, band runs on commit a0156c7;
+transistors with the array extracted, mismatch off). LO leakage with mismatch off meets the project's
+aim of -60 dBc in every crossed cell, by 0.3 dB at 400 MHz at ff, 1.32 V, 85 C with wcs passives. The
+planted faults
 were caught: the reversed LO order fails upconvert_tt, the plus gm device of the mixer at five fingers of
 twenty moves the model's transconductance below model_gm, the sequencer that forgets its best reading at a
 bank change fails sequencer_bench, and the open vdac strap in the layout script fails LVS.
@@ -176,9 +177,12 @@ machine has cores (`AITLO8_NGSPICE_SLOTS` sets fewer), so parallel benches share
 
 The trim code is c = 32 (31 - S) + D, where S is the bank word s[4:0] and D the DAC word d[4:0]. Code 0
 enables every triode device with its gate at the servo output, the strongest setting, and sits near 50 %
-duty. Within a bank word the duty falls as D rises, by 0.044 % to 0.060 % a step at 100 MHz and 0.065 %
-to 0.092 % at 800 MHz over the locked corners and the crossed conditions, and one bank word is worth 4 to
-30 DAC steps. The trim search starts from the codes in `aitlo8/codes.py`.
+duty. Within a bank word the duty falls as D rises, by 0.049 % to 0.078 % a step at 100 MHz and 0.060 %
+to 0.084 % at 800 MHz at the codes found at the locked corners and the crossed conditions, and at the
+locked corners one bank word is worth 5 to 24 DAC steps there (duty laws). Each bank word overlaps the
+next weaker one by at least one DAC step. The weakest pair, words 1 and 0 at 100 MHz, overlaps by 2.6
+steps at ff, 1.08 V, 85 C, the least of the conditions run (row overlap100, and the crossed record's
+Findings). The trim search starts from the codes in `aitlo8/codes.py`.
 
 The filter code follows a rule for every LO from 100 to 800 MHz (`aitlo8/filters.py`, which every bench
 uses): of the codes whose pole with 50 Ohm lies between 1.5 and 2 fLO at typical capacitance, the one
@@ -198,6 +202,7 @@ nearest a target ratio that runs through the bench codes. The datasheet's Filter
 |---|---|---|
 | dutytrim | command | trim search on the delay-stage deck (divider, delay array, DAC and servo, replica, eight mixer cells as the load) at 100 and 800 MHz, the two searches in parallel, and the duty of code 0 at 800 MHz and of code 1023 at 100 MHz |
 | trim100, trim800 | command | one of those searches alone, for the rows at ss, 1.08 V, 85 C and ff, 1.32 V, -20 C |
+| overlap | command | duty of S = 1 at D = 30 and 31 and of S = 0 at D = 0 on the delay-stage deck at 100 MHz, each code in its own run, and the overlap of the two words in DAC steps of word 1; `--words` reads other pairs of bank words outside CI |
 | tx200, tx400, tx800 | command | the same search at the bench's LO, then one whole-circuit transient and FFT over one baseband period; outside CI, `--code N` probes code N once in place of the search, and `--steps-per-lo K` and `--reltol X` set the whole circuit's step and reltol |
 | loop | deck | replica loop gain by Tian's method at the op-amp output, phase margin |
 | startup | deck | replica bias after a 1 us supply ramp |
