@@ -129,8 +129,8 @@ full-scale code change at ss, 1.08 V, 85 C, which row ``vdac_settle`` holds.
 Results
 -------
 
-The table below comes from the CI run (``bash .ci/run``) on a clean clone of commit f3e45d4 on
-2026-12-21, on the final design, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and
+The table below comes from the CI run (``bash .ci/run``) on a clean clone of commit e5348f3 on
+2026-12-22, on the final design, which ran ``signoff run`` on ``signoff/aitlo8.toml`` and
 ``signoff/delay_array.toml`` and ended SIGNOFF PASS for both.
 "Transistors, array extracted" means the delay array simulated from its extracted layout (capacitance only) and every other
 block from its SPICE netlist. The model rows come from the Python model in ``aitlo8/model.py``, whose
@@ -174,15 +174,16 @@ step of at most 0.084 % at 100 and 800 MHz.
 Main curves
 -----------
 
-The curves below were drawn on the final design, the 100 um by 0.2 um gm device, with
+The curves below were drawn on the final design, the 100 um by 0.2 um gm device and the permanent leg of
+four and a half units, with
 ``python3 -m aitlo8.datasheet`` from the CI run named under Results, the duty laws and the model sweeps.
 
 .. image:: datasheet_duty.png
 
 Duty against trim code at 100 and 800 MHz at each corner. The dots are the model's duty law, fitted to
 the circles, which are the delay-stage runs of the transistors in the run of the laws bench that wrote
-``aitlo8/duty_laws.csv`` on the 100 um device (design notes, Duty laws and cut table on the wider gm
-device).
+``aitlo8/duty_laws.csv`` on the array with four and a half permanent units (design notes, Bank words 1
+and 0 at 100 MHz).
 
 .. image:: datasheet_harmonics.png
 

@@ -2072,12 +2072,14 @@ run, and gives how far the strongest code of word 0 lies above the weakest code 
 steps of word 1 (D = 30 to 31). On commit 97d08ce, before the repair, ``signoff sim
 signoff/aitlo8.toml overlap --corner tt`` gave -0.88 steps (-0.068 % in steps of 0.077 %).
 
-The attempts were read on copies of the tree of commit 97d08ce with each attempt's edits, by a script
+The attempts were read on copies of the tree of commit 97d08ce with each attempt's edits (the kept one is
+commit d211999), by a script
 kept outside the project that runs the probe of ``aitlo8/probe.py`` on given codes, each code in its
 own run: S 1 at D = 30 and 31, S 0 at D = 0 and 31 (code 1023) at 100 MHz, and code 0 at 800 MHz. The
 overlap is given in DAC steps of word 1, code 1023 must stay at most 43.0 % and code 0 at least
 44.3 %. fast_low is ff, 1.08 V, 85 C with bcs passives and slow_hot ss, 1.08 V, 85 C with wcs
-passives.
+passives. The old grading is the delay sweep of the array with four permanent units, from which
+``design/dac_ladder.py`` wrote the ladder without sweeping again.
 
 .. list-table::
    :header-rows: 1
@@ -2119,9 +2121,8 @@ A fifth permanent unit cuts the ratio to 6/5, but it shortens the bank's range b
 factor, and code 1023 passes 43.0 % at fast. Larger steps on the upper taps widen the span where the
 weak words at the bottom of the band need it, but they coarsen those codes, and 1.2 % a step is 1.5
 times the steps that the searches then found at 100 MHz (up to 0.060 %), about 0.09 %. The kept design
-does both by half: the
-permanent leg is 4.5 units (3.96 um in four fingers), so words 1 and 0 differ by 11/9, and the ladder
-steps by 1.1 % of the resistance-dependent delay above tap 16 instead of 0.8 %. ``design/dac_ladder.py
+does both by half: the permanent leg is 4.5 units (3.96 um in four fingers), so words 1 and 0 differ by
+11/9, and the ladder steps by 1.1 % of the resistance-dependent delay above tap 16 instead of 0.8 %. ``design/dac_ladder.py
 --sweep`` graded the ladder again on the new array, which put its top tap at 0.190 of the ladder
 against 0.161 before and gave 0.6 steps less overlap at fast_low than the old grading. The lower
 sixteen steps, which every band uses, are unchanged in their share of the delay. The layout follows
@@ -2144,3 +2145,8 @@ corners document, Whole circuit on the final design). Output power moved by 0.02
 HD9 by 0.3 dB or less where the earlier figures are on record. LO leakage with mismatch off at 400 MHz at
 ff, 1.32 V, 85 C with wcs passives now reads -60.3 dBc at code 602 against -59.1 dBc at code 601, so it
 left the pending list, although the start errors behind it are the same.
+
+The CI check on commit e5348f3 ended SIGNOFF PASS for both configurations. overlap100 read 4.36, 6.22
+and 4.10 steps at tt, slow and fast, and every row held. vdac settles after a full-scale code change in
+1261 ns against 1096 ns before, because the top tap now lies higher on the ladder, inside the 2250 ns
+that the sequencer's wait allows. The overlap bench adds 414 CPU-seconds over the three corners.

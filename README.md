@@ -34,9 +34,8 @@ current at M K ibias = 2.7 mA.
 ## Results
 
 The figures below come from the whole run `bash .ci/run` (which runs `signoff run` on
-`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit f3e45d4 on 2026-12-21,
-which ended SIGNOFF PASS for both configurations. The check on commit 9a9f9ab, before the project's
-rows were reordered, gave every figure the same.
+`signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit e5348f3 on 2026-12-22,
+which ended SIGNOFF PASS for both configurations.
 Every transistor bench simulates the delay array extracted from its layout (capacitance only, the merged
 netlist of `layout/extract.tcl`) and the other blocks from their SPICE netlists. The model rows come from
 the Python model, whose parameters come from block runs of the model bench at the same corner. Worst is
@@ -46,57 +45,60 @@ same run as a datasheet.
 
 | Row | Limit | tt | slow | fast | Worst | Status |
 |---|---|---|---|---|---|---|
-| duty100: delay stages at 100 MHz, duty of the code found | 43.60 to 43.70 % | 43.629 | 43.654 | 43.665 | 43.665 | met |
-| step100: DAC step there | at most 0.1 % | 0.054 | 0.057 | 0.059 | 0.059 | met |
-| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.644 | 43.681 | 43.682 | 43.682 | met |
-| step800: DAC step there | at most 0.1 % | 0.072 | 0.083 | 0.065 | 0.083 | met |
-| code0_800: duty of code 0 at 800 MHz | at least 44.3 % | 48.03 | 45.41 | 49.52 | 45.41 | met |
-| weakest_100: duty of code 1023 at 100 MHz | at most 43.0 % | 38.91 | 33.53 | 41.27 | 41.27 | met |
-| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -44.1 | -47.4 | -42.9 | -42.9 | met |
-| hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -46.0 | -46.3 | -45.8 | -45.8 | met |
-| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -50.5 worst sample |  |  | -50.5 | met |
-| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -56.0 worst sample |  |  | -56.0 | met |
-| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -48.6 worst sample |  |  | -48.6 | met |
-| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -50.3 worst sample |  |  | -50.3 | met |
-| pout_400: output power at 400 MHz | at least 0 dBm | 3.30 | 2.44 | 3.01 | 2.44 | met |
+| duty100: delay stages at 100 MHz, duty of the code found | 43.60 to 43.70 % | 43.655 | 43.671 | 43.638 | 43.671 | met |
+| step100: DAC step there | at most 0.1 % | 0.077 | 0.054 | 0.058 | 0.077 | met |
+| duty800: delay stages at 800 MHz | 43.60 to 43.70 % | 43.628 | 43.669 | 43.653 | 43.628 | met |
+| step800: DAC step there | at most 0.1 % | 0.074 | 0.083 | 0.073 | 0.083 | met |
+| code0_800: duty of code 0 at 800 MHz | at least 44.3 % | 48.13 | 45.56 | 49.54 | 45.56 | met |
+| weakest_100: duty of code 1023 at 100 MHz | at most 43.0 % | 39.58 | 34.48 | 41.81 | 41.81 | met |
+| hd7_200: HD7 at 200 MHz, trimmed | at most -38 dBc | -44.1 | -47.3 | -43.0 | -43.0 | met |
+| hd9_200: HD9 at 200 MHz, trimmed | at most -38 dBc | -46.0 | -46.0 | -46.1 | -46.0 | met |
+| hd3_400: HD3 at 400 MHz, 8 samples | at most -40 dBc | -50.2 worst sample |  |  | -50.2 | met |
+| hd5_400: HD5 at 400 MHz, 8 samples | at most -40 dBc | -55.6 worst sample |  |  | -55.6 | met |
+| image_400: image at 400 MHz, 8 samples | at most -40 dBc | -47.5 worst sample |  |  | -47.5 | met |
+| lo_leak_400: LO leakage at 400 MHz, 8 samples | at most -40 dBc | -51.5 worst sample |  |  | -51.5 | met |
+| pout_400: output power at 400 MHz | at least 0 dBm | 3.30 | 2.44 | 3.02 | 2.44 | met |
 | power_800: supply power at 800 MHz | at most 50 mW | 31.8 |  |  | 31.8 | met |
 | upconvert_tt: output power at 800 MHz, tt | at least 0 dBm | 2.74 |  |  | 2.74 | met |
 | upconvert: output power at 800 MHz | at least 0 dBm | 2.74 | 1.91 | 2.44 | 1.91 | met |
 | loop_pm: replica loop phase margin | at least 60 deg | 80.3 | 90.0 | 78.9 | 78.9 | met |
 | startup: replica bias settled after a 1 us ramp | at most 20 us | 10.4 | 15.6 | 6.3 | 15.6 | met |
-| servo_pm: triode servo loop phase margin at code 0 | at least 60 deg | 71.9 | 74.4 | 70.6 | 70.6 | met |
+| servo_pm: triode servo loop phase margin at code 0 | at least 60 deg | 72.0 | 74.4 | 70.6 | 70.6 | met |
 | noise_35m: output noise at 35 MHz offset, `.noise` estimate (stretch) | at most -140 dBc/Hz | -154.2 | -155.4 | -153.8 | -153.8 | met |
-| model_hd7: HD7 at 200 MHz, model (stretch rows, no limit) |  | -44.3 | -47.1 | -43.0 |  | printed |
-| model_hd7_error: model against transistors, HD7 at 200 MHz (goals) | at most 2 dB | 0.22 | 0.26 | 0.11 | 0.26 | met |
+| model_hd7: HD7 at 200 MHz, model (stretch rows, no limit) |  | -44.3 | -47.1 | -43.1 |  | printed |
+| model_hd7_error: model against transistors, HD7 at 200 MHz (goals) | at most 2 dB | 0.21 | 0.26 | 0.09 | 0.26 | met |
 | oip3_100: OIP3 at 100 MHz, model (stretch) | at least +10 dBm | 14.9 | 12.3 | 16.4 | 12.3 | met |
 | model_gm: arm transconductance that the model reads | at least 8.3 mS | 13.90 | 12.54 | 13.29 | 12.54 | met |
 | sequencer_bench: failed checks of the sequencer bench | 0 | 0 |  |  | 0 | met |
 | sequencer_reset: unknown outputs after reset, Icarus | 0 | 0 |  |  | 0 | met |
 | flow_violations: routing violations, stock flow | 0 | 0 |  |  | 0 | met |
 | flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.722 |  |  | 1.722 | met |
-| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.121 |  |  | 0.121 | met |
-| vdac_settle: vdac settling after a full-scale code change, ss, 1.08 V, 85 C | at most 2250 ns |  | 1096 |  | 1096 | met |
-| duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % |  | 43.663 |  | 43.663 | met |
-| step800_slow_hot: its DAC step | at most 0.1 % |  | 0.056 |  | 0.056 | met |
-| code0_800_slow_hot: code 0 at 800 MHz there | at least 44.3 % |  | 45.74 |  | 45.74 | met |
+| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.112 |  |  | 0.112 | met |
+| vdac_settle: vdac settling after a full-scale code change, ss, 1.08 V, 85 C | at most 2250 ns |  | 1261 |  | 1261 | met |
+| duty800_slow_hot: 800 MHz trim at ss, 1.08 V, 85 C | 43.60 to 43.70 % |  | 43.641 |  | 43.641 | met |
+| step800_slow_hot: its DAC step | at most 0.1 % |  | 0.060 |  | 0.060 | met |
+| code0_800_slow_hot: code 0 at 800 MHz there | at least 44.3 % |  | 45.87 |  | 45.87 | met |
 | upconvert_slow_hot: output power at 800 MHz there | at least 0 dBm |  | 0.57 |  | 0.57 | met |
 | pout_400_slow_hot: output power at 400 MHz there | at least 0 dBm |  | 1.12 |  | 1.12 | met |
-| duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % |  |  | 43.669 | 43.669 | met |
-| step100_fast_cold: its DAC step | at most 0.1 % |  |  | 0.055 | 0.055 | met |
-| weakest_100_fast_cold: code 1023 at 100 MHz there | at most 43.0 % |  |  | 40.08 | 40.08 | met |
-| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -68.3 |  |  | -68.3 | met |
+| duty100_fast_cold: 100 MHz trim at ff, 1.32 V, -20 C | 43.60 to 43.70 % |  |  | 43.624 | 43.624 | met |
+| step100_fast_cold: its DAC step | at most 0.1 % |  |  | 0.078 | 0.078 | met |
+| weakest_100_fast_cold: code 1023 at 100 MHz there | at most 43.0 % |  |  | 40.68 | 40.68 | met |
+| overlap100: bank word 0 at D = 0 above word 1 at D = 31 at 100 MHz, in DAC steps of word 1 | at least 1 step | 4.36 | 6.22 | 4.10 | 4.10 | met |
+| lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -67.7 |  |  | -67.7 | met |
 | lo_leak_clean_800: LO leakage at 800 MHz, mismatch off | at most -60 dBc | -76.5 |  |  | -76.5 | met |
 | divider_fmax: highest clock that divides by four | at least 4.0 GHz | 4.8 | 4.0 | 4.8 | 4.0 | met |
 | filter_200: attenuation at 7 fLO, 200 MHz code | at least 7.6 dB | 11.4 | 12.0 | 10.8 | 10.8 | met |
-| delay_spread: rising-edge delay spread of the eight extracted units (`signoff/delay_array.toml`) | at most 1 ps | 0.311 |  |  | 0.311 | met |
+| delay_spread: rising-edge delay spread of the eight extracted units (`signoff/delay_array.toml`) | at most 1 ps | 0.278 |  |  | 0.278 | met |
 
 The gm device of the mixer is now 100 um by 0.2 um with a 2.4 pF coupling capacitor, so output power
 holds 0 dBm at ss, 1.08 V, 85 C: +0.57 dBm at 800 MHz (row upconvert_slow_hot) and +1.12 dBm at 400 MHz (row
 pout_400_slow_hot). The triode servo closes the trim at both binding crossed conditions, ss, 1.08 V,
 85 C at 800 MHz and ff, 1.32 V, -20 C at 100 MHz, with the step and the end of the range held there too.
-The wider device raises HD7 at 200 MHz by about 5 dB and lowers HD9 by about 1.5 dB, which leaves HD7
-4.9 dB inside the specification's -38 dBc at its worst corner. LO leakage with mismatch off, which a
-matched circuit cannot make, reads -68.3 dBc at 400 MHz and -76.5 dBc at 800 MHz now that the bench fits each
+With a permanent leg of four and a half units and larger upper DAC steps, bank word 0 at D = 0 lies 4.1
+to 6.2 DAC steps above word 1 at D = 31 at 100 MHz (row overlap100), where it lay 0.9 steps below at tt
+on the array with four units (design notes, Bank words 1 and 0 at 100 MHz). The wider device raises HD7 at 200 MHz by about 5 dB and lowers HD9 by about 1.5 dB, which leaves HD7
+5.0 dB inside the specification's -38 dBc at its worst corner. LO leakage with mismatch off, which a
+matched circuit cannot make, reads -67.7 dBc at 400 MHz and -76.5 dBc at 800 MHz now that the bench fits each
 gate pair's offset over half a baseband period after the start and starts the chokes at their running
 mean (rows lo_leak_clean and lo_leak_clean_800; design notes, Chokes started at their running mean). The model follows the wider device within 0.26 dB at every corner (design notes,
 Model on the wider device). Outside CI, the whole circuit holds at least +0.57 dBm at 200, 400 and
@@ -110,16 +112,16 @@ were caught: the reversed LO order fails upconvert_tt, the plus gm device of the
 twenty moves the model's transconductance below model_gm, the sequencer that forgets its best reading at a
 bank change fails sequencer_bench, and the open vdac strap in the layout script fails LVS.
 
-The model's other figures in the same run: HD9 at 200 MHz -43.6, -44.6 and -42.8 dBc at tt, slow and fast (the transistors
-give -45.8 to -46.3 dBc), output power at 200 MHz 2.71 dBm at tt (3.29 dBm from tx200 in the same run,
+The model's other figures in the same run: HD9 at 200 MHz -43.6, -44.4 and -43.0 dBc at tt, slow and fast (the transistors
+give -46.0 to -46.1 dBc), output power at 200 MHz 2.71 dBm at tt (3.29 dBm from tx200 in the same run,
 transistors with the array extracted), and noise at fLO + 35 MHz for a 400 MHz LO of -157.4, -157.8 and -156.7 dBc/Hz
 against its own carrier. That noise figure holds the arms' noise folded through the switching pulse from
 every multiple of fLO (the 1 kOhm sources, the bias resistors and the gm and switch devices) and the
 thermal noise of the load, and leaves out the divider and the LO chain. A two-tone run of the whole circuit
 at 100 MHz and tt (`make twotone` on commit cc8115a, outside CI, on the 40 um gm device, transistors with
 the array extracted) gave OIP3 +15.4 dBm against the model's +15.4 dBm on that device. The sequencer passes
-its bench at every corner with walks of 29 to 443 codes, and the flow routes it (374 generic cells after
-synthesis) on a 150 um square die.
+its bench at every corner with walks of 36 to 415 codes, and the flow routes it on a 150 um square die
+(370 generic cells in the synthesis of `make rtl-check`).
 
 ## Tools you need
 
@@ -237,30 +239,31 @@ and says so.
 ## Simulation cost
 
 The figures below are CPU time on one thread at the typical corner, printed by the command benches in
-the CI check on commit 9a9f9ab, with up to eight runs sharing the machine's eight cores. The clock cycle is
+the CI check on commit e5348f3, with up to eight runs sharing the machine's eight cores. The clock cycle is
 one cycle of the 4 fLO input clock. A trim probe covers 2.5 ns of settling and one measured LO period
 (9 clock cycles at 100 to 400 MHz, 13 at 800 MHz). The whole-circuit cost includes its AC start-up
 analysis and its gate-offset run, which settles for 20 ns and then spans half a baseband period.
 
 | Bench | Trim search | Whole circuit | Total |
 |---|---|---|---|
-| dutytrim | 426 s at 100 MHz (3 probes and code 1023), 185 s at 800 MHz (3 probes and code 0) | none | 10.2 min |
-| tx200 | 324 s | 877 s | 20.0 min |
-| tx400 | 225 s | 581 s | 13.4 min |
-| tx800 | 132 s | 462 s | 9.9 min |
-| tx800 at ss, 1.08 V, 85 C (row upconvert_slow_hot) | 139 s | 383 s | 8.7 min |
-| tx400 at ss, 1.08 V, 85 C (row pout_400_slow_hot) | 172 s | 456 s | 10.5 min |
-| model | three codes at 200 MHz and five pulse runs at the code found, with the block decks | none | 17.0 min |
+| dutytrim | 210 s at 100 MHz (3 probes and code 1023), 91 s at 800 MHz (3 probes and code 0) | none | 5.0 min |
+| overlap | 153 s for its 3 codes at 100 MHz, each in its own run | none | 2.5 min |
+| tx200 | 155 s | 478 s | 10.5 min |
+| tx400 | 85 s | 302 s | 6.5 min |
+| tx800 | 77 s | 240 s | 5.3 min |
+| tx800 at ss, 1.08 V, 85 C (row upconvert_slow_hot) | 60 s | 174 s | 3.9 min |
+| tx400 at ss, 1.08 V, 85 C (row pout_400_slow_hot) | 79 s | 193 s | 4.5 min |
+| model | three codes at 200 MHz and five pulse runs at the code found, with the block decks | none | 8.0 min |
 
 | Deck | CPU per clock cycle |
 |---|---|
-| delay-stage probe, 100 MHz LO | 11.82 s |
-| delay-stage probe, 200 MHz LO | 12.01 s |
-| delay-stage probe, 400 MHz LO | 6.26 s |
-| delay-stage probe, 800 MHz LO | 3.38 s |
-| whole circuit, 200 MHz LO, 1/512 of the period | 3.88 s |
-| whole circuit, 400 MHz LO | 2.25 s |
-| whole circuit, 800 MHz LO | 1.43 s |
+| delay-stage probe, 100 MHz LO | 5.85 s |
+| delay-stage probe, 200 MHz LO | 5.73 s |
+| delay-stage probe, 400 MHz LO | 3.16 s |
+| delay-stage probe, 800 MHz LO | 1.74 s |
+| whole circuit, 200 MHz LO, 1/512 of the period | 2.11 s |
+| whole circuit, 400 MHz LO | 1.17 s |
+| whole circuit, 800 MHz LO | 0.75 s |
 
 The probe's time step is limited to 4.88 ps at 100 MHz and 2.44 ps above, which holds the duty within
 0.006 %, and the searches take three probes where the first circuit's took up to twenty. The whole
@@ -272,25 +275,19 @@ previous run (6.18 s and 1.78 s a cycle for the 100 MHz probe and the 200 MHz wh
 stopped the fast-corner probe at its first step (design notes). The merged extraction of the array
 costs about as much as its schematic, where Magic's netlist with one device a finger cost 2.8 times as
 much. The loop, startup, divider, filter and vdac_settle decks take seconds to a minute each, the noise
-deck about 75 s, the sequencer bench 5.4 s of simulation, and the flow 213 s of CPU and 288 s of wall
-time on two cores.
+deck about 75 s in the check on commit 9a9f9ab, the sequencer bench 3.7 s of simulation, and the flow 207 s of
+CPU and 225 s of wall time on two cores.
 
-The run named in Results took 25579 s (426 CPU-minutes) of CPU and 3906 s (65 minutes) of wall time on
-this machine's eight cores, with nothing else running. That is over the aim of 200 CPU-minutes and
-30 minutes and over the bound of 60 minutes. Its spec check took 3183 s, its three planted faults 635 s
-and the array's own configuration under a minute. The check on commit 9a9f9ab took 442 CPU-minutes and
-67 minutes (spec check 3280 s) with the project's rows in their earlier order, which left the whole
-circuit at ss, 1.08 V, 85 C for the end (design notes, The tail of the CI run). Both run the same benches
-as the CI check on commit 6c33a01 (421 CPU-minutes, 65 minutes), and the chokes' start adds no clock
-cycle (two choke currents more in the gate run's record). In the check on 9a9f9ab the delay-stage probe,
-which the change did not touch, cost 8 % more a clock cycle than on 6c33a01 (11.82 s against 10.95 s at
-100 MHz), so the CPU time of a run moves by a few per cent with the machine. Against the run on
-commit a40790a (309 CPU-minutes and 45 minutes) the last two changes added the longer gate-offset run of
-every whole-circuit run (48, 64 and 96 clock cycles at 200, 400 and 800 MHz, about 51 CPU-minutes), the
-step of 1/512 of the period at 200 MHz (about 2 CPU-minutes), the model bench's fifth pulse run (about
-95 s a run, six runs with the planted fault) and the row pout_400_slow_hot (one tx400 run, 11
-CPU-minutes), about 74 CPU-minutes. No saving that pays for them was found (design notes, Gate offsets
-over half a baseband period), and the CPU time stands in ``signoff/pending``. Every ngspice run of
+The run named in Results took 13246 s (221 CPU-minutes) of CPU and 1815 s (30 minutes) of wall time on
+this machine's eight cores, with nothing else running. That is over the aim of 200 CPU-minutes, and inside
+the aim of 30 minutes and the bound of 60 minutes. Its spec check took 1525 s, its three planted faults
+243 s and the array's own configuration under a minute. The check on commit f3e45d4 ran the same
+benches without the overlap bench in 426 CPU-minutes and 65 minutes, and every deck in the table above cost about twice as many CPU-seconds a
+clock cycle there (11.82 s against 5.85 s for the 100 MHz probe, 3.88 s against 2.11 s for the 200 MHz
+whole circuit), so most of the difference is the machine that ran the check, not the design. The
+permanent leg and the ladder change no run's clock cycles, and the row overlap100 adds three runs of
+three probes at 100 MHz, 414 CPU-seconds over the three corners. Nothing was found to save them, and the
+CPU time stands in ``signoff/pending``. Every ngspice run of
 a command bench holds one of eight slots, so the model bench's own pool never runs beside sign-off's eight
 jobs with more processes than cores.
 
