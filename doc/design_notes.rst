@@ -2129,9 +2129,16 @@ sixteen steps, which every band uses, are unchanged in their share of the delay.
 the new permanent leg, and ``signoff run signoff/delay_array.toml`` passes DRC, LVS and delay_spread
 (0.278 ps).
 
-Every seed was renewed from searches on the new array with a cap of ten probes (dutytrim at tt, slow
-and fast, ``make crossed`` with trim100 and trim800 at the five crossed conditions, and searches at 200
-and 400 MHz at all eight conditions by a script outside the project that calls ``aitlo8.probe.search``).
+Every seed was renewed from searches on the new array with ``AITLO8_PROBE_CAP=10``, all on commit
+d211999 from the seeds of the earlier array: ``signoff sim signoff/aitlo8.toml dutytrim --corner C
+--samples 0 --out build/seeds/dutytrim_C`` at tt, slow and fast, ``make crossed
+CROSSED_BENCHES="trim100 trim800" JOBS=8``, and searches at 200 and 400 MHz at all eight conditions by
+a script outside the project that calls ``aitlo8.probe.search``. ``python -m aitlo8.sweeps laws --jobs
+3`` (the step of ``make model-laws``) then fitted the laws again with the new seeds uncommitted. Their
+rms error at the probed codes is 0.065 %, 0.077 % and 0.046 % at 100 MHz and 0.035 %, 0.100 % and
+0.043 % at 800 MHz at tt, slow and fast, and the seed rows of the locked corners take the DAC steps
+that one bank word is worth from them. ``python3 -m tb.cut_points`` wrote the cut table from the new
+laws: 21 words take a new cut, word 2 three DAC steps higher and the others one to eight steps lower.
 The upper taps step by up to 0.11 % at 800 MHz at ff, 1.32 V, -20 C, where the search from the old seed
 (word 16) ran out of its ten probes between upper taps of words 16 and 17. From word 14 it found S 15,
 D 11 on the lower taps (43.644 %, step 0.084 %), which is the seed now. No search of CI lands on the upper

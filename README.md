@@ -180,8 +180,9 @@ machine has cores (`AITLO8_NGSPICE_SLOTS` sets fewer), so parallel benches share
 The trim code is c = 32 (31 - S) + D, where S is the bank word s[4:0] and D the DAC word d[4:0]. Code 0
 enables every triode device with its gate at the servo output, the strongest setting, and sits near 50 %
 duty. Within a bank word the duty falls as D rises, by 0.049 % to 0.078 % a step at 100 MHz and 0.060 %
-to 0.084 % at 800 MHz at the codes found at the locked corners and the crossed conditions, and at the
-locked corners one bank word is worth 5 to 24 DAC steps there (duty laws). Each bank word overlaps the
+to 0.084 % at 800 MHz at the codes found at the locked corners and the crossed conditions (CI check on
+commit e5348f3, crossed record on commit 98f0408), and at the locked corners one bank word is worth 5 to
+24 DAC steps there (duty laws). Each bank word overlaps the
 next weaker one by at least one DAC step. The weakest pair, words 1 and 0 at 100 MHz, overlaps by 2.6
 steps at ff, 1.08 V, 85 C, the least of the conditions run (row overlap100, and the crossed record's
 Findings). The trim search starts from the codes in `aitlo8/codes.py`.
