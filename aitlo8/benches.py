@@ -88,7 +88,7 @@ def dutytrim(tags=("100", "800"), range_end=True):
 
 
 # Bank words whose overlap with the next weaker word the overlap bench reads by default. Word 1 to
-# word 0 drops one unit of five, the largest ratio in the bank.
+# word 0 drops one unit of five and a half, the largest ratio in the bank.
 OVERLAP_WORDS = (1,)
 
 

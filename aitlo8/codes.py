@@ -9,7 +9,7 @@ SEEDS = [
     # Codes found by searches of CI's conditions on the array with four and a half permanent units
     ("tt", None, 100, 2, 24, 0.077, 17),
     ("tt", None, 200, 6, 18, 0.08, 12),
-    # tt at 400 MHz: eight DAC steps a word, so the eight mismatch samples, which spread over about ten
+    # tt at 400 MHz: about eight DAC steps a word, so the eight mismatch samples, which spread over about ten
     # DAC steps either way, stay in one word
     ("tt", None, 400, 12, 15, 0.064, 8),
     ("tt", None, 800, 20, 11, 0.074, 7),

@@ -27,9 +27,9 @@ OHM_PER_UM = 256.9
 CONTACT_OHM = 70.0
 
 # Delay budget of one DAC step on the 100 MHz bank word
-# Every band uses the lower taps, but only the weak words at the bottom of the band reach the upper
-# ones, where a step moves the duty least. The upper steps are therefore larger, so that the span of
-# D covers the step from bank word 1 to word 0.
+# The upper taps step further, so that the span of D covers the step from bank word 1 to word 0.
+# The lower taps keep the fine step, and every 800 MHz trim of CI lands on them, because a step
+# moves the duty most there.
 STEP_RATIO = 1.008
 FINE_STEPS = 16
 UPPER_STEP_RATIO = 1.011

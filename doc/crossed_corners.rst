@@ -840,7 +840,9 @@ condition a process side by side::
 
     AITLO8_PROBE_CAP=10 python -m aitlo8.crossed --bench tx200 tx400 tx800 --condition fast_cold --jobs 3
 
-and the same for slow_hot, fast_low, slow_bcs and fast_wcs. Every search ended in three probes. The
+and the same for slow_hot, fast_low, slow_bcs and fast_wcs. A first try, ``python -m aitlo8.crossed
+--bench tx200 tx400 tx800 --jobs 8``, ran only two conditions at a time and was stopped after six minutes
+without a figure, so that all five could share the cores. Every search ended in three probes. The
 fifteen runs took 5563 CPU-seconds (93 CPU-minutes) and about 20 minutes of wall time on eight cores.
 Each cell gives the trim code and the figures in dBm, dBc and mW, and the arm trough belongs to cell 0.
 

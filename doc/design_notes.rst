@@ -2117,6 +2117,14 @@ passives. The old grading is the delay sweep of the array with four permanent un
      - 42.10 %, 41.81 %
      - 45.87 %
 
+Two more reads of the array with four units, by the same script on the same tree, set where the
+overlap is least. At ff, 1.08 V, -20 C words 1 and 0 overlapped by 0.07 steps, more than at 85 C. At
+fast, words 31 to 24 overlapped their next weaker word by 0.054 % to 0.089 %, in DAC steps of 0.003 %
+to 0.005 %, so 13 to 24 steps (pairs 31/30, 30/29, 29/28, 27/26 and 25/24). Near code 0 at 100 MHz
+every step is small, and the pairs of high words hold many of them. A read of the high words on the
+4.5-unit array with the old grading did not run, because its output folder was in use by another run
+of the same copy, and it was not repeated.
+
 A fifth permanent unit cuts the ratio to 6/5, but it shortens the bank's range by about the same
 factor, and code 1023 passes 43.0 % at fast. Larger steps on the upper taps widen the span where the
 weak words at the bottom of the band need it, but they coarsen those codes, and 1.2 % a step is 1.5
