@@ -35,7 +35,8 @@ current at M K ibias = 2.7 mA.
 
 The figures below come from the whole run `bash .ci/run` (which runs `signoff run` on
 `signoff/aitlo8.toml` and `signoff/delay_array.toml`) on a clean clone of commit e5348f3 on 2026-12-22,
-which ended SIGNOFF PASS for both configurations.
+which ended SIGNOFF PASS for both configurations. The check on commit 59e9894, which changes comments
+and documents only, gave every figure the same.
 Every transistor bench simulates the delay array extracted from its layout (capacitance only, the merged
 netlist of `layout/extract.tcl`) and the other blocks from their SPICE netlists. The model rows come from
 the Python model, whose parameters come from block runs of the model bench at the same corner. Worst is
@@ -282,7 +283,9 @@ CPU and 225 s of wall time on two cores.
 The run named in Results took 13246 s (221 CPU-minutes) of CPU and 1815 s (30 minutes) of wall time on
 this machine's eight cores, with nothing else running. That is over the aim of 200 CPU-minutes, and inside
 the aim of 30 minutes and the bound of 60 minutes. Its spec check took 1525 s, its three planted faults
-243 s and the array's own configuration under a minute. The check on commit f3e45d4 ran the same
+243 s and the array's own configuration under a minute. The check on commit 59e9894 ran the same decks
+in 11210 s (187 CPU-minutes) and 1522 s (25 minutes), so the CPU time of one design moves by about 15 %
+from check to check on this machine. The check on commit f3e45d4 ran the same
 benches without the overlap bench in 426 CPU-minutes and 65 minutes, and every deck in the table above cost about twice as many CPU-seconds a
 clock cycle there (11.82 s against 5.85 s for the 100 MHz probe, 3.88 s against 2.11 s for the 200 MHz
 whole circuit), so most of the difference is the machine that ran the check, not the design. The
