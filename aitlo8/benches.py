@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arm, decks, filters, modelbench, ngspice, offsets, spectrum, tones, trim
+from . import arm, cuts, decks, filters, modelbench, ngspice, offsets, spectrum, tones, trim
 from .environment import BenchError, figure, say, signoff_environment
 from .probe import DelayStageProbe, search
 from .waveform import read_wrdata
@@ -334,8 +334,11 @@ def main(argv=None):
                            steps_per_lo=options.steps_per_lo, reltol=options.reltol)
     if argv[:1] == ["overlap"]:
         return overlap(argv[1:])
+    if argv[:1] == ["cuts"]:
+        return cuts.jump_bench(argv[1:])
     if argv in (["model"], ["laws"], ["loads"], ["spreads"]):
         return {"model": modelbench.main, "laws": modelbench.laws, "loads": modelbench.loads,
                 "spreads": modelbench.spreads}[argv[0]]()
     raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800 [--code N] "
-                     "[--steps-per-lo K] [--reltol X] | overlap 100|200|400|800 [--words S,...] | model | laws | loads | spreads")
+                     "[--steps-per-lo K] [--reltol X] | overlap 100|200|400|800 [--words S,...] "
+                     "| cuts 100|800 [--words S,...|all] | model | laws | loads | spreads")
