@@ -7,7 +7,7 @@ CORNER ?= tt
 CROSSED_BENCHES ?= divider loop startup noise arm_op filter servo_loop trim100 trim800
 JOBS ?= 2
 
-.PHONY: all setup test typical crossed converge band filter-bank twotone dac check-generated layout extract plot flow signoff pending clean model-laws model-sweeps rtl-check
+.PHONY: all setup test typical crossed converge band filter-bank twotone dac check-generated layout extract plot flow signoff pending clean model-laws model-sweeps rtl-check cut-record
 
 all: check-generated test
 
@@ -48,6 +48,11 @@ filter-bank: setup layout
 # Duty laws of the model at every corner, written to aitlo8/duty_laws.csv
 model-laws: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.sweeps laws --jobs $(JOBS)
+
+# Cut record from the transistors at the locked corners and both bench LOs, then the sequencer's cut table
+cut-record: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m aitlo8.cuts record --jobs $(JOBS)
+	$(VENV)/bin/python -m tb.cut_points
 
 # Code, band and mismatch sweeps of the model, recorded in doc/model_sweeps.rst
 model-sweeps: setup layout

@@ -336,9 +336,11 @@ def main(argv=None):
         return overlap(argv[1:])
     if argv[:1] == ["cuts"]:
         return cuts.jump_bench(argv[1:])
+    if argv == ["cutfind"]:
+        return cuts.cutfind()
     if argv in (["model"], ["laws"], ["loads"], ["spreads"]):
         return {"model": modelbench.main, "laws": modelbench.laws, "loads": modelbench.loads,
                 "spreads": modelbench.spreads}[argv[0]]()
     raise SystemExit("usage: python3 -m aitlo8 dutytrim | trim 100|800 | tx 200|400|800 [--code N] "
                      "[--steps-per-lo K] [--reltol X] | overlap 100|200|400|800 [--words S,...] "
-                     "| cuts 100|800 [--words S,...|all] | model | laws | loads | spreads")
+                     "| cuts 100|800 [--words S,...|all] | cutfind | model | laws | loads | spreads")
