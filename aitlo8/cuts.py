@@ -231,7 +231,7 @@ def find_cuts(environment, f_lo, tag, curve):
     words = defined_words(start)
     if len(words) < trim.WORDS - 1:
         say(f"cutfind{tag}: D = 0 of bank words {[word for word, duty in start.items() if duty is None]} has no "
-            f"valid duty, so only words {words[-1]} to {words[0]} have a cut here")
+            f"valid duty, so words {words[-1]} to {words[0]} have a cut here")
 
     def one(word):
         def run(batch):
@@ -252,19 +252,21 @@ def find_cuts(environment, f_lo, tag, curve):
 
 
 def defined_words(start):
-    """Words from 31 down whose own D = 0 and the next weaker word's D = 0 have a valid duty.
+    """Words from 31 down to the weakest whose own D = 0 and the next weaker word's D = 0 have a valid duty.
 
-    The weakest words lose their pulse first, at the top of the band, and the
-    walk has stopped long before it reaches them there; those words take their
-    cut from the conditions where they live. A lost D = 0 above a live one fails.
+    As in the model's cut rule, the first word from the top whose D = 0 loses
+    its pulse ends the walk, so it and every weaker word have no cut at this
+    condition and take their cut from the conditions where they live. At the
+    top of the band the walk has stopped long before those words.
     """
-    lost = [word for word in range(trim.WORDS) if start[word] is None]
     if start[trim.WORDS - 1] is None or start[trim.WORDS - 2] is None:
         raise BenchError("D = 0 of bank word 31 or 30 has no valid duty, so no word has a cut")
-    if lost and any(start[word] is not None for word in range(max(lost))):
-        raise BenchError(f"D = 0 of bank words {lost} has no valid duty, and a weaker word lives")
-    weakest = max(lost) + 2 if lost else 1
-    return list(range(trim.WORDS - 1, weakest - 1, -1))
+    words = []
+    for word in range(trim.WORDS - 1, 0, -1):
+        if start[word] is None or start[word - 1] is None:
+            break
+        words.append(word)
+    return words
 
 
 def cutfind():
