@@ -181,6 +181,7 @@ def next_guess(known, low, limit_pct, fallback):
 def find_cut(run, start_pct, limit_pct, guess):
     """Last D of a word whose duty lies above limit_pct, with the duty falling as D rises.
 
+    Of readings that do not fall, the highest D above the limit counts.
     run takes a list of D and returns their duties (None for a lost pulse).
     start_pct is the duty of D = 0 and guess the expected cut. Returns the
     cut and every duty read, by D.
@@ -199,15 +200,14 @@ def find_cut(run, start_pct, limit_pct, guess):
         if set(read) != set(batch):
             raise BenchError(f"the probe returned D {sorted(read)} for D {batch}")
         known.update(read)
+        # Where a step lies below the probe's resolution (near code 0 at 100 MHz a step is a few
+        # thousandths of a percent), a higher D can read above the limit after a lower one did not.
+        # The larger cut wins, so the walk goes on rather than skip.
         for dac in sorted(batch):
             if above(read[dac], limit_pct):
-                if dac >= high:
-                    raise BenchError(f"the duty rises from D = {high} to D = {dac}")
                 low = max(low, dac)
-            else:
-                if dac <= low:
-                    raise BenchError(f"the duty rises from D = {dac} to D = {low}")
-                high = min(high, dac)
+        beyond = [dac for dac, duty in known.items() if dac > low and not above(duty, limit_pct)]
+        high = min(beyond) if beyond else trim.DAC_CODES
         guess = next_guess(known, low, limit_pct, low + 1)
     return low, known
 
@@ -367,12 +367,23 @@ def run_record(corner):
     return found[0]
 
 
-def record(jobs):
-    """Run the cutfind bench at every locked corner and write the committed record."""
+def earlier_record(corner):
+    """The cuts.csv of an earlier run of the cutfind bench at a corner, in the record's run folder."""
+    found = list((ROOT / RECORD_FOLDER / corner).glob(f"spec/cutfind/{corner}/cuts.csv"))
+    if len(found) != 1:
+        raise SystemExit(f"cuts: no earlier cutfind run at {corner} in {RECORD_FOLDER / corner}")
+    print(f"cuts: {corner} taken from the earlier run {found[0].relative_to(ROOT)}", flush=True)
+    return found[0]
+
+
+def record(jobs, corners=RECORD_CORNERS):
+    """Run the cutfind bench at the given locked corners, take the others from their earlier runs, and write the record."""
     (ROOT / RECORD_FOLDER).mkdir(parents=True, exist_ok=True)
     (ROOT / RECORD_FOLDER / "cuts.toml").write_text(RECORD_CONFIG)
+    earlier = {corner: earlier_record(corner) for corner in RECORD_CORNERS if corner not in corners}
     with ThreadPoolExecutor(jobs) as pool:
-        tables = list(pool.map(run_record, RECORD_CORNERS))
+        ran = dict(zip(corners, pool.map(run_record, corners)))
+    tables = [ran.get(corner) or earlier[corner] for corner in RECORD_CORNERS]
     rows = []
     for table in tables:
         lines = table.read_text().splitlines()
@@ -389,10 +400,16 @@ def main(argv=None):
                                      description="Write the cut record from the cutfind bench at each locked corner.")
     parser.add_argument("action", choices=["record"])
     parser.add_argument("--jobs", type=int, default=len(RECORD_CORNERS), help="corners run at once")
+    parser.add_argument("--corners", default=",".join(RECORD_CORNERS),
+                        help="corners to run, comma-separated; the others are taken from their earlier runs in "
+                             f"{RECORD_FOLDER} (default: all)")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
-    record(args.jobs)
+    corners = tuple(args.corners.split(","))
+    if any(corner not in RECORD_CORNERS for corner in corners) or len(set(corners)) != len(corners):
+        parser.error(f"--corners takes distinct corners of {', '.join(RECORD_CORNERS)}, not {args.corners!r}")
+    record(args.jobs, corners)
     return 0
 
 

@@ -165,11 +165,13 @@ def test_a_lost_pulse_ends_the_word():
     assert cut == 6
 
 
-def test_a_duty_that_rises_with_d_fails():
-    duty = falling_word()
-    duty[12] = 44.5
-    with pytest.raises(BenchError, match="rises"):
-        cuts.find_cut(reader(duty, []), duty[0], 43.25, 11)
+def test_a_higher_d_that_reads_above_after_a_lower_one_did_not_takes_the_larger_cut():
+    duty = falling_word(fall=0.004)
+    limit = 43.97
+    duty[9] = 43.975
+    cut, known = cuts.find_cut(reader(duty, []), duty[0], limit, 8)
+    assert cut == 9
+    assert known[8] <= limit and known[10] <= limit
 
 
 def test_a_probe_that_drops_a_code_fails():
