@@ -73,7 +73,7 @@ check-generated: setup
 	$(VENV)/bin/python design/dac_ladder.py
 	diff -u build/dac.sp.committed design/dac.sp
 
-# Sequencer: lint, synthesis without latches, cell count, cut table as the model gives it
+# Sequencer: lint, synthesis without latches, cell count, cut table as the cut record gives it
 rtl-check: setup
 	verilator --lint-only -Wall -Irtl rtl/trim_sequencer.sv
 	mkdir -p build/rtl-check

@@ -421,7 +421,9 @@ def cut_points(duty_curve):
     """Last D to visit in each word S: the last D still above word S - 1's D = 0 duty.
 
     Word 0 ends at its last valid D. A word whose D = 0 code is dead ends the
-    walk, so its cut and every weaker word's cut is -1.
+    walk, so its cut and every weaker word's cut is -1. The sequencer's table
+    takes the same rule on the transistors' duties (aitlo8/cuts.py), because the
+    laws miss inside a word by more than the margin a cut has.
     """
     if len(duty_curve) != trim.WORDS * trim.DAC_CODES:
         raise ModelError(f"a curve of {len(duty_curve)} codes, expected {trim.WORDS * trim.DAC_CODES}")

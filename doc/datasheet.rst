@@ -105,9 +105,11 @@ which you place in the test logic beside the macro. Set the filter code to 0 for
 the power word in steps of 0.1 dB above -45 dBc (255 for anything above -19.5 dBc), and raise strobe.
 Hold the word while strobe is high. The sequencer captures the word through a two-flop synchroniser,
 drops request, and moves to the next code once strobe has fallen. It walks toward lower duty, leaves
-each bank word at the cut point of a committed table and enters the next word at D = 0, so the finest
-codes of every word are measured. It keeps the code of least power, stops after four rising readings
-in a word or at the last code, applies the best code and raises done. Store that code and restore the
+each bank word at the cut point of a committed table and enters the next word at D = 0. The table is
+written from the duties of the transistors at both ends of each cut at the typical, slow and fast
+corners at 100 and 800 MHz, so at those conditions the next word starts no more than a DAC step below
+the last code walked, and the walk falls by no more than a DAC step where it changes word. It keeps the code of least power,
+stops after four rising readings in a word or at the last code, applies the best code and raises done. Store that code and restore the
 filter code of the band.
 
 =================  =========  ==================================================================

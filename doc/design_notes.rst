@@ -2165,3 +2165,55 @@ The CI check on commit e5348f3 ended SIGNOFF PASS for both configurations. overl
 and 4.10 steps at tt, slow and fast, and every row held. vdac settles after a full-scale code change in
 1261 ns against 1096 ns before, because the top tap now lies higher on the ladder, inside the 2250 ns
 that the sequencer's wait allows. The overlap bench adds 414 CPU-seconds over the three corners.
+
+Cuts of the trim walk at 800 MHz
+--------------------------------
+The sequencer leaves bank word S at the cut of its committed table and enters word S - 1 at D = 0. The
+table was written from the model's duty laws, which are fitted to the D = 0 codes and one seed code of
+each word and miss inside a word by up to 0.10 % rms at 800 MHz. At every odd word the next word
+started lower than the law put it, so the walk left the word before its codes became redundant and
+dropped over duty that no code it walked covered. The sequencer's bench walks the same laws, so it
+could not see the drop, and no transistor run read the duty on both sides of a cut.
+
+The row ``cutjump800`` now reads it. Its bench (``python3 -m aitlo8 cuts 800``) reads the committed
+table from ``rtl/cut_points.svh`` and, for each word within four of the corner's seed word at 800 MHz,
+probes the cut code and D = 0 of the next weaker word on the delay-stage probe with the real DAC, each
+code in its own run, and gives the largest fall from the one to the other. On commit bd2d199, before
+the repair, ``signoff sim signoff/aitlo8.toml cuts --corner C`` gave 0.306 % at tt (word 17), 0.211 %
+at slow (word 25) and 0.277 % at fast (word 13), against one step of 0.1 %, and every odd word of the
+window fell by 0.09 % to 0.31 % while every even word overlapped. The window keeps the row's cost near
+a tenth of CI's CPU time (376, 330 and 348 CPU-seconds in those runs); reading all 31 cuts at three
+corners would cost about 56 CPU-minutes, and a coarser probe step (4.88 ps) saved only 30 % while it
+moved the duty by 0.02 % to 0.03 %.
+
+The repair writes the table from the transistors. ``make cut-record`` (``python3 -m aitlo8.cuts
+record``) runs the cutfind bench at tt, slow and fast. At 100 and 800 MHz it probes D = 0 of every
+word, then for each word the codes either side of the cut that the law expects, laid on the measured
+D = 0, until it holds the last D whose duty lies above the next word's D = 0 and the D after it. The
+record ``aitlo8/cut_duties.csv`` holds those three duties for every word and condition, and
+``python3 -m tb.cut_points`` writes each word's largest cut of the six conditions, so at each of them
+the next word's D = 0 lies no more than one step of the word below the last code walked. The odd
+words 1 and 9 to 31 take cuts two to six steps higher; words 2 to 8 and the even words 10 to 24 but 20
+take cuts one to ten steps lower, where their next word starts higher than the law put it; words 0,
+20, 26, 28 and 30 keep theirs.
+
+Four runs of the record stopped before it was written. On commit 9134d45 D = 0 of words 1 and 0 lost
+its pulse at tt and 800 MHz, which the bench took for an error; the run on commit 3d4baf1 was stopped
+after a minute to give a lost code after a cut its own entry in the record (commit 32f3112); on that
+commit D = 0 of word 12 lost its pulse at slow and 800 MHz while words 6 to 11 lived; and on commit
+071612c, at tt and 100 MHz near code 0, where a step is a few thousandths of a percent, a higher D
+read above the next word's start after a lower one had not. The first word from the top that loses its pulse at D = 0 now ends the words with a
+cut at that condition, as in the model's rule (at 800 MHz the walk stops long before them), and of
+readings that do not fall the highest D above the next start counts. The record was written on commit
+5f9eecc with ``python -m aitlo8.cuts record --corners tt --jobs 1``, which ran tt and took slow and fast
+from the run of commit 071612c; that change gives the same cut wherever no reading rose, as at slow and
+fast. The runs that the record took read 97 to 102 ngspice runs at 100 MHz and 61 to 101 at 800 MHz a
+corner, 27 540 CPU-seconds in all.
+
+The sequencer bench now walks the committed table, not the model's, on the model's curves. On the new
+table it passed with no failure on a copy of the tree with the table from slow and fast alone, which is
+the table that the record gives, and the planted fault that forgets the best reading at a bank change
+gave four failures there. The transistor walk over a full duty map at fast and 800 MHz, in which the
+latched reading lay 0.7 dB above the least, was not run again, and no condition beyond the three
+locked corners was read. CI runs the sequencer bench, its reset test, the flow and ``cutjump800`` on
+the new table.

@@ -276,3 +276,8 @@ come.
      - Serious
      - Permanent leg of 4.5 units, larger upper DAC steps.
      - Row ``overlap100``.
+   * - R31
+     - The cut table, written from the duty laws, let the 800 MHz walk drop up to 0.31 % at odd words.
+     - Minor
+     - Cut table written from transistor duties at both ends of each cut.
+     - Row ``cutjump800``.

@@ -8,7 +8,8 @@ import numbers
 import sys
 from pathlib import Path
 
-from aitlo8 import trim
+from aitlo8 import cuts, trim
+from aitlo8.environment import BenchError
 
 WORDS = trim.WORDS
 DAC_CODES = trim.DAC_CODES
@@ -62,7 +63,7 @@ def load_model(name=DEFAULT_MODEL):
         spec.loader.exec_module(module)
     else:
         module = importlib.import_module(name)
-    for function in ("trim_curve", "harmonic_power_dbc", "cut_points"):
+    for function in ("trim_curve", "harmonic_power_dbc"):
         if not callable(getattr(module, function, None)):
             raise StimulusError(f"the model {name} has no function {function}")
     return module
@@ -88,51 +89,23 @@ def checked_curve(curve, label):
     return curve
 
 
-def checked_cuts(cuts, label):
-    cuts = list(cuts)
-    if len(cuts) != WORDS:
-        raise StimulusError(f"{label}: the cut list has {len(cuts)} entries, not {WORDS}")
-    for word, cut in enumerate(cuts):
-        if isinstance(cut, bool) or not isinstance(cut, numbers.Integral) or not -1 <= cut <= LAST_DAC:
-            raise StimulusError(f"{label}: the cut of bank word {word} is {cut!r}, neither a DAC word nor -1")
-    return [int(cut) for cut in cuts]
+def checked_cuts(table, label):
+    table = list(table)
+    if len(table) != WORDS:
+        raise StimulusError(f"{label}: the cut list has {len(table)} entries, not {WORDS}")
+    for word, cut in enumerate(table):
+        if isinstance(cut, bool) or not isinstance(cut, numbers.Integral) or not 0 <= cut <= LAST_DAC:
+            raise StimulusError(f"{label}: the cut of bank word {word} is {cut!r}, not a DAC word")
+    return [int(cut) for cut in table]
 
 
-def defined_words(curve):
-    """Bank words whose cut the curve defines.
-
-    A cut compares word S with word S - 1 at D = 0, so it needs both codes
-    valid. Word 0 needs only its own D = 0. Where word S - 1 is dead, the
-    model gives word S its last valid D, which would carry the walk past
-    the cut of a curve on which word S - 1 lives.
-    """
-    words = []
-    for word in range(WORDS):
-        own = curve[code(word, 0)] is not None
-        weaker = word == 0 or curve[code(word - 1, 0)] is not None
-        if own and weaker:
-            words.append(word)
-    return words
-
-
-def cut_table(model, corners=CORNERS, los=LOS):
-    """The largest cut of each word over every corner and LO, so that no fine code is skipped anywhere.
-
-    A cut of -1 marks a word that the model's walk never reaches.
-    """
-    table = [None] * WORDS
-    for corner in corners:
-        for f_lo in los:
-            label = f"{corner} at {f_lo / 1e6:g} MHz"
-            curve = checked_curve(model.trim_curve(corner, f_lo), label)
-            cuts = checked_cuts(model.cut_points(curve), label)
-            for word in defined_words(curve):
-                if cuts[word] >= 0 and (table[word] is None or cuts[word] > table[word]):
-                    table[word] = cuts[word]
-    missing = [word for word, cut in enumerate(table) if cut is None]
-    if missing:
-        raise StimulusError(f"no curve defines the cut of bank words {missing}")
-    return table
+def committed_table(path=None):
+    """The cut of each bank word as the sequencer's generated function holds it."""
+    try:
+        table = cuts.read_table(path or cuts.TABLE)
+    except BenchError as error:
+        raise StimulusError(str(error)) from None
+    return checked_cuts(table, "the committed cut table")
 
 
 def power_word(power_dbc):
@@ -219,11 +192,15 @@ def directed_runs(model, table, corner="tt", f_lo=100e6):
     return runs
 
 
-def write_stimulus(folder, model, log=sys.stderr):
-    """Write the cut table, one file a run and the list of runs; returns the runs."""
+def write_stimulus(folder, model, log=sys.stderr, table=None):
+    """Write the cut table, one file a run and the list of runs; returns the runs.
+
+    The table is the sequencer's committed one unless another is given, so the
+    bench's reference walk leaves each word where the RTL does.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    table = cut_table(model)
+    table = committed_table() if table is None else checked_cuts(table, "the given cut table")
     (folder / "cuts.txt").write_text(" ".join(str(cut) for cut in table) + "\n")
     runs = [model_run(model, corner, f_lo) for corner in CORNERS for f_lo in LOS]
     runs += directed_runs(model, table)

@@ -25,16 +25,13 @@ def staircase(cut=9, dead_words=0):
 
 
 class FakeModel:
-    """Curves by corner and LO, the model's cut rule, and a parabola of power around 43.65 %."""
+    """Curves by corner and LO, and a parabola of power around 43.65 %."""
 
     def __init__(self, curves):
         self.curves = curves
 
     def trim_curve(self, corner, f_lo):
         return self.curves[(corner, f_lo)]
-
-    def cut_points(self, curve):
-        return model.cut_points(curve)
 
     def harmonic_power_dbc(self, duty_pct, f_lo_hz):
         return -41.0 + 6.0 * (duty_pct - 43.65) ** 2
@@ -67,46 +64,20 @@ def test_a_known_staircase_gives_its_cut_points():
     assert cuts[1:] == [9] * 31
 
 
-def test_the_table_keeps_the_largest_cut_of_each_word_in_either_order():
-    coarse, fine = staircase(cut=6), staircase(cut=11)
-    for first, second in ((coarse, fine), (fine, coarse)):
-        table = stimulus.cut_table(model_of({"tt": first, "slow": second}), corners=("tt", "slow"))
-        assert table[0] == 31
-        assert table[1:] == [11] * 31
+def test_the_committed_table_is_the_sequencers(tmp_path):
+    table = stimulus.committed_table()
+    assert table[0] == 31 and len(table) == 32
+    with pytest.raises(stimulus.StimulusError, match="no cut table"):
+        stimulus.committed_table(tmp_path / "missing.svh")
 
 
-def test_a_word_whose_next_word_is_dead_sets_no_cut():
-    # Word 1 of the dead curve reports its last valid D (31), which would skip nothing but walk past
-    # the live curve's cut; only the live curve may set it.
-    live, dead = staircase(cut=7), staircase(cut=7, dead_words=1)
-    assert model.cut_points(dead)[1] == 31
-    table = stimulus.cut_table(model_of({"tt": live, "fast": dead}), corners=("tt", "fast"))
-    assert table[1] == 7
-    assert table[0] == 31
-
-
-def test_a_word_that_no_curve_defines_fails():
-    dead = staircase(cut=7, dead_words=3)
-    with pytest.raises(stimulus.StimulusError, match="bank words"):
-        stimulus.cut_table(model_of({"tt": dead}), corners=("tt",))
-
-
-def test_the_synthetic_model_gives_the_expected_walk():
-    synthetic = stimulus.load_model(str(SYNTHETIC))
-    table = stimulus.cut_table(synthetic)
-    assert table[0] == 31
-    # The fast corner's ladder spans least, so its cuts set the table at every word above 0
-    fast = synthetic.cut_points(synthetic.trim_curve("fast", 100e6))
-    assert table[1:] == fast[1:]
-    assert all(later <= earlier for earlier, later in zip(table[1:], table[2:]))
-
-
-def test_a_word_that_the_walk_never_reaches_is_left_to_other_curves():
-    # The model marks a dead D = 0 and every weaker word with -1
-    live, dead = staircase(cut=7), staircase(cut=7, dead_words=4)
-    assert model.cut_points(dead)[3] == -1
-    table = stimulus.cut_table(model_of({"tt": dead, "slow": live}), corners=("tt", "slow"))
-    assert table[3] == 7
+def test_the_stimulus_carries_the_table_it_is_given(tmp_path):
+    model = stimulus.load_model(str(SYNTHETIC))
+    table = [31] + [9] * 31
+    stimulus.write_stimulus(tmp_path, model, log=open("/dev/null", "w"), table=table)
+    assert (tmp_path / "cuts.txt").read_text().split() == [str(cut) for cut in table]
+    with pytest.raises(stimulus.StimulusError, match="not a DAC word"):
+        stimulus.write_stimulus(tmp_path, model, log=open("/dev/null", "w"), table=[31] + [-1] * 31)
 
 
 # Power words and minimum
@@ -170,7 +141,7 @@ def test_a_minimum_outside_the_power_words_range_fails():
 
 def test_the_directed_run_puts_its_minimum_two_codes_before_a_cut():
     model = stimulus.load_model(str(SYNTHETIC))
-    table = stimulus.cut_table(model)
+    table = stimulus.committed_table()
     base = stimulus.model_run(model, "tt", 100e6)
     before, past = stimulus.directed_runs(model, table)
     word = stimulus.split(base.least)[0] + 1
@@ -204,11 +175,11 @@ def test_numpy_numbers_are_taken_as_plain_ones():
 def test_a_garbled_cut_list_fails():
     with pytest.raises(stimulus.StimulusError, match="31 entries"):
         stimulus.checked_cuts([3] * 31, "short")
-    with pytest.raises(stimulus.StimulusError, match="neither a DAC word"):
+    with pytest.raises(stimulus.StimulusError, match="not a DAC word"):
         stimulus.checked_cuts([3] * 31 + [32], "range")
-    with pytest.raises(stimulus.StimulusError, match="neither a DAC word"):
-        stimulus.checked_cuts([3] * 31 + [-2], "negative")
-    with pytest.raises(stimulus.StimulusError, match="neither a DAC word"):
+    with pytest.raises(stimulus.StimulusError, match="not a DAC word"):
+        stimulus.checked_cuts([3] * 31 + [-1], "negative")
+    with pytest.raises(stimulus.StimulusError, match="not a DAC word"):
         stimulus.checked_cuts([3] * 31 + [2.0], "float")
 
 
@@ -224,8 +195,8 @@ def test_a_model_without_its_functions_fails(tmp_path):
 # Generated table
 
 def test_the_generated_table_names_its_generator_and_every_word():
-    text = cut_points.render(list(range(32)), "aitlo8.model")
-    assert "Generated by tb/cut_points.py from the trim curves of aitlo8.model" in text
+    text = cut_points.render(list(range(32)))
+    assert "Generated by tb/cut_points.py from the transistor duties of the cut record" in text
     assert "Do not edit." in text
     for word in range(32):
         assert f"5'd{word}: cut_point = 5'd{word};" in text

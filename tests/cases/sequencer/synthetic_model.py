@@ -1,4 +1,4 @@
-"""Synthetic duty laws through the model's own curve, cut and harmonic functions."""
+"""Synthetic duty laws through the model's own curve and harmonic functions."""
 
 from aitlo8 import model, trim
 
@@ -20,7 +20,6 @@ LAWS = {
 # Duty below which the pulse is lost at 800 MHz
 FLOOR_800_PCT = 36.0
 
-cut_points = model.cut_points
 harmonic_power_dbc = model.harmonic_power_dbc
 
 

@@ -154,7 +154,8 @@ circuit at 100 MHz (its result is in the design notes). `make band` trims and ru
 150, 300 and 600 MHz at tt and at ss, 1.08 V, 85 C (`doc/band.rst`), and `make filter-bank` measures the
 filter bank's capacitance for the filter rule (`doc/filter_rule.rst`). `make converge` writes the configuration of the fixed-code whole-circuit benches at each time step (design notes, Time step of the whole circuit). `make flow` takes the trim sequencer through the
 stock OpenROAD flow, and `make rtl-check` lints and synthesises it and checks its cut table against the
-model. `python3 -m aitlo8.datasheet --run build/signoff/aitlo8 --array build/signoff/delay_array --label
+cut record. `make cut-record` reads every bank word's cut on the delay-stage deck at tt, slow and fast at
+100 and 800 MHz and writes the cut record `aitlo8/cut_duties.csv` and from it the cut table. `python3 -m aitlo8.datasheet --run build/signoff/aitlo8 --array build/signoff/delay_array --label
 "..."` draws the datasheet's curves and writes its results table from a sign-off run and the sweeps.
 
 `bash .ci/run` does what CI does: it builds the Python environment, the dac netlist check, the layout and
@@ -207,6 +208,7 @@ nearest a target ratio that runs through the bench codes. The datasheet's Filter
 | dutytrim | command | trim search on the delay-stage deck (divider, delay array, DAC and servo, replica, eight mixer cells as the load) at 100 and 800 MHz, the two searches in parallel, and the duty of code 0 at 800 MHz and of code 1023 at 100 MHz |
 | trim100, trim800 | command | one of those searches alone, for the rows at ss, 1.08 V, 85 C and ff, 1.32 V, -20 C |
 | overlap | command | duty of S = 1 at D = 30 and 31 and of S = 0 at D = 0 on the delay-stage deck at 100 MHz, each code in its own run, and the overlap of the two words in DAC steps of word 1; `--words` reads other pairs of bank words outside CI |
+| cuts | command | for each bank word within four of the corner's seed word at 800 MHz, the duty of its cut code in the committed cut table and of D = 0 of the next weaker word on the delay-stage deck, each code in its own run, and the largest fall from the one to the other; `--words` reads other words, or `all`, outside CI |
 | tx200, tx400, tx800 | command | the same search at the bench's LO, then one whole-circuit transient and FFT over one baseband period; outside CI, `--code N` probes code N once in place of the search, and `--steps-per-lo K` and `--reltol X` set the whole circuit's step and reltol |
 | loop | deck | replica loop gain by Tian's method at the op-amp output, phase margin |
 | startup | deck | replica bias after a 1 us supply ramp |
@@ -217,7 +219,7 @@ nearest a target ratio that runs through the bench codes. The datasheet's Filter
 | model | command | block runs at the corner (replica bias, one arm's gate sweep, the gate network's transfer and `.noise`, DAC taps and triode unit, output load of each band at every tone it computes, three delay-stage codes at 200 MHz, and at the code the model's duty law picks gate-offset runs at the describing-function swing of the baseband and a cosine and a sine run on both drains), then the model: trimmed HD7 and HD9 at 200 MHz, OIP3 at 100 MHz, noise at 35 MHz offset and the arm's transconductance under the baseband's swing |
 | servo_loop | deck | triode servo loop gain at code 0, with the switch tree, vdac and the drawn array as its load, phase margin |
 | vdac_settle | deck | DAC and extracted array at ss, 1.08 V, 85 C: vdac settling after full-scale code changes, against the sequencer's wait |
-| sequencer | command, no corners | the sequencer in Icarus, driven from the model's duty curves at every corner at 100 and 800 MHz with long asynchronous strobes, and the reset test |
+| sequencer | command, no corners | the sequencer in Icarus with its committed cut table, driven from the model's duty curves at every corner at 100 and 800 MHz with long asynchronous strobes, and the reset test |
 | flow | command, no corners | the sequencer through the stock OpenROAD flow for ihp-sg13g2, then worst setup and hold slack at the slow and fast standard-cell corners with a 5 % derate, and the routing violations |
 | spread | deck, in `signoff/delay_array.toml` | rising-edge delay from ph to lo of the eight extracted units, from divider-sized drivers into two switch gates and 20 fF each |
 
@@ -302,8 +304,8 @@ jobs with more processes than cores.
 | design/ | one file a block and the top cell aitlo8; `dac_ladder.py` writes `dac.sp` from `dac_grading.csv`, which `dac_ladder.py --sweep` writes from a delay sweep of the array |
 | layout/ | `delay_array.tcl`, the Magic script that draws the array (`make layout` writes `build/layout/`), `extract.tcl`, which writes the merged extraction that sign-off simulates (`build/pex/`), and `plot.py` (`make plot` writes `doc/delay_array_layout.png`) |
 | bench/ | the plain decks; `delay_array_tt.sp` is the deck of the array's own row in `signoff/delay_array.toml` |
-| aitlo8/ | the measurement code (tones, duty, trim search, arm current), the sign-off environment (`environment.py`) and the delay-stage probe with its search (`probe.py`) below the command benches (`benches.py`), the ngspice runner with its slots (`ngspice.py`), `crossed.py` for `make crossed`, `converge.py` for `make converge`, the filter rule (`filters.py`, with the bank law `filter_bank.csv`), the band runs (`band.py`), the model (`model.py`, its bench `modelbench.py` and its duty laws `duty_laws.csv`), the sweeps (`sweeps.py`), the two-tone run (`twotone.py`) and the datasheet's curves (`datasheet.py`) |
-| rtl/ | the trim sequencer and its cut table, which `python3 -m tb.cut_points` writes from the model |
+| aitlo8/ | the measurement code (tones, duty, trim search, arm current), the sign-off environment (`environment.py`) and the delay-stage probe with its search (`probe.py`) below the command benches (`benches.py`), the ngspice runner with its slots (`ngspice.py`), `crossed.py` for `make crossed`, `converge.py` for `make converge`, the filter rule (`filters.py`, with the bank law `filter_bank.csv`), the band runs (`band.py`), the model (`model.py`, its bench `modelbench.py` and its duty laws `duty_laws.csv`), the sweeps (`sweeps.py`), the cut bench and cut record (`cuts.py`, with the record `cut_duties.csv`), the two-tone run (`twotone.py`) and the datasheet's curves (`datasheet.py`) |
+| rtl/ | the trim sequencer and its cut table, which `python3 -m tb.cut_points` writes from the cut record |
 | tb/ | the sequencer's self-checking bench, its reset test and `run.py`, which runs both |
 | flow/ | the sequencer's stock OpenROAD flow: `flow.py`, its `config.mk`, SDC and report scripts |
 | signoff/ | `aitlo8.toml`, the locked `aitlo8.limits.toml`, `delay_array.toml` and `pending` |
