@@ -2217,3 +2217,10 @@ gave four failures there. The transistor walk over a full duty map at fast and 8
 latched reading lay 0.7 dB above the least, was not run again, and no condition beyond the three
 locked corners was read. CI runs the sequencer bench, its reset test, the flow and ``cutjump800`` on
 the new table.
+
+The CI check on commit 6f3645f ended SIGNOFF PASS for both configurations in 188 CPU-minutes and 26
+minutes. ``cutjump800`` read 0.007 % at tt (word 18), -0.052 % at slow (every cut of the window
+overlaps) and 0.060 % at fast (word 14), in 311, 279 and 298 CPU-seconds; the sequencer bench and its
+reset test gave no failure, the flow no violation (setup slack 1.722 ns, hold 0.120 ns), and the
+planted fault of the lost best reading was caught.
+

@@ -85,6 +85,7 @@ same run as a datasheet.
 | step100_fast_cold: its DAC step | at most 0.1 % |  |  | 0.078 | 0.078 | met |
 | weakest_100_fast_cold: code 1023 at 100 MHz there | at most 43.0 % |  |  | 40.68 | 40.68 | met |
 | overlap100: bank word 0 at D = 0 above word 1 at D = 31 at 100 MHz, in DAC steps of word 1 | at least 1 step | 4.36 | 6.22 | 4.10 | 4.10 | met |
+| cutjump800: largest fall from a word's cut to the next word's D = 0 at 800 MHz, words within four of the trimmed word (CI check on commit 6f3645f) | at most 0.1 % | 0.007 | -0.052 | 0.060 | 0.060 | met |
 | lo_leak_clean: LO leakage at 400 MHz, mismatch off | at most -60 dBc | -67.7 |  |  | -67.7 | met |
 | lo_leak_clean_800: LO leakage at 800 MHz, mismatch off | at most -60 dBc | -76.5 |  |  | -76.5 | met |
 | divider_fmax: highest clock that divides by four | at least 4.0 GHz | 4.8 | 4.0 | 4.8 | 4.0 | met |
@@ -252,6 +253,7 @@ analysis and its gate-offset run, which settles for 20 ns and then spans half a 
 |---|---|---|---|
 | dutytrim | 210 s at 100 MHz (3 probes and code 1023), 91 s at 800 MHz (3 probes and code 0) | none | 5.0 min |
 | overlap | 153 s for its 3 codes at 100 MHz, each in its own run | none | 2.5 min |
+| cuts (CI check on commit 6f3645f) | 311 s for its 18 codes at 800 MHz, each in its own run (279 s and 298 s at slow and fast) | none | 5.2 min |
 | tx200 | 155 s | 478 s | 10.5 min |
 | tx400 | 85 s | 302 s | 6.5 min |
 | tx800 | 77 s | 240 s | 5.3 min |
