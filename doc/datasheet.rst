@@ -34,24 +34,25 @@ outp, outn         output     Differential current into 50 Ohm and a 470 nH chok
 vdd, vss           supply     1.2 V (1.08 V to 1.32 V), ground
 =================  =========  ==================================================================
 
-The trim code is c = 32 (31 - S) + D. Code 0 (S = 31, D = 0) enables every triode device with its gate at
-the output of the triode servo, the strongest setting, and gives the highest duty. Within a bank word the
-duty falls monotonically as D rises, and each bank word overlaps the next weaker one by at least one DAC
-step. The servo holds one triode unit at the resistance of an rppd
-reference, so the duty of a code moves little with supply and temperature, and the trim codes differ
-between conditions mostly with the process and the resistor corner.
+The trim code is c = 32 (31 - S) + D. Code 0 (S = 31, D = 0) enables every triode device with its gate
+at the output of the triode servo, the strongest setting, and gives the highest duty. Within a bank word
+the duty falls monotonically as D rises, and each bank word overlaps the next weaker one by at least one
+DAC step. The servo holds one triode unit at the resistance of an rppd reference, but the duty of a code
+still moves with supply and temperature, so a code holds HD7 and HD9 only at the supply and temperature
+at which it was found.
 
 Operating conditions
 --------------------
 
 The macro is specified for supplies from 1.08 V to 1.32 V and temperatures from -20 C to 85 C. It is
 signed off at three corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors
-wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs), with eight mismatch samples at tt for the
-rows that depend on matching. The trim also holds at the two crossed conditions where the triode bank is
-slowest at 800 MHz (ss, 1.08 V, 85 C) and fastest at 100 MHz (ff, 1.32 V, -20 C), which the results
-table shows, and at three more crossed conditions outside CI (``doc/crossed_corners.rst``). Output power
-at ss, 1.08 V, 85 C, where the gm device gives the least transconductance, is +0.57 dBm at 800 MHz and
-+1.12 dBm at 400 MHz (rows upconvert_slow_hot and pout_400_slow_hot of the CI run below).
+wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs), with eight mismatch samples at tt for
+the rows that depend on matching. A trim found at the condition itself also holds at the two crossed
+conditions where the triode bank is slowest at 800 MHz (ss, 1.08 V, 85 C) and fastest at 100 MHz (ff,
+1.32 V, -20 C), which the results table shows, and at three more crossed conditions outside CI
+(``doc/crossed_corners.rst``). Output power at ss, 1.08 V, 85 C, where the gm device gives the least
+transconductance, is +0.57 dBm at 800 MHz and +1.12 dBm at 400 MHz (rows upconvert_slow_hot and
+pout_400_slow_hot of the CI run below).
 
 Filter code
 -----------
@@ -98,19 +99,21 @@ power, about 0.2 dB at 1.4 fLO against 1.5 fLO, and above it HD7 and HD9 lose at
 Trim procedure
 --------------
 
-The duty trim is found once per part and LO band on the tester by the trim sequencer (``rtl/``),
-which you place in the test logic beside the macro. Set the filter code to 0 for the trim, so that the
-7th and 9th harmonics reach the tester with the same weight. The sequencer then applies code 0, waits
-4.5 us for vdac to settle, and raises request. Measure the larger of HD7 and HD9 at the output, put it on
-the power word in steps of 0.1 dB above -45 dBc (255 for anything above -19.5 dBc), and raise strobe.
-Hold the word while strobe is high. The sequencer captures the word through a two-flop synchroniser,
-drops request, and moves to the next code once strobe has fallen. It walks toward lower duty, leaves
-each bank word at the cut point of a committed table and enters the next word at D = 0. The table is
-written from the duties of the transistors at both ends of each cut at the typical, slow and fast
-corners at 100 and 800 MHz, so at those conditions the next word starts no more than a DAC step below
-the last code walked, and the walk falls by no more than a DAC step where it changes word. It keeps the code of least power,
-stops after four rising readings in a word or at the last code, applies the best code and raises done. Store that code and restore the
-filter code of the band.
+The duty trim is found for each part and LO band, at the supply and temperature at which the part will
+transmit, by the trim sequencer (``rtl/``), which you place in the test logic beside the macro. A code
+found at 1.2 V and 27 C and held fails -38 dBc on HD7 and HD9 at 200 MHz at ss, 1.08 V, -20 C. Set the
+filter code to 0 for the trim, so that the 7th and 9th harmonics reach the tester with the same weight.
+The sequencer then applies code 0, waits 4.5 us for vdac to settle, and raises request. Measure the
+larger of HD7 and HD9 at the output, put it on the power word in steps of 0.1 dB above -45 dBc (255 for
+anything above -19.5 dBc), and raise strobe. Hold the word while strobe is high. The sequencer captures
+the word through a two-flop synchroniser, drops request, and moves to the next code once strobe has
+fallen. It walks toward lower duty, leaves each bank word at the cut point of a committed table and
+enters the next word at D = 0. The table is written from the duties of the transistors at both ends of
+each cut at the typical, slow and fast corners at 100 and 800 MHz, so at those conditions the next word
+starts no more than a DAC step below the last code walked, and the walk falls by no more than a DAC step
+where it changes word. It keeps the code of least power, stops after four rising readings in a word or
+at the last code, applies the best code and raises done. Store that code and restore the filter code of
+the band.
 
 =================  =========  ==================================================================
 Sequencer port     Direction  Function

@@ -8,9 +8,9 @@ reading of the plan added cases S1 and S2. A second review, after the first circ
 benches and results and added R10 to R17. A third review, after the specification was built, read and
 ran the built design and the plan for what follows it, and added R18 to R22. A fourth review, after the
 work on the whole range, read its netlists, records and the plan, and added R23 to R29, of which R26,
-the trim's hold over temperature and supply, is not built yet and is not in the table. The last column names the
-bench, figure or test in this project that covers the finding, and says where that cover is still to
-come.
+the trim's hold over temperature and supply, is not built yet and is not in the table. R30 to R32 are
+faults found in the work after that review. The last column names the bench, figure or test in this
+project that covers the finding, and says where that cover is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +281,9 @@ come.
      - Minor
      - Cut table written from transistor duties at both ends of each cut.
      - Row ``cutjump800``.
+   * - R32
+     - The datasheet let one trim serve the range; a code held from 1.2 V, 27 C fails -38 dBc at ss,
+       1.08 V, -20 C.
+     - Serious
+     - Trim at the supply and temperature of use.
+     - Datasheet, Trim procedure.

@@ -23,13 +23,14 @@ the kit's sg13_lv devices, resistors and capacitors, and the delay array is draw
 
 A static latch ring divides the clock at 4 fLO into eight 50 % phases 45 degrees apart. Each phase
 passes a delay stage whose rising edge is slowed by a bank of triode PMOS devices on vdac: a permanent
-leg of four and a half units and five binary-weighted switched legs. A servo holds one triode unit at the resistance
-of an rppd reference, so the bank follows neither temperature nor supply, and its output is the foot of
-the ladder DAC. The DAC sets vdac between the servo output and a diode-connected replica of the bank,
-with its taps graded for equal steps of the delay up to tap 16 and steps 1.4 times as large above, so
-that the span of D covers the step of 11/9 from bank word 1 to word 0. The eight LO phases switch eight
-split-switch mixer cells whose gm devices carry the baseband phases, and a replica loop holds the arm
-current at M K ibias = 2.7 mA.
+leg of four and a half units and five binary-weighted switched legs. A servo holds one triode unit at
+the resistance of an rppd reference, and its output is the foot of the ladder DAC; the duty of a code
+still moves with supply and temperature, so the trim is found at the supply and temperature at which
+the part transmits (datasheet, Trim procedure). The DAC sets vdac between the servo output and a
+diode-connected replica of the bank, with its taps graded for equal steps of the delay up to tap 16
+and steps 1.4 times as large above, so that the span of D covers the step of 11/9 from bank word 1 to
+word 0. The eight LO phases switch eight split-switch mixer cells whose gm devices carry the baseband
+phases, and a replica loop holds the arm current at M K ibias = 2.7 mA.
 
 ## Results
 
