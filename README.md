@@ -290,7 +290,7 @@ this machine's eight cores, with nothing else running. That is over the aim of 2
 the aim of 30 minutes and the bound of 60 minutes. Its spec check took 1525 s, its three planted faults
 243 s and the array's own configuration under a minute. The check on commit 59e9894 ran the same decks
 in 11210 s (187 CPU-minutes) and 1522 s (25 minutes), so the CPU time of one design moves by about 15 %
-from check to check on this machine. The check on commit 6f3645f, with the cuts bench and row cutjump800 (887 CPU-seconds over the three corners), took 11286 s (188 CPU-minutes) and 1571 s (26 minutes). The check on commit f3e45d4 ran the same
+from check to check on this machine. The check on commit 6f3645f, with the cuts bench and row cutjump800 (887 CPU-seconds over the three corners), took 11286 s (188 CPU-minutes) and 1571 s (26 minutes). The check on commit 985dcce, which changed documents only, took 11000 s (183 CPU-minutes) and 1482 s (25 minutes). The check on commit f3e45d4 ran the same
 benches without the overlap bench in 426 CPU-minutes and 65 minutes, and every deck in the table above cost about twice as many CPU-seconds a
 clock cycle there (11.82 s against 5.85 s for the 100 MHz probe, 3.88 s against 2.11 s for the 200 MHz
 whole circuit), so most of the difference is the machine that ran the check, not the design. The
