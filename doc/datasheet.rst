@@ -101,19 +101,20 @@ Trim procedure
 
 The duty trim is found for each part and LO band, at the supply and temperature at which the part will
 transmit, by the trim sequencer (``rtl/``), which you place in the test logic beside the macro. A code
-found at 1.2 V and 27 C and held fails -38 dBc on HD7 and HD9 at 200 MHz at ss, 1.08 V, -20 C. Set the
-filter code to 0 for the trim, so that the 7th and 9th harmonics reach the tester with the same weight.
-The sequencer then applies code 0, waits 4.5 us for vdac to settle, and raises request. Measure the
-larger of HD7 and HD9 at the output, put it on the power word in steps of 0.1 dB above -45 dBc (255 for
-anything above -19.5 dBc), and raise strobe. Hold the word while strobe is high. The sequencer captures
-the word through a two-flop synchroniser, drops request, and moves to the next code once strobe has
-fallen. It walks toward lower duty, leaves each bank word at the cut point of a committed table and
-enters the next word at D = 0. The table is written from the duties of the transistors at both ends of
-each cut at the typical, slow and fast corners at 100 and 800 MHz, so at those conditions the next word
-starts no more than a DAC step below the last code walked, and the walk falls by no more than a DAC step
-where it changes word. It keeps the code of least power, stops after four rising readings in a word or
-at the last code, applies the best code and raises done. Store that code and restore the filter code of
-the band.
+found at 1.2 V and 27 C and held fails -38 dBc on HD7 and HD9 at 200 MHz at ss, 1.08 V, -20 C (design
+notes, A code held away from its trim condition: tx200 at ss on commit 6f704fa, transistors with the
+array extracted). Set the filter code to 0 for the trim, so that the 7th and 9th harmonics reach the
+tester with the same weight. The sequencer then applies code 0, waits 4.5 us for vdac to settle, and
+raises request. Measure the larger of HD7 and HD9 at the output, put it on the power word in steps of
+0.1 dB above -45 dBc (255 for anything above -19.5 dBc), and raise strobe. Hold the word while strobe is
+high. The sequencer captures the word through a two-flop synchroniser, drops request, and moves to the
+next code once strobe has fallen. It walks toward lower duty, leaves each bank word at the cut point of
+a committed table and enters the next word at D = 0. The table is written from the duties of the
+transistors at both ends of each cut at the typical, slow and fast corners at 100 and 800 MHz, so at
+those conditions the next word starts no more than a DAC step below the last code walked, and the walk
+falls by no more than a DAC step where it changes word. It keeps the code of least power, stops after
+four rising readings in a word or at the last code, applies the best code and raises done. Store that
+code and restore the filter code of the band.
 
 =================  =========  ==================================================================
 Sequencer port     Direction  Function

@@ -2224,3 +2224,54 @@ overlaps) and 0.060 % at fast (word 14), in 311, 279 and 298 CPU-seconds; the se
 reset test gave no failure, the flow no violation (setup slack 1.722 ns, hold 0.120 ns), and the
 planted fault of the lost best reading was caught.
 
+
+A code held away from its trim condition
+----------------------------------------
+The datasheet said that the triode servo keeps the duty of a code nearly fixed over supply and
+temperature, so that one trim serves the whole range. To read what a held code does, tx200 was run on
+commit 6f704fa, outside CI, on transistors with the array extracted and mismatch off, at the slow corner
+(ss, resistors and capacitors wcs) and filter code 15. Its search at 1.2 V and 27 C, ``signoff sim
+signoff/aitlo8.toml tx200 --corner slow --at vdd=1.2 --at temp=27 --samples 0``, found code 731 at
+43.627 %, where the whole circuit gave HD7 -45.42 dBc and HD9 -45.94 dBc. That code was then held with
+the bench's fixed-code mode, ``python3 -m aitlo8 tx 200 --code 731``, through a configuration under
+``build/hold`` that includes the locked one and adds that bench (``signoff sim CONFIG tx200_731 --corner
+slow --at vdd=V --at temp=T --samples 0``), and code 769, which an arm-current delay-stage bench had
+returned at ss, 1.2 V, 27 C (43.658 %), was held in the same way.
+
+.. list-table:: tx200 at a held code, ss, wcs, 200 MHz
+   :header-rows: 1
+   :widths: 12 20 12 12 12
+
+   * - Code
+     - Supply and temperature
+     - Duty (%)
+     - HD7 (dBc)
+     - HD9 (dBc)
+   * - 731
+     - 1.08 V, -20 C
+     - 41.587
+     - -36.66
+     - -37.44
+   * - 731
+     - 1.32 V, 85 C
+     - 44.766
+     - -41.84
+     - -51.82
+   * - 769
+     - 1.08 V, -20 C
+     - 42.040
+     - -38.40
+     - -38.56
+   * - 769
+     - 1.32 V, 85 C
+     - 44.926
+     - -40.99
+     - -50.64
+
+The code that tx200's own search finds at 1.2 V and 27 C falls 2.04 % of duty at 1.08 V and -20 C and
+fails the specification's -38 dBc on HD7 and HD9 there; at 1.32 V and 85 C it reads 1.14 % high and
+passes. Code 769 passes at 1.08 V and -20 C by 0.40 dB on HD7 with this bench, against HD7 -36.9 dBc
+and HD9 -37.6 dBc from the run that first showed the fault, whose bench was not run here. The datasheet
+now tells the user to trim at the supply and temperature at which the part will transmit. Each run
+took 297 to 357 CPU-seconds of whole circuit and 41 to 164 of probe or search. How far the trim holds
+over the range, and a row for it, are still to be built.
